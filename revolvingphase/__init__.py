@@ -1,0 +1,1 @@
+"""revolvingphase bench and model code."""

@@ -1,0 +1,104 @@
+"""Run ngspice decks for the benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|aborted|singular matrix|"
+                     r"could not find|no such vector|unknown subckt|not converge|\bfailed\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, stopped early or wrote nothing."""
+
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.exists():
+        raise SimulationError(f"no BSIM-CMG library at {path}")
+    return path
+
+
+def corner_includes():
+    """Return the .include lines of the corner header and cell netlist that signoff wrote."""
+    lines = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(key)
+        if not value or not Path(value).exists():
+            raise SimulationError(f"{key} is not set or names no file; run the bench through signoff")
+        lines.append(f".include {value}")
+    return "\n".join(lines)
+
+
+def level(name):
+    """Return the .include line of a SPICE level in spice/."""
+    path = ROOT / "spice" / name
+    if not path.exists():
+        raise SimulationError(f"no SPICE level {path}")
+    return f".include {path}"
+
+
+def corner():
+    """Return the corner's name, supply and parameters from the signoff environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "res_scale": float(os.environ.get("SIGNOFF_RES_SCALE", "1")),
+            "cap_scale": float(os.environ.get("SIGNOFF_CAP_SCALE", "1")),
+            "wire_scale": float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode in folder and return the text of its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path()}\n")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}\n{text[-2000:]}{result.stderr[-2000:]}")
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if bad:
+        raise SimulationError(f"{name}: ngspice reported\n" + "\n".join(bad[:10]))
+    return text
+
+
+def read_table(path, columns, stop=None):
+    """Read a wrdata file of one scale and several vectors, and check that it reached stop."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path.name}: expected {len(columns)} vectors, read {data.shape}")
+    scale = data[:, 0]
+    if stop is not None and scale[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path.name} stops at {scale[-1]:.4g}, before {stop:.4g}")
+    table = {"time": scale}
+    for index, column in enumerate(columns):
+        table[column] = data[:, 2 * index + 1]
+    return table
+
+
+def measures(text, names):
+    """Return .meas results from a log, failing on any that is missing or failed."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise SimulationError(f"measure {name} failed or is missing")
+        values[name] = float(found[-1])
+    return values
