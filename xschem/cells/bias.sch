@@ -1,0 +1,156 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
+C {devices/opin.sym} -400 -380 0 0 {name=p2 lab=vb_ctle}
+C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=vb_latch}
+C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=vb_ring}
+C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
+C {devices/nfet.sym} 0 0 0 0 {name=Nreference model=nmos_lvt nfin=10 l=21n}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {reference diode: 10 fins, 5 uA a fin, also the ring bias} 100 -10 0 0 0.2 0.2 {}
+C {devices/res.sym} 700 0 0 0 {name=Rring value="\{20k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l5 lab=iref}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l6 lab=vb_ring}
+C {devices/capa.sym} 1400 0 0 0 {name=Cring value="\{1p*cap_scale\}" m=1}
+C {devices/lab_pin.sym} 1400 -30 0 1 {name=l7 lab=vb_ring}
+C {devices/lab_pin.sym} 1400 30 0 1 {name=l8 lab=vss}
+C {devices/res.sym} 2100 0 0 0 {name=Rdivider_top value="\{21k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l10 lab=cm07}
+C {devices/res.sym} 0 200 0 0 {name=Rdivider_mid value="\{9k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 0 170 0 1 {name=l11 lab=cm07}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l12 lab=swing_ref}
+C {devices/res.sym} 700 200 0 0 {name=Rdivider_bottom value="\{40k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 700 170 0 1 {name=l13 lab=swing_ref}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l14 lab=vss}
+C {devices/res.sym} 1400 200 0 0 {name=Rreplica_ctle value="\{3.75k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 1400 170 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 1400 230 0 1 {name=l16 lab=load_ctle}
+C {devices/nfet.sym} 2100 200 0 0 {name=Nstack_ctle model=nmos_slvt nfin=34 l=21n}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l17 lab=load_ctle}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l18 lab=cm07}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l19 lab=drain_ctle}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l20 lab=vss}
+T {CTLE pair copy: 34 fins, 8.4 per tail fin as in stage 1} 2200 190 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 0 400 0 0 {name=Ntail_ctle model=nmos_lvt nfin=4 l=21n}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l21 lab=drain_ctle}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=vb_ctle}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
+T {replica tail: 4 fins, 80 uA against 3.75k} 100 390 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 700 400 0 0 {name=Nota_tail_ctle model=nmos_lvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l25 lab=ota_tail_ctle}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l26 lab=iref}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l28 lab=vss}
+T {amplifier tail: 10 uA from the reference} 800 390 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1400 400 0 0 {name=Nsense_ref_ctle model=nmos_slvt nfin=4 l=21n}
+C {devices/lab_pin.sym} 1420 370 0 1 {name=l29 lab=mirror_ctle}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l30 lab=swing_ref}
+C {devices/lab_pin.sym} 1420 430 0 1 {name=l31 lab=ota_tail_ctle}
+C {devices/lab_pin.sym} 1420 400 0 1 {name=l32 lab=vss}
+T {input pair: slvt for 0.38 V common mode} 1500 390 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2100 400 0 0 {name=Nsense_ctle model=nmos_slvt nfin=4 l=21n}
+C {devices/lab_pin.sym} 2120 370 0 1 {name=l33 lab=drive_ctle}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l34 lab=load_ctle}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=l35 lab=ota_tail_ctle}
+C {devices/lab_pin.sym} 2120 400 0 1 {name=l36 lab=vss}
+T {input pair: slvt for 0.38 V common mode} 2200 390 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 0 600 0 0 {name=Nmirror_ctle model=pmos_lvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l37 lab=mirror_ctle}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l38 lab=mirror_ctle}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l40 lab=vdd}
+T {mirror load: 5 uA a side} 100 590 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 700 600 0 0 {name=Nmirror_out_ctle model=pmos_lvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 720 570 0 1 {name=l41 lab=drive_ctle}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l42 lab=mirror_ctle}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l44 lab=vdd}
+T {mirror load: 5 uA a side} 800 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 600 0 0 {name=Ccomp_ctle value="\{500f*cap_scale\}" m=1}
+C {devices/lab_pin.sym} 1400 570 0 1 {name=l45 lab=drive_ctle}
+C {devices/lab_pin.sym} 1400 630 0 1 {name=l46 lab=vdd}
+C {devices/pfet.sym} 2100 600 0 0 {name=Ndrive_ctle model=pmos_slvt nfin=16 l=21n}
+C {devices/lab_pin.sym} 2120 570 0 1 {name=l47 lab=vb_ctle}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l48 lab=drive_ctle}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 2120 600 0 1 {name=l50 lab=vdd}
+T {driver: 16 fins, bias up to 0.56 V with 0.1 V across it} 2200 590 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 0 800 0 0 {name=Ndiode_ctle model=nmos_rvt nfin=1 l=21n}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l51 lab=vb_ctle}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l52 lab=vb_ctle}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l54 lab=vss}
+T {bias diode: 1 fin rvt, few uA near the rail so the driver keeps gain} 100 790 0 0 0.2 0.2 {}
+C {devices/res.sym} 700 800 0 0 {name=Rreplica_latch value="\{3.75k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 700 770 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 700 830 0 1 {name=l56 lab=load_latch}
+C {devices/nfet.sym} 1400 800 0 0 {name=Nstack_latch model=nmos_slvt nfin=9 l=21n}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l57 lab=load_latch}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 lab=cm07}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l59 lab=drain_latch}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l60 lab=vss}
+T {latch stack copy: 9 fins, 9 uA a fin, drain 0.12 V at ss_cold and 0.16 V at tt as in the latch} 1500 790 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2100 800 0 0 {name=Ntail_latch model=nmos_lvt nfin=4 l=21n}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l61 lab=drain_latch}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l62 lab=vb_latch}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=l64 lab=vss}
+T {replica tail: 4 fins, 80 uA against 3.75k} 2200 790 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 0 1000 0 0 {name=Nota_tail_latch model=nmos_lvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l65 lab=ota_tail_latch}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l66 lab=iref}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l68 lab=vss}
+T {amplifier tail: 10 uA from the reference} 100 990 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 700 1000 0 0 {name=Nsense_ref_latch model=nmos_slvt nfin=4 l=21n}
+C {devices/lab_pin.sym} 720 970 0 1 {name=l69 lab=mirror_latch}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l70 lab=swing_ref}
+C {devices/lab_pin.sym} 720 1030 0 1 {name=l71 lab=ota_tail_latch}
+C {devices/lab_pin.sym} 720 1000 0 1 {name=l72 lab=vss}
+T {input pair: slvt for 0.38 V common mode} 800 990 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1400 1000 0 0 {name=Nsense_latch model=nmos_slvt nfin=4 l=21n}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l73 lab=drive_latch}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l74 lab=load_latch}
+C {devices/lab_pin.sym} 1420 1030 0 1 {name=l75 lab=ota_tail_latch}
+C {devices/lab_pin.sym} 1420 1000 0 1 {name=l76 lab=vss}
+T {input pair: slvt for 0.38 V common mode} 1500 990 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 2100 1000 0 0 {name=Nmirror_latch model=pmos_lvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 2120 970 0 1 {name=l77 lab=mirror_latch}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=l78 lab=mirror_latch}
+C {devices/lab_pin.sym} 2120 1030 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} 2120 1000 0 1 {name=l80 lab=vdd}
+T {mirror load: 5 uA a side} 2200 990 0 0 0.2 0.2 {}
+C {devices/pfet.sym} 0 1200 0 0 {name=Nmirror_out_latch model=pmos_lvt nfin=2 l=21n}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l81 lab=drive_latch}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l82 lab=mirror_latch}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l84 lab=vdd}
+T {mirror load: 5 uA a side} 100 1190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 1200 0 0 {name=Ccomp_latch value="\{500f*cap_scale\}" m=1}
+C {devices/lab_pin.sym} 700 1170 0 1 {name=l85 lab=drive_latch}
+C {devices/lab_pin.sym} 700 1230 0 1 {name=l86 lab=vdd}
+C {devices/pfet.sym} 1400 1200 0 0 {name=Ndrive_latch model=pmos_slvt nfin=32 l=21n}
+C {devices/lab_pin.sym} 1420 1170 0 1 {name=l87 lab=vb_latch}
+C {devices/lab_pin.sym} 1380 1200 0 0 {name=l88 lab=drive_latch}
+C {devices/lab_pin.sym} 1420 1230 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1420 1200 0 1 {name=l90 lab=vdd}
+T {driver: 32 fins in triode, bias within 20 mV of the rail at ss_hot} 1500 1190 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2100 1200 0 0 {name=Ndiode_latch model=nmos_rvt nfin=1 l=21n}
+C {devices/lab_pin.sym} 2120 1170 0 1 {name=l91 lab=vb_latch}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l92 lab=vb_latch}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=l93 lab=vss}
+C {devices/lab_pin.sym} 2120 1200 0 1 {name=l94 lab=vss}
+T {bias diode: 1 fin rvt, few uA near the rail so the driver keeps gain} 2200 1190 0 0 0.2 0.2 {}
+T {The swing reference is 4/7 of vdd, so each loop holds 3/7 vdd across its replica load (0.30 V at 0.70 V).} -400 -560 0 0 0.2 0.2 {}
+T {A 0.30 V target tied to vdd keeps the CML stages out of triode at 0.665 V.} -400 -530 0 0 0.2 0.2 {}
+T {The latch loop runs out of range at ss_hot: its tail at 0.15 V of drain needs a gate above vdd.} -400 -500 0 0 0.2 0.2 {}
