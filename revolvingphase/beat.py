@@ -1,0 +1,140 @@
+"""Beat-frequency sampler measurements."""
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A record that cannot give a figure: missing, garbled or without the expected beat."""
+
+
+def crossing_times(time, values, level, rising=True):
+    """Return the interpolated times at which values cross level in one direction."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError("time and values must be one-dimensional records of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("record holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    below = values < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_bits(time, values, instants, low, high):
+    """Read a CMOS output at given instants: 1 above high, 0 below low, None between them."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasurementError("time and values must be one-dimensional records of equal length")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(time))):
+        raise MeasurementError("record holds a value that is not finite")
+    if not low < high:
+        raise MeasurementError("the low threshold must lie below the high one")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards")
+    if instants.size == 0:
+        raise MeasurementError("no sampling instants")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("a sampling instant lies outside the record")
+    levels = np.interp(instants, time, values)
+    return [1 if level > high else 0 if level < low else None for level in levels]
+
+
+def _check_bits(bits):
+    for bit in bits:
+        if bit is not None and bit not in (0, 1):
+            raise MeasurementError(f"sample {bit!r} is neither 0, 1 nor undecided")
+
+
+def failed_transitions(bits, start, stop):
+    """Return the cycles k in (start, stop) whose output did not change from cycle k - 1."""
+    return [k for k in range(start + 1, stop)
+            if bits[k] is None or bits[k - 1] is None or bits[k] == bits[k - 1]]
+
+
+def beat_windows(bits, cycles_per_beat, beats):
+    """Return the error window of each beat, in clock cycles.
+
+    A 1010 pattern at fCK/2 + df makes the sampler's output alternate, and once a beat the
+    data edge passes the sampling instant and the alternation slips by one bit. The window is
+    the span from the first to the last failed transition in the beat, so an ideal sampler,
+    which fails exactly one transition, gives zero.
+    """
+    if cycles_per_beat < 16 or beats < 1:
+        raise MeasurementError("a beat needs at least 16 cycles and the record at least one beat")
+    bits = list(bits)
+    if len(bits) != cycles_per_beat * beats:
+        raise MeasurementError(f"expected {cycles_per_beat * beats} samples, read {len(bits)}")
+    _check_bits(bits)
+    guard = cycles_per_beat // 8
+    windows = []
+    for beat in range(beats):
+        start = beat * cycles_per_beat
+        stop = start + cycles_per_beat
+        failures = failed_transitions(bits, start, stop)
+        if not failures:
+            raise MeasurementError(f"beat {beat}: the output never slips, so the data is not beating")
+        first, last = failures[0], failures[-1]
+        if first - start < guard or stop - last < guard:
+            raise MeasurementError(f"beat {beat}: errors reach the edge of the beat, so the window is cut")
+        if last - first > cycles_per_beat // 4:
+            raise MeasurementError(f"beat {beat}: errors spread over {last - first} cycles, not one window")
+        head, tail = bits[start], bits[stop - 1]
+        if head is None or tail is None:
+            raise MeasurementError(f"beat {beat}: undecided output outside the window")
+        if (head ^ (start & 1)) == (tail ^ ((stop - 1) & 1)):
+            raise MeasurementError(f"beat {beat}: the alternation did not slip by one bit")
+        windows.append(last - first)
+    return windows
+
+
+def setup_hold(window_cycles, fck, df):
+    """Setup plus hold in seconds from a window of cycles: (1/fCK) (2 df) dt."""
+    if fck <= 0 or df <= 0 or window_cycles < 0:
+        raise MeasurementError("clock, offset frequency and window must be positive")
+    return 2 * df * (window_cycles / fck) / fck
+
+
+def phase_margin(window_cycles, fck, df):
+    """Phase margin in degrees: 360 (1 - 2 df dt)."""
+    if fck <= 0 or df <= 0 or window_cycles < 0:
+        raise MeasurementError("clock, offset frequency and window must be positive")
+    return 360.0 * (1 - 2 * df * window_cycles / fck)
+
+
+def ambiguity_width(offsets, correct, swing):
+    """Decision ambiguity width: swing less the span of DC offsets that decide correctly.
+
+    The passing span is the contiguous run of correct points around zero offset. Both of its
+    ends must be found inside the sweep.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    correct = np.asarray(correct)
+    if offsets.ndim != 1 or offsets.shape != correct.shape or offsets.size < 3:
+        raise MeasurementError("offsets and results must be records of equal length, three or more")
+    if not np.all(np.isfinite(offsets)) or not (swing > 0 and math.isfinite(swing)):
+        raise MeasurementError("offset or swing is not a finite number")
+    if correct.dtype != bool:
+        raise MeasurementError("results must be true or false")
+    order = np.argsort(offsets, kind="stable")
+    offsets, correct = offsets[order], correct[order]
+    centre = int(np.argmin(np.abs(offsets)))
+    if not correct[centre]:
+        raise MeasurementError("the sampler is wrong at zero offset")
+    low = centre
+    while low > 0 and correct[low - 1]:
+        low -= 1
+    high = centre
+    while high < offsets.size - 1 and correct[high + 1]:
+        high += 1
+    if low == 0 or high == offsets.size - 1:
+        raise MeasurementError("the passing span reaches the end of the sweep")
+    return swing - (offsets[high] - offsets[low])

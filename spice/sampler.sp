@@ -1,0 +1,17 @@
+* sampler: master-slave CML latch, trim DAC and CML-to-CMOS converter
+* The master holds from the rising edge of ckp - ckn, so its clock inputs are crossed.
+* The trim DAC steers its current into the master's outputs.
+
+.subckt sampler dp dn ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vb_latch vdd vss
+Xmaster dp dn ckn ckp master_p master_n vb_latch vdd vss cml_latch
+Xslave master_p master_n ckp ckn slave_p slave_n vb_latch vdd vss cml_latch
+Xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 master_p master_n vb_latch vdd vss trim_dac
+Xconvert slave_p slave_n q vdd vss cml2cmos
+
+* wire loads
+Cw_master_p master_p 0 {0.15f*wire_scale*cap_scale}
+Cw_master_n master_n 0 {0.15f*wire_scale*cap_scale}
+Cw_slave_p slave_p 0 {0.15f*wire_scale*cap_scale}
+Cw_slave_n slave_n 0 {0.15f*wire_scale*cap_scale}
+Cw_q q 0 {2f*wire_scale*cap_scale}
+.ends

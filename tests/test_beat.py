@@ -1,0 +1,164 @@
+"""Beat-frequency window and ambiguity width."""
+import numpy as np
+import pytest
+
+from revolvingphase import beat
+
+FCK = 4e9
+DF = 4e6
+CYCLES = int(round(FCK / (2 * DF)))
+
+
+def sampler_output(setup, hold, beats=2, start_edge=-60e-12, sign=1):
+    """Return the decisions of a sampler that keeps its last output inside its aperture.
+
+    The data is 1010 at FCK/2 + sign DF, so its edges drift past the sampling instant.
+    """
+    bit = 1 / (FCK + sign * 2 * DF)
+    decisions, last = [], 0
+    for k in range(CYCLES * beats):
+        instant = k / FCK
+        position = (instant - start_edge) / bit
+        index = int(np.floor(position))
+        since_edge = (position - index) * bit
+        until_edge = bit - since_edge
+        if since_edge < setup or until_edge < hold:
+            decisions.append(last)
+            continue
+        last = index % 2
+        decisions.append(last)
+    return decisions
+
+
+def test_window_matches_aperture():
+    print("aperture 6 ps, two beats", flush=True)
+    windows = beat.beat_windows(sampler_output(4e-12, 2e-12), CYCLES, 2)
+    for window in windows:
+        assert beat.setup_hold(window, FCK, DF) == pytest.approx(6e-12, abs=0.51e-12)
+
+
+def test_window_either_drift():
+    print("aperture 9 ps, data below FCK/2", flush=True)
+    windows = beat.beat_windows(sampler_output(3e-12, 6e-12, sign=-1, start_edge=60e-12), CYCLES, 2)
+    assert beat.setup_hold(max(windows), FCK, DF) == pytest.approx(9e-12, abs=0.51e-12)
+
+
+def test_ideal_sampler_has_no_window():
+    print("ideal sampler", flush=True)
+    assert beat.beat_windows(sampler_output(0, 0), CYCLES, 2) == [0, 0]
+
+
+def test_figures_from_window():
+    print("20 cycles is 5 ns at 4 GHz", flush=True)
+    assert beat.setup_hold(20, FCK, DF) == pytest.approx(10e-12, rel=1e-9)
+    assert beat.phase_margin(20, FCK, DF) == pytest.approx(360 * (1 - 0.04), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(4e-12, 10e-12), (10e-12, 4e-12)])
+def test_worst_beat_either_order(order):
+    print(f"beats of {order[0] * 1e12:.0f} and {order[1] * 1e12:.0f} ps", flush=True)
+    first = sampler_output(order[0] / 2, order[0] / 2, beats=1)
+    second = sampler_output(order[1] / 2, order[1] / 2, beats=1)
+    windows = beat.beat_windows(first + second, CYCLES, 2)
+    assert beat.setup_hold(max(windows), FCK, DF) == pytest.approx(10e-12, abs=0.51e-12)
+    assert windows.index(max(windows)) == (1 if order[1] > order[0] else 0)
+
+
+def test_undecided_sample_is_a_failure():
+    print("one undecided sample beside the slip", flush=True)
+    bits = sampler_output(0, 0)
+    failure = beat.failed_transitions(bits, 0, CYCLES)[0]
+    bits[failure + 3] = None
+    assert beat.beat_windows(bits, CYCLES, 2)[0] == 4
+
+
+@pytest.mark.parametrize("case", ["short", "garbled", "no slip", "spread", "edge", "even"])
+def test_bad_records_fail(case):
+    print(f"bad record: {case}", flush=True)
+    bits = sampler_output(2e-12, 2e-12)
+    if case == "short":
+        bits = bits[:-1]
+    elif case == "garbled":
+        bits[10] = 0.5
+    elif case == "no slip":
+        bits = [k % 2 for k in range(2 * CYCLES)]
+    elif case == "spread":
+        bits[CYCLES // 2 - 200] = bits[CYCLES // 2 - 201]
+    elif case == "edge":
+        bits = sampler_output(2e-12, 2e-12, start_edge=-3e-12)
+    elif case == "even":
+        failures = beat.failed_transitions(bits, 0, CYCLES)
+        bits[:failures[0]] = [1 - bit for bit in bits[:failures[0]]]
+    with pytest.raises(beat.MeasurementError):
+        beat.beat_windows(bits, CYCLES, 2)
+
+
+def test_sampling_on_rising_edge():
+    print("crossings and samples of a known waveform", flush=True)
+    time = np.linspace(0, 1e-9, 733)
+    edges = np.arange(1, 8) * 125e-12
+    knots = [0.0] + [t for edge in edges for t in (edge - 5e-12, edge + 5e-12)] + [1e-9]
+    levels = [0.0] + [0.7 * (side == (k % 2 == 0)) for k in range(7) for side in (False, True)] + [0.7]
+    wave = np.interp(time, knots, levels)
+    rising = beat.crossing_times(time, wave, 0.35, rising=True)
+    falling = beat.crossing_times(time, wave, 0.35, rising=False)
+    assert rising == pytest.approx([125e-12, 375e-12, 625e-12, 875e-12], abs=0.1e-12)
+    assert falling == pytest.approx([250e-12, 500e-12, 750e-12], abs=0.1e-12)
+    bits = beat.sample_bits(time, wave, [100e-12, 200e-12], 0.2, 0.5)
+    assert bits == [0, 1]
+    assert beat.sample_bits(time, 0.35 + 0 * wave, [100e-12], 0.2, 0.5) == [None]
+
+
+@pytest.mark.parametrize("case", ["outside", "nan", "reversed", "shape"])
+def test_bad_waveforms_fail(case):
+    print(f"bad waveform: {case}", flush=True)
+    time = np.linspace(0, 1e-9, 101)
+    wave = np.zeros_like(time)
+    instants = [0.5e-9]
+    if case == "outside":
+        instants = [1.1e-9]
+    elif case == "nan":
+        wave[5] = np.nan
+    elif case == "reversed":
+        time = time[::-1].copy()
+    elif case == "shape":
+        wave = wave[:-1]
+    with pytest.raises(beat.MeasurementError):
+        beat.sample_bits(time, wave, instants, 0.2, 0.5)
+        beat.crossing_times(time, wave, 0.35)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_ambiguity_width(flip):
+    print(f"passing span -45 to +30 mV, sweep reversed: {flip}", flush=True)
+    offsets = np.arange(-60, 61, 1.0)
+    correct = (offsets >= -45) & (offsets <= 30)
+    if flip:
+        offsets, correct = offsets[::-1], correct[::-1]
+    assert beat.ambiguity_width(offsets, correct, 100.0) == pytest.approx(25.0)
+
+
+def test_ambiguity_uses_span_around_zero():
+    print("a stray pass outside the span", flush=True)
+    offsets = np.arange(-60, 61, 1.0)
+    correct = (np.abs(offsets) <= 40) | (offsets == 55)
+    assert beat.ambiguity_width(offsets, correct, 100.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("case", ["open end", "wrong at zero", "lengths", "not boolean", "nan"])
+def test_bad_sweeps_fail(case):
+    print(f"bad sweep: {case}", flush=True)
+    offsets = np.arange(-60, 61, 1.0)
+    correct = np.abs(offsets) <= 40
+    if case == "open end":
+        correct = offsets >= -40
+    elif case == "wrong at zero":
+        correct = np.abs(offsets) > 5
+    elif case == "lengths":
+        correct = correct[:-1]
+    elif case == "not boolean":
+        correct = correct.astype(float)
+    elif case == "nan":
+        offsets[3] = np.nan
+    with pytest.raises(beat.MeasurementError):
+        beat.ambiguity_width(offsets, correct, 100.0)
