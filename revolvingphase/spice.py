@@ -58,6 +58,16 @@ def corner():
         raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff") from None
 
 
+def homotopy_removed(text):
+    """Return a log without the warnings of a gmin-stepping homotopy that went on to complete.
+
+    On large ASAP7 decks the first Newton attempt reaches singular matrices at BSIM-CMG's
+    internal nodes, and ngspice then steps gmin to a converged operating point. Only the
+    warnings inside a completed stepping are dropped; a stepping that fails prints an error."""
+    return re.sub(r"Note: Starting (dynamic )?gmin stepping.*?Note: (Dynamic )?gmin stepping completed",
+                  "", text, flags=re.DOTALL | re.IGNORECASE)
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode in folder and return the text of its log."""
     folder = Path(folder)
@@ -70,7 +80,7 @@ def run(deck, folder, name):
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}\n{text[-2000:]}{result.stderr[-2000:]}")
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    bad = [line for line in homotopy_removed(text).splitlines() if FAILURE.search(line)]
     if bad:
         raise SimulationError(f"{name}: ngspice reported\n" + "\n".join(bad[:10]))
     return text
