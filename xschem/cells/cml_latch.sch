@@ -80,16 +80,16 @@ T {clock coupling: 20 fF against about 2 fF of gate, 90 % of the ring swing} 152
 C {devices/res.sym} 2100 400 0 0 {name=Rbias_track value="\{20k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 2100 370 0 1 {name=l37 lab=clock_track}
 C {devices/lab_pin.sym} 2100 430 0 1 {name=l38 lab=clock_bias}
-T {gate bias feed: 0.4 ns with the coupling capacitor, so the lane settles within its preamble} 2220 390 0 0 0.2 0.2 {}
+T {gate bias feed: 20k, 0.4 ns with the coupling capacitor, light enough on the ring phase} 2220 390 0 0 0.2 0.2 {}
 C {devices/res.sym} 0 600 0 0 {name=Rbias_hold value="\{20k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=clock_hold}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=clock_bias}
-T {gate bias feed: 0.4 ns with the coupling capacitor, so the lane settles within its preamble} 120 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 700 600 0 0 {name=Rdivider_top value="\{24k*res_scale\}" m=1}
+T {gate bias feed: 20k, 0.4 ns with the coupling capacitor, light enough on the ring phase} 120 590 0 0 0.2 0.2 {}
+C {devices/res.sym} 700 600 0 0 {name=Rdivider_top value="\{6k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 700 570 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l42 lab=clock_bias}
-T {divider: clock gates centred at 0.77 vdd, 7 uA, low impedance for fast settling} 820 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 1400 600 0 0 {name=Rdivider_bottom value="\{80k*res_scale\}" m=1}
+T {divider: clock gates centred at 0.77 vdd, 27 uA, 4.6k source for fast settling} 820 590 0 0 0.2 0.2 {}
+C {devices/res.sym} 1400 600 0 0 {name=Rdivider_bottom value="\{20k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l43 lab=clock_bias}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l44 lab=vss}
-T {divider: clock gates centred at 0.77 vdd, 7 uA, low impedance for fast settling} 1520 590 0 0 0.2 0.2 {}
+T {divider: clock gates centred at 0.77 vdd, 27 uA, 4.6k source for fast settling} 1520 590 0 0 0.2 0.2 {}

@@ -1,0 +1,63 @@
+# revolvingphase
+
+revolvingphase is a 16 Gb/s NRZ receiver slice for the host link between a processor and an accelerator
+card. It is drawn at transistor level on the ASAP7 FinFET predictive models and runs from 0.7 V ±5 %
+between −40 and 125 °C. A two-stage CML CTLE feeds eight CML master-slave samplers at quarter rate, four
+for data and four for edges. A four-stage differential ring gives the eight 4 GHz sampling phases, and an
+Alexander phase detector steers the ring's proportional path. The same ring, run a few MHz away from the
+data rate, lets the lane measure its own samplers by the beat-frequency method.
+
+```
+ bench TX 800 mVppd, 50 ohm, 20 ps --> channel (RLGC ladder, 14 dB at 8 GHz, 150 fF pad each end)
+      | rxp rxn
+ rx_term (50 ohm to 0.7 vdd) -> ctle_stage1 -> ctle_stage2 -+-> 4 data samplers on ph0 ph2 ph4 ph6 -+
+                                                            +-> 4 edge samplers on ph1 ph3 ph5 ph7 -+ cml2cmos
+                                                                                                    v
+   ring: 4 stages, 8 phases <-- up/dn <-- alexander_pd <-- aligner (c6, then c2) --> demux 1:4 x 8
+   band[2:0] dac[7:0]                                       divider /4 on c2 -->  data[15:0] edge[15:0] clk1g
+```
+
+The channel, the bench transmitter and the reference current belong to the testbenches, not to the IP.
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from ngspice on the schematics (leaf cells from xschem, levels above in SPICE), with
+ideal resistors and capacitors carrying their corner spread, 0.15 fF on every local net and the estimated
+global wire loads. No layout exists, so no figure is from an extracted layout. The transistor lane runs
+one 127-bit PRBS7 period after 160 UI of 1010 preamble, at +300 ppm, with no noise and no mismatch: a run
+of that length proves no low error rate, and its bit count is given with each result.
+
+The rows that are not met yet, and the parts of the specification that are not built yet, are listed with
+their reasons in `signoff/pending`, which the test command prints.
+
+## Tools
+
+You need these on the machine: ngspice 45 with the BSIM-CMG OSDI library of the ASAP7 kit (`$PDK_ROOT`),
+xschem, Python 3.11 with the packages of `requirements.txt`, GNU make, and `signoff`, the sign-off
+command that judges the project against its locked limits. Only a last line of `SIGNOFF PASS` from
+`signoff` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make netlists` | netlists every xschem leaf cell into `build/netlist/`, adding the local wire loads |
+| `make lane` | runs the whole transistor lane at the typical corner through `signoff sim` |
+| `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
+
+`make test` is the test command that CI runs (`.ci/run` installs the packages first).
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells and the two ASAP7 FinFET symbols |
+| `spice/` | levels above the leaves, and the generated channel decks |
+| `benches/` | testbenches, one script a bench |
+| `revolvingphase/` | measurement code shared by the benches |
+| `tools/` | netlister and channel generator |
+| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
+| `doc/` | design review, design notes and plots |
+| `tests/` | unit tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
