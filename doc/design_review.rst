@@ -77,3 +77,33 @@ or part stands in ``signoff/pending``.
      - moderate
      - Mirrors sized for under 3 % at 3 sigma.
      - None yet. The seeded ring sweep is not built.
+
+A second reading of the plan raised two more cases. Both held for the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With eight bands over 1 GHz and a DAC span of 1.3 band steps, the kept band can leave the DAC only
+       0.15 of a step (about 0.45 %) from its end. A lane that locks cold and warms towards 125 C drifts by
+       more than that at fixed codes, and TRACK has no way back to BAND.
+     - serious
+     - The DAC span must cover one band step plus twice the ring's drift over temperature and supply at
+       fixed codes, and the DAC code saturates at its ends.
+     - Still open. The ring bench does not yet measure the drift at fixed codes, and the logic is not built.
+       Both are listed in ``signoff/pending``.
+   * - S2
+     - The ring is not limited at the top. Its fastest code runs at 5.0 to 5.1 GHz at tt, ss_cold and
+       ff_cold, so clk1g reaches about 1.27 GHz during band search, while the logic is timed at 1 GHz. A
+       missed count reads as a slow ring and the search never locks.
+     - serious
+     - The ring bench prints the highest frequency of any code at each corner (``max_freq_ghz``). The divider
+       was simulated at 5 GHz at ff_cold and at 4.6 GHz at ss_hot and ss_cold, and divides correctly.
+     - The ring bench's ``max_freq_ghz``. Not yet covered: the divider at 5.1 GHz at ss_cold, and the
+       logic's timing at the highest clk1g, because the logic and its flow are not built. Both are listed.

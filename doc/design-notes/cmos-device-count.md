@@ -1,0 +1,11 @@
+# Lane too slow to simulate
+
+The first transistor lane held about 3,160 FinFETs, 2,450 of them in the CMOS aligner, phase detector,
+divider and demultiplexers, and ngspice needed about 190 CPU seconds for each nanosecond of lane. The 22 ns
+lane run would have taken over an hour at each corner. ngspice's time per step is set by the BSIM-CMG
+device evaluations, so the static master-slave flops (24 devices each) and the 32 load muxes of the
+demultiplexers were the main cost.
+
+The flops are now 11-device true-single-phase-clock flops, four gated load clocks replace the 32 muxes, and
+the output registers are static latches, which brings the CMOS blocks to 738 devices. An 8 ns run of those
+blocks alone fell from 1,077 to 186 CPU seconds at tt. The lane deck also uses KLU and a 2.5 ps maximum step.
