@@ -91,7 +91,9 @@ Vdiv_rst div_rst 0 pwl(0 {{vdd}} {DIVIDER_RESET:.3e} {{vdd}} {DIVIDER_RESET + 20
 
 {ring_bench.START_STATE.replace("v(ph", "v(xlane.ph")}
 
-.options method=gear klu
+* A 10 Gohm shunt on every node keeps the TSPC flops' dynamic nodes defined at the operating point,
+* where the clocks stand still; it is far above any leakage path of the devices.
+.options method=gear klu rshunt=1e10
 .tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
