@@ -59,12 +59,14 @@ def corner():
 
 
 def homotopy_removed(text):
-    """Return a log without the warnings of a gmin-stepping homotopy that went on to complete.
+    """Return a log without the warnings of an operating-point homotopy that went on to complete.
 
     On large ASAP7 decks the first Newton attempt reaches singular matrices at BSIM-CMG's
-    internal nodes, and ngspice then steps gmin to a converged operating point. Only the
-    warnings inside a completed stepping are dropped; a stepping that fails prints an error."""
-    return re.sub(r"Note: Starting (dynamic )?gmin stepping.*?Note: (Dynamic )?gmin stepping completed",
+    internal nodes, and ngspice then steps gmin, or failing that the sources, to a converged
+    operating point. Only the warnings of a stepping sequence that ends in a completed step are
+    dropped; a sequence that fails ends in an error line, which stays."""
+    return re.sub(r"Note: Starting (dynamic |true )?gmin stepping.*?"
+                  r"Note: (dynamic gmin|true gmin|gmin|source) stepping completed",
                   "", text, flags=re.DOTALL | re.IGNORECASE)
 
 

@@ -1,0 +1,74 @@
+"""Tests of the ngspice runner's log checks and readers."""
+import numpy as np
+import pytest
+
+from revolvingphase import spice
+
+STEPPED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node x.a
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+No. of Data Rows : 10
+"""
+
+
+def failures(text):
+    return [line for line in spice.homotopy_removed(text).splitlines() if spice.FAILURE.search(line)]
+
+
+def test_completed_stepping_is_accepted():
+    print("completed source stepping after failed gmin stepping", flush=True)
+    assert failures(STEPPED) == []
+
+
+def test_failed_stepping_is_kept():
+    text = STEPPED.replace("Note: Source stepping completed", "Warning: source stepping failed\n"
+                           "Error: The operating point could not be simulated successfully.")
+    assert any("singular matrix" in line for line in failures(text))
+    assert any("Error" in line for line in failures(text))
+
+
+def test_singular_matrix_outside_stepping_fails():
+    assert failures("Warning: singular matrix:  check node x.b\n")
+
+
+def test_warning_after_completed_stepping_still_fails():
+    assert failures(STEPPED + "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def write(path, rows):
+    np.savetxt(path, np.array(rows))
+    return path
+
+
+def test_read_table_columns_and_stop(tmp_path):
+    path = write(tmp_path / "a.data", [[0, 1, 0, 5], [1e-9, 2, 1e-9, 6], [2e-9, 3, 2e-9, 7]])
+    table = spice.read_table(path, ["a", "b"], stop=2e-9)
+    assert table["b"].tolist() == [5, 6, 7]
+    assert table["a"].tolist() == [1, 2, 3]
+
+
+def test_read_table_short_run_fails(tmp_path):
+    path = write(tmp_path / "a.data", [[0, 1], [1e-9, 2]])
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["a"], stop=2e-9)
+
+
+def test_read_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "none.data", ["a"])
+    path = write(tmp_path / "b.data", [[0, 1, 0], [1e-9, 2, 1e-9]])
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["a", "b"])
+    (tmp_path / "c.data").write_text("0 x\n1 y\n")
+    with pytest.raises(ValueError):
+        spice.read_table(tmp_path / "c.data", ["a"])
+
+
+def test_measures_missing_fails():
+    assert spice.measures("tdelay = 1.5e-11\n", ["tdelay"]) == {"tdelay": 1.5e-11}
+    with pytest.raises(spice.SimulationError):
+        spice.measures("other = 1\n", ["tdelay"])
