@@ -63,9 +63,10 @@ def homotopy_removed(text):
 
     On large ASAP7 decks the first Newton attempt reaches singular matrices at BSIM-CMG's
     internal nodes, and ngspice then steps gmin, or failing that the sources, to a converged
-    operating point. Only the warnings of a stepping sequence that ends in a completed step are
-    dropped; a sequence that fails ends in an error line, which stays."""
-    return re.sub(r"Note: Starting (dynamic |true )?gmin stepping.*?"
+    operating point. Only the warnings of a stepping sequence that ends in a completed step, and
+    the one warning of the Newton attempt that started it, are dropped; a sequence that fails ends
+    in an error line, which stays."""
+    return re.sub(r"(Warning: singular matrix:[^\n]*\s*)?Note: Starting (dynamic |true )?gmin stepping.*?"
                   r"Note: (dynamic gmin|true gmin|gmin|source) stepping completed",
                   "", text, flags=re.DOTALL | re.IGNORECASE)
 

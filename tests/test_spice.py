@@ -4,7 +4,9 @@ import pytest
 
 from revolvingphase import spice
 
-STEPPED = """Note: Starting dynamic gmin stepping
+STEPPED = """Warning: singular matrix:  check node n.x.n2#t
+
+Note: Starting dynamic gmin stepping
 Warning: singular matrix:  check node x.a
 Warning: Dynamic gmin stepping failed
 Note: Starting true gmin stepping

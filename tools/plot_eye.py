@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Plot the lane's eye at the sampler inputs from a lane run's data file."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from revolvingphase import eye, spice, transmitter  # noqa: E402
+import lane  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", help="lane.data of the long lane run")
+    parser.add_argument("--vdd", type=float, default=0.70)
+    parser.add_argument("--run", required=True, help="words naming the run, for the title")
+    parser.add_argument("--out", default="doc/plots/eye_tt.png")
+    args = parser.parse_args()
+
+    # Rebuild the bits sent and read the waveform
+    tx = transmitter.transmit(0.7 * args.vdd, ppm=lane.PPM, flush_bits=lane.FLUSH_BITS)
+    stop = tx.stop + 1e-9
+    table = spice.read_table(args.data, lane.COLUMNS, stop=stop)
+    first, count = tx.prbs_first, tx.prbs_count
+    bits, starts = tx.bits[first:first + count], tx.starts[first:first + count]
+    differential = table["outp"] - table["outn"]
+    opening = eye.measure(table["time"], differential, bits, starts, tx.ui)
+    print(f"eye: {opening.height * 1e3:.1f} mV, {opening.width_ui:.3f} UI", flush=True)
+
+    # Fold two UI around each bit
+    origin, values = eye.resample(table["time"], differential)
+    grid = np.arange(-0.5 * tx.ui, 1.5 * tx.ui, eye.FINEST_STEP)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for start in starts:
+        times = start + opening.delay + grid
+        axes.plot(grid / tx.ui, 1e3 * np.interp(times, origin + eye.FINEST_STEP * np.arange(values.size), values),
+                  color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("differential (mV)")
+    axes.set_title(f"eye at the sampler inputs: {opening.height * 1e3:.0f} mV, {opening.width_ui:.2f} UI\n{args.run}",
+                   fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(args.out)
+    print(f"wrote {args.out}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
