@@ -36,7 +36,7 @@ def main():
     # Fold two UI around each bit
     origin, values = eye.resample(table["time"], differential)
     grid = np.arange(-0.5 * tx.ui, 1.5 * tx.ui, eye.FINEST_STEP)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     for start in starts:
         times = start + opening.delay + grid
         axes.plot(grid / tx.ui, 1e3 * np.interp(times, origin + eye.FINEST_STEP * np.arange(values.size), values),
