@@ -99,11 +99,11 @@ A second reading of the plan raised two more cases. Both held for the plan as it
      - Still open. The ring bench does not yet measure the drift at fixed codes, and the logic is not built.
        Both are listed in ``signoff/pending``.
    * - S2
-     - The ring is not limited at the top. Its fastest code runs at 5.0 to 5.1 GHz at tt, ss_cold and
-       ff_cold, so clk1g reaches about 1.27 GHz during band search, while the logic is timed at 1 GHz. A
+     - The ring is not limited at the top. Its fastest code runs at 5.2 to 5.45 GHz at tt, ss_cold and
+       ff_cold, so clk1g reaches about 1.36 GHz during band search, while the logic is timed at 1 GHz. A
        missed count reads as a slow ring and the search never locks.
      - serious
      - The ring bench prints the highest frequency of any code at each corner (``max_freq_ghz``). The divider
        was simulated at 5 GHz at ff_cold and at 4.6 GHz at ss_hot and ss_cold, and divides correctly.
-     - The ring bench's ``max_freq_ghz``. Not yet covered: the divider at 5.1 GHz at ss_cold, and the
+     - The ring bench's ``max_freq_ghz``. Not yet covered: the divider at 5.28 GHz at ss_cold and 5.45 GHz at ff_cold, and the
        logic's timing at the highest clk1g, because the logic and its flow are not built. Both are listed.

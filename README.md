@@ -21,7 +21,31 @@ The channel, the bench transmitter and the reference current belong to the testb
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `make test` run on the change that added the lane (signoff's
+`build/signoff/revolvingphase/spec/values.csv`), on the schematics. Limits are the specification's.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, bits compared (whole transistor lane) | 0 errors, 127 bits | 0 in 177 | 0 in 177 | 0 in 178 | 6 in 178 | met at tt, ss_hot, ss_cold; missed at ff_cold |
+| eye height at the sampler inputs | at least 50 mV at ss | 212 mV | 216 mV | 280 mV | 152 mV | met |
+| eye width at the sampler inputs | at least 0.40 UI at ss | 0.84 UI | 0.85 UI | 0.86 UI | 0.82 UI | met |
+| eye with doubled wire loads | 50 mV, 0.40 UI at ss | | not run | not run | | missed: the ring cannot reach 4 GHz |
+| energy of the lane | at most 2.5 pJ/bit at tt | 0.78 pJ/bit | 0.61 | 0.62 | 0.99 | met |
+| setup plus hold, beat method, 100 mVppd | at most 10 ps at ss | | 2.0 ps | 1.0 ps | | met (also with doubled wire loads) |
+| ambiguity width, 100 mVppd | reported | | 5.5 mV | 3.5 mV | | |
+| ring bands, lowest frequency | at most 3.6 GHz | 3.51 GHz | 3.08 GHz | 3.48 GHz | 3.73 GHz | missed at ff_cold |
+| ring bands, highest frequency | at least 4.4 GHz | 5.22 GHz | 4.74 GHz | 5.27 GHz | 5.43 GHz | met |
+| smallest overlap of adjacent bands | at least 1 MHz | 123 MHz | 70 MHz | 27 MHz | 231 MHz | met |
+| channel loss at 8 GHz, pads included | 14.0 to 14.5 dB | 14.25 dB | | | | met (bench model) |
+| 17 dB channel loss at 8 GHz | 17.0 to 17.5 dB | 17.25 dB | | | | met (bench model) |
+
+The sampler's noiseless beat run resolves its error window to one 0.5 ps step of the beat, so its setup
+plus hold is the deterministic part of the aperture only. The lane's eye is measured on the differential
+CTLE output, folded at the transmitter's UI over the PRBS period. The offset, acquisition, timing margin,
+model agreement, logic and flow rows have no bench yet.
+
+![Eye at the sampler inputs, tt](doc/plots/eye_tt.png)
+![Channel loss](doc/plots/channel_loss.png)
 
 Every figure comes from ngspice on the schematics (leaf cells from xschem, levels above in SPICE), with
 ideal resistors and capacitors carrying their corner spread, 0.15 fF on every local net and the estimated
