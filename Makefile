@@ -1,4 +1,5 @@
 # revolvingphase build and test
+SHELL := bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
@@ -18,8 +19,14 @@ lane: netlists
 unit:
 	$(PYTHON) -m pytest -v tests
 
+# repeat signoff's verdict and its failures that are not pending below the pending list
 signoff: netlists
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	mkdir -p build
+	set -o pipefail; $(SIGNOFF) run $(CONFIG) | tee build/signoff.log; status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	echo "== signoff items not passed and not pending, and the verdict"; \
+	grep -E "^(FAIL|OPEN|ERROR) |^ +(fail|error) |^ +and [0-9]+ more|^SIGNOFF" build/signoff.log | grep -v "\[open:"; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -20,10 +20,10 @@ PPM = 300.0
 TARGET_HZ = 4e9 * (1 + PPM * 1e-6)
 TOLERANCE = 0.002
 CODE_TRIES = 3
-FLUSH_BITS = 64
+FLUSH_BITS = 32
 PEAK_CODE = (0, 1)
-PRECHECK_STOP = 5e-9
-PRECHECK_FROM = 3.5e-9
+PRECHECK_STOP = 4e-9
+PRECHECK_FROM = 2.8e-9
 DIVIDER_RESET = 1e-9
 STEP = "1p"
 MAX_STEP = "2.5p"
@@ -139,6 +139,11 @@ def choose_codes(corner, folder):
     slope = (table[band][255] - table[band][0]) / 255
     codes = {"band": band, "dac": dac, "trim": {name: 0 for name in SAMPLERS}}
     log(f"lane: ring table gives band {band} dac {dac}, {predicted / 1e9:.5f} GHz for {TARGET_HZ / 1e9:.5f} GHz")
+
+    # Stop here when the band cannot reach the target, before any lane run
+    if abs(predicted / TARGET_HZ - 1) > TOLERANCE:
+        raise spice.SimulationError(f"band {band} reaches only {predicted / 1e9:.4f} GHz at DAC {dac} with the "
+                                    f"lane's load, so the ring cannot run at {TARGET_HZ / 1e9:.4f} GHz here")
 
     # Correct the DAC on the lane's own ring, a fixed number of tries
     for attempt in range(1, CODE_TRIES + 1):

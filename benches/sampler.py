@@ -13,16 +13,24 @@ from revolvingphase import beat, spice  # noqa: E402
 
 FCK = 4e9
 DF = 4e6
-BEATS = 2
 CYCLES_PER_BEAT = int(round(FCK / (2 * DF)))
+RECORD_CYCLES = 96
 SETTLE_CYCLES = 8
+QUIET_FROM = 4
+RAMP_START = 12
 SWING = 0.100
 EDGE = 20e-12
-CLOCK_COMMON = 0.50
-CLOCK_SWING = 0.30
+CLOCK_COMMON = "vdd-0.125"
+CLOCK_AMPLITUDE = 0.11
 CLOCK_DELAY = 100e-12
-SAMPLE_AFTER_EDGE = 150e-12
-RAMP_CYCLES = 120
+SAMPLE_AFTER_EDGE = 200e-12
+RACE_SWING = 0.600
+RACE_DF = 40e6
+RACE_CYCLES = 24
+RACE_START = 20e-12
+RAMP_JUMP_CYCLES = 4
+RAMP_CYCLES = 50
+RAMP_FROM = 0.035
 RAMP_END = 0.060
 STEP = "1p"
 # Hold the step at 1 ps: with 2 ps the ff_cold beat stops with a time step too small
@@ -38,15 +46,16 @@ def clock_edge(k):
     return CLOCK_DELAY + EDGE / 2 + k * period()
 
 
-def deck(title, data_bit, data_delay, offset_ramp, stop):
+def deck(title, data_bit, data_delay, offset_ramp, stop, falling=False, swing=SWING):
     """Return a deck of one sampler on bench clock and data, loaded as in the lane."""
     vcm = "vdd-0.15"
-    low, high = CLOCK_COMMON - CLOCK_SWING / 2, CLOCK_COMMON + CLOCK_SWING / 2
+    data_low, data_high = f"{{{vcm}-{swing / 4}}}", f"{{{vcm}+{swing / 4}}}"
+    first, second = (data_high, data_low) if falling else (data_low, data_high)
     ramps = {"p": "0", "n": "0"}
     if offset_ramp:
-        start, end, differential = offset_ramp
-        for side, half in (("p", differential / 2), ("n", -differential / 2)):
-            ramps[side] = f"PWL(0 0 {start:.6e} 0 {end:.6e} {half:.6f})"
+        for side, sign in (("p", 0.5), ("n", -0.5)):
+            points = " ".join(f"{time:.6e} {sign * volts:.6f}" for time, volts in offset_ramp)
+            ramps[side] = f"PWL(0 0 {points})"
     return f"""* {title}
 {spice.corner_includes()}
 {spice.level("sampler.sp")}
@@ -59,17 +68,17 @@ Xbias iref vb_ctle vb_latch vb_ring vdd 0 bias
 Cvb_ctle vb_ctle 0 {{20f*wire_scale*cap_scale}}
 Cvb_ring vb_ring 0 {{20f*wire_scale*cap_scale}}
 
-* clock, 50 ohm a side
-Vclock_p clock_source_p 0 PULSE({low} {high} {CLOCK_DELAY:.6e} {EDGE:.3e} {EDGE:.3e} {period() / 2 - EDGE:.6e} {period():.6e})
-Vclock_n clock_source_n 0 PULSE({high} {low} {CLOCK_DELAY:.6e} {EDGE:.3e} {EDGE:.3e} {period() / 2 - EDGE:.6e} {period():.6e})
+* clock shaped like a ring phase pair, a sine of 0.11 V a side, 50 ohm a side
+Vclock_p clock_source_p 0 SIN({{{CLOCK_COMMON}}} {CLOCK_AMPLITUDE} {FCK:.6e} {clock_edge(0):.6e})
+Vclock_n clock_source_n 0 SIN({{{CLOCK_COMMON}}} {-CLOCK_AMPLITUDE} {FCK:.6e} {clock_edge(0):.6e})
 Rclock_p clock_source_p ckp 50
 Rclock_n clock_source_n ckn 50
 Cwire_ckp ckp 0 {{5f*wire_scale*cap_scale}}
 Cwire_ckn ckn 0 {{5f*wire_scale*cap_scale}}
 
 * data 1010, 50 ohm a side, with an optional DC offset in series
-Vdata_p data_source_p data_offset_p PULSE({{{vcm}-{SWING / 4}}} {{{vcm}+{SWING / 4}}} {data_delay:.6e} {EDGE:.3e} {EDGE:.3e} {data_bit - EDGE:.6e} {2 * data_bit:.6e})
-Vdata_n data_source_n data_offset_n PULSE({{{vcm}+{SWING / 4}}} {{{vcm}-{SWING / 4}}} {data_delay:.6e} {EDGE:.3e} {EDGE:.3e} {data_bit - EDGE:.6e} {2 * data_bit:.6e})
+Vdata_p data_source_p data_offset_p PULSE({first} {second} {data_delay:.6e} {EDGE:.3e} {EDGE:.3e} {data_bit - EDGE:.6e} {2 * data_bit:.6e})
+Vdata_n data_source_n data_offset_n PULSE({second} {first} {data_delay:.6e} {EDGE:.3e} {EDGE:.3e} {data_bit - EDGE:.6e} {2 * data_bit:.6e})
 Voffset_p data_offset_p 0 {ramps['p']}
 Voffset_n data_offset_n 0 {ramps['n']}
 Rdata_p data_source_p dp 50
@@ -104,31 +113,59 @@ wrdata {title}.txt v(q) v(ckp) v(ckn) v(xsampler.master_p) v(xsampler.master_n) 
 COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd"]
 
 
-def run_beat(folder):
-    """Simulate two beats of 1010 at FCK/2 + DF and return the table."""
+def run_beat(folder, falling):
+    """Simulate the part of a beat around one passing of a data edge, and return the table.
+
+    The data is 1010 at FCK/2 + DF, placed so that its edge meets the clock edge in the middle
+    of the record. The next passing, half a beat of 125 ns later, is the opposite data edge, so
+    the falling record stands for it with the pattern inverted."""
     bit = 1 / (FCK + 2 * DF)
-    middle = SETTLE_CYCLES + CYCLES_PER_BEAT // 2
-    # Put the data edge on the clock edge in the middle of the first beat
+    middle = SETTLE_CYCLES + RECORD_CYCLES // 2
     delay = clock_edge(middle) - EDGE / 2 - middle * bit
     delay -= np.floor(delay / (2 * bit)) * 2 * bit
-    stop = clock_edge(SETTLE_CYCLES + BEATS * CYCLES_PER_BEAT) + 0.5 * period()
-    text = deck("beat", bit, delay, None, stop)
-    spice.run(text, folder, "beat")
-    return spice.read_table(Path(folder) / "beat.txt", COLUMNS, stop)
+    stop = clock_edge(SETTLE_CYCLES + RECORD_CYCLES) + 0.5 * period()
+    name = "beat_falling" if falling else "beat_rising"
+    spice.run(deck(name, bit, delay, None, stop, falling), folder, name)
+    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
+
+
+def run_race(folder, falling):
+    """Simulate a large 1010 whose edges slide through the falling clock crossing, and return the table.
+
+    The data runs RACE_DF above FCK/2, so each cycle its edge comes 5 ps earlier, from RACE_START
+    after the falling crossing to 100 ps before it. The sampling instant stays 25 ps or more from an
+    edge, so every decision must alternate. A master that opens before the slave closes lets the next
+    bit through, which shows as a failed transition here."""
+    bit = 1 / (FCK + 2 * RACE_DF)
+    crossing = clock_edge(SETTLE_CYCLES) + period() / 2 + RACE_START
+    delay = crossing - EDGE / 2 - SETTLE_CYCLES * bit
+    delay -= np.floor(delay / (2 * bit)) * 2 * bit
+    stop = clock_edge(SETTLE_CYCLES + RACE_CYCLES) + 0.5 * period()
+    name = "race_falling" if falling else "race_rising"
+    spice.run(deck(name, bit, delay, None, stop, falling, RACE_SWING), folder, name)
+    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
+
+
+def ramp_points(sign):
+    """Return the (time, volts) corners of the differential offset: zero, a jump, then a slow ramp.
+
+    The sampler decides far from its threshold below RAMP_FROM, so that span is crossed in a few
+    cycles, and the ramp slows to 0.5 mV a cycle where the decisions start to fail."""
+    start = clock_edge(RAMP_START)
+    jumped = clock_edge(RAMP_START + RAMP_JUMP_CYCLES)
+    end = clock_edge(RAMP_START + RAMP_JUMP_CYCLES + RAMP_CYCLES)
+    return [(start, 0.0), (jumped, sign * RAMP_FROM), (end, sign * RAMP_END)]
 
 
 def run_ramp(folder, sign):
     """Simulate 1010 at FCK/2, data edges midway between clock edges, with a DC offset ramp."""
     bit = period()
     delay = clock_edge(0) + bit / 2 - EDGE / 2
-    start = clock_edge(SETTLE_CYCLES)
-    end = clock_edge(SETTLE_CYCLES + RAMP_CYCLES)
-    stop = end + period()
+    points = ramp_points(1 if sign == "positive" else -1)
+    stop = points[-1][0] + period()
     name = f"ramp_{sign}"
-    differential = RAMP_END if sign == "positive" else -RAMP_END
-    text = deck(name, bit, delay, (start, end, differential), stop)
-    spice.run(text, folder, name)
-    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop), start, end
+    spice.run(deck(name, bit, delay, points, stop), folder, name)
+    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop), points
 
 
 def decisions(table, first, count, vdd):
@@ -136,22 +173,19 @@ def decisions(table, first, count, vdd):
     return beat.sample_bits(table["time"], table["q"], instants, 0.3 * vdd, 0.7 * vdd)
 
 
-def clock_to_q(table, vdd, skip):
-    """Return the delays from each clock edge to the next q crossing, outside the given cycles."""
+def clock_to_q(table, vdd, cycles):
+    """Return the delays from the clock edges of the given cycles to the next q crossing."""
     crossings = np.sort(np.concatenate([
         beat.crossing_times(table["time"], table["q"], vdd / 2, rising=True),
         beat.crossing_times(table["time"], table["q"], vdd / 2, rising=False)]))
-    delays, considered = [], 0
-    for k in range(SETTLE_CYCLES, SETTLE_CYCLES + BEATS * CYCLES_PER_BEAT):
-        if k in skip:
-            continue
-        considered += 1
+    delays = []
+    for k in cycles:
         edge = clock_edge(k)
         after = crossings[(crossings > edge) & (crossings < edge + period())]
         if after.size:
             delays.append(after[0] - edge)
-    if considered == 0 or len(delays) < considered:
-        raise beat.MeasurementError(f"q toggled in {len(delays)} of {considered} cycles outside the windows")
+    if len(delays) < len(cycles):
+        raise beat.MeasurementError(f"q toggled in {len(delays)} of {len(cycles)} cycles at zero offset")
     return np.array(delays)
 
 
@@ -162,44 +196,59 @@ def main():
     print(f"sampler bench at {corner['name']}: vdd {vdd} V, {corner['temp']} C", flush=True)
     print("bias from the bias cell, 50 uA into iref; trim code 0", flush=True)
 
-    # Run the beat and both offset ramps, two at a time
-    print(f"running {BEATS} beats of {CYCLES_PER_BEAT} cycles and two DC offset ramps", flush=True)
+    # Run both edge passings, both race sweeps and both offset ramps, two at a time
+    print(f"running {RECORD_CYCLES} cycles around each of the two data-edge passings of a beat "
+          f"({CYCLES_PER_BEAT} cycles each), two race sweeps at {RACE_SWING * 1e3:.0f} mVppd and two DC offset "
+          f"ramps", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        beat_job = pool.submit(run_beat, folder)
+        beat_jobs = [pool.submit(run_beat, folder, falling) for falling in (False, True)]
+        race_jobs = [pool.submit(run_race, folder, falling) for falling in (False, True)]
         ramp_jobs = [pool.submit(run_ramp, folder, sign) for sign in ("positive", "negative")]
-        table = beat_job.result()
-        print("beat run reached its stop time", flush=True)
+        tables = [job.result() for job in beat_jobs]
+        print("both beat records reached their stop time", flush=True)
+        races = [job.result() for job in race_jobs]
+        print("both race sweeps reached their stop time", flush=True)
         ramps = [job.result() for job in ramp_jobs]
         print("offset ramps reached their stop time", flush=True)
 
-    # Find the error window of each beat
-    bits = decisions(table, SETTLE_CYCLES, BEATS * CYCLES_PER_BEAT, vdd)
-    windows = beat.beat_windows(bits, CYCLES_PER_BEAT, BEATS)
-    for index, window in enumerate(windows):
-        print(f"beat {index}: window {window} cycles, {window / FCK * 1e9:.2f} ns", flush=True)
+    # Count decisions lost to a race through both latches
+    race_failures = 0
+    for table in races:
+        bits = decisions(table, SETTLE_CYCLES, RACE_CYCLES, vdd)
+        race_failures += len(beat.failed_transitions(bits, 0, len(bits)))
+    print(f"race_cycles = {race_failures}", flush=True)
+    if race_failures:
+        raise beat.MeasurementError(f"{race_failures} decisions changed after the falling clock crossing, "
+                                    "so master and slave are open together")
+
+    # Find the error window of each passing
+    records = [decisions(table, SETTLE_CYCLES, RECORD_CYCLES, vdd) for table in tables]
+    windows = beat.beat_windows(records[0] + records[1], RECORD_CYCLES, 2)
+    for name, window in zip(("rising", "falling"), windows):
+        print(f"{name} data edge: window {window} cycles, {window / FCK * 1e9:.2f} ns", flush=True)
     worst = max(windows)
 
-    # Time clock to q and the master swing away from the windows
-    failures = beat.failed_transitions(bits, 0, len(bits))
-    skip = {SETTLE_CYCLES + k + shift for k in failures for shift in range(-20, 21)}
-    delays = clock_to_q(table, vdd, skip)
-    instants = [clock_edge(k) + 0.4 * period() for k in range(SETTLE_CYCLES, SETTLE_CYCLES + BEATS * CYCLES_PER_BEAT)
-                if k not in skip]
-    held = np.abs(np.interp(instants, table["time"], table["master_p"] - table["master_n"]))
-    span = (table["time"] > clock_edge(SETTLE_CYCLES)) & (table["time"] < clock_edge(SETTLE_CYCLES + 400))
+    # Time clock to q, master swing and current at zero offset, data edges midway between clock edges
+    quiet = range(QUIET_FROM, RAMP_START)
+    delays = np.concatenate([clock_to_q(ramp, vdd, quiet) for ramp, _ in ramps])
+    instants = [clock_edge(k) + 0.4 * period() for k in quiet]
+    held = np.concatenate([np.abs(np.interp(instants, ramp["time"], ramp["master_p"] - ramp["master_n"]))
+                           for ramp, _ in ramps])
+    table = ramps[0][0]
+    span = (table["time"] > clock_edge(QUIET_FROM)) & (table["time"] < clock_edge(RAMP_START))
     current = -np.trapezoid(table["idd"][span], table["time"][span]) / np.ptp(table["time"][span])
 
     # Read each ramp as offset against correct transition
     # The ambiguity width is taken as in "30 Gb/s InP HBT master-slave D flip-flops", section 2: the
-    # data swing less the span of DC offsets over which the output still alternates correctly. The
-    # offset is swept as a slow ramp from zero outward on each side, 0.5 mV a cycle.
+    # data swing less the span of DC offsets over which the output still alternates correctly.
     offsets, correct = [], []
-    for (ramp, start, end), sign in zip(ramps, (1, -1)):
-        count = RAMP_CYCLES + 1
-        ramp_bits = decisions(ramp, SETTLE_CYCLES - 1, count + 1, vdd)
+    for ramp, points in ramps:
+        count = RAMP_JUMP_CYCLES + RAMP_CYCLES + 1
+        ramp_bits = decisions(ramp, RAMP_START - 1, count + 1, vdd)
+        times, volts = zip(*points)
         for k in range(1, count + 1):
-            instant = clock_edge(SETTLE_CYCLES - 1 + k)
-            offsets.append(sign * RAMP_END * np.clip((instant - start) / (end - start), 0, 1) * 1e3)
+            instant = clock_edge(RAMP_START - 1 + k)
+            offsets.append(float(np.interp(instant, times, volts)) * 1e3)
             decided = ramp_bits[k] is not None and ramp_bits[k - 1] is not None
             correct.append(decided and ramp_bits[k] != ramp_bits[k - 1])
     ambiguity = beat.ambiguity_width(offsets, np.array(correct, dtype=bool), SWING * 1e3)

@@ -70,8 +70,10 @@ or part stands in ``signoff/pending``.
    * - R9
      - The CI time was undercounted at about 180 CPU minutes.
      - moderate
-     - The lane runs one acquisition, and the plan states the counts.
-     - CI's log of each bench's time.
+     - The lane runs one acquisition, and the plan states the counts. The sampler bench simulates only
+       the part of each beat around the two passings of a data edge, and the lane stops before any lane
+       run when its ring table cannot reach the target.
+     - Every bench prints the CPU time of each ngspice run in its log.
    * - R10
      - Mismatch in the ring's mirrors moves its frequency, which the nominal ring bench never sees.
      - moderate

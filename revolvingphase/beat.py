@@ -60,38 +60,39 @@ def failed_transitions(bits, start, stop):
             if bits[k] is None or bits[k - 1] is None or bits[k] == bits[k - 1]]
 
 
-def beat_windows(bits, cycles_per_beat, beats):
-    """Return the error window of each beat, in clock cycles.
+def beat_windows(bits, cycles_per_record, records):
+    """Return the error window of each record, in clock cycles.
 
     A 1010 pattern at fCK/2 + df makes the sampler's output alternate, and once a beat the
-    data edge passes the sampling instant and the alternation slips by one bit. The window is
-    the span from the first to the last failed transition in the beat, so an ideal sampler,
-    which fails exactly one transition, gives zero.
+    data edge passes the sampling instant and the alternation slips by one bit. Each record holds
+    one such passing: a whole beat, or the part of a beat around it. The window is the span from
+    the first to the last failed transition in the record, so an ideal sampler, which fails
+    exactly one transition, gives zero.
     """
-    if cycles_per_beat < 16 or beats < 1:
-        raise MeasurementError("a beat needs at least 16 cycles and the record at least one beat")
+    if cycles_per_record < 16 or records < 1:
+        raise MeasurementError("a record needs at least 16 cycles, and there must be one record or more")
     bits = list(bits)
-    if len(bits) != cycles_per_beat * beats:
-        raise MeasurementError(f"expected {cycles_per_beat * beats} samples, read {len(bits)}")
+    if len(bits) != cycles_per_record * records:
+        raise MeasurementError(f"expected {cycles_per_record * records} samples, read {len(bits)}")
     _check_bits(bits)
-    guard = cycles_per_beat // 8
+    guard = cycles_per_record // 8
     windows = []
-    for beat in range(beats):
-        start = beat * cycles_per_beat
-        stop = start + cycles_per_beat
+    for record in range(records):
+        start = record * cycles_per_record
+        stop = start + cycles_per_record
         failures = failed_transitions(bits, start, stop)
         if not failures:
-            raise MeasurementError(f"beat {beat}: the output never slips, so the data is not beating")
+            raise MeasurementError(f"record {record}: the output never slips, so the data is not beating")
         first, last = failures[0], failures[-1]
         if first - start < guard or stop - last < guard:
-            raise MeasurementError(f"beat {beat}: errors reach the edge of the beat, so the window is cut")
-        if last - first > cycles_per_beat // 4:
-            raise MeasurementError(f"beat {beat}: errors spread over {last - first} cycles, not one window")
+            raise MeasurementError(f"record {record}: errors reach its edge, so the window is cut")
+        if last - first > cycles_per_record // 4:
+            raise MeasurementError(f"record {record}: errors spread over {last - first} cycles, not one window")
         head, tail = bits[start], bits[stop - 1]
         if head is None or tail is None:
-            raise MeasurementError(f"beat {beat}: undecided output outside the window")
+            raise MeasurementError(f"record {record}: undecided output outside the window")
         if (head ^ (start & 1)) == (tail ^ ((stop - 1) & 1)):
-            raise MeasurementError(f"beat {beat}: the alternation did not slip by one bit")
+            raise MeasurementError(f"record {record}: the alternation did not slip by one bit")
         windows.append(last - first)
     return windows
 

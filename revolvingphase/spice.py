@@ -72,17 +72,22 @@ def homotopy_removed(text):
 
 
 def run(deck, folder, name):
-    """Run one deck in batch mode in folder and return the text of its log."""
+    """Run one deck in batch mode in folder, print its CPU time and return the text of its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path()}\n")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with open(folder / f"{name}.out", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{folder.name}/{name}: ngspice {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}\n{text[-2000:]}{result.stderr[-2000:]}")
+    if process.returncode != 0:
+        stderr = (folder / f"{name}.out").read_text(errors="replace")
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}{stderr[-2000:]}")
     bad = [line for line in homotopy_removed(text).splitlines() if FAILURE.search(line)]
     if bad:
         raise SimulationError(f"{name}: ngspice reported\n" + "\n".join(bad[:10]))

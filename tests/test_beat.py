@@ -43,6 +43,21 @@ def test_window_either_drift():
     assert beat.setup_hold(max(windows), FCK, DF) == pytest.approx(9e-12, abs=0.51e-12)
 
 
+def test_window_from_records_around_each_slip():
+    print("aperture 7 ps, 96 cycles kept around each slip", flush=True)
+    bits = sampler_output(5e-12, 2e-12)
+    failures = beat.failed_transitions(bits, 0, len(bits))
+    centres = [failures[0], [k for k in failures if k > CYCLES][0]]
+    records = [bit for centre in centres for bit in bits[centre - 48:centre + 48]]
+    windows = beat.beat_windows(records, 96, 2)
+    assert windows == beat.beat_windows(bits, CYCLES, 2)
+    assert beat.setup_hold(max(windows), FCK, DF) == pytest.approx(7e-12, abs=0.51e-12)
+
+    # a record cut beside its slip fails
+    with pytest.raises(beat.MeasurementError):
+        beat.beat_windows(bits[centres[0] - 90:centres[0] + 6], 96, 1)
+
+
 def test_ideal_sampler_has_no_window():
     print("ideal sampler", flush=True)
     assert beat.beat_windows(sampler_output(0, 0), CYCLES, 2) == [0, 0]

@@ -39,9 +39,15 @@ All figures below come from one `make test` run on the change that added the lan
 | channel loss at 8 GHz, pads included | 14.0 to 14.5 dB | 14.25 dB | | | | met (bench model) |
 | 17 dB channel loss at 8 GHz | 17.0 to 17.5 dB | 17.25 dB | | | | met (bench model) |
 
-The sampler's noiseless beat run resolves its error window to one 0.5 ps step of the beat, so its setup
-plus hold is the deterministic part of the aperture only. The lane's eye is measured on the differential
-CTLE output, folded at the transmitter's UI over the PRBS period. The offset, acquisition, timing margin,
+The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 96 cycles
+around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
+error window to one such step, so its setup plus hold is the deterministic part of the aperture only. Two
+sweeps at 600 mVppd, above the largest swing at the sampler inputs in the lane runs (518 mVppd at
+ss_cold), check that no decision changes after the falling clock crossing, where a master that opens
+before its slave closes would let the next bit through.
+
+The lane's eye is measured on the differential CTLE output, folded at the transmitter's UI over the PRBS
+period. The offset, acquisition, timing margin,
 model agreement, logic and flow rows have no bench yet.
 
 ![Eye at the sampler inputs, tt](doc/plots/eye_tt.png)

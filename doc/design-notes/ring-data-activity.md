@@ -1,0 +1,27 @@
+# Ring frequency moves with the data at the samplers
+
+The lane's first pre-check came out about 1 % below the code that the lane-loaded ring table had chosen,
+at tt and at ss_hot alike. The ring table feeds its eight samplers a DC input, while the lane feeds them
+the 1010 preamble through the channel and both CTLE stages.
+
+Single ngspice runs of the lane bench's ring table deck at tt, band 5 and DAC 148, run outside CI and measured
+over 0.8 to 2.0 ns, separate the causes. The lane row is the first pre-check of the lane bench at tt.
+
+| sampler input | ring frequency |
+|---|---|
+| DC, 100 mV differential (the ring table's own) | 4.0006 GHz |
+| DC, 300 mV differential | 4.0004 GHz |
+| DC, 500 mV differential | 4.0066 GHz |
+| front end on a DC input | 4.0067 GHz |
+| front end on a full-swing 1010 at 16 Gb/s | 3.9343 GHz |
+| the lane itself, pre-check on the preamble | 3.9595 GHz |
+
+A load of 1 to 20 fF on the clock converters' outputs moved the frequency by under 0.01 %. The cause is
+the samplers' data activity. While the data switches, the clock pair's common source follows the data
+pair, and the gate charge that each phase must move changes with it.
+
+The pre-check already runs on the lane with the preamble, so the code that it accepts holds during the
+preamble. During the PRBS period, which has half the transition density, the recovered clock averaged
+4.003 to 4.008 GHz in the lane runs of the first sign-off, within reach of the proportional path. The
+bench therefore keeps two pre-checks, the second at the corrected DAC code. The model must carry this
+pattern dependence as a frequency offset of the ring, or the acquisition figure will be optimistic.
