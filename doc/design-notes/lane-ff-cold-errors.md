@@ -1,10 +1,14 @@
 # Bit errors at ff_cold
 
 At ff_cold the transistor lane made 6 errors in 178 compared bits, while its eye at the sampler inputs was
-152 mV by 0.82 UI and the ring's pre-check put it within 0.01 % of its target. The errors fall on all four
-data samplers (stream positions 0, 1, 2 and 3 of the word) at different times, so they do not come from one
-retiming path. The recovered sampling phase is the first suspect: the proportional path and the sampler
-clock-to-q are both fastest at ff_cold.
+152 mV by 0.82 UI and the ring's pre-check put it within 0.01 % of its target. The errors fell on all four
+data samplers at different times, so they did not come from one retiming path.
 
-The cause is not found yet, and the row stands in the pending list. The next run should write the ring
-phase against the data crossings over the PRBS period to see where the samplers decide.
+A rerun of that lane deck outside CI wrote the ring phases, the sampler outputs and the aligner outputs.
+The recovered sampling phase sat at the eye centre, and every data sampler had decided every bit
+correctly against its analog input. The aligner outputs already held the six errors. The samplers'
+outputs sometimes changed again just after the falling clock crossing, when master and slave latch were
+both partly open (see the note on the latch race).
+
+With the latches biased towards hold, the lane at ff_cold made 0 errors in 143 bits (`signoff sim ... lane
+--corner ff_cold --at wire_scale=1`, outside CI), with an eye of 153 mV by 0.82 UI.
