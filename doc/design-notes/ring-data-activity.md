@@ -25,3 +25,17 @@ preamble. During the PRBS period, which has half the transition density, the rec
 4.003 to 4.008 GHz in the lane runs of the first sign-off, within reach of the proportional path. The
 bench therefore keeps two pre-checks, the second at the corrected DAC code. The model must carry this
 pattern dependence as a frequency offset of the ring, or the acquisition figure will be optimistic.
+
+## Larger after the hold skew
+
+After the latches were biased towards hold (see the note on the latch race), the lane at ss_cold in the
+sign-off run of that change made 26 errors in 143 bits with an eye of 280 mV by 0.86 UI. The
+pre-check set the ring to 4.0037 GHz on the 1010 preamble, and the proportional path held it at 4.005
+to 4.015 GHz there, measured on clk1g. During the PRBS period clk1g ran at 4.024 to 4.041 GHz, 0.6 to
+1.0 % above the data, and the sampling phase slipped through the eye. In the first sign-off, before the
+skew, the same period ran at 4.000 to 4.017 GHz at ss_cold. The lanes at tt, ss_hot and ff_cold made no
+errors in the same run.
+
+The proportional path covers 0.25 %, and the integral path that would follow a change of pattern sits in
+the logic, which is not built. The cure belongs in the sampler's clock input: its load must not depend on
+the data. Until then the row stands in the pending list.
