@@ -14,7 +14,8 @@ from revolvingphase import beat, spice  # noqa: E402
 FCK = 4e9
 DF = 4e6
 CYCLES_PER_BEAT = int(round(FCK / (2 * DF)))
-RECORD_CYCLES = 96
+RECORD_CYCLES = 128
+EDGE_MEETS_CLOCK = 23
 SETTLE_CYCLES = 8
 QUIET_FROM = 4
 RAMP_START = 12
@@ -116,12 +117,13 @@ COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd"]
 def run_beat(folder, falling):
     """Simulate the part of a beat around one passing of a data edge, and return the table.
 
-    The data is 1010 at FCK/2 + DF, placed so that its edge meets the clock edge in the middle
-    of the record. The next passing, half a beat of 125 ns later, is the opposite data edge, so
-    the falling record stands for it with the pattern inverted."""
+    The data is 1010 at FCK/2 + DF. The latch decides 10 to 31 ps before the crossing of the sine
+    clock (ss_hot to ff_cold), so the data edge meets that crossing EDGE_MEETS_CLOCK cycles into the
+    record and the error window falls near its middle. The next passing, half a beat of 125 ns later,
+    is the opposite data edge, so the falling record stands for it with the pattern inverted."""
     bit = 1 / (FCK + 2 * DF)
-    middle = SETTLE_CYCLES + RECORD_CYCLES // 2
-    delay = clock_edge(middle) - EDGE / 2 - middle * bit
+    meet = SETTLE_CYCLES + EDGE_MEETS_CLOCK
+    delay = clock_edge(meet) - EDGE / 2 - meet * bit
     delay -= np.floor(delay / (2 * bit)) * 2 * bit
     stop = clock_edge(SETTLE_CYCLES + RECORD_CYCLES) + 0.5 * period()
     name = "beat_falling" if falling else "beat_rising"

@@ -39,7 +39,7 @@ All figures below come from one `make test` run on the change that added the lan
 | channel loss at 8 GHz, pads included | 14.0 to 14.5 dB | 14.25 dB | | | | met (bench model) |
 | 17 dB channel loss at 8 GHz | 17.0 to 17.5 dB | 17.25 dB | | | | met (bench model) |
 
-The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 96 cycles
+The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 128 cycles
 around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
 error window to one such step, so its setup plus hold is the deterministic part of the aperture only. Two
 sweeps at 600 mVppd, above the largest swing at the sampler inputs in the lane runs (518 mVppd at
