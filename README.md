@@ -21,34 +21,40 @@ The channel, the bench transmitter and the reference current belong to the testb
 
 ## Results
 
-All figures below come from one `make test` run on the change that added the lane (signoff's
-`build/signoff/revolvingphase/spec/values.csv`), on the schematics. Limits are the specification's.
+All figures below come from one `make test` run through `.ci/run` on a clean clone at the change that
+biased the latches towards hold (signoff's `build/signoff/revolvingphase/spec/values.csv` and the bench
+logs), on the schematics. Limits are the specification's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s, bits compared (whole transistor lane) | 0 errors, 127 bits | 0 in 177 | 0 in 177 | 0 in 178 | 6 in 178 | met at tt, ss_hot, ss_cold; missed at ff_cold |
-| eye height at the sampler inputs | at least 50 mV at ss | 212 mV | 216 mV | 280 mV | 152 mV | met |
+| PRBS7 errors at 16 Gb/s, bits compared (whole transistor lane) | 0 errors, 127 bits | 0 in 143 | 0 in 143 | 26 in 143 | 0 in 143 | met at tt, ss_hot, ff_cold; missed at ss_cold |
+| eye height at the sampler inputs | at least 50 mV at ss | 210 mV | 216 mV | 280 mV | 153 mV | met |
 | eye width at the sampler inputs | at least 0.40 UI at ss | 0.84 UI | 0.85 UI | 0.86 UI | 0.82 UI | met |
 | eye with doubled wire loads | 50 mV, 0.40 UI at ss | | not run | not run | | missed: the ring cannot reach 4 GHz |
 | energy of the lane | at most 2.5 pJ/bit at tt | 0.78 pJ/bit | 0.61 | 0.62 | 0.99 | met |
 | setup plus hold, beat method, 100 mVppd | at most 10 ps at ss | | 2.0 ps | 1.0 ps | | met (also with doubled wire loads) |
-| ambiguity width, 100 mVppd | reported | | 5.5 mV | 3.5 mV | | |
-| ring bands, lowest frequency | at most 3.6 GHz | 3.51 GHz | 3.08 GHz | 3.48 GHz | 3.73 GHz | missed at ff_cold |
-| ring bands, highest frequency | at least 4.4 GHz | 5.22 GHz | 4.74 GHz | 5.27 GHz | 5.43 GHz | met |
-| smallest overlap of adjacent bands | at least 1 MHz | 123 MHz | 70 MHz | 27 MHz | 231 MHz | met |
+| ambiguity width, 100 mVppd | reported | 5.5 mV | 0.5 mV | 5.5 mV | 9.5 mV | |
+| decisions lost to a latch race, 600 mVppd | none | 0 | 0 | 0 | 0 | |
+| ring bands, lowest frequency | at most 3.6 GHz | 3.50 GHz | 3.07 GHz | 3.48 GHz | 3.76 GHz | missed at ff_cold |
+| ring bands, highest frequency | at least 4.4 GHz | 5.24 GHz | 4.74 GHz | 5.30 GHz | 5.49 GHz | met |
+| smallest overlap of adjacent bands | at least 1 MHz | 126 MHz | 69 MHz | 28 MHz | 234 MHz | met |
 | channel loss at 8 GHz, pads included | 14.0 to 14.5 dB | 14.25 dB | | | | met (bench model) |
 | 17 dB channel loss at 8 GHz | 17.0 to 17.5 dB | 17.25 dB | | | | met (bench model) |
+
+The errors at ss_cold come from the ring's frequency, which rises by 0.6 to 1.0 % when the 1010 preamble
+gives way to the PRBS period and the samplers' data activity falls. That is beyond the 0.25 % of the
+proportional path, and the integral path that would follow it belongs to the logic, which is not built
+yet. The design note on the ring and data activity gives the figures.
 
 The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 128 cycles
 around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
 error window to one such step, so its setup plus hold is the deterministic part of the aperture only. Two
-sweeps at 600 mVppd, above the largest swing at the sampler inputs in the lane runs (518 mVppd at
-ss_cold), check that no decision changes after the falling clock crossing, where a master that opens
-before its slave closes would let the next bit through.
+sweeps at 600 mVppd, above the largest swing at the sampler inputs in the lane runs of the first
+sign-off (518 mVppd at ss_cold), check that no decision changes after the falling clock crossing, where
+a master that opens before its slave closes would let the next bit through.
 
 The lane's eye is measured on the differential CTLE output, folded at the transmitter's UI over the PRBS
-period. The offset, acquisition, timing margin,
-model agreement, logic and flow rows have no bench yet.
+period. The offset, acquisition, timing margin, model agreement, logic and flow rows have no bench yet.
 
 ![Eye at the sampler inputs, tt](doc/plots/eye_tt.png)
 ![Channel loss](doc/plots/channel_loss.png)
@@ -78,6 +84,8 @@ command that judges the project against its locked limits. Only a last line of `
 | `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
 
 `make test` is the test command that CI runs (`.ci/run` installs the packages first).
+The `.ci/run` that gave the results above took 27 minutes on 6 cores. The one before it, two changes
+earlier, took 86 minutes on 2 cores, where signoff runs two benches at a time. Start it in the background.
 
 ## Repository
 
