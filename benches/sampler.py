@@ -114,6 +114,15 @@ wrdata {title}.txt v(q) v(ckp) v(ckn) v(xsampler.master_p) v(xsampler.master_n) 
 COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd"]
 
 
+def run_pattern(folder, name, bit, edge_time, edge_cycle, cycles, falling, swing=SWING):
+    """Simulate a 1010 of the given bit length, one of its edges at edge_time in cycle edge_cycle."""
+    delay = edge_time - EDGE / 2 - edge_cycle * bit
+    delay -= np.floor(delay / (2 * bit)) * 2 * bit
+    stop = clock_edge(SETTLE_CYCLES + cycles) + 0.5 * period()
+    spice.run(deck(name, bit, delay, None, stop, falling, swing), folder, name)
+    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
+
+
 def run_beat(folder, falling):
     """Simulate the part of a beat around one passing of a data edge, and return the table.
 
@@ -121,14 +130,9 @@ def run_beat(folder, falling):
     clock (ss_hot to ff_cold), so the data edge meets that crossing EDGE_MEETS_CLOCK cycles into the
     record and the error window falls near its middle. The next passing, half a beat of 125 ns later,
     is the opposite data edge, so the falling record stands for it with the pattern inverted."""
-    bit = 1 / (FCK + 2 * DF)
     meet = SETTLE_CYCLES + EDGE_MEETS_CLOCK
-    delay = clock_edge(meet) - EDGE / 2 - meet * bit
-    delay -= np.floor(delay / (2 * bit)) * 2 * bit
-    stop = clock_edge(SETTLE_CYCLES + RECORD_CYCLES) + 0.5 * period()
     name = "beat_falling" if falling else "beat_rising"
-    spice.run(deck(name, bit, delay, None, stop, falling), folder, name)
-    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
+    return run_pattern(folder, name, 1 / (FCK + 2 * DF), clock_edge(meet), meet, RECORD_CYCLES, falling)
 
 
 def run_race(folder, falling):
@@ -138,14 +142,10 @@ def run_race(folder, falling):
     after the falling crossing to 100 ps before it. The sampling instant stays 25 ps or more from an
     edge, so every decision must alternate. A master that opens before the slave closes lets the next
     bit through, which shows as a failed transition here."""
-    bit = 1 / (FCK + 2 * RACE_DF)
     crossing = clock_edge(SETTLE_CYCLES) + period() / 2 + RACE_START
-    delay = crossing - EDGE / 2 - SETTLE_CYCLES * bit
-    delay -= np.floor(delay / (2 * bit)) * 2 * bit
-    stop = clock_edge(SETTLE_CYCLES + RACE_CYCLES) + 0.5 * period()
     name = "race_falling" if falling else "race_rising"
-    spice.run(deck(name, bit, delay, None, stop, falling, RACE_SWING), folder, name)
-    return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
+    return run_pattern(folder, name, 1 / (FCK + 2 * RACE_DF), crossing, SETTLE_CYCLES, RACE_CYCLES, falling,
+                       RACE_SWING)
 
 
 def ramp_points(sign):
