@@ -21,9 +21,10 @@ The channel, the bench transmitter and the reference current belong to the testb
 
 ## Results
 
-All figures below come from one `make test` run through `.ci/run` on a clean clone at the change that
-biased the latches towards hold (signoff's `build/signoff/revolvingphase/spec/values.csv` and the bench
-logs), on the schematics. Limits are the specification's.
+All figures below come from the last `make test` run through `.ci/run` on a clean clone, after the
+latches were biased towards hold (signoff's `build/signoff/revolvingphase/spec/values.csv` and the bench
+logs), on the schematics. The run before it, on 6 cores, gave the same values. Limits are the
+specification's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -84,8 +85,9 @@ command that judges the project against its locked limits. Only a last line of `
 | `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
 
 `make test` is the test command that CI runs (`.ci/run` installs the packages first).
-The `.ci/run` that gave the results above took 27 minutes on 6 cores. The one before it, two changes
-earlier, took 86 minutes on 2 cores, where signoff runs two benches at a time. Start it in the background.
+The `.ci/run` that gave the results above took 28 minutes on 8 cores, and the one before it 27 minutes on
+6 cores. An earlier run of this change took 86 minutes on 2 cores, where signoff runs two benches at a
+time. Start it in the background.
 
 ## Repository
 

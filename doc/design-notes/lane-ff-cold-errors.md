@@ -12,3 +12,5 @@ both partly open (see the note on the latch race).
 
 With the latches biased towards hold, the lane at ff_cold made 0 errors in 143 bits (`signoff sim ... lane
 --corner ff_cold --at wire_scale=1`, outside CI), with an eye of 153 mV by 0.82 UI.
+
+Every figure in this note comes from ngspice on the schematics, since no layout exists yet.

@@ -35,3 +35,5 @@ The latch now uses 100 mV, which also cleared the same sweep at tt, ss_cold and 
 swing at the sampler inputs in the lane runs of the first sign-off was 518 mVppd (ss_cold), so 600 mVppd
 covers the lane. The sampler bench now clocks the sampler with a sine of the ring's swing and adds two
 race sweeps at 600 mVppd, and it fails if any decision changes after the falling crossing.
+
+Every figure in this note comes from ngspice on the schematics, since no layout exists yet.

@@ -39,3 +39,5 @@ errors in the same run.
 The proportional path covers 0.25 %, and the integral path that would follow a change of pattern sits in
 the logic, which is not built. The cure belongs in the sampler's clock input: its load must not depend on
 the data. Until then the row stands in the pending list.
+
+Every figure in this note comes from ngspice on the schematics, since no layout exists yet.

@@ -11,3 +11,5 @@ Single 240-cycle records, run outside CI, put the window 21 to 26 cycles after t
 crossing of the bench's sine clock. The records are now 128 cycles long, with the meeting 23 cycles in. Every
 window found then lies 28 cycles or more inside the guard band of 16 cycles at either end, and the bench
 still fails where errors reach that band.
+
+Every figure in this note comes from ngspice on the schematics, since no layout exists yet.
