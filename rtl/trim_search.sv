@@ -1,0 +1,159 @@
+// Sampler offset trim search
+
+module trim_search #(
+  parameter int WINDOW_WORDS = 64,
+  parameter int SETTLE_WORDS = 16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [31:0] data_word,
+  input  logic [31:0] edge_word,
+  output logic [55:0] codes,
+  output logic        busy,
+  output logic        done
+);
+
+  localparam int SAMPLERS   = 8;
+  localparam int COUNT_BITS = $clog2(8 * WINDOW_WORDS + 1);
+  localparam int TIMER_BITS = $clog2(WINDOW_WORDS + SETTLE_WORDS + 1);
+  localparam logic [COUNT_BITS-1:0] HALF = COUNT_BITS'(4 * WINDOW_WORDS);
+  localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE_WORDS - 1);
+  localparam logic [TIMER_BITS-1:0] WINDOW_LAST = TIMER_BITS'(WINDOW_WORDS - 1);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
+
+  state_t                  state;
+  logic [2:0]              step;
+  logic [TIMER_BITS-1:0]   timer;
+  logic [6:0]              kept      [SAMPLERS];
+  logic [6:0]              trial     [SAMPLERS];
+  logic [COUNT_BITS-1:0]   ones      [SAMPLERS];
+  logic [COUNT_BITS-1:0]   kept_ones [SAMPLERS];
+  logic [7:0]              bits_q    [SAMPLERS];
+  logic [3:0]              pop_q     [SAMPLERS];
+  logic [6:0]              next_kept [SAMPLERS];
+  logic [COUNT_BITS-1:0]   trial_distance [SAMPLERS];
+  logic [COUNT_BITS-1:0]   kept_distance  [SAMPLERS];
+
+  // Split each word into the eight decisions of every sampler
+  always_ff @(posedge clk) begin
+    for (int i = 0; i < SAMPLERS; i++) begin
+      for (int j = 0; j < 8; j++) begin
+        bits_q[i][j] <= (i < 4) ? data_word[4*j + i] : edge_word[4*j + i - 4];
+      end
+    end
+  end
+
+  // Count the ones of each sampler in a word
+  always_ff @(posedge clk) begin
+    for (int i = 0; i < SAMPLERS; i++) begin
+      logic [3:0] sum;
+      sum = '0;
+      for (int j = 0; j < 8; j++) sum = sum + 4'(bits_q[i][j]);
+      pop_q[i] <= sum;
+    end
+  end
+
+  // Compare each count with one half
+  always_comb begin
+    for (int i = 0; i < SAMPLERS; i++) begin
+      next_kept[i]      = (ones[i] > HALF) ? trial[i] : kept[i];
+      trial_distance[i] = (ones[i] >= HALF) ? ones[i] - HALF : HALF - ones[i];
+      kept_distance[i]  = (kept_ones[i] >= HALF) ? kept_ones[i] - HALF : HALF - kept_ones[i];
+    end
+  end
+
+  // Step through the search
+  // The code is held in offset binary (code + 64), so the search is a plain
+  // successive approximation from the top bit. A final window at kept + 1
+  // picks whichever side of the crossing lies nearer to one half.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      step  <= '0;
+      timer <= '0;
+      done  <= 1'b0;
+      for (int i = 0; i < SAMPLERS; i++) begin
+        kept[i]      <= 7'd64;
+        trial[i]     <= 7'd64;
+        ones[i]      <= '0;
+        kept_ones[i] <= '0;
+      end
+    end else begin
+      case (state)
+        IDLE: begin
+          if (start) begin
+            state <= SETTLE;
+            step  <= '0;
+            timer <= '0;
+            done  <= 1'b0;
+            for (int i = 0; i < SAMPLERS; i++) begin
+              kept[i]  <= 7'd0;
+              trial[i] <= 7'd64;
+            end
+          end
+        end
+
+        SETTLE: begin
+          for (int i = 0; i < SAMPLERS; i++) ones[i] <= '0;
+          if (timer == SETTLE_LAST) begin
+            timer <= '0;
+            state <= COUNT;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+        end
+
+        COUNT: begin
+          for (int i = 0; i < SAMPLERS; i++) ones[i] <= ones[i] + COUNT_BITS'(pop_q[i]);
+          if (timer == WINDOW_LAST) begin
+            timer <= '0;
+            state <= DECIDE;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+        end
+
+        DECIDE: begin
+          for (int i = 0; i < SAMPLERS; i++) begin
+            // Keep the trial bit while the sampler still decides ones too often
+            if (step != 3'd7) begin
+              kept[i] <= next_kept[i];
+              if (ones[i] > HALF) kept_ones[i] <= ones[i];
+              if (step == 3'd6)
+                trial[i] <= (next_kept[i] == 7'd127) ? next_kept[i] : next_kept[i] + 7'd1;
+              else
+                trial[i] <= next_kept[i] | (7'd32 >> step);
+            end else begin
+              // Take the code above the crossing only when it lies nearer
+              if (kept[i] != 7'd0 && trial[i] != kept[i] && trial_distance[i] < kept_distance[i]) begin
+                kept[i] <= trial[i];
+              end else begin
+                trial[i] <= kept[i];
+              end
+            end
+          end
+
+          if (step == 3'd7) begin
+            state <= IDLE;
+            done  <= 1'b1;
+          end else begin
+            step  <= step + 1'b1;
+            state <= SETTLE;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // Drive the trims in two's complement
+  always_comb begin
+    for (int i = 0; i < SAMPLERS; i++) codes[7*i +: 7] = trial[i] ^ 7'h40;
+  end
+
+  assign busy = (state != IDLE);
+
+endmodule
