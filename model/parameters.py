@@ -1,0 +1,187 @@
+"""Block figures of one corner"""
+import dataclasses
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 8
+SAMPLERS = ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")
+PHASES = 8
+NOMINAL_UI = 62.5e-12
+
+
+class ParameterError(ValueError):
+    """A parameter set that is missing, incomplete or inconsistent."""
+
+
+@dataclass
+class LaneParameters:
+    """Figures of the lane's blocks at one corner, as the model uses them.
+
+    Frequencies are in Hz, times in seconds and voltages in volts, differential at the sampler
+    inputs. band_table[band][i] is the ring frequency at DAC code band_codes[i]; the model
+    interpolates linearly between codes. prop_step is the fractional change of ring frequency for
+    one net vote of the proportional path. pulse_response is half the difference between the
+    responses to a lone one and to all zeros from the bench transmitter, sampled every pulse_step
+    from pulse_start after the start of the bit. phase_errors are the eight phases' departures from
+    k T/8. offsets and trim_step are input-referred: a sampler decides one when its input plus its
+    offset less code times trim_step is above zero.
+    """
+    generated: str
+    corner: str
+    wire_scale: float
+    dac_bits: int
+    band_codes: list
+    band_table: list
+    prop_step: float
+    prop_latency_cycles: float
+    phase_errors: list
+    activity_shift: float
+    ui: float
+    pulse_start: float
+    pulse_step: float
+    pulse_response: list
+    noise_rms: float
+    aperture: float
+    offsets: list
+    trim_step: float
+    clock_to_output: float
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.validate()
+
+    # checks
+
+    def validate(self):
+        """Raise ParameterError unless every figure is present, finite and consistent."""
+        if not isinstance(self.dac_bits, int) or not 1 <= self.dac_bits <= 16:
+            raise ParameterError(f"dac_bits {self.dac_bits!r} is not a width between 1 and 16")
+        top = 2 ** self.dac_bits - 1
+        codes = _vector("band_codes", self.band_codes)
+        if codes.size < 2 or codes[0] != 0 or codes[-1] != top or np.any(np.diff(codes) <= 0):
+            raise ParameterError(f"band_codes {self.band_codes} must rise from 0 to {top}")
+        if np.any(codes != np.round(codes)):
+            raise ParameterError("band_codes must be whole codes")
+        table = _vector("band_table", self.band_table, shape=(BANDS, codes.size))
+        if np.any(table <= 0) or np.any(np.diff(table, axis=1) <= 0):
+            raise ParameterError("every band's frequency must be positive and rise with the DAC code")
+        _vector("phase_errors", self.phase_errors, shape=(PHASES,))
+        _vector("offsets", self.offsets, shape=(len(SAMPLERS),))
+        pulse = _vector("pulse_response", self.pulse_response)
+        if pulse.size < 16 or not np.max(np.abs(pulse)) > 0:
+            raise ParameterError("pulse_response holds fewer than 16 points or is zero")
+        for name in ("wire_scale", "prop_step", "prop_latency_cycles", "activity_shift", "ui", "pulse_start",
+                     "pulse_step", "noise_rms", "aperture", "trim_step", "clock_to_output"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParameterError(f"{name} {value!r} is not a finite number")
+        for name in ("ui", "pulse_step", "trim_step", "prop_latency_cycles"):
+            if not getattr(self, name) > 0:
+                raise ParameterError(f"{name} must be positive")
+        for name in ("noise_rms", "aperture"):
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} must not be negative")
+        if not isinstance(self.generated, str) or not isinstance(self.corner, str) or not self.corner:
+            raise ParameterError("generated and corner must be text, and corner must name a corner")
+        if not isinstance(self.notes, dict):
+            raise ParameterError("notes must be a table of text")
+
+    # ring
+
+    @property
+    def top_code(self):
+        return 2 ** self.dac_bits - 1
+
+    @property
+    def mid_code(self):
+        return 2 ** (self.dac_bits - 1)
+
+    def frequency(self, band, dac):
+        """Return the ring frequency at band and DAC code, Hz, interpolated between measured codes."""
+        if not 0 <= band < BANDS or not 0 <= dac <= self.top_code:
+            raise ParameterError(f"band {band} or DAC code {dac} is out of range")
+        return float(np.interp(dac, self.band_codes, self.band_table[band]))
+
+    def dac_slope(self, band):
+        """Return the mean DAC slope of a band, Hz per code."""
+        row = self.band_table[band]
+        return (row[-1] - row[0]) / self.top_code
+
+    def band_centres(self):
+        """Return the mid-code frequency of each band, Hz."""
+        return [self.frequency(band, self.mid_code) for band in range(BANDS)]
+
+    def with_ring_scale(self, factor):
+        """Return a copy with every ring frequency multiplied by factor."""
+        if not factor > 0:
+            raise ParameterError(f"ring scale {factor} must be positive")
+        table = [[value * factor for value in row] for row in self.band_table]
+        return dataclasses.replace(self, band_table=table)
+
+    # front end
+
+    def pulse(self):
+        """Return the times after the bit's start and the values of the pulse response."""
+        values = np.asarray(self.pulse_response, dtype=float)
+        return self.pulse_start + self.pulse_step * np.arange(values.size), values
+
+    # files
+
+    @classmethod
+    def load(cls, path):
+        """Read a set written by save."""
+        return load(path)
+
+    def save(self, path):
+        """Write the set as JSON, generated first."""
+        record = {}
+        for item in dataclasses.fields(self):
+            record[item.name] = _rounded(getattr(self, item.name))
+        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def _rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    if isinstance(value, list):
+        return [_rounded(item) for item in value]
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    return value
+
+
+def _vector(name, value, shape=None):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name} is not a list of numbers") from None
+    if isinstance(value, (str, bytes)) or array.ndim == 0:
+        raise ParameterError(f"{name} is not a list of numbers")
+    if shape is not None and array.shape != shape:
+        raise ParameterError(f"{name} has shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{name} holds a value that is not finite")
+    return array
+
+
+def load(path):
+    """Read a parameter set written by save, failing on a missing, extra or garbled field."""
+    path = Path(path)
+    if not path.exists():
+        raise ParameterError(f"no parameter file {path}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as failure:
+        raise ParameterError(f"{path}: not JSON: {failure}") from None
+    if not isinstance(record, dict):
+        raise ParameterError(f"{path}: not a table of figures")
+    names = [item.name for item in dataclasses.fields(LaneParameters)]
+    missing = [name for name in names if name not in record and name != "notes"]
+    extra = [name for name in record if name not in names]
+    if missing or extra:
+        raise ParameterError(f"{path}: missing {missing}, unknown {extra}")
+    return LaneParameters(**record)
