@@ -30,28 +30,19 @@ module trim_search #(
   logic [6:0]              trial     [SAMPLERS];
   logic [COUNT_BITS-1:0]   ones      [SAMPLERS];
   logic [COUNT_BITS-1:0]   kept_ones [SAMPLERS];
-  logic [7:0]              bits_q    [SAMPLERS];
   logic [3:0]              pop_q     [SAMPLERS];
   logic [6:0]              next_kept [SAMPLERS];
   logic [COUNT_BITS-1:0]   trial_distance [SAMPLERS];
   logic [COUNT_BITS-1:0]   kept_distance  [SAMPLERS];
 
-  // Split each word into the eight decisions of every sampler
-  always_ff @(posedge clk) begin
-    for (int i = 0; i < SAMPLERS; i++) begin
-      for (int j = 0; j < 8; j++) begin
-        bits_q[i][j] <= (i < 4) ? data_word[4*j + i] : edge_word[4*j + i - 4];
-      end
-    end
-  end
-
   // Count the ones of each sampler in a word
+  // Sampler k of a group holds bits 4j + k, so a mask of every fourth bit picks it out.
   always_ff @(posedge clk) begin
-    for (int i = 0; i < SAMPLERS; i++) begin
-      logic [3:0] sum;
-      sum = '0;
-      for (int j = 0; j < 8; j++) sum = sum + 4'(bits_q[i][j]);
-      pop_q[i] <= sum;
+    if (busy) begin
+      for (int i = 0; i < 4; i++) begin
+        pop_q[i]     <= 4'($countones(data_word & (32'h1111_1111 << i)));
+        pop_q[i + 4] <= 4'($countones(edge_word & (32'h1111_1111 << i)));
+      end
     end
   end
 

@@ -1,0 +1,638 @@
+"""Closed-loop cases of the receiver logic around the lane model."""
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.lane import LaneModel  # noqa: E402
+from model.parameters import load as load_parameters  # noqa: E402
+from tb.registers import (  # noqa: E402
+    ACQUISITION, BAND, BITS_HIGH, BITS_LOW, CAUSE_NO_BAND, CAUSES, CONTROL, DAC, ERRORS_HIGH,
+    ERRORS_LOW, PERIOD_HIGH, PERIOD_LOW, SCAN_CONFIG, SCAN_ERRORS, SCAN_TRIM_HIGH, SCAN_TRIM_LOW,
+    SETUP_HOLD, START_BAND, STATES, STATUS, TRIM_FIRST, WINDOW_HIGH, WINDOW_LOW, dac_bits, signed,
+    status_fields)
+
+BATCH = 4
+REFERENCE_PERIOD_NS = 8
+TARGET_HZ = 4e9
+ACQUISITION_LIMIT_US = 40.0
+UI_PS = 62.5
+TRIM_SEED = 2024
+MODEL_SEED = 11
+SCAN_SHIFT = 0.0012
+SCAN_BEATS = 256
+DRIFT_CODES_PER_US = 20
+
+
+class Bench:
+    """The logic, the model and the line policy of one case."""
+
+    def __init__(self, dut, parameters, ppm, reference_phase_ns=0.0, seed=MODEL_SEED):
+        self.dut = dut
+        self.parameters = parameters
+        self.model = LaneModel(parameters, seed=seed)
+        self.ppm = ppm
+        self.reference_phase_ns = reference_phase_ns
+        self.bits = dac_bits()
+        self.state = 0
+        self.controls = None
+        self.pattern = "idle"
+        self.scan_pattern = "1010"
+        self.transitions = []
+        self.dac_history = []
+        self.record_dac = False
+        self.player = None
+        self.clock = None
+        self.release_ns = 0.0
+        self.tag = None
+
+    # clocks, reset and the model's cycles
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_write.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        await Timer(self.reference_phase_ns + 0.125, unit="ns")
+        self.clock = Clock(dut.clk_ref, REFERENCE_PERIOD_NS, unit="ns")
+        self.clock.start(start_high=False)
+        self.player = cocotb.start_soon(self.play())
+        await Timer(100, unit="ns")
+        dut.rst_n.value = 1
+        self.release_ns = get_sim_time("ns")
+
+    def stop(self):
+        if self.player is not None:
+            self.player.cancel()
+            self.player = None
+        if self.clock is not None:
+            self.clock.stop()
+            self.clock = None
+
+    async def play(self):
+        dut = self.dut
+        while True:
+            await ValueChange(dut.taken)
+            self.step()
+
+    def step(self):
+        """Follow the controls, pick the line and hand the harness its next batch."""
+        dut = self.dut
+        packed = dut.controls.value
+        if packed.is_resolvable:
+            packed = packed.to_unsigned()
+            if packed != self.controls:
+                self.controls = packed
+                self.apply(packed)
+
+        data = edge = half = 0
+        for index in range(BATCH):
+            period, data16, edge16 = self.model.next_cycle()
+            data |= data16 << (16 * index)
+            edge |= edge16 << (16 * index)
+            half |= int(round(period * 0.5e15)) << (32 * index)
+        dut.next_data.value = data
+        dut.next_edge.value = edge
+        dut.next_half_fs.value = half
+        if self.record_dac:
+            self.dac_history.append(self.dac)
+
+    def apply(self, packed):
+        trims = [signed((packed >> (7 * index)) & 0x7F) for index in range(8)]
+        packed >>= 56
+        self.dac = packed & ((1 << self.bits) - 1)
+        packed >>= self.bits
+        self.band = packed & 7
+        prop_en = bool((packed >> 3) & 1)
+        state = (packed >> 5) & 7
+        self.model.set_controls(self.band, self.dac, trims, prop_en)
+        if state != self.state:
+            self.state = state
+            self.transitions.append((get_sim_time("ns"), STATES[state]))
+        pattern = self.line_for(state)
+        if pattern != self.pattern:
+            self.pattern = pattern
+            self.model.set_line(pattern, self.ppm)
+
+    def line_for(self, state):
+        """Keep the line idle until trim is done, then send PRBS7, or the clock pattern during a scan."""
+        name = STATES[state]
+        if name in ("RESET", "TRIM"):
+            return "idle"
+        if name == "SCAN":
+            return self.scan_pattern
+        return "prbs7"
+
+    # registers
+
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_write.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_addr.value = address
+        await FallingEdge(dut.clk_ref)
+        await FallingEdge(dut.clk_ref)
+        value = dut.reg_rdata.value
+        if not value.is_resolvable:
+            raise AssertionError(f"register {address:#04x} reads {value}")
+        return value.to_unsigned()
+
+    async def read_wide(self, low, high):
+        return await self.read(low) | (await self.read(high) << 16)
+
+    # waiting
+
+    async def wait_for(self, names, limit_us, poll_ns=64):
+        """Run until the sequencer reaches one of the states, or the limit; return the state's name."""
+        deadline = self.release_ns + limit_us * 1000
+        while get_sim_time("ns") < deadline:
+            if STATES[self.state] in names:
+                return STATES[self.state]
+            await Timer(poll_ns, unit="ns")
+        return STATES[self.state]
+
+    def entered(self, name):
+        """Return the time in ns after reset release at which the sequencer first entered a state."""
+        for moment, state in self.transitions:
+            if state == name:
+                return moment - self.release_ns
+        return None
+
+    async def train(self, start_band):
+        await self.write(START_BAND, start_band)
+        await self.write(CONTROL, 1)
+
+
+class Session:
+    """Cases run one after another on the same simulator, each from its own reset."""
+
+    def __init__(self, dut, parameters, results_path):
+        self.dut = dut
+        self.parameters = parameters
+        self.results_path = results_path
+        self.results = []
+        self.last = None
+
+    def reuse(self, tag):
+        """Return the previous case's bench if it was left locked under this tag."""
+        bench = self.last
+        if bench is not None and bench.tag == tag and STATES[bench.state] == "TRACK":
+            return bench
+        return None
+
+    async def fresh(self, parameters=None, ppm=300, reference_phase_ns=0.0):
+        if self.last is not None:
+            self.last.stop()
+            self.last = None
+        bench = Bench(self.dut, parameters or self.parameters, ppm, reference_phase_ns)
+        await bench.start()
+        self.last = bench
+        return bench
+
+    def record(self, name, passed, detail, figures, started):
+        result = {"name": name, "passed": bool(passed), "detail": detail, "figures": figures,
+                  "cpu_s": round(time.process_time() - started, 2)}
+        self.results.append(result)
+        Path(self.results_path).write_text(json.dumps(self.results, indent=1) + "\n")
+        verdict = "pass" if passed else "MISS"
+        print(f"case {name}: {verdict}, {detail} ({result['cpu_s']} CPU s)", flush=True)
+        return result
+
+
+# acquisition
+
+
+async def acquire(session, start_band, ppm, parameters=None, tag=None, limit_us=60.0):
+    """Train from a start band and return (bench, figures, failures)."""
+    bench = await session.fresh(parameters, ppm)
+    await bench.train(start_band)
+    final = await bench.wait_for(("TRACK", "FAIL"), limit_us)
+    figures = {"start_band": start_band, "ppm": ppm}
+    failures = []
+    if final != "TRACK":
+        status = status_fields(await bench.read(STATUS))
+        failures.append(f"ended in {final} (cause {CAUSES[status['cause']]}) after {limit_us} us")
+        return bench, figures, failures
+
+    # Measure from reset release to lock
+    lock_us = bench.entered("TRACK") / 1000
+    cycles = await bench.read(ACQUISITION)
+    figures["acquisition_us"] = round(lock_us, 3)
+    figures["acquisition_register_us"] = cycles * REFERENCE_PERIOD_NS / 1000
+    if lock_us > ACQUISITION_LIMIT_US:
+        failures.append(f"lock after {lock_us:.2f} us, beyond {ACQUISITION_LIMIT_US} us")
+    if abs(figures["acquisition_register_us"] - lock_us) > 0.2:
+        failures.append(f"acquisition register reads {figures['acquisition_register_us']} us against {lock_us:.3f} us")
+    figures["band"] = await bench.read(BAND)
+    figures["dac"] = await bench.read(DAC)
+    figures["trims"] = [signed(await bench.read(TRIM_FIRST + index)) for index in range(8)]
+    bench.tag = tag
+    return bench, figures, failures
+
+
+async def hold_lock(bench, microseconds):
+    """Track for a while and return the PRBS errors and bits counted since lock."""
+    await Timer(microseconds * 1000, unit="ns")
+    errors = await bench.read_wide(ERRORS_LOW, ERRORS_HIGH)
+    bits = await bench.read_wide(BITS_LOW, BITS_HIGH)
+    return errors, bits
+
+
+async def case_acquire(session, name, start_band, ppm):
+    started = time.process_time()
+    bench, figures, failures = await acquire(session, start_band, ppm, tag=f"band{start_band}{ppm:+d}")
+    if not failures:
+        errors, bits = await hold_lock(bench, 1.0)
+        figures.update(errors=errors, bits=bits)
+        if errors or bits == 0:
+            failures.append(f"{errors} PRBS errors in {bits} bits after lock")
+    detail = "; ".join(failures) or (f"lock at {figures['acquisition_us']:.2f} us, band {figures['band']}, "
+                                     f"DAC {figures['dac']}, {figures['errors']} errors in {figures['bits']} bits")
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_no_lock(session, name, direction):
+    """Scale the ring so that no band reaches the target and expect FAIL with its cause."""
+    started = time.process_time()
+    table = np.asarray(session.parameters.band_table)
+    factor = 0.95 * TARGET_HZ / table.max() if direction == "slow" else 1.05 * TARGET_HZ / table.min()
+    parameters = session.parameters.with_ring_scale(factor)
+    bench = await session.fresh(parameters, 300)
+    await bench.train(3)
+    limit_us = 100.0
+    final = await bench.wait_for(("TRACK", "FAIL"), limit_us)
+    status = status_fields(await bench.read(STATUS))
+    figures = {"ring_scale": round(factor, 4), "state": final, "cause": CAUSES[status["cause"]]}
+    failures = []
+    if final != "FAIL":
+        failures.append(f"ended in {final} after {limit_us} us")
+    elif status["cause"] != CAUSE_NO_BAND:
+        failures.append(f"failed with cause {CAUSES[status['cause']]}")
+    else:
+        figures["fail_us"] = round(bench.entered("FAIL") / 1000, 3)
+        dac_start = bench.entered("DAC")
+        if dac_start is None or bench.entered("FAIL") - dac_start > 8191 * REFERENCE_PERIOD_NS:
+            failures.append("FAIL came later than the DAC time-out")
+    detail = "; ".join(failures) or f"FAIL ({figures['cause']}) at {figures['fail_us']} us"
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_nearer_band(session, name, parameters):
+    """Put the target 0.8 of a band step from band 3's middle and expect band 4."""
+    started = time.process_time()
+    centres = parameters.band_centres()
+    factor = TARGET_HZ / (centres[3] - 0.8 * (centres[3] - centres[4]))
+    bench, figures, failures = await acquire(session, 0, 300, parameters.with_ring_scale(factor))
+    figures["ring_scale"] = round(factor, 4)
+    if not failures and figures["band"] != 4:
+        failures.append(f"kept band {figures['band']}, not the nearer band 4")
+    detail = "; ".join(failures) or f"band {figures['band']}, lock at {figures['acquisition_us']:.2f} us"
+    return session.record(name, not failures, detail, figures, started)
+
+
+def boundary_parameters(parameters):
+    """Scale the ring so that band 3 meets the target half a code above its mid code."""
+    mid = parameters.mid_code
+    frequency = parameters.frequency(3, mid - 1) + 0.75 * (parameters.frequency(3, mid) - parameters.frequency(3, mid - 1))
+    return parameters.with_ring_scale(TARGET_HZ / frequency)
+
+
+async def case_dac_boundary(session, name, reference_phase_ns):
+    """Search a DAC target beside the top-bit boundary and check the final frequency error."""
+    started = time.process_time()
+    parameters = boundary_parameters(session.parameters)
+    bench = await session.fresh(parameters, 300, reference_phase_ns)
+    await bench.train(3)
+    final = await bench.wait_for(("LOCK", "TRACK", "FAIL"), 40.0, poll_ns=16)
+    figures = {"reference_phase_ns": reference_phase_ns}
+    failures = []
+    if final not in ("LOCK", "TRACK"):
+        failures.append(f"DAC search ended in {final}")
+    else:
+        error = bench.model.ring_frequency() / TARGET_HZ - 1
+        figures.update(band=bench.band, dac=bench.dac, error_pct=round(100 * error, 4))
+        if abs(error) > 0.0015:
+            failures.append(f"final error {100 * error:.3f} %")
+    bench.tag = "boundary"
+    detail = "; ".join(failures) or f"band {figures['band']}, DAC {figures['dac']}, error {figures['error_pct']} %"
+    return session.record(name, not failures, detail, figures, started)
+
+
+# trim
+
+
+async def case_trim(session, name):
+    """Draw offsets within 60 mV, train on the idle line and check each residual."""
+    started = time.process_time()
+    random = np.random.default_rng(TRIM_SEED)
+    offsets = random.uniform(-0.060, 0.060, 8)
+    parameters = _replace(session.parameters, offsets=offsets.tolist())
+    bench = await session.fresh(parameters, 300)
+    await bench.train(2)
+    final = await bench.wait_for(("BAND", "DAC", "LOCK", "TRACK", "FAIL"), 20.0)
+    failures = []
+    figures = {"offsets_mv": np.round(offsets * 1000, 2).tolist()}
+    if final == "FAIL" or bench.entered("BAND") is None:
+        failures.append(f"trim ended in {final}")
+    else:
+        codes = [signed(await bench.read(TRIM_FIRST + index)) for index in range(8)]
+        step = parameters.trim_step
+        residual = offsets - np.asarray(codes) * step
+        figures.update(codes=codes, residual_mv=np.round(residual * 1000, 3).tolist(),
+                       trim_step_mv=round(step * 1000, 3), trim_us=round(bench.entered("BAND") / 1000, 3))
+        worst = float(np.max(np.abs(residual)))
+        figures["worst_residual_mv"] = round(worst * 1000, 3)
+        if worst > step:
+            failures.append(f"residual {worst * 1000:.2f} mV beyond one step of {step * 1000:.2f} mV")
+    detail = "; ".join(failures) or (f"worst residual {figures['worst_residual_mv']} mV, "
+                                     f"step {figures['trim_step_mv']} mV, done at {figures['trim_us']} us")
+    return session.record(name, not failures, detail, figures, started)
+
+
+def _replace(parameters, **changes):
+    import dataclasses
+    return dataclasses.replace(parameters, **changes)
+
+
+# eye scan
+
+
+def scan_offset(parameters, band, dac):
+    """Return the DAC offset that moves the ring by about 0.12 %, and never less than four codes."""
+    step = parameters.dac_slope(band) / parameters.frequency(band, dac)
+    return min(127, max(4, round(SCAN_SHIFT / step)))
+
+
+async def case_eye_scan(session, name, ppm):
+    """Scan data sampler d1 by the beat method and compare with the model's aperture."""
+    started = time.process_time()
+    bench = session.reuse(f"band4{ppm:+d}")
+    failures = []
+    if bench is None:
+        bench, figures, failures = await acquire(session, 4, ppm, tag=f"band4{ppm:+d}")
+    figures = {"ppm": ppm}
+    if not failures:
+        # Scan without random jitter and noise, as the sampler bench does
+        bench.model.random_jitter = 0.0
+        bench.model.noise = 0.0
+        sampler = 1
+        offset = scan_offset(bench.parameters, bench.band, bench.dac)
+        figures["dac_offset"] = offset
+        await bench.write(SCAN_CONFIG, (offset << 8) | sampler)
+        await bench.write(CONTROL, 1 | 4)
+        scan_start = get_sim_time("ns")
+        await Timer(200, unit="ns")
+        final = await bench.wait_for(("TRACK", "FAIL"), (get_sim_time("ns") - bench.release_ns) / 1000 + 70.0)
+        status = status_fields(await bench.read(STATUS))
+        if final != "TRACK" or not status["scan_valid"] or status["scan_failed"]:
+            failures.append(f"scan ended in {final} with status {status}")
+        else:
+            for _ in range(16):
+                if not status_fields(await bench.read(STATUS))["dividing"]:
+                    break
+            window = await bench.read_wide(WINDOW_LOW, WINDOW_HIGH)
+            period = await bench.read_wide(PERIOD_LOW, PERIOD_HIGH)
+            setup_hold = await bench.read(SETUP_HOLD) / 16
+            aperture = bench.parameters.aperture * 1e12
+            figures.update(window_cycles=window, period_cycles=period, setup_hold_ps=setup_hold,
+                           beat_cycles=round(period / SCAN_BEATS, 2),
+                           aperture_ps=round(aperture, 3), scan_errors=await bench.read(SCAN_ERRORS),
+                           trim_low=signed(await bench.read(SCAN_TRIM_LOW)),
+                           trim_high=signed(await bench.read(SCAN_TRIM_HIGH)),
+                           scan_us=round((get_sim_time("ns") - scan_start) / 1000, 2))
+            if period == 0 or abs(setup_hold - aperture) > 0.15 * aperture:
+                failures.append(f"setup plus hold {setup_hold:.2f} ps against an aperture of {aperture:.2f} ps")
+    print(f"eye scan figures {figures}", flush=True)
+    detail = "; ".join(failures) or (f"setup plus hold {figures['setup_hold_ps']:.2f} ps, aperture "
+                                     f"{figures['aperture_ps']} ps, beat {figures['beat_cycles']} cycles, "
+                                     f"trim span {figures['trim_low']} to {figures['trim_high']}")
+    return session.record(name, not failures, detail, figures, started)
+
+
+# integral path
+
+
+async def ramp_until_flag(bench, rate, limit_us):
+    """Drift the ring until the drift flag rises; return (flag seen, DAC codes seen)."""
+    bench.dac_history = []
+    bench.record_dac = True
+    bench.model.set_drift(rate)
+    deadline = get_sim_time("ns") + limit_us * 1000
+    flag = False
+    while get_sim_time("ns") < deadline:
+        await Timer(250, unit="ns")
+        if bench.dac in (0, (1 << bench.bits) - 1):
+            flag = status_fields(await bench.read(STATUS))["drift"]
+            if flag:
+                break
+    return flag
+
+
+def largest_jump(history):
+    return max((abs(b - a) for a, b in zip(history, history[1:])), default=0)
+
+
+def drift_rate(bench):
+    """Return a slowing drift that the DAC must follow at DRIFT_CODES_PER_US."""
+    step = bench.parameters.dac_slope(bench.band) / bench.parameters.frequency(bench.band, bench.dac)
+    return -DRIFT_CODES_PER_US * step * 1e6
+
+
+async def case_drift_ramp(session, name):
+    """Let the ring slow down at fixed codes and follow it with the DAC up to the end flag."""
+    started = time.process_time()
+    bench = session.reuse("band7-300")
+    failures = []
+    if bench is None:
+        bench, figures, failures = await acquire(session, 7, -300, tag="band7-300")
+    figures = {}
+    if not failures:
+        rate = drift_rate(bench)
+        figures["rate_pct_per_us"] = round(rate * 1e-4, 4)
+        limit_us = 1.5 * ((1 << bench.bits) - bench.dac) / DRIFT_CODES_PER_US
+        await bench.write(CONTROL, 1 | 8)
+        start_dac = bench.dac
+        flag = await ramp_until_flag(bench, rate, limit_us)
+        errors = await bench.read_wide(ERRORS_LOW, ERRORS_HIGH)
+        history = bench.dac_history
+        figures.update(start_dac=start_dac, end_dac=bench.dac, largest_step=largest_jump(history),
+                       errors=errors, bits=await bench.read_wide(BITS_LOW, BITS_HIGH))
+        if not flag:
+            failures.append(f"no drift flag, DAC at {bench.dac}")
+        if figures["largest_step"] > 1:
+            failures.append(f"DAC jumped by {figures['largest_step']} codes")
+        if errors:
+            failures.append(f"{errors} PRBS errors while following")
+    bench.tag = "ramp"
+    detail = "; ".join(failures) or (f"DAC {figures['start_dac']} to {figures['end_dac']} with flag, "
+                                     f"no errors in {figures['bits']} bits")
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_saturation(session, name):
+    """Keep drifting past the top code: the code holds at 2^N - 1 with the flag up."""
+    started = time.process_time()
+    bench = session.last if session.last is not None and session.last.tag == "ramp" else None
+    failures = []
+    top = (1 << dac_bits()) - 1
+    if bench is None or bench.dac != top:
+        bench, figures, failures = await acquire(session, 7, -300)
+        if not failures:
+            await ramp_until_flag(bench, drift_rate(bench), 1.5 * ((1 << bench.bits) - bench.dac) / DRIFT_CODES_PER_US)
+    figures = {}
+    if not failures:
+        bench.dac_history = []
+        await Timer(1000, unit="ns")
+        status = status_fields(await bench.read(STATUS))
+        codes = sorted(set(bench.dac_history))
+        figures.update(codes=codes, flag=status["drift"], register_dac=await bench.read(DAC))
+        if codes != [top] or figures["register_dac"] != top:
+            failures.append(f"codes {codes[:4]} seen past the top, register {figures['register_dac']}")
+        if not status["drift"]:
+            failures.append("drift flag low at the top code")
+    detail = "; ".join(failures) or f"held at {top} with the drift flag for 1 us"
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_carry(session, name):
+    """Lock beside the top-bit boundary and drift across it, through 2^(N-1) - 1."""
+    started = time.process_time()
+    mid = 1 << (dac_bits() - 1)
+    bench = session.last
+    failures = []
+    if bench is None or bench.tag != "boundary" or STATES[bench.state] not in ("LOCK", "TRACK"):
+        bench = await session.fresh(boundary_parameters(session.parameters), 300)
+        await bench.train(3)
+    final = await bench.wait_for(("TRACK", "FAIL"), 60.0)
+    figures = {}
+    if final != "TRACK":
+        failures.append(f"ended in {final}")
+    else:
+        await bench.write(CONTROL, 1 | 8)
+        start = bench.dac
+        bench.dac_history = []
+        bench.record_dac = True
+        slope = bench.parameters.dac_slope(bench.band) / bench.parameters.frequency(bench.band, start)
+        rate = (-1 if start < mid else 1) * 6 * slope / 4e-6
+        bench.model.set_drift(rate)
+        await Timer(4000, unit="ns")
+        bench.model.set_drift(0.0)
+        await Timer(1000, unit="ns")
+        history = bench.dac_history
+        errors = await bench.read_wide(ERRORS_LOW, ERRORS_HIGH)
+        crossed = (mid - 1) in history and mid in history
+        figures.update(start_dac=start, end_dac=bench.dac, crossed=crossed, largest_step=largest_jump(history),
+                       errors=errors)
+        if not crossed:
+            failures.append(f"DAC went from {start} to {bench.dac} without crossing {mid - 1} to {mid}")
+        if figures["largest_step"] > 1:
+            failures.append(f"DAC jumped by {figures['largest_step']} codes")
+        if errors:
+            failures.append(f"{errors} PRBS errors across the carry")
+    detail = "; ".join(failures) or f"DAC {figures['start_dac']} to {figures['end_dac']} across the carry, no errors"
+    return session.record(name, not failures, detail, figures, started)
+
+
+# reset
+
+
+async def case_reset(session, name):
+    """Count output bits that are x or z during and after reset."""
+    started = time.process_time()
+    dut = session.dut
+    bench = await session.fresh(None, 0)
+    unknown = 0
+    checks = 0
+
+    def count(value):
+        return sum(1 for bit in str(value) if bit not in "01")
+
+    # Skip the sequencer state, which the harness adds in front of the outputs
+    for _ in range(8):
+        await Timer(97, unit="ns")
+        unknown += count(str(dut.controls.value)[3:])
+        unknown += count(dut.reg_rdata.value)
+        checks += 1
+    for address in range(64):
+        await FallingEdge(dut.clk_ref)
+        dut.reg_addr.value = address
+        await FallingEdge(dut.clk_ref)
+        await FallingEdge(dut.clk_ref)
+        unknown += count(dut.reg_rdata.value)
+        checks += 1
+    await bench.train(0)
+    for _ in range(16):
+        await Timer(250, unit="ns")
+        unknown += count(str(dut.controls.value)[3:])
+        checks += 1
+    figures = {"reset_unknown_bits": unknown, "checks": checks}
+    detail = f"{unknown} unknown output bits in {checks} checks"
+    return session.record(name, unknown == 0, detail, figures, started)
+
+
+# case table
+
+
+def case_table(parameters_by_corner):
+    table = {"reset": lambda session: case_reset(session, "reset")}
+    for ppm in (300, -300):
+        sign = "plus" if ppm > 0 else "minus"
+        for band in range(8):
+            name = f"acquire_band{band}_{sign}300"
+            table[name] = (lambda session, name=name, band=band, ppm=ppm: case_acquire(session, name, band, ppm))
+        table[f"eye_scan_{sign}300"] = (lambda session, name=f"eye_scan_{sign}300", ppm=ppm:
+                                        case_eye_scan(session, name, ppm))
+    table["no_lock_slow"] = lambda session: case_no_lock(session, "no_lock_slow", "slow")
+    table["no_lock_fast"] = lambda session: case_no_lock(session, "no_lock_fast", "fast")
+    for corner, parameters in parameters_by_corner.items():
+        name = f"nearer_band_{corner}"
+        table[name] = (lambda session, name=name, parameters=parameters: case_nearer_band(session, name, parameters))
+    for index, phase in enumerate((0.0, 2.7, 5.3)):
+        name = f"dac_boundary_phase{index}"
+        table[name] = (lambda session, name=name, phase=phase: case_dac_boundary(session, name, phase))
+    table["dac_carry"] = lambda session: case_carry(session, "dac_carry")
+    table["trim"] = lambda session: case_trim(session, "trim")
+    table["drift_ramp"] = lambda session: case_drift_ramp(session, "drift_ramp")
+    table["dac_saturation"] = lambda session: case_saturation(session, "dac_saturation")
+    return table
+
+
+@cocotb.test()
+async def cases(dut):
+    """Run the cases named in LOGIC_CASES, in order, each from its own reset."""
+    parameters = load_parameters(os.environ["LOGIC_PARAMETERS"])
+    if parameters.dac_bits != dac_bits():
+        raise AssertionError(f"parameters hold {parameters.dac_bits} DAC bits, the logic {dac_bits()}")
+    corners = json.loads(os.environ.get("LOGIC_CORNERS", "{}"))
+    by_corner = {corner: load_parameters(path) for corner, path in corners.items()}
+    table = case_table(by_corner)
+    names = [name for name in os.environ["LOGIC_CASES"].split(",") if name]
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise AssertionError(f"unknown cases {unknown}")
+    session = Session(dut, parameters, os.environ["LOGIC_RESULTS"])
+    for name in names:
+        await table[name](session)
+    if session.last is not None:
+        session.last.stop()
