@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
 
-.PHONY: all netlists lane test unit signoff pending clean
+.PHONY: all netlists lane model-cases test unit signoff pending clean
 
 all: netlists
 
@@ -15,6 +15,10 @@ netlists:
 # whole transistor lane at the typical corner
 lane: netlists
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# model parameter sets of the four corners for the logic bench, from the model bench's block runs
+model-cases: netlists
+	$(PYTHON) tools/model_cases.py
 
 unit:
 	$(PYTHON) -m pytest -v tests

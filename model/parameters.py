@@ -137,11 +137,10 @@ class LaneParameters:
         return load(path)
 
     def save(self, path):
-        """Write the set as JSON, generated first."""
-        record = {}
-        for item in dataclasses.fields(self):
-            record[item.name] = _rounded(getattr(self, item.name))
-        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+        """Write the set as JSON, generated first and one field a line."""
+        lines = [f" {json.dumps(item.name)}: {json.dumps(_rounded(getattr(self, item.name)))}"
+                 for item in dataclasses.fields(self)]
+        Path(path).write_text("{\n" + ",\n".join(lines) + "\n}\n")
 
 
 def _rounded(value):

@@ -1,0 +1,169 @@
+"""Model figures from block simulations"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+from revolvingphase import channel, ring
+
+BIT_SWING = 0.8
+EDGE = 20e-12
+TAIL_FRACTION = 2e-3
+TAIL_UI = 48
+PULSE_STEP = 0.5e-12
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "revolvingphase_pkg.sv"
+DAC_BITS = re.compile(r"^\s*localparam\s+int\s+DAC_BITS\s*=\s*(\d+)\s*;", re.MULTILINE)
+
+
+class MeasurementError(ValueError):
+    """A block simulation that gives no trustworthy model figure."""
+
+
+def dac_bits(path=PACKAGE):
+    """Return N from the line `localparam int DAC_BITS = N;` of the logic's package."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"no package file {path}")
+    found = DAC_BITS.findall(path.read_text())
+    if len(found) != 1:
+        raise MeasurementError(f"{path} holds {len(found)} DAC_BITS lines, not one")
+    return int(found[0])
+
+
+def pulse_response(frequency, transfer, ui, step=PULSE_STEP, swing=BIT_SWING, edge=EDGE):
+    """Return (start, values) of the pulse response at the sampler inputs, from a transfer function.
+
+    transfer is the differential voltage at the sampler inputs over the open-circuit differential
+    voltage of the bench transmitter, on a grid from 0 Hz. The pulse is one bit of swing with linear
+    edges of full duration edge centred on its boundaries, so h = (v(lone one) - v(all zeros)) / 2.
+    The response is kept from 4 UI before its peak until it stays under TAIL_FRACTION of the peak,
+    and for at least TAIL_UI after the peak; start is its first time after the bit's start."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 16:
+        raise MeasurementError("frequency and transfer must be equal vectors of 16 points or more")
+    if not 0 < step <= ui / 16:
+        raise MeasurementError(f"step {step} must be a sixteenth of the UI or less")
+
+    # Drive the transfer with one trapezoidal bit over the sweep's record
+    points = int(np.floor(1.0 / (frequency[1] - frequency[0]) / step))
+    moments = np.arange(points) * step
+    boundary = 4 * ui
+    source = channel.trapezoid(moments, swing, boundary - edge / 2, edge, ui, edge)
+    try:
+        response = channel.pulse_response(frequency, 2 * transfer, step, points, source)
+    except ValueError as failure:
+        raise MeasurementError(f"pulse response: {failure}") from None
+
+    # Keep the part around the peak
+    peak = int(np.argmax(response))
+    if not response[peak] > abs(response.min()):
+        raise MeasurementError("the pulse response has no positive peak above its largest negative lobe")
+    first = max(0, peak - int(round(4 * ui / step)))
+    large = np.nonzero(np.abs(response) > TAIL_FRACTION * response[peak])[0]
+    last = max(large[-1], peak + int(round(TAIL_UI * ui / step)))
+    if last >= points - int(round(ui / step)):
+        raise MeasurementError("the pulse response has not settled within the record")
+    return moments[first] - boundary, response[first:last + 1]
+
+
+def integrated_noise(frequency, density, stop):
+    """Return the rms voltage of a noise density (V/sqrt(Hz)) integrated from its first point to stop."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("frequency and density must be equal vectors of two points or more")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the noise density is not finite and positive on a rising sweep")
+    if not frequency[0] < stop <= frequency[-1]:
+        raise MeasurementError(f"stop {stop:.3g} Hz lies outside the sweep")
+    inside = frequency < stop
+    band = np.append(frequency[inside], stop)
+    power = np.append(density[inside] ** 2, np.interp(stop, frequency, density ** 2))
+    return float(np.sqrt(np.trapezoid(power, band)))
+
+
+def turning_input(inputs, decisions):
+    """Return the input at which a sampler on a rising input turns from zero to one.
+
+    The decisions must read zeros, at most one undecided sample, then ones; the turn is placed
+    midway between the last input that gave zero and the first that gave one."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = list(decisions)
+    if inputs.ndim != 1 or inputs.size != len(decisions) or inputs.size < 3:
+        raise MeasurementError("inputs and decisions must be equal lists of three or more")
+    if not np.all(np.isfinite(inputs)) or np.any(np.diff(inputs) <= 0):
+        raise MeasurementError("the inputs are not finite and rising")
+    if any(bit not in (0, 1, None) for bit in decisions):
+        raise MeasurementError("a decision is neither 0, 1 nor undecided")
+    last_zero = max((index for index, bit in enumerate(decisions) if bit == 0), default=None)
+    first_one = min((index for index, bit in enumerate(decisions) if bit == 1), default=None)
+    if last_zero is None or first_one is None:
+        raise MeasurementError("the sampler never turns within the ramp")
+    expected = [0] * (last_zero + 1) + [None] * (first_one - last_zero - 1) + [1] * (len(decisions) - first_one)
+    if decisions != expected or first_one - last_zero > 2:
+        raise MeasurementError(f"the decisions {decisions} do not turn once from zero to one")
+    return float((inputs[last_zero] + inputs[first_one]) / 2)
+
+
+def trim_figures(rising, falling, probe, code):
+    """Return (offset, trim step, hysteresis) from the inputs at which samplers turn.
+
+    rising and falling are where the sampler at trim code 0 turns on a rising and on a falling
+    input, and probe where one at the given code turns on a rising input. A sampler decides one when
+    its input plus offset less code times step is above zero, so its threshold lies at
+    code x step - offset; the mean of the rising and falling turns is taken as the threshold at code 0."""
+    if not all(np.isfinite([rising, falling, probe])) or code == 0:
+        raise MeasurementError("trim figures need finite turning inputs and a probe code other than 0")
+    if falling > rising:
+        raise MeasurementError(f"the sampler turns at {falling * 1e3:.2f} mV falling, above "
+                               f"{rising * 1e3:.2f} mV rising")
+    step = (probe - rising) / code
+    if not step > 0:
+        raise MeasurementError(f"trim code {code} moves the turn by {(probe - rising) * 1e3:+.2f} mV, so the "
+                               "trim acts as a positive input offset")
+    return float(-(rising + falling) / 2), float(step), float(rising - falling)
+
+
+def phase_errors(time, phases, begin, end):
+    """Return each phase's departure (s) from k T/8, less their mean, from rising crossings of the mean level."""
+    if len(phases) != 8:
+        raise MeasurementError(f"{len(phases)} phases, expected 8")
+    time = np.asarray(time, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    common = float(np.mean([np.mean(np.asarray(phase)[inside]) for phase in phases]))
+    try:
+        edges = [ring.crossings(time[inside], np.asarray(phase)[inside], common) for phase in phases]
+    except ring.RingError as failure:
+        raise MeasurementError(f"phase spacing: {failure}") from None
+    if any(found.size < 3 for found in edges):
+        raise MeasurementError("a phase rises fewer than three times in its window")
+    period = float(np.mean(np.diff(edges[0])))
+    reference = edges[0][0]
+    errors = []
+    for k, found in enumerate(edges):
+        lag = (found - reference - k * period / 8 + period / 2) % period - period / 2
+        errors.append(float(np.mean(lag)))
+    return [error - float(np.mean(errors)) for error in errors]
+
+
+def worst_acquisition(results, names):
+    """Return (name, microseconds) of the slowest of the named acquisition cases.
+
+    Every named case must be present, passed and timed; anything else fails."""
+    if not names:
+        raise MeasurementError("no acquisition case named")
+    found = {result.get("name"): result for result in results}
+    slowest = None
+    for name in names:
+        result = found.get(name)
+        if result is None:
+            raise MeasurementError(f"acquisition case {name} left no result")
+        if not result.get("passed"):
+            raise MeasurementError(f"acquisition case {name} failed: {result.get('detail')}")
+        value = result.get("figures", {}).get("acquisition_us")
+        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"acquisition case {name} gives no acquisition time")
+        if slowest is None or value > slowest[1]:
+            slowest = (name, float(value))
+    return slowest
