@@ -24,40 +24,43 @@ module eye_scan #(
 );
 
   localparam int BEAT_BITS = $clog2(BEATS + 1);
+  localparam int TIME_BITS = 24;
 
-  typedef enum logic [2:0] {IDLE, MEASURE, SETTLE, OBSERVE, NEXT} state_t;
+  typedef enum logic [2:0] {IDLE, MEASURE, NEXT, SETTLE, OBSERVE} state_t;
 
-  state_t                state;
-  logic                  run_last;
-  logic                  going_up;
-  logic signed [7:0]     good_code, bad_code;
-  logic signed [8:0]     code_sum;
-  logic signed [7:0]     middle_code;
-  logic signed [7:0]     code_gap;
-  logic [BEAT_BITS-1:0]  beats;
-  logic                  first_closed;
-  logic [3:0]            settle;
+  state_t                 state;
+  logic                   run_last;
+  logic                   going_up;
+  logic signed [7:0]      good_code, bad_code;
+  logic signed [8:0]      code_sum;
+  logic signed [7:0]      middle_code;
+  logic signed [7:0]      code_gap;
+  logic [BEAT_BITS-1:0]   beats;
+  logic                   first_closed;
+  logic [3:0]             settle;
 
-  logic [31:0]           lane_word;
-  logic [7:0]            bits;
-  logic                  last_bit;
-  logic [7:0]            flags;
-  logic [31:0]           now;
-  logic                  any_flag;
-  logic [2:0]            first_index, last_index;
-  logic [3:0]            flag_count;
+  logic [31:0]            lane_word;
+  logic [7:0]             bits;
+  logic                   last_bit;
+  logic [7:0]             flags;
+  logic                   any_flag;
+  logic [2:0]             first_index, last_index;
+  logic [3:0]             flag_count;
 
-  logic                  in_burst;
-  logic [31:0]           burst_first, burst_last, previous_first;
-  logic [15:0]           burst_errors;
-  logic                  burst_ends, burst_restarts;
+  logic [TIME_BITS-1:0]   now;
+  logic [TIME_BITS-1:0]   burst_first, origin;
+  logic [15:0]            quiet, longest_quiet;
+  logic [15:0]            quiet_before;
+  logic                   in_burst;
+  logic                   burst_starts, burst_ends;
+  logic [15:0]            burst_errors;
+  logic [23:0]            changes;
 
-  logic [31:0]           observed;
-  logic [31:0]           quiet, longest_quiet;
-  logic                  observed_flag;
-  logic [31:0]           test_cycles;
-  logic [31:0]           half_beat;
-  logic                  passes;
+  logic [TIME_BITS-1:0]   observed;
+  logic                   observed_flag;
+  logic [31:0]            test_cycles;
+  logic [31:0]            half_beat;
+  logic                   passes;
 
   // Pick the decisions of the sampler under test
   assign lane_word = (sampler[2] ? edge_word : data_word) >> sampler[1:0];
@@ -80,58 +83,76 @@ module eye_scan #(
     any_flag    = |flags;
     first_index = '0;
     last_index  = '0;
-    flag_count  = '0;
     for (int j = 7; j >= 0; j--) if (flags[j]) first_index = 3'(j);
     for (int j = 0; j < 8; j++) if (flags[j]) last_index = 3'(j);
-    for (int j = 0; j < 8; j++) flag_count = flag_count + 4'(flags[j]);
+    flag_count = 4'($countones(flags));
+  end
+
+  // Count the quiet cycles since the last change, saturating
+  assign quiet_before = any_flag ? quiet + 16'(first_index) : quiet + 16'd8;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      quiet <= '0;
+    else if (state == SETTLE)
+      quiet <= '0;
+    else if (any_flag)
+      quiet <= 16'd7 - 16'(last_index);
+    else if (quiet < 16'hfff0)
+      quiet <= quiet + 16'd8;
   end
 
   // Close a burst after a quiet gap
-  assign burst_restarts = in_burst && any_flag && (now + 32'(first_index) - burst_last > 32'(GAP_CYCLES));
-  assign burst_ends     = in_burst && ((!any_flag && now + 32'd7 - burst_last >= 32'(GAP_CYCLES)) || burst_restarts);
+  assign burst_ends   = in_burst && quiet_before >= 16'(GAP_CYCLES);
+  assign burst_starts = any_flag && (!in_burst || burst_ends);
 
+  // Scale the beat for the trim steps
   assign test_cycles = period_sum >> ($clog2(BEATS) - 1);
   assign half_beat   = period_sum >> ($clog2(BEATS) + 1);
-  assign passes      = observed_flag && (longest_quiet >= half_beat);
+  assign passes      = observed_flag && (32'(longest_quiet) >= half_beat);
 
   // Halve the interval between a code that passes and one that fails
   assign code_sum    = 9'(good_code) + 9'(bad_code);
   assign middle_code = 8'(code_sum >>> 1);
   assign code_gap    = good_code - bad_code;
 
-  assign busy = (state != IDLE);
+  // Report the window as twice the changes less one a beat
+  // Inside its aperture a sampler decides at random, so each of the W + 1 pairs of
+  // neighbouring decisions around a W-cycle window changes with probability one half.
+  // Twice the changes less one is the window, free of the bias that the first and last
+  // change of a burst would carry.
+  assign window_sum = 32'({changes, 1'b0}) - 32'(beats);
+  assign error_sum  = (changes > 24'hffff) ? 16'hffff : changes[15:0];
+  assign busy       = (state != IDLE);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= IDLE;
-      run_last       <= 1'b0;
-      going_up       <= 1'b1;
-      good_code      <= '0;
-      bad_code       <= '0;
-      beats          <= '0;
-      first_closed   <= 1'b0;
-      settle         <= '0;
-      now            <= '0;
-      in_burst       <= 1'b0;
-      burst_first    <= '0;
-      burst_last     <= '0;
-      previous_first <= '0;
-      burst_errors   <= '0;
-      observed       <= '0;
-      quiet          <= '0;
-      longest_quiet  <= '0;
-      observed_flag  <= 1'b0;
-      trim_code      <= '0;
-      done           <= 1'b0;
-      valid          <= 1'b0;
-      window_sum     <= '0;
-      period_sum     <= '0;
-      error_sum      <= '0;
-      code_low       <= '0;
-      code_high      <= '0;
+      state         <= IDLE;
+      run_last      <= 1'b0;
+      going_up      <= 1'b1;
+      good_code     <= '0;
+      bad_code      <= '0;
+      beats         <= '0;
+      first_closed  <= 1'b0;
+      settle        <= '0;
+      now           <= '0;
+      in_burst      <= 1'b0;
+      burst_first   <= '0;
+      origin        <= '0;
+      burst_errors  <= '0;
+      changes       <= '0;
+      observed      <= '0;
+      longest_quiet <= '0;
+      observed_flag <= 1'b0;
+      trim_code     <= '0;
+      done          <= 1'b0;
+      valid         <= 1'b0;
+      period_sum    <= '0;
+      code_low      <= '0;
+      code_high     <= '0;
     end else begin
       run_last <= run;
-      if (run) now <= now + 32'd8;
+      if (run) now <= now + TIME_BITS'(8);
 
       if (!run) begin
         state <= IDLE;
@@ -146,43 +167,38 @@ module eye_scan #(
         beats        <= '0;
         first_closed <= 1'b0;
         in_burst     <= 1'b0;
-        window_sum   <= '0;
+        changes      <= '0;
         period_sum   <= '0;
-        error_sum    <= '0;
         done         <= 1'b0;
         valid        <= 1'b0;
       end else begin
         case (state)
 
-          // Time the error window and the beat at the trained code
-          // Inside its aperture a sampler decides at random, so each of the W + 1 pairs of
-          // neighbouring decisions around a W-cycle window changes with probability one half.
-          // Twice the changes less one is the window, free of the bias that its first and
-          // last change would carry.
+          // Count the changes and time the beat at the trained code
+          // The first burst may have begun before the scan, so it only marks the origin.
+          // The beat is the span from its start to the start of the last burst.
           MEASURE: begin
             if (burst_ends) begin
               in_burst <= 1'b0;
               if (first_closed) begin
-                window_sum <= window_sum + 32'({burst_errors, 1'b0}) - 32'd1;
-                period_sum <= period_sum + (burst_first - previous_first);
-                error_sum  <= error_sum + burst_errors;
+                changes    <= changes + 24'(burst_errors);
+                period_sum <= 32'(burst_first - origin);
                 beats      <= beats + 1'b1;
+              end else begin
+                origin <= burst_first;
               end
-              first_closed   <= 1'b1;
-              previous_first <= burst_first;
+              first_closed <= 1'b1;
             end
-            if (any_flag && (!in_burst || burst_restarts)) begin
+            if (burst_starts) begin
               in_burst     <= 1'b1;
-              burst_first  <= now + 32'(first_index);
-              burst_last   <= now + 32'(last_index);
+              burst_first  <= now + TIME_BITS'(first_index);
               burst_errors <= 16'(flag_count);
             end else if (any_flag) begin
-              burst_last   <= now + 32'(last_index);
               burst_errors <= burst_errors + 16'(flag_count);
             end
             if (32'(beats) == BEATS) begin
-              valid    <= 1'b1;
-              state    <= NEXT;
+              valid <= 1'b1;
+              state <= NEXT;
             end
           end
 
@@ -210,23 +226,17 @@ module eye_scan #(
           SETTLE: begin
             settle        <= settle + 1'b1;
             observed      <= '0;
-            quiet         <= '0;
             longest_quiet <= '0;
             observed_flag <= 1'b0;
             if (32'(settle) == SETTLE_WORDS - 1) state <= OBSERVE;
           end
 
+          // Pass a code that still shows a change and a quiet half beat within two beats
           OBSERVE: begin
-            observed <= observed + 32'd8;
-            if (any_flag) begin
-              observed_flag <= 1'b1;
-              quiet         <= 32'd7 - 32'(last_index);
-              if (quiet + 32'(first_index) > longest_quiet) longest_quiet <= quiet + 32'(first_index);
-            end else begin
-              quiet <= quiet + 32'd8;
-              if (quiet + 32'd8 > longest_quiet) longest_quiet <= quiet + 32'd8;
-            end
-            if (observed >= test_cycles) begin
+            observed <= observed + TIME_BITS'(8);
+            if (any_flag) observed_flag <= 1'b1;
+            if (quiet_before > longest_quiet) longest_quiet <= quiet_before;
+            if (32'(observed) >= test_cycles) begin
               if (passes) good_code <= $signed({trim_code[6], trim_code});
               else        bad_code  <= $signed({trim_code[6], trim_code});
               state <= NEXT;

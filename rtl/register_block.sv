@@ -102,7 +102,7 @@ module register_block
     end
   end
 
-  // Scale the scan to setup plus hold in 1/16 ps, 62.5 ps times window over beat
+  // Scale the scan to setup plus hold in 1/256 ps, 62.5 ps times window over beat
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) scan_done_last <= 1'b0;
     else        scan_done_last <= scan_done;
@@ -114,7 +114,7 @@ module register_block
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (divide),
-    .dividend ((window_sum << 10) - (window_sum << 4) - (window_sum << 3)),
+    .dividend ((window_sum << 14) - (window_sum << 8) - (window_sum << 7)),
     .divisor  (period_sum),
     .quotient (setup_hold),
     .busy     (divider_busy)

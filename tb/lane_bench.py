@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import random
 import sys
 import time
 from pathlib import Path
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.lane import LaneModel  # noqa: E402
+from model.lane import CYCLES_PER_WORD, LaneModel  # noqa: E402
 from model.parameters import load as load_parameters  # noqa: E402
 from tb.registers import (  # noqa: E402
     ACQUISITION, BAND, BITS_HIGH, BITS_LOW, CAUSE_NO_BAND, CAUSES, CONTROL, DAC, ERRORS_HIGH,
@@ -24,7 +25,8 @@ from tb.registers import (  # noqa: E402
     SETUP_HOLD, START_BAND, STATES, STATUS, TRIM_FIRST, WINDOW_HIGH, WINDOW_LOW, dac_bits, signed,
     status_fields)
 
-BATCH = 4
+BATCH = 8
+FILLER_SEED = 5
 REFERENCE_PERIOD_NS = 8
 TARGET_HZ = 4e9
 ACQUISITION_LIMIT_US = 40.0
@@ -47,6 +49,8 @@ class Bench:
         self.reference_phase_ns = reference_phase_ns
         self.bits = dac_bits()
         self.state = 0
+        self.prop_en = False
+        self.filler = random.Random(FILLER_SEED)
         self.controls = None
         self.pattern = "idle"
         self.scan_pattern = "1010"
@@ -99,16 +103,33 @@ class Bench:
                 self.apply(packed)
 
         data = edge = half = 0
-        for index in range(BATCH):
-            period, data16, edge16 = self.model.next_cycle()
-            data |= data16 << (16 * index)
-            edge |= edge16 << (16 * index)
-            half |= int(round(period * 0.5e15)) << (32 * index)
+        if self.searching():
+            # Take the period from the ring alone while the logic reads no data bits
+            period = CYCLES_PER_WORD / self.model.ring_frequency()
+            data = self.filler.getrandbits(16 * BATCH)
+            edge = self.filler.getrandbits(16 * BATCH)
+            for index in range(BATCH):
+                half |= int(round(period * 0.5e15)) << (32 * index)
+        else:
+            for index in range(BATCH):
+                period, data16, edge16 = self.model.next_cycle()
+                data |= data16 << (16 * index)
+                edge |= edge16 << (16 * index)
+                half |= int(round(period * 0.5e15)) << (32 * index)
         dut.next_data.value = data
         dut.next_edge.value = edge
         dut.next_half_fs.value = half
         if self.record_dac:
             self.dac_history.append(self.dac)
+
+    def searching(self):
+        """Tell whether the sequencer counts the ring with the proportional path off and no drift.
+
+        The band and DAC searches read only the frequency of clk_1g, so their cycles need the
+        ring's frequency from the model and no decisions, which halves the CPU time of a case.
+        """
+        return (STATES[self.state] in ("BAND", "DAC") and not self.prop_en
+                and self.model.drift_rate == 0)
 
     def apply(self, packed):
         trims = [signed((packed >> (7 * index)) & 0x7F) for index in range(8)]
@@ -116,9 +137,9 @@ class Bench:
         self.dac = packed & ((1 << self.bits) - 1)
         packed >>= self.bits
         self.band = packed & 7
-        prop_en = bool((packed >> 3) & 1)
+        self.prop_en = bool((packed >> 3) & 1)
         state = (packed >> 5) & 7
-        self.model.set_controls(self.band, self.dac, trims, prop_en)
+        self.model.set_controls(self.band, self.dac, trims, self.prop_en)
         if state != self.state:
             self.state = state
             self.transitions.append((get_sim_time("ns"), STATES[state]))
@@ -413,7 +434,7 @@ async def case_eye_scan(session, name, ppm):
                     break
             window = await bench.read_wide(WINDOW_LOW, WINDOW_HIGH)
             period = await bench.read_wide(PERIOD_LOW, PERIOD_HIGH)
-            setup_hold = await bench.read(SETUP_HOLD) / 16
+            setup_hold = await bench.read(SETUP_HOLD) / 256
             aperture = bench.parameters.aperture * 1e12
             figures.update(window_cycles=window, period_cycles=period, setup_hold_ps=setup_hold,
                            beat_cycles=round(period / SCAN_BEATS, 2),

@@ -5,7 +5,7 @@
 module lane_harness
   import revolvingphase_pkg::*;
 #(
-  parameter int BATCH = 4
+  parameter int BATCH = 8
 ) (
   input  logic                clk_ref,
   input  logic                rst_n,
