@@ -1,0 +1,167 @@
+# Receiver logic
+
+The receiver logic (`rx_logic`, SystemVerilog in `rtl/`) trains the lane and then holds it. It trims the
+eight samplers on an idle line, finds the ring's band and DAC code against the 125 MHz reference, closes
+the CDR's integral path through the DAC, checks the PRBS7 data and can scan any sampler by the beat
+method. The DAC width N is `DAC_BITS` in `rtl/revolvingphase_pkg.sv` (10 at present).
+
+## Ports
+
+| port | direction | clock | function |
+|---|---|---|---|
+| clk_1g | in | | clk1g from the lane's divider, up to the ring's top frequency divided by four |
+| data_1g[15:0], edge_1g[15:0] | in | clk_1g | lane decisions, captured on the falling edge of clk_1g |
+| clk_ref | in | | 125 MHz reference |
+| rst_n | in | asynchronous | reset, active low, synchronised into each clock domain |
+| reg_addr[5:0], reg_wdata[15:0], reg_write | in | clk_ref | register write, taken on the rising edge |
+| reg_rdata[15:0] | out | clk_ref | register read, valid one clk_ref cycle after reg_addr |
+| band[2:0] | out | static | ring band, a higher code is slower |
+| dac[N-1:0] | out | static | ring DAC code, a higher code is faster |
+| trim_d0..3[6:0], trim_e0..3[6:0] | out | static | sampler trims, two's complement, a larger code moves decisions towards 0 |
+| prop_en | out | static | proportional path of the lane |
+| div_rst | out | static | reset of the lane's clk1g divider |
+
+Bit 4j + k of data_1g is data sampler Dk in 4 GHz cycle j (j = 0 oldest), and edge_1g holds the edge
+samplers in the same order. The 1:2 stage pairs two clk_1g words into 32-bit words on clk_word
+(clk_1g divided by two), the older word in the low half. The trim search, the integral path, the PRBS
+checker and the eye scan run on clk_word. The sequencer, the frequency counter's windows, every
+time-out and the registers run on clk_ref, because clk_word comes from the ring.
+
+## Normal operation
+
+After reset the logic holds div_rst for 16 reference cycles, drives band from START_BAND, the DAC at
+mid code (2^(N-1)), every trim at 0 and prop_en low. You start training by writing 1 to CONTROL.train,
+after START_BAND if the ring must start elsewhere. The sequencer then steps through these states, which
+STATUS.state reports:
+
+| state | code | what happens | line | time-out (reference cycles) |
+|---|---|---|---|---|
+| RESET | 0 | divider reset, wait for CONTROL.train | any | none |
+| TRIM | 1 | binary search of each sampler's trim for a ones density of one half, 8 windows of 64 words | idle | 1024 (8.2 µs) |
+| BAND | 2 | binary band search at mid DAC in windows of 32 cycles, then one more window to keep the nearer of the two bands that bracket the target | any | 512 (4.1 µs) |
+| DAC | 3 | binary DAC search in windows of 128 cycles, the last two of 512 | any | 8191 (65.5 µs) |
+| LOCK | 4 | prop_en and the integral path on, wait for 256 error-free PRBS words | PRBS7 | 2048 (16.4 µs) |
+| TRACK | 5 | integral path follows the ring, PRBS counters run | PRBS7 | none |
+| SCAN | 6 | beat scan, then back to TRACK | 1010 | 16383 (131 µs) |
+| FAIL | 7 | codes held, prop_en low | | none |
+
+The target is eight clk_1g cycles per reference cycle, so a window of W reference cycles counts 8W
+clk_1g cycles when the ring runs at 4 GHz. Every change of band or DAC code is followed by 13 reference
+cycles (104 ns) of settling. A DAC search that ends at code 0 steps to the next slower band and searches
+again, one that ends at 2^N − 1 steps to the next faster band, and after two such steps the sequencer
+fails. The sequencer never returns from TRACK to BAND.
+
+In the logic bench on the model with the typical corner's parameter set, lock is declared 20.8 µs after
+the release of reset from every start band at +300 and −300 ppm. Of that, trim takes 1.2 µs, the band
+search 1.8 µs, the DAC search 17.4 µs with its settling, and lock 0.5 µs.
+
+In TRACK the integral path sums the Alexander votes of every word (UPk = Dk ⊕ Ek, DNk = Ek ⊕ Dk+1) and
+moves the DAC one code up when the sum reaches +256 and one code down at −256. The code saturates at 0
+and 2^N − 1, and STATUS.drift is set while the code sits at either end with the integral path on. A
+drift flag means that the ring has drifted beyond the DAC's reach in its band, and the lane must be
+trained again.
+
+The PRBS checker is self-synchronising (x^7 + x^6 + 1). ERRORS counts the checker's flags, so a single
+wrong bit counts three. ERRORS and BITS start from zero when TRACK is entered, and writing CONTROL bit 3
+clears them.
+
+## Registers
+
+Every register is 16 bits. Command bits read as 0. Values wider than 16 bits are split into a low and a
+high register.
+
+| address | name | access | contents |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | bit 0 train (reset 0), bit 1 restart training, bit 2 start the eye scan, bit 3 clear ERRORS and BITS |
+| 0x01 | START_BAND | rw | [2:0] band held before training (reset 0) |
+| 0x02 | SCAN_CONFIG | rw | [2:0] sampler under test (0 to 7: d0 d1 d2 d3 e0 e1 e2 e3), [15:8] DAC offset in codes, signed (reset +4) |
+| 0x03 | STATUS | r | [2:0] state, [5:3] FAIL cause, 6 locked, 7 drift, 8 trim done, 9 scan busy, 10 scan done, 11 scan valid, 12 scan timed out, 13 setup plus hold being computed |
+| 0x04 | BAND | r | [2:0] band |
+| 0x05 | DAC | r | DAC code |
+| 0x06 | ACQUISITION | r | reference cycles from the release of reset (or a restart) to lock, saturating |
+| 0x07 | CLOCK_COUNT | r | clk_1g cycles counted in the last search window |
+| 0x08 to 0x0F | TRIM_D0 to TRIM_E3 | r | trim codes found by the search, sign-extended |
+| 0x10, 0x11 | ERRORS | r | PRBS checker flags since TRACK |
+| 0x12, 0x13 | BITS | r | bits checked since TRACK |
+| 0x14, 0x15 | SCAN_WINDOW | r | error window summed over the scan's beats, in 4 GHz cycles |
+| 0x16, 0x17 | SCAN_PERIOD | r | beat period summed over the scan's beats, in 4 GHz cycles |
+| 0x18 | SCAN_ERRORS | r | decision changes counted over the scan's beats |
+| 0x19 | SETUP_HOLD | r | setup plus hold in units of 1/256 ps |
+| 0x1A | SCAN_TRIM_LOW | r | lowest trim code at which the sampler still resolves the pattern, sign-extended |
+| 0x1B | SCAN_TRIM_HIGH | r | highest such code, sign-extended |
+
+Any other address reads 0.
+
+## Eye scan
+
+The scan measures one sampler's setup plus hold in the lane by the beat method. It runs from TRACK, and
+the link partner must send the 1010 clock pattern while STATUS.state is SCAN, because a quarter-rate
+sampler then sees the same bit in every cycle and its decision changes only where a data edge passes its
+sampling instant. You start it like this:
+
+1. Write SCAN_CONFIG with the sampler and the DAC offset.
+2. Write CONTROL with bits 0 and 2 set.
+3. Wait for STATUS.state to return to TRACK and STATUS.bit 13 to clear, then read the results.
+
+The sequencer sets prop_en low, freezes the integral path, and moves the DAC by the offset, which is
+raised to four codes if it is smaller. The ring then beats against the data, and once a beat the data
+edge passes the sampler's instant. The scan counts over 256 beats both the beat period T (from the first
+change of one burst to the first change of the next, in 4 GHz cycles, on clk_word) and the decision
+changes N. Inside its aperture a sampler decides at random, so a window of W cycles gives on average
+(W + 1)/2 changes, and the window is Δt = 2N − 1 cycles a beat. The logic reports
+
+setup plus hold = 62.5 ps × Δt / T,
+
+which needs neither the reference nor the data rate, so a data rate 300 ppm off the reference does not
+enter the result. After that the scan searches the trim of the sampler under test, by halving from the
+trained code upwards and then downwards, for the codes at which the sampler still changes its decision
+once a beat and stays quiet for half a beat. The sequencer then restores the DAC code, prop_en and the
+integral path, returns to TRACK, and the loop locks again (STATUS.locked).
+
+Choose the offset so that the ring moves by about 0.12 %. The beat is then about 210 cycles, 0.3 ps a
+cycle, and an aperture of 1 ps spans about three cycles. The scan then takes about 17 µs, and 256 beats
+hold the spread of the result near 4 % (one standard deviation). At tt the offset is 15 codes.
+
+Random jitter and noise widen the measured window beyond the sampler's own aperture. The logic bench
+therefore runs the scan on the model with its random jitter and noise set to zero, as the sampler bench
+runs its transistors without noise.
+
+## FAIL causes
+
+| cause | name | meaning |
+|---|---|---|
+| 0 | none | |
+| 1 | trim time-out | the trim search did not finish, for example because clk_1g stopped |
+| 2 | band time-out | the band search did not finish |
+| 3 | DAC time-out | the DAC searches did not finish |
+| 4 | no band reaches the target | a DAC search ended at code 0 in band 7, at 2^N − 1 in band 0, or at an end after two band steps |
+| 5 | lock time-out | no 256 error-free PRBS words within the LOCK time-out |
+
+FAIL holds the codes. Writing CONTROL.restart, or clearing CONTROL.train, returns the sequencer to RESET.
+A scan that times out returns to TRACK and sets STATUS.scan timed out instead.
+
+## Verification
+
+The testbench in `tb/` closes the loops around the bit-by-bit model (`model/lane.py`) in Icarus under
+cocotb. `tb/run.py` builds the logic and runs named cases, and `benches/logic.py` runs them all and
+prints `failures`, `cases`, `reset_unknown_bits` and the worst acquisition time. The model runs one
+batch of eight clk_1g cycles ahead of the logic, so a control change reaches the ring 8 to 16 ns late.
+While the sequencer searches band and DAC, the proportional path is off and the logic reads no data,
+so the testbench takes the clk_1g period from the model's ring frequency and feeds random words.
+
+| case | checks |
+|---|---|
+| reset | no output bit is x or z during reset, after it, or in any register |
+| acquire_band{0..7}_{plus,minus}300 | lock within 40 µs from each start band at ±300 ppm, then 1 µs without PRBS errors |
+| eye_scan_{plus,minus}300 | setup plus hold of d1 within 15 % of the model's aperture |
+| drift_ramp | the DAC follows a ring that slows by 20 codes a µs, one code at a time and without errors, up to the drift flag |
+| dac_saturation | past the top code the DAC stays at 2^N − 1 with the drift flag set |
+| no_lock_slow, no_lock_fast | a ring 5 % too slow or too fast in every band ends in FAIL with cause 4 within the DAC time-out |
+| nearer_band_{corner} | a target 0.8 of a band step from band 3's middle, on each corner's parameter set, keeps band 4 |
+| dac_boundary_phase{0,1,2} | a target beside the DAC's top-bit boundary, at three reference phases, ends within 0.15 % |
+| dac_carry | the DAC crosses from 2^(N−1) − 1 to 2^(N−1) in lock without errors |
+| trim | offsets drawn within ±60 mV from seed 2024 leave every residual within one trim step |
+
+`tests/test_logic_synth.py` synthesises `rx_logic` with Yosys (`read_slang`, `synth`) and fails on any
+error or latch. `tests/test_logic_parts.py` runs the cocotb unit tests of the trim search, the integral
+path, the PRBS checker and the divider.
