@@ -36,7 +36,7 @@ module eye_scan #(
   logic signed [7:0]      middle_code;
   logic signed [7:0]      code_gap;
   logic [BEAT_BITS-1:0]   beats;
-  logic                   first_closed;
+  logic [1:0]             closed;
   logic [3:0]             settle;
 
   logic [31:0]            lane_word;
@@ -133,7 +133,7 @@ module eye_scan #(
       good_code     <= '0;
       bad_code      <= '0;
       beats         <= '0;
-      first_closed  <= 1'b0;
+      closed        <= '0;
       settle        <= '0;
       now           <= '0;
       in_burst      <= 1'b0;
@@ -165,7 +165,7 @@ module eye_scan #(
         good_code    <= $signed({centre_code[6], centre_code});
         bad_code     <= 8'sd64;
         beats        <= '0;
-        first_closed <= 1'b0;
+        closed       <= '0;
         in_burst     <= 1'b0;
         changes      <= '0;
         period_sum   <= '0;
@@ -175,19 +175,20 @@ module eye_scan #(
         case (state)
 
           // Count the changes and time the beat at the trained code
-          // The first burst may have begun before the scan, so it only marks the origin.
-          // The beat is the span from its start to the start of the last burst.
+          // The first burst may have begun before the scan or hold the stale decision of the
+          // word before it, so it is dropped, and the second only marks the origin. The beat
+          // is the span from the origin to the start of the last burst.
           MEASURE: begin
             if (burst_ends) begin
               in_burst <= 1'b0;
-              if (first_closed) begin
+              if (closed == 2'd2) begin
                 changes    <= changes + 24'(burst_errors);
                 period_sum <= 32'(burst_first - origin);
                 beats      <= beats + 1'b1;
               end else begin
                 origin <= burst_first;
+                closed <= closed + 1'b1;
               end
-              first_closed <= 1'b1;
             end
             if (burst_starts) begin
               in_burst     <= 1'b1;

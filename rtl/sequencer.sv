@@ -43,7 +43,7 @@ module sequencer
   // Reference cycles at 125 MHz
   localparam int SETTLE_CYCLES    = 13;
   localparam int DIVIDER_CYCLES   = 16;
-  localparam int FREEZE_CYCLES    = 8;
+  localparam int FREEZE_CYCLES    = 16;
   localparam int BAND_WINDOW      = 32;
   localparam int DAC_WINDOW       = 128;
   localparam int DAC_FINAL_WINDOW = 512;

@@ -64,7 +64,7 @@ class Bench:
 
     # clocks, reset and the model's cycles
 
-    async def start(self):
+    async def start(self, during_reset=None):
         dut = self.dut
         dut.rst_n.value = 0
         dut.reg_write.value = 0
@@ -74,6 +74,8 @@ class Bench:
         self.clock = Clock(dut.clk_ref, REFERENCE_PERIOD_NS, unit="ns")
         self.clock.start(start_high=False)
         self.player = cocotb.start_soon(self.play())
+        if during_reset is not None:
+            await during_reset()
         await Timer(100, unit="ns")
         dut.rst_n.value = 1
         self.release_ns = get_sim_time("ns")
@@ -222,12 +224,12 @@ class Session:
             return bench
         return None
 
-    async def fresh(self, parameters=None, ppm=300, reference_phase_ns=0.0):
+    async def fresh(self, parameters=None, ppm=300, reference_phase_ns=0.0, during_reset=None):
         if self.last is not None:
             self.last.stop()
             self.last = None
         bench = Bench(self.dut, parameters or self.parameters, ppm, reference_phase_ns)
-        await bench.start()
+        await bench.start(during_reset)
         self.last = bench
         return bench
 
@@ -579,37 +581,48 @@ async def case_carry(session, name):
 
 
 async def case_reset(session, name):
-    """Count output bits that are x or z during and after reset."""
+    """Find the output bits that are x or z during and after reset."""
     started = time.process_time()
     dut = session.dut
-    bench = await session.fresh(None, 0)
-    unknown = 0
-    checks = 0
+    unknown = set()
+    checks = [0]
 
-    def count(value):
-        return sum(1 for bit in str(value) if bit not in "01")
+    def note(kind, value):
+        unknown.update((kind, index) for index, bit in enumerate(str(value)) if bit not in "01")
 
     # Skip the sequencer state, which the harness adds in front of the outputs
+    def check_outputs():
+        note("outputs", str(dut.controls.value)[3:])
+        note("reg_rdata", dut.reg_rdata.value)
+        checks[0] += 1
+
+    async def during_reset():
+        for _ in range(6):
+            await Timer(15, unit="ns")
+            check_outputs()
+
+    bench = await session.fresh(None, 0, during_reset=during_reset)
     for _ in range(8):
         await Timer(97, unit="ns")
-        unknown += count(str(dut.controls.value)[3:])
-        unknown += count(dut.reg_rdata.value)
-        checks += 1
+        check_outputs()
+
+    # Read every address, then start training
     for address in range(64):
         await FallingEdge(dut.clk_ref)
         dut.reg_addr.value = address
         await FallingEdge(dut.clk_ref)
         await FallingEdge(dut.clk_ref)
-        unknown += count(dut.reg_rdata.value)
-        checks += 1
+        note(f"register {address:#04x}", dut.reg_rdata.value)
+        checks[0] += 1
     await bench.train(0)
     for _ in range(16):
         await Timer(250, unit="ns")
-        unknown += count(str(dut.controls.value)[3:])
-        checks += 1
-    figures = {"reset_unknown_bits": unknown, "checks": checks}
-    detail = f"{unknown} unknown output bits in {checks} checks"
-    return session.record(name, unknown == 0, detail, figures, started)
+        check_outputs()
+    figures = {"reset_unknown_bits": len(unknown), "checks": checks[0]}
+    detail = f"{len(unknown)} output bits unknown in {checks[0]} checks"
+    if unknown:
+        detail += f", first {sorted(unknown)[:4]}"
+    return session.record(name, not unknown, detail, figures, started)
 
 
 # case table

@@ -10,6 +10,7 @@ PARTS = {
     "integral_path": ["integral_path.sv"],
     "prbs_checker": ["prbs_checker.sv"],
     "serial_divider": ["serial_divider.sv"],
+    "eye_scan": ["eye_scan.sv"],
 }
 
 
