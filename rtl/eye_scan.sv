@@ -43,6 +43,9 @@ module eye_scan #(
   logic [7:0]             bits;
   logic                   last_bit;
   logic [7:0]             flags;
+  logic                   word_any;
+  logic [2:0]             word_first, word_last;
+  logic [3:0]             word_count;
   logic                   any_flag;
   logic [2:0]             first_index, last_index;
   logic [3:0]             flag_count;
@@ -80,12 +83,21 @@ module eye_scan #(
 
   // Locate the flags of the word
   always_comb begin
-    any_flag    = |flags;
-    first_index = '0;
-    last_index  = '0;
-    for (int j = 7; j >= 0; j--) if (flags[j]) first_index = 3'(j);
-    for (int j = 0; j < 8; j++) if (flags[j]) last_index = 3'(j);
-    flag_count = 4'($countones(flags));
+    word_any   = |flags;
+    word_first = '0;
+    word_last  = '0;
+    for (int j = 7; j >= 0; j--) if (flags[j]) word_first = 3'(j);
+    for (int j = 0; j < 8; j++) if (flags[j]) word_last = 3'(j);
+    word_count = 4'($countones(flags));
+  end
+
+  always_ff @(posedge clk) begin
+    if (run) begin
+      any_flag    <= word_any;
+      first_index <= word_first;
+      last_index  <= word_last;
+      flag_count  <= word_count;
+    end
   end
 
   // Count the quiet cycles since the last change, saturating
