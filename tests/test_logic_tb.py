@@ -72,3 +72,12 @@ def test_nearer_band_needs_its_corner(tmp_path):
     parameters.write_text("{}")
     with pytest.raises(run.RunError):
         run.run(["nearer_band_ss_hot"], parameters, tmp_path / "build", corners={})
+
+
+def test_bench_fails_without_corner_files(tmp_path, monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import logic as bench
+
+    monkeypatch.setattr(run, "CASES_DIR", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert bench.main() == 2
