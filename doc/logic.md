@@ -120,7 +120,10 @@ integral path, returns to TRACK, and the loop locks again (STATUS.locked).
 
 Choose the offset so that the ring moves by about 0.12 %. The beat is then about 210 cycles, 0.3 ps a
 cycle, and an aperture of 1 ps spans about three cycles. The scan then takes about 17 µs, and 256 beats
-hold the spread of the result near 4 % (one standard deviation). At tt the offset is 15 codes.
+hold the spread of the result near 4 % (one standard deviation). At tt the offset is 15 codes. The scan
+cannot resolve less than one cycle of slip, because a sampler with a shorter aperture still changes its
+decision once a beat and reads as one cycle (0.28 ps at 0.12 %). A smaller aperture needs a smaller
+offset, down to the four codes that the sequencer allows.
 
 Random jitter and noise widen the measured window beyond the sampler's own aperture. The logic bench
 therefore runs the scan on the model with its random jitter and noise set to zero, as the sampler bench
@@ -165,3 +168,19 @@ so the testbench takes the clk_1g period from the model's ring frequency and fee
 `tests/test_logic_synth.py` synthesises `rx_logic` with Yosys (`read_slang`, `synth`) and fails on any
 error or latch. `tests/test_logic_parts.py` runs the cocotb unit tests of the trim search, the integral
 path, the PRBS checker and the divider.
+
+These are the results of the logic bench (`signoff sim signoff/revolvingphase.toml logic --corner tt`),
+RTL in Icarus around the model with the typical corner's parameter set, and each corner's set for the
+nearer-band cases. The bench used 51 CPU seconds.
+
+| case | result |
+|---|---|
+| reset | 0 unknown output bits |
+| acquire_band{0..7}_{plus,minus}300 | all 16 locked, 20.76 to 20.79 µs, band 5, DAC 580 to 588, no PRBS errors in the µs after lock |
+| eye_scan_plus300, eye_scan_minus300 | 1.02 and 0.98 ps against an aperture of 1.0 ps, beat 225 cycles, trim span −64 to 63 |
+| drift_ramp, dac_saturation | DAC 584 to 1023 without errors, then held at 1023 with the drift flag |
+| no_lock_slow, no_lock_fast | FAIL with cause 4 at 20.6 and 19.7 µs |
+| nearer_band (four corners) | band 4 kept at every corner, lock at 20.8 µs |
+| dac_boundary_phase{0,1,2} | final errors −0.024, −0.075 and −0.041 % |
+| dac_carry | DAC 513 to 510 across the carry without errors |
+| trim | worst residual 0.85 mV with a step of 1.69 mV |
