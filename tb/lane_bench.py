@@ -1,6 +1,5 @@
 """Closed-loop cases of the receiver logic around the lane model."""
 import json
-import math
 import os
 import random
 import sys
@@ -30,7 +29,6 @@ FILLER_SEED = 5
 REFERENCE_PERIOD_NS = 8
 TARGET_HZ = 4e9
 ACQUISITION_LIMIT_US = 40.0
-UI_PS = 62.5
 TRIM_SEED = 2024
 MODEL_SEED = 11
 SCAN_SHIFT = 0.0012
@@ -446,7 +444,6 @@ async def case_eye_scan(session, name, ppm):
                            scan_us=round((get_sim_time("ns") - scan_start) / 1000, 2))
             if period == 0 or abs(setup_hold - aperture) > 0.15 * aperture:
                 failures.append(f"setup plus hold {setup_hold:.2f} ps against an aperture of {aperture:.2f} ps")
-    print(f"eye scan figures {figures}", flush=True)
     detail = "; ".join(failures) or (f"setup plus hold {figures['setup_hold_ps']:.2f} ps, aperture "
                                      f"{figures['aperture_ps']} ps, beat {figures['beat_cycles']} cycles, "
                                      f"trim span {figures['trim_low']} to {figures['trim_high']}")
