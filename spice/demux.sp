@@ -4,11 +4,13 @@
 
 * take clk1g on c2, then twice on the falling edge of c2
 * clk1g lags c2 by up to 110 ps at ss_hot, too close to the falling edge to sample there directly.
-* The two phase bits change while c2 is low, so the gated clocks below are free of glitches.
+* The two phase bits change while c2 is low, so the gated clocks below are free of glitches. phase0 is
+* delayed into the second flop, which shares its clock, to hold it 20 ps past the edge.
 Xc2b c2 c2b vdd vss cmos_inv m=2
 Xretime clk1g c2 retimed vdd vss cmos_tspc
 Xphase0 retimed c2b phase0 phase0b vdd vss cmos_dff
-Xphase1 phase0 c2b phase1 phase1b vdd vss cmos_dff
+Xphase0_delay phase0 phase0_late vdd vss cmos_delay
+Xphase1 phase0_late c2b phase1 phase1b vdd vss cmos_dff
 
 * gate c2 into one high half cycle in four for each bank
 * load0 opens the output bank in the cycle in which clk1g rises, load1 to load3 the three staging banks.
@@ -105,6 +107,7 @@ Xout3_ae3 ae3_b load0 load0b edge15 vdd vss cmos_latch
 Cw_c2b c2b 0 {0.15f*wire_scale*cap_scale}
 Cw_retimed retimed 0 {0.15f*wire_scale*cap_scale}
 Cw_phase0 phase0 0 {0.15f*wire_scale*cap_scale}
+Cw_phase0_late phase0_late 0 {0.15f*wire_scale*cap_scale}
 Cw_phase0b phase0b 0 {0.15f*wire_scale*cap_scale}
 Cw_phase1 phase1 0 {0.15f*wire_scale*cap_scale}
 Cw_phase1b phase1b 0 {0.15f*wire_scale*cap_scale}

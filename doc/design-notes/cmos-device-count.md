@@ -9,3 +9,8 @@ demultiplexers were the main cost.
 The flops are now 11-device true-single-phase-clock flops, four gated load clocks replace the 32 muxes, and
 the output registers are static latches, which brings the CMOS blocks to 738 devices. An 8 ns run of those
 blocks alone fell from 1,077 to 186 CPU seconds at tt. The lane deck also uses KLU and a 2.5 ps maximum step.
+
+The hold fixes of the phase detector, divider and demultiplexers added 96 devices: 72 SRAM-Vt inverters
+in the phase detector and three four-stage delay cells (cmos_delay) in the divider and demultiplexers. The
+CMOS blocks now hold 834 devices, counting an instance of several in parallel once as above. The backend
+bench's 4 ns run of these blocks, with ten clock and data converters, takes 43 to 64 CPU seconds.

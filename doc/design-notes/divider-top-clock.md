@@ -1,0 +1,23 @@
+# Divider and demultiplexers at the ring's fastest code
+
+During band search the ring runs at every band's mid code, and its fastest code reaches 5.49 GHz at
+ff_cold in the ring bench (schematic, the last sign-off run). Mismatch can add up to 3 % at 3σ, and the
+logic's clk_1g domain is timed with 5 % on top of that. The divider and demultiplexers were simulated only
+to 5 GHz, so clk1g words at the fastest code were not shown.
+
+The backend bench now runs the aligner, phase detector, divider and demultiplexers at a 6.0 GHz clock at
+every corner, after the 4 GHz timing run. It checks that every clk1g period spans exactly four c2
+periods and that every demultiplexed bit equals the aligned bit that the demultiplexers took in, in the
+documented order. If 6.0 GHz fails, it steps down by 0.2 GHz, at most five times, and prints the
+highest clock that works as top_clock_ghz, while top_clock_errors keeps the count at 6.0 GHz.
+
+| corner | top_clock_ghz | top_clock_errors |
+|---|---|---|
+| tt | 6.00 | 0 |
+| ss_hot | 6.00 | 0 |
+| ss_cold | 6.00 | 0 |
+| ff_cold | 6.00 | 0 |
+
+A clock of 6.0 GHz covers a fastest code of up to 6.0 / (1.03 × 1.05) = 5.55 GHz. The fastest code of
+5.49 GHz at ff_cold, raised by 3 % and then 5 %, is 5.94 GHz, 1 % under 6.0 GHz. If the resized ring's
+max_freq_ghz at any corner goes past 5.55 GHz, this bench must run at that figure times 1.0815 instead.
