@@ -34,14 +34,18 @@ NOISE_STOP = 50e9
 NOISE_SWEEP_STOP = 100e9
 NOISE_POINTS_PER_DECADE = 20
 TX_COMMON = 0.7
+DC_SWEEP = 2.4
+CHAIN_TOLERANCE = 0.02
+DC_STEP = 0.01
 SAMPLER_LABELS = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"]
 BANDS = 8
 PROP_BAND = 4
 UNITS = 4
-COARSE_DF = 40e6
-COARSE_CYCLES = 20
+COARSE_DF = 80e6
+COARSE_CYCLES = 12
 COARSE_MEET = 4
 FINE_CYCLES = 32
+WIDE_DF_FACTOR = 4
 TRIM_PROBE = 16
 ZERO_SPAN = 0.024
 PROBE_SPAN = 0.072
@@ -125,10 +129,12 @@ def measure_front_end(folder):
         "op",
         "print v(sp) v(sn)",
         f"ac lin {points} 0 {SWEEP_STOP}",
-        "let transfer = (v(sp) - v(sn)) / (v(txp_open) - v(txn_open))",
-        "wrdata front_ac.txt re(transfer) im(transfer)",
+        "let source = v(txp_open) - v(txn_open)",
+        "let transfer = (v(sp) - v(sn)) / source",
+        "let middle = (v(xfront.middle_p) - v(xfront.middle_n)) / source",
+        "wrdata front_ac.txt re(transfer) im(transfer) re(middle) im(middle)",
     ])), folder, "front_ac")
-    table = spice.read_table(Path(folder) / "front_ac.txt", ["re", "im"], stop=SWEEP_STOP)
+    table = spice.read_table(Path(folder) / "front_ac.txt", ["re", "im", "middle_re", "middle_im"], stop=SWEEP_STOP)
     text = (Path(folder) / "front_ac.log").read_text()
     common = spice.measures(text, ["v(sp)", "v(sn)"])
     log(f"front end: common mode at the sampler inputs {common['v(sp)']:.4f} V and {common['v(sn)']:.4f} V")
@@ -144,7 +150,32 @@ def measure_front_end(folder):
     rms = measure.integrated_noise(noise["time"], noise["density"], NOISE_STOP)
     log(f"front end: noise {rms * 1e3:.3f} mV rms")
     transfer = np.asarray(table["re"]) + 1j * np.asarray(table["im"])
-    return table["time"], transfer, (common["v(sp)"] + common["v(sn)"]) / 2, rms
+    middle = np.asarray(table["middle_re"]) + 1j * np.asarray(table["middle_im"])
+    return table["time"], transfer, middle, (common["v(sp)"] + common["v(sn)"]) / 2, rms
+
+
+def measure_compression(folder):
+    """Return the DC curves of both CTLE stages from a sweep of the transmitter's open differential."""
+    log(f"front end: DC sweep of the transmitter's differential over +-{DC_SWEEP:.1f} V")
+    old = f"Vtxp txp_open 0 dc {{{TX_COMMON}*vdd}} ac 0.5\nVtxn txn_open 0 dc {{{TX_COMMON}*vdd}} ac 0.5 180"
+    new = (f"Vdifference difference 0 0\nBtxp txp_open 0 v = {TX_COMMON}*vdd + v(difference) / 2\n"
+           f"Btxn txn_open 0 v = {TX_COMMON}*vdd - v(difference) / 2")
+    deck = front_end_deck("\n".join([
+        f"dc Vdifference {-DC_SWEEP} {DC_SWEEP} {DC_STEP}",
+        "wrdata front_dc.txt v(xfront.middle_p)-v(xfront.middle_n) v(sp)-v(sn)",
+    ]))
+    if old not in deck:
+        raise spice.SimulationError("the front-end deck's transmitter lines changed; the DC sweep cannot replace them")
+    spice.run(deck.replace(old, new), folder, "front_dc")
+    table = spice.read_table(Path(folder) / "front_dc.txt", ["middle", "output"], stop=DC_SWEEP * 0.999)
+    first = measure.stage_curve(table["time"], table["middle"])
+    second = measure.stage_curve(table["middle"], table["output"])
+    total = measure.stage_curve(table["time"], table["output"])
+    bit = int(np.argmin(np.abs(table["time"] - measure.BIT_SWING)))
+    log(f"front end: a DC input of one full bit ({measure.BIT_SWING:.1f} V open) reaches "
+        f"{table['middle'][bit] / first[0][bit]:.3f} of stage 1's linear output and "
+        f"{table['output'][bit] / total[0][bit]:.3f} of the whole front end's")
+    return first, second
 
 
 # sampler
@@ -254,30 +285,39 @@ def slip_per_cycle(df):
 
 
 def measure_aperture(folder):
-    """Return (setup plus hold, clock to output) from a coarse beat and a fine beat on each data edge.
+    """Return (setup plus hold, clock to output) from a coarse beat and a fine beat on the rising data edge.
 
-    The coarse record finds where the latch decides to within one 5 ps step, so the fine records at
-    the bench's 0.5 ps a cycle can be short."""
+    The coarse record finds where the latch decides to within one 10 ps step, so the fine record at
+    the bench's 0.5 ps a cycle can be short. A fine record whose window does not fit is run once more
+    at 2 ps a cycle. The falling edge is not run: the nominal sampler is symmetric, and the two
+    windows of the first runs matched within one cycle."""
     vdd = spice.corner()["vdd"]
     log(f"sampler: coarse beat at fCK/2 + {COARSE_DF / 1e6:.0f} MHz, {COARSE_CYCLES} cycles")
     bits, table = beat_record(folder, "coarse", COARSE_DF, COARSE_MEET, COARSE_CYCLES, False)
     failed = beat.failed_transitions(bits, 0, len(bits))
-    if not failed or failed[0] <= 1 or failed[-1] - failed[0] > 2:
+    if not failed or failed[0] <= 1 or failed[-1] - failed[0] > 2 or failed[-1] >= len(bits) - 2:
         raise measure.MeasurementError(f"coarse beat: failed transitions at {failed}, not one slip inside the record")
-    decision = -(failed[0] - COARSE_MEET - 0.5) * slip_per_cycle(COARSE_DF)
+    decision = -((failed[0] + failed[-1]) / 2 - COARSE_MEET - 0.5) * slip_per_cycle(COARSE_DF)
     log(f"sampler: the latch decides {decision * 1e12:+.1f} ps from the clock crossing")
-    clean = [sampler_bench.SETTLE_CYCLES + k for k in range(1, len(bits)) if abs(k - failed[0]) > 2]
+    clean = [sampler_bench.SETTLE_CYCLES + k for k in range(1, len(bits)) if min(abs(k - failed[0]),
+                                                                                 abs(k - failed[-1])) > 2]
     clock_to_q = float(np.median(sampler_bench.clock_to_q(table, vdd, clean)))
 
-    # Centre both fine records on that instant
-    df = sampler_bench.DF
-    meet = int(round(FINE_CYCLES / 2 + decision / slip_per_cycle(df)))
-    log(f"sampler: fine beats at fCK/2 + {df / 1e6:.0f} MHz, {FINE_CYCLES} cycles, rising and falling edge")
-    records = [beat_record(folder, f"fine_{name}", df, meet, FINE_CYCLES, falling)[0]
-               for name, falling in (("rising", False), ("falling", True))]
-    windows = beat.beat_windows(records[0] + records[1], FINE_CYCLES, 2)
-    log(f"sampler: error windows {windows} cycles")
-    return beat.setup_hold(max(windows), sampler_bench.FCK, df), clock_to_q
+    # Centre the fine record on that instant
+    offsets = (sampler_bench.DF, WIDE_DF_FACTOR * sampler_bench.DF)
+    for df in offsets:
+        meet = int(round(FINE_CYCLES / 2 + decision / slip_per_cycle(df)))
+        log(f"sampler: fine beat at fCK/2 + {df / 1e6:.0f} MHz, {FINE_CYCLES} cycles")
+        bits = beat_record(folder, f"fine{df / 1e6:.0f}", df, meet, FINE_CYCLES, False)[0]
+        try:
+            window = beat.beat_windows(bits, FINE_CYCLES, 1)[0]
+            break
+        except beat.MeasurementError as failure:
+            if df == offsets[-1]:
+                raise
+            log(f"sampler: {failure}; running again at {WIDE_DF_FACTOR} times the offset")
+    log(f"sampler: error window {window} cycles")
+    return beat.setup_hold(window, sampler_bench.FCK, df), clock_to_q
 
 
 # ring
@@ -304,26 +344,22 @@ def ring_segments(folder, name, code, plan, start_state):
 def measure_ring(folder, bits):
     """Return band codes, band table, proportional step and phase errors from the ring with its lane load.
 
-    Every band is run at mid code, and the end codes at the slowest and fastest band only; the
-    other bands' ends keep the fractional reach of those two, interpolated by band."""
+    Every band is run at mid code, and the end codes at the middle band only. The other bands keep
+    that band's fractional reach, because the DAC sets the ring's current and the band its capacitance:
+    bands 0 and 7 of the first runs reached within 0.15 % of each other's fractions."""
     width = ring_dac_width()
     top, middle = 2 ** width - 1, 2 ** (width - 1)
-    log(f"ring: warm start, then all bands at code {middle} with the proportional units, and bands 0 and "
-        f"{BANDS - 1} at codes 0 and {top}")
+    log(f"ring: warm start, then all bands at code {middle} with the proportional units, and band {PROP_BAND} "
+        f"at codes 0 and {top}")
     start_state = ring_bench.warm_start(Path(folder))
     plan = [(band, 0, 0) for band in range(BANDS)] + [(PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS)]
-    ends = [(0, 0, 0), (BANDS - 1, 0, 0)]
     frequencies, table = ring_segments(folder, "middle", middle, plan, start_state)
-    low, high = (ring_segments(folder, f"code{code}", code, ends, start_state)[0] for code in (0, top))
+    low, high = (ring_segments(folder, f"code{code}", code, [(PROP_BAND, 0, 0)], start_state)[0][0]
+                 for code in (0, top))
 
-    # Fill each band's ends from the reach of bands 0 and 7
-    mids = frequencies[:BANDS]
-    weights = np.linspace(0.0, 1.0, BANDS)
-    below = (1 - weights) * low[0] / mids[0] + weights * low[1] / mids[BANDS - 1]
-    above = (1 - weights) * high[0] / mids[0] + weights * high[1] / mids[BANDS - 1]
-    band_table = [[mid * down, mid, mid * up] for mid, down, up in zip(mids, below, above)]
-    band_table[0] = [low[0], mids[0], high[0]]
-    band_table[BANDS - 1] = [low[1], mids[BANDS - 1], high[1]]
+    # Give every band the middle band's fractional reach
+    reach = (low / frequencies[PROP_BAND], high / frequencies[PROP_BAND])
+    band_table = [[mid * reach[0], mid, mid * reach[1]] for mid in frequencies[:BANDS]]
     for band, row in enumerate(band_table):
         log(f"ring: band {band}: " + "  ".join(f"{value / 1e9:.4f}" for value in row) + " GHz")
 
@@ -331,7 +367,7 @@ def measure_ring(folder, bits):
     up, down = frequencies[BANDS], frequencies[BANDS + 1]
     step = (up - down) / (2 * UNITS * (up + down) / 2)
     errors = measure.phase_errors(table["time"], [table[phase] for phase in ring_bench.PHASES],
-                                  *ring_bench.window(PROP_BAND))
+                                  *ring_bench.window(PROP_BAND), frequencies[PROP_BAND])
     log(f"ring: proportional step {step * 100:.4f} % a vote, phase errors "
         + " ".join(f"{error * 1e12:+.2f}" for error in errors) + " ps")
 
@@ -357,12 +393,22 @@ def measure_blocks(corner, folder):
         # Channel alone, then the whole path to the sampler inputs
         channel_frequency, s21 = channel_bench.measure_ac(folder / "channel", "channel14")
         loss = channel.loss_db(channel_frequency, s21, 8e9)
-        frequency, transfer, common, noise = measure_front_end(folder / "front")
+        frequency, transfer, middle, common, noise = measure_front_end(folder / "front")
         start, pulse = measure.pulse_response(frequency, transfer, UI)
         boost = (loss - channel.loss_db(frequency, transfer, 8e9)
                  - channel.loss_db(channel_frequency, s21, 0) + channel.loss_db(frequency, transfer, 0))
         log(f"model: channel loss {loss:.2f} dB at 8 GHz, front end {boost:.2f} dB more gain at 8 GHz than at DC; "
             f"pulse peak {pulse.max() * 1e3:.1f} mV")
+
+        # Split the front end at stage 1's output for its compression
+        middle_start, middle_pulse = measure.pulse_response(frequency, middle, UI)
+        kernel_start, kernel = measure.impulse_response(frequency, transfer / middle)
+        first_curve, second_curve = measure_compression(folder / "front")
+        error = measure.chain_error(start, pulse, middle_start, middle_pulse, kernel_start, kernel)
+        log(f"model: stage 1's pulse through stage 2's impulse response matches the whole pulse within "
+            f"{error * 100:.2f} % of its peak")
+        if error > CHAIN_TOLERANCE:
+            raise measure.MeasurementError(f"the front end split at stage 1 misses the whole pulse by {error:.1%}")
 
         # Samplers
         offset, trim_step, hysteresis = measure_trim(folder / "trim", common)
@@ -375,16 +421,20 @@ def measure_blocks(corner, folder):
     notes = {"noise": f"front-end noise from .noise at the sampler inputs, {NOISE_START:.0e} to {NOISE_STOP:.0e} Hz",
              "offsets": f"every sampler takes the offset of one nominal sampler; its turns on rising and falling "
                         f"inputs differ by {hysteresis * 1e3:.1f} mV, which the model does not carry",
-             "ring": "band ends measured at bands 0 and 7, the others interpolated by band; activity shift not "
+             "ring": f"band ends measured at band {PROP_BAND} and scaled to the others; activity shift not "
                      "measured" + (f"; {ring_note}" if ring_note else ""),
-             "latency": "proportional latency of 2.5 cycles from the plan, not measured"}
+             "latency": "proportional latency of 2.5 cycles from the plan, not measured",
+             "front end": "linear responses from .ac, compression from a DC sweep at stage 1's and stage 2's outputs"}
     return LaneParameters(
         generated=f"measured by benches/model.py at {corner['name']}, wire_scale {corner['wire_scale']:g}, in {folder}",
         corner=corner["name"], wire_scale=corner["wire_scale"], dac_bits=bits, band_codes=codes, band_table=table,
         prop_step=step, prop_latency_cycles=LATENCY_CYCLES, phase_errors=errors, activity_shift=0.0, ui=UI,
         pulse_start=float(start), pulse_step=measure.PULSE_STEP, pulse_response=[float(value) for value in pulse],
         noise_rms=noise, aperture=aperture, offsets=[offset] * len(SAMPLER_LABELS), trim_step=trim_step,
-        clock_to_output=clock_to_q, notes=notes)
+        clock_to_output=clock_to_q, middle_pulse_start=float(middle_start),
+        middle_pulse_response=[float(value) for value in middle_pulse], first_stage_curve=first_curve,
+        second_stage_curve=second_curve, second_stage_start=float(kernel_start),
+        second_stage_response=[float(value) for value in kernel], notes=notes)
 
 
 # model runs

@@ -5,7 +5,7 @@ import numpy as np
 
 from model.lane import LaneModel
 from model.parameters import BANDS, SAMPLERS
-from model.waveform import PERIODS, PulseTable
+from model.waveform import PERIODS, FrontEnd, PulseTable, steady_waveform
 from revolvingphase import eye, prbs, transmitter
 
 Q_1E12 = 7.03
@@ -27,6 +27,8 @@ def waveform(parameters, bits, starts, step=eye.FINEST_STEP):
     starts = np.asarray(starts, dtype=float)
     ui = float(np.mean(np.diff(starts)))
     levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    if parameters.compressed:
+        return FrontEnd(parameters).sequence(levels, starts, step)
     history = starts[0] - ui * np.arange(HISTORY_BITS, 0, -1)
     starts = np.concatenate([history, starts])
     levels = np.concatenate([np.full(HISTORY_BITS, levels[0]), levels])
@@ -127,7 +129,7 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     positions, first, lane = tracked_positions(parameters, ppm, codes, bits, seed)
     ui = lane.ui
     table = PulseTable(*parameters.pulse(), ui)
-    steady = table.periodic("prbs7")
+    steady = steady_waveform(parameters, table, "prbs7")
     period = PERIODS["prbs7"]
     threshold = np.asarray(lane.thresholds[:4])[None, :]
     nearest = np.round(positions)

@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from model.parameters import BANDS, NOMINAL_UI, PHASES, SAMPLERS
-from model.waveform import PATTERNS, PERIODS, Line, PulseTable
+from model.waveform import PATTERNS, PERIODS, Line, PulseTable, steady_waveform
 
 CYCLES_PER_WORD = 4
 RANDOM_JITTER = 0.5e-12
@@ -126,7 +126,7 @@ class LaneModel:
         """Return the waveform and slope of a pattern sent for ever, as lists [bit in period][phase bin]."""
         table = self.table()
         if pattern not in self.steady:
-            both = table.periodic(pattern)
+            both = steady_waveform(self.parameters, table, pattern)
             self.steady[pattern] = (both[..., 0].tolist(), both[..., 1].tolist())
         return self.steady[pattern]
 

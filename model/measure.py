@@ -67,6 +67,75 @@ def pulse_response(frequency, transfer, ui, step=PULSE_STEP, swing=BIT_SWING, ed
     return moments[first] - boundary, response[first:last + 1]
 
 
+def impulse_response(frequency, transfer, step=PULSE_STEP, taper=(40e9, 80e9), lead=100e-12, floor=1e-3,
+                     shortest=200e-12):
+    """Return (start, values in 1/s) of the impulse response of a transfer on a grid from 0 Hz.
+
+    The transfer is rolled off by a raised cosine between the two taper frequencies, because stage 2
+    alone passes the whole sweep and would ring at its end; stage 1 ahead of it passes nothing there.
+    The response is kept from lead before zero until it stays under floor times its peak, and for at
+    least shortest."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 16 or frequency[0] != 0:
+        raise MeasurementError("frequency and transfer must be equal vectors from 0 Hz, 16 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer))) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the transfer is not finite on a rising sweep")
+    points = int(np.floor(1.0 / (frequency[1] - frequency[0]) / step))
+    bins = np.fft.rfftfreq(points, step)
+    inside = bins <= frequency[-1]
+    spectrum = np.zeros(bins.size, dtype=complex)
+    spectrum[inside] = (np.interp(bins[inside], frequency, np.abs(transfer))
+                        * np.exp(1j * np.interp(bins[inside], frequency, np.unwrap(np.angle(transfer)))))
+    low, high = taper
+    spectrum *= np.where(bins < low, 1.0, np.where(bins > high, 0.0,
+                                                    0.5 * (1 + np.cos(np.pi * (bins - low) / (high - low)))))
+    response = np.fft.irfft(spectrum, points) / step
+    lead_points = int(round(lead / step))
+    response = np.roll(response, lead_points)
+    large = np.abs(response) > floor * np.abs(response).max()
+    if large[0] or large[points // 2:].any():
+        raise MeasurementError("the impulse response has not settled within the record")
+    last = max(np.nonzero(large)[0][-1], lead_points + int(round(shortest / step)))
+    return -lead_points * step, response[:last + 1]
+
+
+def stage_curve(inputs, outputs):
+    """Return a stage's DC curve as [linear output, actual output] from a sweep of its input.
+
+    The linear output is the input times the slope at zero input. Points on the flat ends, where
+    the input no longer rises, are dropped; an output that falls anywhere fails."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or inputs.size < 5:
+        raise MeasurementError("the sweep's inputs and outputs must be equal vectors of five points or more")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasurementError("the sweep holds a value that is not finite")
+    if not inputs.min() < 0 < inputs.max():
+        raise MeasurementError("the sweep does not cross zero input")
+    keep = inputs > np.maximum.accumulate(np.append(-np.inf, inputs[:-1]))
+    inputs, outputs = inputs[keep], outputs[keep]
+    if np.any(np.diff(outputs) < 0):
+        raise MeasurementError("the stage's output falls somewhere in the sweep")
+    centre = int(np.argmin(np.abs(inputs)))
+    low, high = max(centre - 1, 0), min(centre + 1, inputs.size - 1)
+    slope = (outputs[high] - outputs[low]) / (inputs[high] - inputs[low])
+    if not slope > 0:
+        raise MeasurementError("the stage does not amplify at zero input")
+    return [list(slope * inputs), list(outputs)]
+
+
+def chain_error(start, pulse, middle_start, middle, kernel_start, kernel, step=PULSE_STEP):
+    """Return the largest difference, as a fraction of the peak, between a pulse response and stage 1's
+    pulse response convolved with stage 2's impulse response, all on one grid of step."""
+    pulse, middle, kernel = (np.asarray(item, dtype=float) for item in (pulse, middle, kernel))
+    chained = np.convolve(middle, kernel) * step
+    chained_start = middle_start + kernel_start
+    times = start + step * np.arange(pulse.size)
+    found = np.interp(times, chained_start + step * np.arange(chained.size), chained, left=0.0, right=0.0)
+    return float(np.max(np.abs(found - pulse)) / np.max(pulse))
+
+
 def integrated_noise(frequency, density, stop):
     """Return the rms voltage of a noise density (V/sqrt(Hz)) integrated from its first point to stop."""
     frequency = np.asarray(frequency, dtype=float)
@@ -125,10 +194,12 @@ def trim_figures(rising, falling, probe, code):
     return float(-(rising + falling) / 2), float(step), float(rising - falling)
 
 
-def phase_errors(time, phases, begin, end):
+def phase_errors(time, phases, begin, end, frequency):
     """Return each phase's departure (s) from k T/8, less their mean, from rising crossings of the mean level."""
     if len(phases) != 8:
         raise MeasurementError(f"{len(phases)} phases, expected 8")
+    if not frequency > 0:
+        raise MeasurementError(f"ring frequency {frequency} is not positive")
     time = np.asarray(time, dtype=float)
     inside = (time >= begin) & (time <= end)
     common = float(np.mean([np.mean(np.asarray(phase)[inside]) for phase in phases]))
@@ -136,9 +207,9 @@ def phase_errors(time, phases, begin, end):
         edges = [ring.crossings(time[inside], np.asarray(phase)[inside], common) for phase in phases]
     except ring.RingError as failure:
         raise MeasurementError(f"phase spacing: {failure}") from None
-    if any(found.size < 3 for found in edges):
-        raise MeasurementError("a phase rises fewer than three times in its window")
-    period = float(np.mean(np.diff(edges[0])))
+    if any(found.size < 1 for found in edges):
+        raise MeasurementError("a phase never rises in its window")
+    period = 1.0 / frequency
     reference = edges[0][0]
     errors = []
     for k, found in enumerate(edges):

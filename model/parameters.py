@@ -29,6 +29,10 @@ class LaneParameters:
     from pulse_start after the start of the bit. phase_errors are the eight phases' departures from
     k T/8. offsets and trim_step are input-referred: a sampler decides one when its input plus its
     offset less code times trim_step is above zero.
+
+    The last six figures, where present, describe the front end as a chain: the pulse response at
+    stage 1's output, stage 1's curve [linear output, actual output], stage 2's impulse response
+    (1/s, from second_stage_start) and stage 2's curve. Empty, they leave the front end linear.
     """
     generated: str
     corner: str
@@ -49,6 +53,12 @@ class LaneParameters:
     offsets: list
     trim_step: float
     clock_to_output: float
+    middle_pulse_start: float = 0.0
+    middle_pulse_response: list = field(default_factory=list)
+    first_stage_curve: list = field(default_factory=list)
+    second_stage_curve: list = field(default_factory=list)
+    second_stage_start: float = 0.0
+    second_stage_response: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -89,6 +99,29 @@ class LaneParameters:
             raise ParameterError("generated and corner must be text, and corner must name a corner")
         if not isinstance(self.notes, dict):
             raise ParameterError("notes must be a table of text")
+        self.validate_chain()
+
+    def validate_chain(self):
+        parts = [self.middle_pulse_response, self.first_stage_curve, self.second_stage_curve,
+                 self.second_stage_response]
+        if not any(len(part) for part in parts):
+            return
+        if not all(len(part) for part in parts):
+            raise ParameterError("the front end's chain is only partly given")
+        for name in ("middle_pulse_start", "second_stage_start"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParameterError(f"{name} {value!r} is not a finite number")
+        middle = _vector("middle_pulse_response", self.middle_pulse_response)
+        kernel = _vector("second_stage_response", self.second_stage_response)
+        if middle.size < 16 or kernel.size < 16 or not np.max(middle) > 0:
+            raise ParameterError("the chain's responses hold fewer than 16 points or no positive peak")
+        for name in ("first_stage_curve", "second_stage_curve"):
+            curve = np.asarray(getattr(self, name), dtype=float) if _vector(name, getattr(self, name)).ndim == 2 \
+                else None
+            if curve is None or curve.shape[0] != 2 or curve.shape[1] < 3 or np.any(np.diff(curve[0]) <= 0) \
+                    or np.any(np.diff(curve[1]) < 0):
+                raise ParameterError(f"{name} must be two rows, rising inputs and outputs that never fall")
 
     # ring
 
@@ -128,6 +161,21 @@ class LaneParameters:
         """Return the times after the bit's start and the values of the pulse response."""
         values = np.asarray(self.pulse_response, dtype=float)
         return self.pulse_start + self.pulse_step * np.arange(values.size), values
+
+    @property
+    def compressed(self):
+        """True where the parameter set holds the front end's chain."""
+        return len(self.middle_pulse_response) > 0
+
+    def middle_pulse(self):
+        """Return the times after the bit's start and the values of stage 1's pulse response."""
+        values = np.asarray(self.middle_pulse_response, dtype=float)
+        return self.middle_pulse_start + self.pulse_step * np.arange(values.size), values
+
+    def second_stage_impulse(self):
+        """Return the times and values (1/s) of stage 2's impulse response."""
+        values = np.asarray(self.second_stage_response, dtype=float)
+        return self.second_stage_start + self.pulse_step * np.arange(values.size), values
 
     # files
 
@@ -178,8 +226,11 @@ def load(path):
         raise ParameterError(f"{path}: not JSON: {failure}") from None
     if not isinstance(record, dict):
         raise ParameterError(f"{path}: not a table of figures")
-    names = [item.name for item in dataclasses.fields(LaneParameters)]
-    missing = [name for name in names if name not in record and name != "notes"]
+    fields = dataclasses.fields(LaneParameters)
+    names = [item.name for item in fields]
+    required = [item.name for item in fields
+                if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING]
+    missing = [name for name in required if name not in record]
     extra = [name for name in record if name not in names]
     if missing or extra:
         raise ParameterError(f"{path}: missing {missing}, unknown {extra}")

@@ -92,3 +92,99 @@ class PulseTable:
         """Return the bit index and phase bin of each position."""
         whole = np.floor(positions * self.bins + 0.5).astype(np.int64)
         return np.divmod(whole, self.bins)
+
+
+class FrontEnd:
+    """The front end as a Wiener-Hammerstein chain.
+
+    Stage 1's output is the linear sum of its own pulse responses, m = sum_k a_k h1(t - t_k), which
+    its static curve G1 compresses. Stage 2 filters the compressed signal with its impulse response
+    h2 and compresses the result by its curve G2: v = G2(h2 * G1(m)). Both curves come from a DC
+    sweep, so they hold the compression of long runs exactly and that of fast edges only
+    approximately."""
+
+    def __init__(self, parameters):
+        self.middle_times, self.middle = parameters.middle_pulse()
+        self.first = np.asarray(parameters.first_stage_curve, dtype=float)
+        self.second = np.asarray(parameters.second_stage_curve, dtype=float)
+        self.kernel_times, self.kernel = parameters.second_stage_impulse()
+
+    def compress(self, curve, values):
+        return np.interp(values, curve[0], curve[1])
+
+    def kernel_on(self, step):
+        """Return stage 2's impulse response as weights of a convolution on a grid of step, from its start."""
+        first = int(np.floor(self.kernel_times[0] / step))
+        last = int(np.ceil(self.kernel_times[-1] / step))
+        lags = np.arange(first, last + 1)
+        return first, np.interp(lags * step, self.kernel_times, self.kernel, left=0.0, right=0.0) * step
+
+    def periodic(self, pattern, table, samples_per_ui=125):
+        """Return the waveform and slope of a pattern sent for ever on table's grid, [bit, phase bin, 2]."""
+        period = PERIODS[pattern]
+        step = table.ui / samples_per_ui
+        size = period * samples_per_ui
+        moments = np.arange(size) * step
+
+        # Sum stage 1's pulses around the period and compress them
+        middle = np.zeros(size)
+        levels = pattern_levels(pattern, np.arange(period))
+        reach = int(np.ceil(self.middle_times[-1] / (period * table.ui))) + 1
+        for turn in range(-1, reach + 1):
+            for bit, level in enumerate(levels):
+                if level:
+                    delay = (bit + turn * period) * table.ui
+                    middle += level * np.interp(moments - delay, self.middle_times, self.middle, left=0.0, right=0.0)
+        middle = self.compress(self.first, middle)
+
+        # Filter by stage 2 around the period and compress
+        first, weights = self.kernel_on(step)
+        folded = np.zeros(size)
+        np.add.at(folded, (first + np.arange(weights.size)) % size, weights)
+        output = np.fft.irfft(np.fft.rfft(middle) * np.fft.rfft(folded), size)
+        output = self.compress(self.second, output)
+        slope = (np.roll(output, -1) - np.roll(output, 1)) / (2 * step)
+
+        # Read both at the table's bins, bit k's cursor at position k
+        positions = np.arange(period)[:, None] + np.arange(table.bins)[None, :] / table.bins
+        moments = table.cursor + positions * table.ui
+        span = period * table.ui
+        grid = np.append(np.arange(size) * step, span)
+        value = np.interp(moments % span, grid, np.append(output, output[0]))
+        slope = np.interp(moments % span, grid, np.append(slope, slope[0]))
+        return np.stack([value, slope], axis=-1)
+
+    def sequence(self, levels, starts, step):
+        """Return time and the waveform of bits of levels (+-1) sent at starts, on a grid of step.
+
+        The grid runs from the first start to the end of the last pulse, and the line holds the first
+        level for long enough before it that the filters start settled."""
+        starts = np.asarray(starts, dtype=float)
+        levels = np.asarray(levels, dtype=float)
+        ui = float(np.mean(np.diff(starts)))
+        first, weights = self.kernel_on(step)
+        history = int(np.ceil((self.middle_times[-1] + weights.size * step) / ui)) + 1
+        starts = np.concatenate([starts[0] - ui * np.arange(history, 0, -1), starts])
+        levels = np.concatenate([np.full(history, levels[0]), levels])
+        grid = np.arange(starts[0], starts[-1] + self.middle_times[-1] + weights.size * step, step)
+
+        # Stage 1, then stage 2 with the line's past held at its first level
+        middle = np.zeros(grid.size)
+        for start, level in zip(starts, levels):
+            middle += level * np.interp(grid - start, self.middle_times, self.middle, left=0.0, right=0.0)
+        middle = self.compress(self.first, middle)
+        size = grid.size + weights.size - 1
+        filtered = np.fft.irfft(np.fft.rfft(middle, size) * np.fft.rfft(weights, size), size)
+        index = np.arange(grid.size) - first
+        valid = (index >= 0) & (index < size)
+        output = self.compress(self.second, filtered[np.clip(index, 0, size - 1)])
+        keep = valid & (grid >= starts[history])
+        return grid[keep], output[keep]
+
+
+def steady_waveform(parameters, table, pattern):
+    """Return the periodic waveform and slope of a pattern, through the front end's chain where the
+    parameter set holds it, else by the linear pulse response."""
+    if parameters.compressed:
+        return FrontEnd(parameters).periodic(pattern, table)
+    return table.periodic(pattern)

@@ -91,3 +91,64 @@ def test_codes_that_reach_the_rate():
     assert codes["trims"][7] == 63
     with pytest.raises(ValueError):
         eye.locking_codes(parameters.with_ring_scale(2.0), 300)
+
+
+# front end as a chain
+
+def chained(first_gain=1.0, limit=None):
+    """Return a set whose stage 1 passes the clean pulse scaled by 1 / 0.5 and stage 2 halves it after 10 ps.
+
+    With limit, stage 1's curve saturates there as a tanh."""
+    times, values = pulse()
+    linear = np.linspace(-1.0, 1.0, 401)
+    actual = linear if limit is None else limit * np.tanh(linear / limit)
+    kernel = np.zeros(64)
+    kernel[20] = 0.5 / 0.5e-12
+    return clean(pulse_start=float(times[0]) + 10e-12, pulse_response=list(values),
+                 middle_pulse_start=float(times[0]), middle_pulse_response=list(2 * values),
+                 first_stage_curve=[list(linear), list(first_gain * actual)],
+                 second_stage_curve=[list(linear), list(linear)], second_stage_start=0.0,
+                 second_stage_response=list(kernel))
+
+
+def test_linear_chain_gives_the_linear_eye():
+    print("a chain with straight curves against the whole pulse", flush=True)
+    parameters = chained()
+    assert parameters.compressed
+    linear = eye.untracked_eye(clean(pulse_start=parameters.pulse_start, pulse_response=parameters.pulse_response))
+    through = eye.untracked_eye(parameters)
+    assert through.height == pytest.approx(linear.height, rel=0.005)
+    assert through.width_ui == pytest.approx(linear.width_ui, abs=0.01)
+
+
+def test_saturating_stage_closes_the_height():
+    print("stage 1 saturating as 0.3 tanh(x / 0.3), then halved", flush=True)
+    squeezed = eye.untracked_eye(chained(limit=0.3))
+    assert squeezed.height == pytest.approx(2 * 0.3 * np.tanh(0.4 / 0.3) / 2, rel=0.01)
+
+
+def test_periodic_and_sequence_waveforms_agree():
+    print("the chain's PRBS7 table against its waveform of five periods", flush=True)
+    from model.waveform import FrontEnd, PulseTable, pattern_levels
+    from revolvingphase import prbs
+    parameters = chained(limit=0.3)
+    ui = 62.5e-12
+    table = PulseTable(*parameters.pulse(), ui)
+    steady = FrontEnd(parameters).periodic("prbs7", table)
+    levels = pattern_levels("prbs7", np.arange(5 * prbs.PERIOD))
+    starts = ui * np.arange(levels.size)
+    time, value = FrontEnd(parameters).sequence(levels, starts, 0.25e-12)
+    bits = np.arange(2 * prbs.PERIOD, 3 * prbs.PERIOD)
+    for phase in (0, 300, 900):
+        moments = bits * ui + table.cursor + phase / table.bins * ui
+        expected = np.interp(moments, time, value)
+        assert np.allclose(steady[bits % prbs.PERIOD, phase, 0], expected, atol=2e-3)
+
+
+def test_partial_chain_fails():
+    print("a chain without stage 2's curve", flush=True)
+    from model.parameters import ParameterError
+    with pytest.raises(ParameterError, match="partly"):
+        chained().__class__(**{**chained().__dict__, "second_stage_curve": []})
+    with pytest.raises(ParameterError, match="rising"):
+        chained().__class__(**{**chained().__dict__, "first_stage_curve": [[0, 1, 0.5], [0, 1, 2]]})

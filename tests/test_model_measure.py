@@ -122,11 +122,15 @@ def test_phase_errors_of_a_ring_with_one_late_phase():
     late = np.zeros(8)
     late[5] = 2e-12
     phases = [0.5 + 0.1 * np.sin(2 * np.pi * (time - k * period / 8 - late[k]) / period) for k in range(8)]
-    errors = measure.phase_errors(time, phases, 0.1e-9, 1.9e-9)
+    errors = measure.phase_errors(time, phases, 0.1e-9, 1.9e-9, 4e9)
     expected = late - late.mean()
     assert np.allclose(errors, expected, atol=0.05e-12)
+    short = measure.phase_errors(time, phases, 0.1e-9, 0.45e-9, 4e9)
+    assert np.allclose(short, expected, atol=0.05e-12)
     with pytest.raises(measure.MeasurementError):
-        measure.phase_errors(time, phases[:7], 0.1e-9, 1.9e-9)
+        measure.phase_errors(time, phases[:7], 0.1e-9, 1.9e-9, 4e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors(time, phases, 0.1e-9, 0.12e-9, 4e9)
 
 
 # acquisition cases
@@ -153,3 +157,57 @@ def test_acquisition_fails_on_a_miss_or_a_missing_case():
         measure.worst_acquisition([{"name": "a", "passed": True, "detail": "", "figures": {}}], ["a"])
     with pytest.raises(measure.MeasurementError):
         measure.worst_acquisition([], [])
+
+
+# front end split at stage 1
+
+def test_impulse_response_of_one_pole():
+    print("a 10 GHz pole: h(t) = w exp(-w t), area 1", flush=True)
+    transfer = 1 / (1 + 1j * FREQUENCY / 10e9)
+    start, values = measure.impulse_response(FREQUENCY, transfer)
+    times = start + measure.PULSE_STEP * np.arange(values.size)
+    omega = 2 * np.pi * 10e9
+    assert values.sum() * measure.PULSE_STEP == pytest.approx(1.0, rel=0.01)
+    at = np.argmin(np.abs(times - 50e-12))
+    assert values[at] == pytest.approx(omega * np.exp(-omega * 50e-12), rel=0.03)
+    assert start < 0
+
+
+def test_impulse_response_fails_on_a_gap():
+    print("a transfer with a value that is not finite", flush=True)
+    transfer = np.ones(FREQUENCY.size, dtype=complex)
+    transfer[3] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.impulse_response(FREQUENCY, transfer)
+
+
+def test_chain_of_two_stages_matches_their_product():
+    print("a 20 GHz pole after a 5 GHz pole, against both at once", flush=True)
+    first = 0.5 / (1 + 1j * FREQUENCY / 5e9)
+    second = 2 / (1 + 1j * FREQUENCY / 20e9)
+    start, whole = measure.pulse_response(FREQUENCY, first * second, UI)
+    middle_start, middle = measure.pulse_response(FREQUENCY, first, UI)
+    kernel_start, kernel = measure.impulse_response(FREQUENCY, second)
+    assert measure.chain_error(start, whole, middle_start, middle, kernel_start, kernel) < 0.01
+    assert measure.chain_error(start, whole, middle_start, middle, kernel_start, 2 * kernel) > 0.5
+
+
+def test_stage_curve_of_a_limiting_stage():
+    print("a stage of gain 2 limiting at 0.3 V, both flat ends", flush=True)
+    inputs = np.linspace(-1, 1, 201)
+    curve = measure.stage_curve(inputs, 0.3 * np.tanh(2 * np.clip(inputs, -0.8, 0.8) / 0.3))
+    linear, actual = np.array(curve)
+    assert np.all(np.diff(linear) > 0)
+    assert linear[np.argmin(np.abs(linear - 0.2))] == pytest.approx(0.2, abs=0.01)
+    assert np.interp(0.1, linear, actual) == pytest.approx(0.3 * np.tanh(0.1 / 0.3), rel=0.01)
+
+
+def test_stage_curve_fails_on_a_falling_output():
+    print("an output that folds back, and an inverting stage", flush=True)
+    inputs = np.linspace(-1, 1, 101)
+    with pytest.raises(measure.MeasurementError, match="falls"):
+        measure.stage_curve(inputs, np.sin(3 * inputs))
+    with pytest.raises(measure.MeasurementError):
+        measure.stage_curve(inputs, -inputs)
+    with pytest.raises(measure.MeasurementError):
+        measure.stage_curve(inputs[60:], inputs[60:])
