@@ -510,9 +510,9 @@ def acquisition(parameters_path, build):
 def report_cpu(started):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     here = time.process_time() - started
-    ngspice = children.ru_utime + children.ru_stime
-    log(f"model: CPU {here:.0f} s in Python, {ngspice:.0f} s in ngspice")
-    print(f"cpu_s = {here + ngspice:.0f}", flush=True)
+    simulators = children.ru_utime + children.ru_stime
+    log(f"model: CPU {here:.0f} s in Python, {simulators:.0f} s in ngspice and Icarus")
+    print(f"cpu_s = {here + simulators:.0f}", flush=True)
 
 
 if __name__ == "__main__":

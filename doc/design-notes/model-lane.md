@@ -1,0 +1,120 @@
+# Bit-by-bit model of the lane
+
+The model in `model/` steps the lane one 4 GHz ring cycle at a time. It carries the bits on the line, the
+waveform they make at the sampler inputs, the ring's frequency and phases, the eight samplers and the
+Alexander votes of the proportional path. The logic's cocotb bench closes its loops around it, and the
+model bench takes every figure of it from block simulations at the corner. It uses numpy only.
+
+## Equations
+
+The waveform at the sampler inputs starts from the pulse responses of the bits sent. In its linear form
+it is v(t) = Σk ak h(t − tk), with ak = +1 for a one, −1 for a zero and 0 on an idle line, and h is half
+the difference between the responses to a lone one and to all zeros. It comes from one `.ac` of the
+bench transmitter's 50 ohm source, channel14, the termination, both CTLE stages and the eight samplers
+that load them, so the front end loads the channel as it does in the lane. The samplers' clocks stand at
+a snapshot of the ring, four masters tracking and four holding.
+
+Both CTLE stages compress a full-swing bit by 12 to 17 % at DC, so the front end is split at stage 1's
+output into a Wiener-Hammerstein chain, v = G2(h2 ∗ G1(Σk ak h1(t − tk))). Here h1 is the pulse response
+at stage 1's output, h2 stage 2's impulse response (the `.ac` ratio of the two outputs, rolled off above
+40 GHz where stage 1 passes nothing), and G1 and G2 the stages' DC curves from a sweep of the
+transmitter's open differential. The chain holds the compression of long runs exactly and that of fast
+edges approximately. The bench fails unless h1 through h2 gives the whole pulse response within 2 % of
+its peak. Where a pattern has filled the taps, the model reads a periodic table of the chain's waveform;
+within about 60 bits after the line changes pattern it uses the linear sum.
+
+The ring runs at f = F(band, dac) (1 + d + a ρ) (1 + s n). F interpolates the band table linearly between
+its measured codes, d is the drift accumulated at the rate given to `set_drift`, a is the activity shift
+and ρ the line's transition density, s is the proportional step of one vote and n the net votes that
+reach the ring. A vote cast in cycle j reaches the ring over one cycle after the latency L = m + x
+cycles, so cycle j sees (1 − x) N(j − m) + x N(j − m − 1).
+
+Sampler i decides at t = tj + pi Tj / 8 + ep + jitter, where pi is its ring phase (Dk on φ2k, Ek on φ2k+1)
+and ep that phase's spacing error. It decides one when v(t) + noise + offseti − codei × step is above
+zero. Where that sum crosses zero within half the aperture of t, the decision is a coin toss, so a
+beat scan sees an error window as wide as the aperture. The votes are UPk = Dk ⊕ Ek and DNk = Ek ⊕ Dk+1,
+the fourth pair taking the previous cycle's E3 as the phase detector does.
+
+`next_cycle` returns the clk1g period (four ring periods) and the data and edge words, bit 4j + k
+holding Dk or Ek of ring cycle j, j = 0 the oldest.
+
+## Parameters
+
+`model/parameters.py` holds one corner's `LaneParameters`, written to JSON with `save` and read with
+`load`, which fails on a missing, unknown or garbled field.
+
+| field | unit | taken from |
+|---|---|---|
+| band_codes, band_table | code, Hz | the ring bench's deck: all bands at mid code, codes 0 and 2^N − 1 at band 4, the other bands' ends at band 4's fractional reach |
+| prop_step | fraction a vote | the same run, four up units against four down units at band 4 |
+| prop_latency_cycles | cycles | 2.5, from the plan, not measured |
+| phase_errors | s | the same run, band 4, each phase's rising crossings against k T/8 |
+| activity_shift | fraction | 0, not measured yet |
+| pulse_start, pulse_step, pulse_response | s, V | the `.ac` above, through an FFT with one 62.5 ps bit of 20 ps edges |
+| middle_pulse_start, middle_pulse_response | s, V | the same at stage 1's output |
+| second_stage_start, second_stage_response | s, 1/s | the ratio of the two outputs' transfers, through an inverse FFT |
+| first_stage_curve, second_stage_curve | V | the DC sweep, each stage's linear output against its actual output |
+| noise_rms | V | `.noise` of the same deck at the sampler inputs, 1 MHz to 50 GHz, without KLU |
+| aperture | s | the sampler bench's deck: a 12-cycle beat at fCK/2 + 80 MHz, then a 32-cycle beat at fCK/2 + 4 MHz on the rising data edge |
+| offsets, trim_step | V | two samplers on input ramps, code 0 up and down, code 16 up |
+| clock_to_output | s | the coarse beat's clean cycles |
+
+N is read from `localparam int DAC_BITS = N;` in `rtl/revolvingphase_pkg.sv`, and the bench fails if the
+line is missing. Where the ring level has fewer DAC inputs than N, the ring's own end and mid codes stand
+for 0, 2^(N − 1) and 2^N − 1, and the parameter set's notes say so.
+
+## Eyes
+
+`model.eye.untracked_eye(parameters, codes, ppm)` makes the eye of the agreement rows as the transistor
+lane makes its own. The bits are those of `revolvingphase.transmitter.transmit` (160 UI of 1010, one
+PRBS7 period and the flush), the waveform is the noiseless sum above, and `revolvingphase.eye.measure`
+folds it at the transmitter's UI over the PRBS period. The model's input waveform does not depend on the
+band, DAC or trim codes, so they are only checked against the parameter set.
+
+`model.eye.tracked_eye(parameters, ppm)` serves the timing margin only. The lane runs locked with its
+proportional path, with the DAC at the code nearest the data rate (where the integral path settles) and
+trims that cancel the offsets, through 160 UI of 1010, 4000 settling bits and 100,000 tracked bits of
+PRBS7. Each data decision n is taken at its clean sampling phase un, and the eye is open at an offset τ
+where every decision keeps an (v(un + τ) + threshold) ≥ 7.03 √(σn² + (v′ σj)²). The random jitter σj is
+0.5 ps rms and σn the front end's noise, so 7.03 σ stands for 1e-12. The width is the longest such run of
+offsets, and the dither is the peak-to-peak wander of D0's phase.
+
+## Model bench
+
+`benches/model.py` measures the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, two ngspice
+runs at a time, writes the parameter set to `model/parameters.json` in its run folder, and then runs the
+model and the logic's sixteen acquisition cases (every start band at +300 and −300 ppm) through
+`tb/run.py`. It prints:
+
+| figure | meaning |
+|---|---|
+| acquisition_us | slowest acquisition of the sixteen cases, from reset release to lock |
+| margin_ui | narrower tracked eye width at 1e-12 of +300 and −300 ppm, less the aperture |
+| eye_width_ui, eye_height_mv | that tracked eye's width and its inner height at 1e-12 |
+| dither_pp_ps | peak-to-peak phase wander of the locked sampler |
+| untracked_eye_height_mv, untracked_eye_width_ui | the noiseless eye of the agreement rows, at +300 ppm |
+| aperture_ps | the sampler's setup plus hold from the short beats |
+| cpu_s | CPU time of the bench, ngspice and Icarus included |
+
+## Parameter sets for the logic bench
+
+`make model-cases` runs the model bench through `signoff sim` at each corner with `MODEL_BLOCKS_ONLY=1`,
+which stops it after the block measurements, and writes `tests/cases/model_<corner>.json`. Each file
+says in its first field that it is generated, by which command and at which commit. Run it again
+whenever a circuit that the model measures changes.
+
+## What the model leaves out
+
+- The sampler's threshold moves by 4 to 8 mV towards its last decision (see the note on the sampler's
+  hysteresis). The model keeps one threshold a sampler.
+- The ring's frequency change with the samplers' data activity is not measured, and the activity shift
+  is 0.
+- The front end's compression comes from DC curves, so fast edges that stage 2's peaking lifts
+  are compressed as if they were slow. The transistor front end alone, run outside CI with the
+  samplers on a snapshot of the ring, gave 222.9 mV and 0.856 UI at tt, against 224.0 mV and 0.892 UI
+  from the chain and 237.2 mV and 0.896 UI from the linear sum.
+- The sampler's falling data edge is not run; the nominal sampler is symmetric.
+- The proportional latency is the plan's 2.5 cycles, not a measurement.
+- Every block is nominal. Offsets are those of one nominal sampler, and mismatch is not drawn.
+- The sampler's own noise, supply noise and the ring's phase noise beyond the 0.5 ps rms are not
+  carried.
