@@ -489,7 +489,7 @@ def group_slacks(table, group, times, vdd, t, start, stop):
         raise timing.TimingError(f"{name}: {failure}") from None
 
 
-def cycle_samples(table, columns, vdd, start):
+def cycle_samples(table, columns, vdd, start, strict=True):
     """Return the rising c2 edges after start and each column's level in the cycle that each begins.
 
     A level is read just before the next rising edge, where every capturing flop reads it."""
@@ -498,7 +498,7 @@ def cycle_samples(table, columns, vdd, start):
     if rises.size < 3:
         raise timing.TimingError("c2 rose fewer than three times")
     instants = rises[1:] - 1e-12
-    levels = np.stack([timing.levels_at(time, table[column], instants, vdd) for column in columns], axis=1)
+    levels = np.stack([timing.levels_at(time, table[column], instants, vdd, strict) for column in columns], axis=1)
     return rises[:-1], levels
 
 
@@ -538,12 +538,14 @@ def run_backend(folder, name, frequency, cycles, converter, times, vdd):
     figures = {}
 
     # Aligned word, phase detector votes and demultiplexed words against the bits sent
-    rises, aligned = cycle_samples(table, ALIGNED, vdd, (START + 0.5) * t)
+    # A level caught between the rails is an error at the top clock, and a failure of the timing run
+    strict = times is not None
+    rises, aligned = cycle_samples(table, ALIGNED, vdd, (START + 0.5) * t, strict)
     first_cycle = int(round(rises[0] * frequency - START))
     settled = rises >= start
     errors, latency = best_latency(bits, aligned[settled], first_cycle + int(np.argmax(settled)), range(0, 4))
     figures["aligner_errors"] = errors
-    _, votes = cycle_samples(table, PD_OUTPUTS, vdd, (START + 0.5) * t)
+    _, votes = cycle_samples(table, PD_OUTPUTS, vdd, (START + 0.5) * t, strict)
     data = aligned[:, 0::2]
     edges = aligned[:, 1::2]
     expected_up = data[:-1] ^ edges[:-1]
@@ -615,8 +617,13 @@ def main():
     top_errors = None
     top_clock = 0.0
     for index, frequency in enumerate(TOP_CLOCK_STEPS):
-        top = run_backend(folder, f"top{index}", frequency, TOP_CYCLES, converter, None, vdd)
-        errors = top["word_errors"] + top["divider_errors"]
+        try:
+            top = run_backend(folder, f"top{index}", frequency, TOP_CYCLES, converter, None, vdd)
+            errors = top["word_errors"] + top["divider_errors"]
+        except timing.TimingError as failure:
+            # Count every bit wrong when no word could be read at all
+            print(f"top{index}: no words read at {frequency / 1e9:.2f} GHz: {failure}", flush=True)
+            errors = MINIMUM_WORD_BITS
         if top_errors is None:
             top_errors = errors
         if errors == 0:
@@ -637,8 +644,9 @@ def main():
         print(f"{cell}_hold_ps = {times[(cell, 'hold')] * 1e12:.1f}")
     print(f"top_clock_ghz = {top_clock / 1e9:.2f}")
     print(f"top_clock_errors = {top_errors}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    cpu = sum(usage.ru_utime + usage.ru_stime for usage in
+              (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)))
+    print(f"cpu_seconds = {cpu:.0f}")
 
 
 if __name__ == "__main__":

@@ -86,15 +86,17 @@ def boundary(offsets, passed, passing_side):
     return float(offsets[first - 1]), float(offsets[first])
 
 
-def levels_at(time, values, instants, vdd):
-    """Return the logic levels of a CMOS node at instants, failing on one between 30 and 70 % of vdd."""
+def levels_at(time, values, instants, vdd, strict=True):
+    """Return the logic levels of a CMOS node at instants.
+
+    A level between 30 and 70 % of vdd fails, or with strict False reads as -1, which matches no bit."""
     try:
         read = beat.sample_bits(time, values, instants, 0.3 * vdd, 0.7 * vdd)
     except beat.MeasurementError as failure:
         raise TimingError(str(failure)) from None
-    if any(level is None for level in read):
+    if strict and any(level is None for level in read):
         raise TimingError("a node sits between the logic levels at a sampling instant")
-    return np.array(read, dtype=int)
+    return np.array([-1 if level is None else level for level in read], dtype=int)
 
 
 def divider_errors(c2_edges, clk1g_edges):

@@ -195,3 +195,10 @@ def test_narrowed_uses_the_previous_bracket_when_a_round_all_passes_or_fails():
     assert backend.narrowed([-6, -4, -2], [True, True, True], "low", (0, -10)) == (0, -2)
     with pytest.raises(timing.TimingError):
         backend.narrowed([2, 4, 6], [True, True, True], "high", None)
+
+
+def test_levels_between_the_rails_read_as_errors_when_not_strict():
+    time = np.array([0, 1e-9])
+    read = timing.levels_at(time, np.array([VDD / 2, VDD / 2]), [0.5e-9], VDD, strict=False)
+    assert read.tolist() == [-1]
+    assert timing.word_errors(np.zeros((8, 1), dtype=int), np.full((1, 4), -1), [7], [0])[0] == 4

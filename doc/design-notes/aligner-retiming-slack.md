@@ -52,14 +52,15 @@ cell's pins less its own setup or hold time.
 ## Figures
 
 From the backend bench (schematic), at 4 GHz. The CPU time is the whole point: eight small
-characterisation runs, the 4 GHz run of 4 ns and the 6 GHz run of 2.65 ns.
+characterisation runs of 2 to 6 s, the 4 GHz run of 4 ns (39 to 58 s) and the 6 GHz run of 2.65 ns
+(28 to 39 s). It moves by a fifth with the load of the machine.
 
 | corner | retime_setup_slack_ps | retime_hold_slack_ps | pd_hold_slack_ps | word_errors | CPU |
 |---|---|---|---|---|---|
-| tt | 48.6 | 41.2 | 41.2 | 0 | 125 s |
-| ss_hot | 53.4 | 33.2 | 60.3 | 0 | 154 s |
-| ss_cold | 42.6 | 48.8 | 55.6 | 0 | 106 s |
-| ff_cold | 46.9 | 28.4 | 28.4 | 0 | 103 s |
+| tt | 48.6 | 41.2 | 41.2 | 0 | 99 s |
+| ss_hot | 53.4 | 33.2 | 60.3 | 0 | 114 s |
+| ss_cold | 42.6 | 48.8 | 55.6 | 0 | 91 s |
+| ff_cold | 46.9 | 28.4 | 28.4 | 0 | 124 s |
 
 The worst setup is always at the c6 flops, where the latest sampler output meets c6, and it does not
 depend on the back end. The worst hold is at the phase detector's registers at tt and ff_cold, and at the

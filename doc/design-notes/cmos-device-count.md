@@ -13,4 +13,4 @@ blocks alone fell from 1,077 to 186 CPU seconds at tt. The lane deck also uses K
 The hold fixes of the phase detector, divider and demultiplexers added 96 devices: 72 SRAM-Vt inverters
 in the phase detector and three four-stage delay cells (cmos_delay) in the divider and demultiplexers. The
 CMOS blocks now hold 834 devices, counting an instance of several in parallel once as above. The backend
-bench's 4 ns run of these blocks, with ten clock and data converters, takes 43 to 64 CPU seconds.
+bench's 4 ns run of these blocks, with ten clock and data converters, takes 39 to 58 CPU seconds.

@@ -11,6 +11,9 @@ slowest flavour of the kit, before the exclusive-or gates, and ae3_prev passes t
 its output inverter. These 72 devices sit inside the phase detector, so the demultiplexers still take the
 aligned word as early as before.
 
+The backend bench's 4 GHz deck, run once outside sign-off with the earlier phase detector at ff_cold and
+the TSPC figures of that corner, gives 7.6 ps of hold slack at its registers, as the lane had shown.
+
 ## Attempts
 
 | attempt | change | result (backend bench, schematic) |
@@ -37,5 +40,5 @@ time, found in the same run.
 | ss_cold | 55.6 ps | 116.9 ps | 12.2 ps | 17.3 ps |
 | ff_cold | 28.4 ps | 176.8 ps | 5.1 ps | 10.9 ps |
 
-The proportional path's latency grows by the delay, 20 ps at ff_cold and 60 ps at ss_hot, which is under a
-quarter of a 4 GHz cycle.
+The proportional path's latency does not change, because the registers still take each word on the
+same c2 edge and drive the votes from it.
