@@ -521,4 +521,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasurementError, ring.RingError, beat.MeasurementError,
             ValueError) as failure:
         print(f"model bench failed: {failure}", flush=True)
+        report_cpu(0.0)
         sys.exit(1)

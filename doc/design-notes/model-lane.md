@@ -96,6 +96,25 @@ model and the logic's sixteen acquisition cases (every start band at +300 and âˆ
 | aperture_ps | the sampler's setup plus hold from the short beats |
 | cpu_s | CPU time of the bench, ngspice and Icarus included |
 
+## Results
+
+These figures come from one `signoff sim` of the model bench at every corner and wire scale, on the
+schematics, with the ring level of 8 DAC inputs standing for the package's 10 bits. CPU time is that
+of the whole point on a machine shared with other runs.
+
+| corner | wire_scale | acquisition_us | margin_ui | eye_width_ui | eye_height_mv | dither_pp_ps | untracked eye | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 20.79 | 0.736 | 0.752 | 203.6 | 3.70 | 224.0 mV, 0.892 UI | 198 |
+| ss_hot | 1 | 20.89 | 0.724 | 0.756 | 200.5 | 3.94 | 222.1 mV, 0.912 UI | 246 |
+| ss_cold | 1 | 20.77 | 0.744 | 0.760 | 262.2 | 2.49 | 285.5 mV, 0.892 UI | 240 |
+| ff_cold | 1 | 20.74 | 0.756 | 0.756 | 159.8 | 3.74 | 177.9 mV, 0.892 UI | 294 |
+| ff_cold | 2 | 21.03 | 0.752 | 0.752 | 160.6 | 3.83 | 178.2 mV, 0.892 UI | 228 |
+
+At tt, ss_hot and ss_cold with doubled wire loads the ring's fastest band reaches only 3.91, 3.40 and
+3.82 GHz, so no band reaches the data rate, the bench stops before its tracked eye and prints no
+margin. The aperture read 1.0 ps at tt and ss_cold, 2.0 ps at ss_hot and 0 at ff_cold, where the
+window fell within one 0.5 ps step.
+
 ## Parameter sets for the logic bench
 
 `make model-cases` runs the model bench through `signoff sim` at each corner with `MODEL_BLOCKS_ONLY=1`,
