@@ -130,7 +130,7 @@ class FrontEnd:
         middle = np.zeros(size)
         levels = pattern_levels(pattern, np.arange(period))
         reach = int(np.ceil(self.middle_times[-1] / (period * table.ui))) + 1
-        for turn in range(-1, reach + 1):
+        for turn in range(-reach, 2):
             for bit, level in enumerate(levels):
                 if level:
                     delay = (bit + turn * period) * table.ui

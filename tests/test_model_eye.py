@@ -127,22 +127,27 @@ def test_saturating_stage_closes_the_height():
     assert squeezed.height == pytest.approx(2 * 0.3 * np.tanh(0.4 / 0.3) / 2, rel=0.01)
 
 
-def test_periodic_and_sequence_waveforms_agree():
-    print("the chain's PRBS7 table against its waveform of five periods", flush=True)
-    from model.waveform import FrontEnd, PulseTable, pattern_levels
-    from revolvingphase import prbs
+@pytest.mark.parametrize("pattern, delay", [("prbs7", 0.0), ("1010", 0.0), ("1010", 2e-9)])
+def test_periodic_and_sequence_waveforms_agree(pattern, delay):
+    print(f"the chain's {pattern} table against its waveform of 635 bits, pulses {delay * 1e9:.0f} ns late",
+          flush=True)
+    from model.waveform import FrontEnd, PERIODS, PulseTable, pattern_levels
     parameters = chained(limit=0.3)
+    parameters.pulse_start += delay
+    parameters.middle_pulse_start += delay
     ui = 62.5e-12
     table = PulseTable(*parameters.pulse(), ui)
-    steady = FrontEnd(parameters).periodic("prbs7", table)
-    levels = pattern_levels("prbs7", np.arange(5 * prbs.PERIOD))
+    steady = FrontEnd(parameters).periodic(pattern, table)
+    period = PERIODS[pattern]
+    levels = pattern_levels(pattern, np.arange(635))
     starts = ui * np.arange(levels.size)
     time, value = FrontEnd(parameters).sequence(levels, starts, 0.25e-12)
-    bits = np.arange(2 * prbs.PERIOD, 3 * prbs.PERIOD)
+    bits = np.arange(254, 381)
     for phase in (0, 300, 900):
         moments = bits * ui + table.cursor + phase / table.bins * ui
         expected = np.interp(moments, time, value)
-        assert np.allclose(steady[bits % prbs.PERIOD, phase, 0], expected, atol=2e-3)
+        assert np.allclose(steady[bits % period, phase, 0], expected, atol=2e-3)
+        assert np.abs(expected).max() > 0.1
 
 
 def test_partial_chain_fails():
