@@ -14,11 +14,17 @@ from revolvingphase import beat, spice  # noqa: E402
 FCK = 4e9
 DF = 4e6
 CYCLES_PER_BEAT = int(round(FCK / (2 * DF)))
-RECORD_CYCLES = 128
-EDGE_MEETS_CLOCK = 23
-SETTLE_CYCLES = 8
+# Each fine record is centred on the slip that a coarse run found: 8 cycles of guard at either end,
+# up to 24 cycles (12 ps) of window, and 12 cycles either side for the coarse run's 5 ps step
+RECORD_CYCLES = 64
+RECORD_GUARD = 8
+WIDEST_WINDOW = 24
+LOCATE_DF = 40e6
+LOCATE_CYCLES = 18
+LOCATE_FROM = 15e-12
+SETTLE_CYCLES = 5
 QUIET_FROM = 4
-RAMP_START = 12
+RAMP_START = 10
 SWING = 0.100
 EDGE = 20e-12
 CLOCK_COMMON = "vdd-0.125"
@@ -30,12 +36,12 @@ RACE_DF = 40e6
 RACE_CYCLES = 24
 RACE_START = 20e-12
 RAMP_JUMP_CYCLES = 4
-RAMP_CYCLES = 50
-RAMP_FROM = 0.035
-RAMP_END = 0.060
+RAMP_CYCLES = 40
+RAMP_FROM = 0.038
+RAMP_END = 0.058
 STEP = "1p"
-# Hold the step at 1 ps: with 2 ps the ff_cold beat stops with a time step too small
-MAX_STEP = "1p"
+# 1.5 ps reads the same as 1 ps; 2 ps once stalled the ff_cold beat with a time step too small
+MAX_STEP = "1.5p"
 
 
 def period():
@@ -105,13 +111,13 @@ Xload_convert_n ckn ckp load_cn vdd 0 cml2cmos
 .tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
-wrdata {title}.txt v(q) v(ckp) v(ckn) v(xsampler.master_p) v(xsampler.master_n) i(vdd_sampler)
+wrdata {title}.txt v(q) v(ckp) v(ckn) v(xsampler.master_p) v(xsampler.master_n) i(vdd_sampler) v(vb_latch) v(xbias.drive_latch)
 .endc
 .end
 """
 
 
-COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd"]
+COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd", "vb_latch", "loop_drive"]
 
 
 def run_pattern(folder, name, bit, edge_time, edge_cycle, cycles, falling, swing=SWING):
@@ -123,14 +129,31 @@ def run_pattern(folder, name, bit, edge_time, edge_cycle, cycles, falling, swing
     return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
 
 
-def run_beat(folder, falling):
+def edge_step(df):
+    """Return how much earlier the data edge comes against the clock each cycle, at FCK/2 + df."""
+    return period() - 1 / (FCK + 2 * df)
+
+
+def run_locate(folder, falling):
+    """Simulate a coarse beat at FCK/2 + LOCATE_DF and return where the data edge lies at the slip.
+
+    The edge starts LOCATE_FROM after the clock's crossing and comes 5 ps earlier each cycle, to 70 ps
+    before it. The latch decides 20 to 36 ps before the crossing at the four corners."""
+    name = "locate_falling" if falling else "locate_rising"
+    table = run_pattern(folder, name, 1 / (FCK + 2 * LOCATE_DF), clock_edge(SETTLE_CYCLES) + LOCATE_FROM,
+                        SETTLE_CYCLES, LOCATE_CYCLES, falling)
+    positions = LOCATE_FROM - edge_step(LOCATE_DF) * np.arange(LOCATE_CYCLES)
+    return beat.slip_position(decisions(table, SETTLE_CYCLES, LOCATE_CYCLES, spice.corner()["vdd"]), positions)
+
+
+def run_beat(folder, falling, slip):
     """Simulate the part of a beat around one passing of a data edge, and return the table.
 
-    The data is 1010 at FCK/2 + DF. The latch decides 10 to 31 ps before the crossing of the sine
-    clock (ss_hot to ff_cold), so the data edge meets that crossing EDGE_MEETS_CLOCK cycles into the
-    record and the error window falls near its middle. The next passing, half a beat of 125 ns later,
-    is the opposite data edge, so the falling record stands for it with the pattern inverted."""
-    meet = SETTLE_CYCLES + EDGE_MEETS_CLOCK
+    The data is 1010 at FCK/2 + DF. The data edge meets the clock's crossing where the slip, found
+    by the coarse run slip seconds from that crossing, falls in the middle of the record. The next
+    passing, half a beat of 125 ns later, is the opposite data edge, so the falling record stands for
+    it with the pattern inverted."""
+    meet = SETTLE_CYCLES + RECORD_CYCLES // 2 + int(round(slip / edge_step(DF)))
     name = "beat_falling" if falling else "beat_rising"
     return run_pattern(folder, name, 1 / (FCK + 2 * DF), clock_edge(meet), meet, RECORD_CYCLES, falling)
 
@@ -198,12 +221,17 @@ def main():
     print(f"sampler bench at {corner['name']}: vdd {vdd} V, {corner['temp']} C", flush=True)
     print("bias from the bias cell, 50 uA into iref; trim code 0", flush=True)
 
-    # Run both edge passings, both race sweeps and both offset ramps, two at a time
-    print(f"running {RECORD_CYCLES} cycles around each of the two data-edge passings of a beat "
+    # Find each slip on a coarse beat, then run both edge passings, both race sweeps and both offset
+    # ramps, two at a time
+    print(f"locating each data edge's slip on {LOCATE_CYCLES} cycles of a coarse beat at fCK/2 + "
+          f"{LOCATE_DF / 1e6:.0f} MHz, then {RECORD_CYCLES} cycles around each of the two passings of a beat "
           f"({CYCLES_PER_BEAT} cycles each), two race sweeps at {RACE_SWING * 1e3:.0f} mVppd and two DC offset "
           f"ramps", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        beat_jobs = [pool.submit(run_beat, folder, falling) for falling in (False, True)]
+        slips = [job.result() for job in [pool.submit(run_locate, folder, falling) for falling in (False, True)]]
+        for name, slip in zip(("rising", "falling"), slips):
+            print(f"{name} data edge slips {-slip * 1e12:.1f} ps before the clock's crossing", flush=True)
+        beat_jobs = [pool.submit(run_beat, folder, falling, slip) for falling, slip in zip((False, True), slips)]
         race_jobs = [pool.submit(run_race, folder, falling) for falling in (False, True)]
         ramp_jobs = [pool.submit(run_ramp, folder, sign) for sign in ("positive", "negative")]
         tables = [job.result() for job in beat_jobs]
@@ -225,7 +253,7 @@ def main():
 
     # Find the error window of each passing
     records = [decisions(table, SETTLE_CYCLES, RECORD_CYCLES, vdd) for table in tables]
-    windows = beat.beat_windows(records[0] + records[1], RECORD_CYCLES, 2)
+    windows = beat.beat_windows(records[0] + records[1], RECORD_CYCLES, 2, RECORD_GUARD, WIDEST_WINDOW)
     for name, window in zip(("rising", "falling"), windows):
         print(f"{name} data edge: window {window} cycles, {window / FCK * 1e9:.2f} ns", flush=True)
     worst = max(windows)
@@ -239,6 +267,8 @@ def main():
     table = ramps[0][0]
     span = (table["time"] > clock_edge(QUIET_FROM)) & (table["time"] < clock_edge(RAMP_START))
     current = -np.trapezoid(table["idd"][span], table["time"][span]) / np.ptp(table["time"][span])
+    bias = np.mean(table["vb_latch"][span])
+    drive = np.mean(table["loop_drive"][span])
 
     # Read each ramp as offset against correct transition
     # The ambiguity width is taken as in "30 Gb/s InP HBT master-slave D flip-flops", section 2: the
@@ -260,6 +290,8 @@ def main():
     print(f"clock_to_q_max_ps = {delays.max() * 1e12:.1f}")
     print(f"sampler_current_ma = {current * 1e3:.3f}")
     print(f"latch_swing_mv = {np.median(held) * 1e3:.1f}")
+    print(f"latch_bias_v = {bias:.3f}")
+    print(f"latch_loop_drive_v = {drive:.3f}")
     print(f"ambiguity_mv = {ambiguity:.1f}")
     print(f"phase_margin_deg = {beat.phase_margin(worst, FCK, DF):.2f}")
     print(f"setup_hold_ps = {beat.setup_hold(worst, FCK, DF) * 1e12:.2f}")

@@ -60,22 +60,27 @@ def failed_transitions(bits, start, stop):
             if bits[k] is None or bits[k - 1] is None or bits[k] == bits[k - 1]]
 
 
-def beat_windows(bits, cycles_per_record, records):
+def beat_windows(bits, cycles_per_record, records, guard=None, widest=None):
     """Return the error window of each record, in clock cycles.
 
     A 1010 pattern at fCK/2 + df makes the sampler's output alternate, and once a beat the
     data edge passes the sampling instant and the alternation slips by one bit. Each record holds
     one such passing: a whole beat, or the part of a beat around it. The window is the span from
     the first to the last failed transition in the record, so an ideal sampler, which fails
-    exactly one transition, gives zero.
+    exactly one transition, gives zero. No failure may lie within guard cycles of either end
+    (default an eighth of the record), and no window may be wider than widest (default a quarter).
     """
     if cycles_per_record < 16 or records < 1:
         raise MeasurementError("a record needs at least 16 cycles, and there must be one record or more")
+    guard = cycles_per_record // 8 if guard is None else guard
+    widest = cycles_per_record // 4 if widest is None else widest
+    if guard < 1 or widest < 0 or 2 * guard + widest >= cycles_per_record:
+        raise MeasurementError(f"a guard of {guard} and a window of {widest} cycles do not fit "
+                               f"a record of {cycles_per_record}")
     bits = list(bits)
     if len(bits) != cycles_per_record * records:
         raise MeasurementError(f"expected {cycles_per_record * records} samples, read {len(bits)}")
     _check_bits(bits)
-    guard = cycles_per_record // 8
     windows = []
     for record in range(records):
         start = record * cycles_per_record
@@ -86,7 +91,7 @@ def beat_windows(bits, cycles_per_record, records):
         first, last = failures[0], failures[-1]
         if first - start < guard or stop - last < guard:
             raise MeasurementError(f"record {record}: errors reach its edge, so the window is cut")
-        if last - first > cycles_per_record // 4:
+        if last - first > widest:
             raise MeasurementError(f"record {record}: errors spread over {last - first} cycles, not one window")
         head, tail = bits[start], bits[stop - 1]
         if head is None or tail is None:
@@ -95,6 +100,36 @@ def beat_windows(bits, cycles_per_record, records):
             raise MeasurementError(f"record {record}: the alternation did not slip by one bit")
         windows.append(last - first)
     return windows
+
+
+def slip_position(bits, positions):
+    """Return the data edge's position at the slip of a coarse beat record.
+
+    positions holds, for each decision, where the data edge lies against the clock's crossing, and it
+    must move by the same step every cycle. The slip is the run of failed transitions where the edge
+    passes the sampling instant. The edge passed it between the decision before that run and the run's
+    last decision, so the result is the middle of those two positions. A record that does not slip
+    once, or slips within two decisions of either end, gives no position."""
+    bits = list(bits)
+    positions = np.asarray(positions, dtype=float)
+    if positions.ndim != 1 or len(bits) != positions.size or positions.size < 4:
+        raise MeasurementError("bits and positions must be records of equal length, four or more")
+    if not np.all(np.isfinite(positions)):
+        raise MeasurementError("a position is not a finite number")
+    steps = np.diff(positions)
+    if not np.allclose(steps, steps[0], rtol=1e-6, atol=0) or steps[0] == 0:
+        raise MeasurementError("the data edge must move by the same step every cycle")
+    _check_bits(bits)
+    if bits[0] is None or bits[-1] is None:
+        raise MeasurementError("undecided output at an end of the record")
+    failures = failed_transitions(bits, 0, len(bits))
+    if not failures:
+        raise MeasurementError("the output never slips, so the edge did not pass the sampling instant")
+    if failures[0] < 3 or failures[-1] > len(bits) - 3:
+        raise MeasurementError("the slip lies at an end of the record")
+    if failures[-1] - failures[0] > 2:
+        raise MeasurementError(f"failures spread over {failures[-1] - failures[0]} cycles, not one slip")
+    return float(positions[failures[0] - 1] + positions[failures[-1]]) / 2
 
 
 def setup_hold(window_cycles, fck, df):

@@ -1,11 +1,12 @@
 * sampler: master-slave CML latch, trim DAC and CML-to-CMOS converter
 * The master holds from the rising edge of ckp - ckn, so its clock inputs are crossed.
-* The trim DAC steers its current into the master's outputs.
+* The trim DAC steers its current into the master's outputs while the master tracks, so its clocks are
+* crossed like the master's.
 
 .subckt sampler dp dn ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vb_latch vdd vss
 Xmaster dp dn ckn ckp master_p master_n vb_latch vdd vss cml_latch
 Xslave master_p master_n ckp ckn slave_p slave_n vb_latch vdd vss cml_latch
-Xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 master_p master_n vb_latch vdd vss trim_dac
+Xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 master_p master_n ckn ckp vb_latch vdd vss trim_dac
 Xconvert slave_p slave_n q vdd vss cml2cmos
 
 * wire loads

@@ -177,3 +177,75 @@ def test_bad_sweeps_fail(case):
         offsets[3] = np.nan
     with pytest.raises(beat.MeasurementError):
         beat.ambiguity_width(offsets, correct, 100.0)
+
+
+def coarse_record(instant, df, first_position, cycles=24, setup=1e-12, hold=1e-12, falling=False):
+    """Return (bits, positions) of a sampler deciding at instant against its clock's crossing.
+
+    The data is 1010 at FCK/2 + df; its edge lies first_position from the crossing in the first cycle
+    and moves earlier each cycle. Inside the aperture the sampler keeps its last output."""
+    step = 1 / FCK - 1 / (FCK + 2 * df)
+    positions = first_position - step * np.arange(cycles)
+    bits, last = [], 1 if falling else 0
+    for k, position in enumerate(positions):
+        since_edge = instant - position
+        if -hold < since_edge < setup:
+            bits.append(last)
+            continue
+        # edge k has passed the sampling instant: bit k, else still bit k - 1
+        bit = k % 2 if since_edge >= setup else (k - 1) % 2
+        last = bit ^ falling
+        bits.append(last)
+    return bits, positions
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_slip_position_finds_sampling_instant(falling):
+    print(f"sampling 20 ps before the crossing, 5 ps a cycle, falling pattern: {falling}", flush=True)
+    bits, positions = coarse_record(-20e-12, 40e6, 40e-12, falling=falling)
+    assert beat.slip_position(bits, positions) == pytest.approx(-20e-12, abs=2.6e-12)
+
+
+@pytest.mark.parametrize("instants", [(-10e-12, -30e-12), (-30e-12, -10e-12)])
+def test_slip_position_tells_instants_apart(instants):
+    print(f"two samplers at {instants[0] * 1e12:.0f} and {instants[1] * 1e12:.0f} ps", flush=True)
+    found = [beat.slip_position(*coarse_record(instant, 40e6, 40e-12)) for instant in instants]
+    assert found[0] - found[1] == pytest.approx(instants[0] - instants[1], abs=5.1e-12)
+    assert (found[0] > found[1]) == (instants[0] > instants[1])
+
+
+@pytest.mark.parametrize("case", ["no slip", "slip at the end", "uneven", "garbled", "lengths", "spread"])
+def test_bad_coarse_records_fail(case):
+    print(f"bad coarse record: {case}", flush=True)
+    bits, positions = coarse_record(-20e-12, 40e6, 40e-12)
+    if case == "no slip":
+        bits = [k % 2 for k in range(len(bits))]
+    elif case == "slip at the end":
+        bits, positions = coarse_record(-20e-12, 40e6, -12e-12)
+    elif case == "uneven":
+        positions = positions.copy()
+        positions[5] += 1e-12
+    elif case == "garbled":
+        bits[3] = 2
+    elif case == "lengths":
+        bits = bits[:-1]
+    elif case == "spread":
+        failure = beat.failed_transitions(bits, 0, len(bits))[0]
+        bits[failure + 4] = bits[failure + 3]
+    with pytest.raises(beat.MeasurementError):
+        beat.slip_position(bits, positions)
+
+
+def test_short_record_with_wide_window():
+    print("an 8 ps aperture in a 56-cycle record around its slip", flush=True)
+    bits = sampler_output(5e-12, 3e-12)
+    centre = beat.failed_transitions(bits, 0, len(bits))[0] + 8
+    record = bits[centre - 28:centre + 28]
+    window = beat.beat_windows(record, 56, 1, guard=6, widest=24)[0]
+    assert beat.setup_hold(window, FCK, DF) == pytest.approx(8e-12, abs=0.51e-12)
+    with pytest.raises(beat.MeasurementError):
+        beat.beat_windows(record, 56, 1)
+    with pytest.raises(beat.MeasurementError):
+        beat.beat_windows(bits[centre - 46:centre + 10], 56, 1, guard=6, widest=24)
+    with pytest.raises(beat.MeasurementError):
+        beat.beat_windows(record, 56, 1, guard=20, widest=24)

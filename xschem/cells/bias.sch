@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 2100 30 0 1 {name=l10 lab=cm07}
 C {devices/res.sym} 0 200 0 0 {name=Rdivider_mid value="\{9k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l11 lab=cm07}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l12 lab=swing_ref}
-C {devices/res.sym} 700 200 0 0 {name=Rdivider_bottom value="\{40k*res_scale\}" m=1}
-C {devices/lab_pin.sym} 700 170 0 1 {name=l13 lab=swing_ref}
+C {devices/res.sym} 700 200 0 0 {name=Rdivider_bottom value="\{39k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 700 170 0 1 {name=l13 lab=leak_gate}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l14 lab=vss}
 C {devices/res.sym} 1400 200 0 0 {name=Rreplica_ctle value="\{3.75k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1400 170 0 1 {name=l15 lab=vdd}
@@ -94,18 +94,18 @@ T {bias diode: 1 fin rvt, few uA near the rail so the driver keeps gain} 100 790
 C {devices/res.sym} 700 800 0 0 {name=Rreplica_latch value="\{3.75k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l56 lab=load_latch}
-C {devices/nfet.sym} 1400 800 0 0 {name=Nstack_latch model=nmos_slvt nfin=9 l=21n}
+C {devices/nfet.sym} 1400 800 0 0 {name=Nstack_latch model=nmos_slvt nfin=14 l=21n}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l57 lab=load_latch}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 lab=cm07}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l59 lab=drain_latch}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l60 lab=vss}
-T {latch stack copy: 9 fins, 9 uA a fin, drain 0.12 V at ss_cold and 0.16 V at tt as in the latch} 1500 790 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 2100 800 0 0 {name=Ntail_latch model=nmos_lvt nfin=4 l=21n}
+T {latch stack copy: 14 fins, drain within 8 mV of the latch tail's mean at tt and -40 C} 1500 790 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2100 800 0 0 {name=Ntail_latch model=nmos_lvt nfin=8 l=21n}
 C {devices/lab_pin.sym} 2120 770 0 1 {name=l61 lab=drain_latch}
 C {devices/lab_pin.sym} 2080 800 0 0 {name=l62 lab=vb_latch}
 C {devices/lab_pin.sym} 2120 830 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 2120 800 0 1 {name=l64 lab=vss}
-T {replica tail: 4 fins, 80 uA against 3.75k} 2200 790 0 0 0.2 0.2 {}
+T {replica tail: 8 fins, a fifth of the latch tail, 80 uA against 3.75k} 2200 790 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 0 1000 0 0 {name=Nota_tail_latch model=nmos_lvt nfin=2 l=21n}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l65 lab=ota_tail_latch}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l66 lab=iref}
@@ -139,18 +139,34 @@ T {mirror load: 5 uA a side} 100 1190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 1200 0 0 {name=Ccomp_latch value="\{500f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 700 1170 0 1 {name=l85 lab=drive_latch}
 C {devices/lab_pin.sym} 700 1230 0 1 {name=l86 lab=vdd}
-C {devices/pfet.sym} 1400 1200 0 0 {name=Ndrive_latch model=pmos_slvt nfin=32 l=21n}
+C {devices/pfet.sym} 1400 1200 0 0 {name=Ndrive_latch model=pmos_lvt nfin=4 l=21n}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l87 lab=vb_latch}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l88 lab=drive_latch}
 C {devices/lab_pin.sym} 1420 1230 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l90 lab=vdd}
-T {driver: 32 fins in triode, bias within 20 mV of the rail at ss_hot} 1500 1190 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 2100 1200 0 0 {name=Ndiode_latch model=nmos_rvt nfin=1 l=21n}
+T {driver: 4 fins lvt at the mirror's density, so the amplifier output sits at its diode level} 1500 1190 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2100 1200 0 0 {name=Ndiode_latch model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l91 lab=vb_latch}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l92 lab=vb_latch}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2120 1200 0 1 {name=l94 lab=vss}
-T {bias diode: 1 fin rvt, few uA near the rail so the driver keeps gain} 2200 1190 0 0 0.2 0.2 {}
+T {bias diode: 1 fin lvt, about 10 uA at vb_latch, the latch tail's density} 2200 1190 0 0 0.2 0.2 {}
 T {The swing reference is 4/7 of vdd, so each loop holds 3/7 vdd across its replica load (0.30 V at 0.70 V).} -400 -560 0 0 0.2 0.2 {}
 T {A 0.30 V target tied to vdd keeps the CML stages out of triode at 0.665 V.} -400 -530 0 0 0.2 0.2 {}
-T {The latch loop runs out of range at ss_hot: its tail at 0.15 V of drain needs a gate above vdd.} -400 -500 0 0 0.2 0.2 {}
+T {At 125 C a latch in hold loses part of its tail through the track path, so the latch replica draws a copy of that path.} -400 -500 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 1400 0 0 {name=Rdivider_tap value="\{1k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 0 1370 0 1 {name=l95 lab=swing_ref}
+C {devices/lab_pin.sym} 0 1430 0 1 {name=l96 lab=leak_gate}
+T {tap: 0.557 vdd, the track gate of a latch in hold} 100 1390 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 700 1400 0 0 {name=Nleak_data model=nmos_slvt nfin=24 l=21n}
+C {devices/lab_pin.sym} 720 1370 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 680 1400 0 0 {name=l98 lab=cm07}
+C {devices/lab_pin.sym} 720 1430 0 1 {name=l99 lab=leak_mid}
+C {devices/lab_pin.sym} 720 1400 0 1 {name=l100 lab=vss}
+T {leak copy, data side: 24 fins slvt at the data common mode} 800 1390 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1400 1400 0 0 {name=Nleak_switch model=nmos_lvt nfin=32 l=21n}
+C {devices/lab_pin.sym} 1420 1370 0 1 {name=l101 lab=leak_mid}
+C {devices/lab_pin.sym} 1380 1400 0 0 {name=l102 lab=leak_gate}
+C {devices/lab_pin.sym} 1420 1430 0 1 {name=l103 lab=drain_latch}
+C {devices/lab_pin.sym} 1420 1400 0 1 {name=l104 lab=vss}
+T {leak copy, track switch: 32 fins; takes 12 % of the replica tail at ss_hot, 4 % at tt, under 2 % at -40 C} 1500 1390 0 0 0.2 0.2 {}

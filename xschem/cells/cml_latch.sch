@@ -22,11 +22,11 @@ T {keeps the off switch shut at ff_cold.} -400 -470 0 0 0.25 0.25 {}
 C {devices/res.sym} 0 0 0 0 {name=Rload_p value="\{15k/20*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=qp}
-T {load: 15k/20 against the 20-fin tail, 0.30 V swing} 120 -10 0 0 0.2 0.2 {}
+T {load: 750 ohm, 3/7 vdd across it at the replica's current} 120 -10 0 0 0.2 0.2 {}
 C {devices/res.sym} 700 0 0 0 {name=Rload_n value="\{15k/20*res_scale\}" m=1}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l4 lab=qn}
-T {load: 15k/20 against the 20-fin tail, 0.30 V swing} 820 -10 0 0 0.2 0.2 {}
+T {load: 750 ohm, 3/7 vdd across it at the replica's current} 820 -10 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1400 0 0 0 {name=Ndata_p model=nmos_slvt nfin=32 l=21n}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l5 lab=qn}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l6 lab=dp}
@@ -63,12 +63,12 @@ C {devices/lab_pin.sym} 2080 200 0 0 {name=l26 lab=clock_hold}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l28 lab=vss}
 T {clock switch: 40 fins lvt, in triode, keeps the tail drain near 0.13 V at ss_cold} 2220 190 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 0 400 0 0 {name=Ntail model=nmos_lvt nfin=20 l=21n}
+C {devices/nfet.sym} 0 400 0 0 {name=Ntail model=nmos_lvt nfin=40 l=21n}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=vb}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l32 lab=vss}
-T {tail: 20 fins on vb_latch, 20 x 20 uA / res_scale} 120 390 0 0 0.2 0.2 {}
+T {tail: 40 fins on vb_latch, 10 uA a fin / res_scale, so the loop keeps gate drive at ss_hot} 120 390 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 400 0 0 {name=Ccouple_track value="\{20f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 700 370 0 1 {name=l33 lab=ckp}
 C {devices/lab_pin.sym} 700 430 0 1 {name=l34 lab=clock_track}
