@@ -47,12 +47,14 @@ ZERO_CYCLES = 17
 NEAR_LIMIT = 0.025
 NEAR_CYCLES = 14
 END_LIMIT = 0.15
-END_CYCLES = 7
+END_CYCLES = 10
 STEP_CODE = 16
 STEP_LIMIT = 0.12
 STEP_CYCLES = 16
 RESIDUAL_LIMIT = 0.032
 RESIDUAL_CYCLES = 14
+# A frozen code scales the trim only from 8 codes out: over fewer, the edges' own width swamps the step
+SCALE_CODES = 8
 # Older decisions move an edge by a tenth of a millivolt or so through the stage's slow settling
 TOLERANCE = 0.5e-3
 SWEEP = (-0.8, 0.8, 0.01)
@@ -393,14 +395,14 @@ def search_side(pair):
 def models_of(run, index, fallback=None):
     """Return each seed's trim model from its code 0 search and a search at a code on the search's side.
 
-    A seed whose code there is 0, lies on the other side or left an edge open takes its scale from
-    the fallback models instead, at the same temperature's code 0."""
+    A seed whose code there lies fewer than SCALE_CODES from 0 or on the other side, or left an edge
+    open, takes its scale from the fallback models instead, about the same temperature's code 0."""
     models, borrowed = {}, []
     for seed in SEEDS:
         zero = offset.edge_values(*run.edges[seed][0])[:2]
         code, edges = run.codes[seed][index], run.edges[seed][index]
         side = search_side(run.edges[seed][0])
-        if code * side > 0 and all(edge.closed for edge in edges):
+        if code * side >= SCALE_CODES and all(edge.closed for edge in edges):
             point = (code,) + tuple(edge.middle for edge in edges)
         elif fallback is not None:
             borrowed.append(seed)
@@ -412,7 +414,8 @@ def models_of(run, index, fallback=None):
         models[seed] = offset.TrimModel(zero, *((point, None) if point[0] < 0 else (None, point)))
     if borrowed:
         log(f"trim model at {run.temperature:g} C: seeds {', '.join(map(str, borrowed))} take their step from the "
-            "other temperature, since their frozen code is 0, lies on the other side or left an edge open")
+            f"other temperature, since their frozen code lies within {SCALE_CODES - 1} of 0 or on the other side, "
+            "or left an edge open")
     return models
 
 
