@@ -13,7 +13,7 @@ sampler, and a point runs 120 to 155 such cycles:
 | residual search at one set of codes | 15 |
 
 The latch's hysteresis makes every offset a pair of edges, which takes 15 to 18 decisions where a single
-threshold would take 8 or 9 (see the design note on the sampler threshold following its last decision).
+threshold would take 8 or 9 (design note "Sampler threshold follows its last decision").
 The case of codes frozen from one temperature end to the other adds the other end at the corners at -40
 and 125 C, and both ends at tt, so tt runs five ngspice decks and the other corners three. Each deck also
 needs its operating point, 5 to 30 s for sixteen latches.

@@ -8,8 +8,8 @@ on the way down and from 0 to 1 at -15.9 mV on the way up.
 
 The latch is biased towards hold, so part of its last decision is still on its outputs when it
 regenerates again. After a 0 it needs a higher input to decide 1 (the rising edge), and after a 1 a lower
-input to decide 0 (the falling edge). The model bench found the same effect on a slow ramp, as the design
-note on the sampler threshold's direction describes. Between the two edges the sampler keeps its last
+input to decide 0 (the falling edge). The model bench found the same effect on a slow ramp (design note
+"Sampler threshold depends on the direction of the input"). Between the two edges the sampler keeps its last
 decision. On an idle line the logic's trim search therefore stops where one edge crosses zero, and up to
 half the band stays in the residual besides the trim step.
 

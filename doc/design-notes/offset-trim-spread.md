@@ -1,8 +1,8 @@
 # Trim step differs tenfold between samplers
 
 The trim DAC takes its unit from the difference of two currents of a replica of the latch's input pair,
-so that its step follows the latch's gm over temperature, as the design note on the trim step and
-temperature describes. That difference is small beside the two currents it comes from, and each reaches
+so that its step follows the latch's gm over temperature (design note "Trim step grew with
+temperature"). That difference is small beside the two currents it comes from, and each reaches
 the unit through mirrors of a few fins, so the mismatch of the replica and of its mirrors sets the unit of
 each sampler. On the offset bench's sixteen seeds the step, taken from code 0 to code -16 or 15 and
 referred to the sampler input, spread as follows (offset bench, schematic, through signoff sim):
