@@ -325,7 +325,7 @@ def search_deck(corner, temperature, segments):
     lines += ["* A 10 Gohm shunt on every node lets the operating point of sixteen latches converge at -40 C.",
               ".options klu rshunt=1e10", ".save " + " ".join(saves), ".control"]
     lines += control(segments, vdd, cycles)
-    lines += ["rusage all", f"wrdata record.txt {' '.join(records)}", ".endc", ".end"]
+    lines += [f"wrdata record.txt {' '.join(records)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
