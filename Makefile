@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
 
-.PHONY: all netlists lane model-cases test unit signoff pending clean
+.PHONY: all netlists lane model-cases ring-seeds test unit signoff pending clean
 
 all: netlists
 
@@ -19,6 +19,10 @@ lane: netlists
 # model parameter sets of the four corners for the logic bench, from the model bench's block runs
 model-cases: netlists
 	$(PYTHON) tools/model_cases.py
+
+# ring over 16 fixed mismatch seeds at the typical corner, outside CI
+ring-seeds: netlists
+	$(PYTHON) benches/ring_seeds.py
 
 unit:
 	$(PYTHON) -m pytest -v tests

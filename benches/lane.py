@@ -27,7 +27,8 @@ PRECHECK_FROM = 2.8e-9
 DIVIDER_RESET = 1e-9
 STEP = "1p"
 MAX_STEP = "2.5p"
-LEVELS = ["front_end.sp", "sampler.sp", "ring.sp", "aligner.sp", "divider.sp", "demux.sp", "rx_lane.sp"]
+LEVELS = ["front_end.sp", "sampler.sp", "ring.sp", "clock_path.sp", "aligner.sp", "divider.sp", "demux.sp",
+          "rx_lane.sp"]
 SAMPLERS = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"]
 COLUMNS = (["outp", "outn", "supply", "clk1g"] + [f"data{index}" for index in range(16)]
            + [f"edge{index}" for index in range(16)])
@@ -42,7 +43,7 @@ def code_levels(codes, prop_en):
     levels = {"peak0": PEAK_CODE[0], "peak1": PEAK_CODE[1], "prop_en": prop_en}
     for bit in range(3):
         levels[f"band{bit}"] = (codes["band"] >> bit) & 1
-    for bit in range(8):
+    for bit in range(ring_bench.BITS):
         levels[f"dac{bit}"] = (codes["dac"] >> bit) & 1
     for name in SAMPLERS:
         trim = codes["trim"][name] & 0x7F
@@ -54,7 +55,7 @@ def code_levels(codes, prop_en):
 def lane_instance(levels):
     """Return the lane instance with its code inputs tied straight to vdd or ground."""
     ports = (["rxp", "rxn", "iref", "peak0", "peak1", "band0", "band1", "band2"]
-             + [f"dac{bit}" for bit in range(8)]
+             + [f"dac{bit}" for bit in range(ring_bench.BITS)]
              + [f"trim_{name}_{bit}" for name in SAMPLERS for bit in range(7)]
              + ["prop_en", "div_rst"] + [f"data{index}" for index in range(16)]
              + [f"edge{index}" for index in range(16)] + ["clk1g", "supply", "0"])
@@ -127,16 +128,17 @@ def choose_codes(corner, folder):
     start_state = ring_bench.warm_start(folder / "ring")
 
     # Pick the band whose mid code lies nearest the target
-    middle = ring_frequencies([(band, 0, 0) for band in range(8)], 128, start_state, folder / "ring", "bands")
-    band = int(np.argmin([abs(frequency - TARGET_HZ) for frequency in middle]))
-    log("lane: bands at DAC 128: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in middle) + " GHz")
+    middle, top = ring_bench.MIDDLE, ring_bench.TOP
+    mids = ring_frequencies([(band, 0, 0) for band in range(8)], middle, start_state, folder / "ring", "bands")
+    band = int(np.argmin([abs(frequency - TARGET_HZ) for frequency in mids]))
+    log(f"lane: bands at DAC {middle}: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in mids) + " GHz")
 
     # Interpolate the DAC code between the band's ends
-    table = {band: {128: middle[band]}}
-    for code in (0, 255):
+    table = {band: {middle: mids[band]}}
+    for code in (0, top):
         table[band][code] = ring_frequencies([(band, 0, 0)], code, start_state, folder / "ring", f"end{code}")[0]
     band, dac, predicted = ring.choose_code(table, TARGET_HZ)
-    slope = (table[band][255] - table[band][0]) / 255
+    slope = (table[band][top] - table[band][0]) / top
     codes = {"band": band, "dac": dac, "trim": {name: 0 for name in SAMPLERS}}
     log(f"lane: ring table gives band {band} dac {dac}, {predicted / 1e9:.5f} GHz for {TARGET_HZ / 1e9:.5f} GHz")
 
@@ -153,7 +155,7 @@ def choose_codes(corner, folder):
             f"{frequency / 1e9:.5f} GHz, {error * 100:+.3f} %")
         if abs(error) <= TOLERANCE:
             return codes, frequency
-        codes["dac"] = int(np.clip(codes["dac"] + round((TARGET_HZ - frequency) / slope), 0, 255))
+        codes["dac"] = int(np.clip(codes["dac"] + round((TARGET_HZ - frequency) / slope), 0, top))
     raise spice.SimulationError(f"ring at the chosen codes is {error * 100:+.3f} % from target after "
                                 f"{CODE_TRIES} tries, outside {TOLERANCE * 100:.1f} %")
 

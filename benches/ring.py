@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Ring oscillator band table bench."""
+"""Ring oscillator bench"""
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,35 +11,56 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from revolvingphase import ring, spice  # noqa: E402
 
+BITS = ring.dac_bits()
+TOP = 2 ** BITS - 1
+MIDDLE = 2 ** (BITS - 1)
 BANDS = 8
-CODES = (0, 128, 255)
 PROP_BAND = 4
-PROP_CODE = 128
 UNITS = 4
-WARM = 12e-9
-WARM_STEP = "6p"
-START = 0.25e-9
-SETTLE = 0.15e-9
-MEASURE = 0.75e-9
+START = 2.0e-9
+SETTLE = 0.1e-9
+MEASURE = 0.8e-9
 TAIL = 20e-12
 EDGE = 10e-12
 STEP = "1p"
 MAX_STEP = "2p"
+PHASES = [f"ph{k}" for k in range(8)]
+CLOCKS = [f"ck{k}" for k in range(8)]
 DATA_COMMON = "vdd-0.15"
 DATA_SWING = 0.1
-PHASES = [f"ph{k}" for k in range(8)]
-DRIVEN = re.compile(r"vdd|vdd_ring|dp|dn|(band|dac|up|dn)\d")
+COMMON_MODE = 11 / 14
 
-# Start from a snapshot of the running ring. No phase sits exactly at vdd, because a load with no
-# voltage across it makes the first operating point meet a singular matrix.
-START_STATE = ".ic " + " ".join(f"v(ph{k})={{vdd-{0.16 - 0.14 * np.cos(np.pi * k / 4):.3f}}}" for k in range(8))
+# drift points, at the band table's own band and code
+DRIFT_BAND = PROP_BAND
+DRIFT_CODE = 0
+DRIFT_TEMPS = (-40, 125)
+DRIFT_SUPPLIES = (0.665, 0.735)
+DRIFT_STOP = START + MEASURE + TAIL
+
+# activity run: 16 Gb/s data through the front end, then the proportional units
+ACTIVITY_START = 3.0e-9
+UI = 62.5e-12
+TX_EDGE = 20e-12
+TX_SWING = 0.4
+ACTIVITY_SETTLE = 0.2e-9
+ACTIVITY_MEASURE = 1.0e-9
+ACTIVITY = ["dc", "1010", "dc"]
+
+# Start from the phases of a running ring around the common mode that its own loop holds, so the
+# common-mode amplifier starts near balance; the bias loops start from the operating point.
+START_STATE = ".ic " + " ".join(f"v(ph{k})={{vdd*{COMMON_MODE:.4f}+{0.13 * np.cos(np.pi * k / 4):.3f}}}"
+                                for k in range(8))
+
+
+def log(message):
+    print(message, flush=True)
 
 
 def segments(code):
-    """Return the (band, up, dn) settings of each segment of the transient at one DAC code."""
+    """Return the (band, up, dn) settings of each segment of the band table run at one DAC code."""
     plan = [(band, 0, 0) for band in range(BANDS)]
-    if code == PROP_CODE:
-        plan[PROP_BAND + 1:PROP_BAND + 1] = [(PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS)]
+    if code == TOP:
+        plan += [(0, UNITS, 0), (0, 0, UNITS)]
     return plan
 
 
@@ -50,66 +70,92 @@ def window(index):
     return begin, begin + MEASURE
 
 
-def pwl(levels):
-    """Return a PWL source text that holds levels[i] (0 or 1) through segment i."""
-    points = [f"0 {{{levels[0]}*vdd}}"]
+def activity_window(index):
+    """Return the start and stop of the measured part of activity segment index."""
+    begin = ACTIVITY_START + index * (ACTIVITY_SETTLE + ACTIVITY_MEASURE)
+    return begin, begin + ACTIVITY_MEASURE
+
+
+def pwl(levels, windows, level="vdd"):
+    """Return a PWL source text that holds levels[i] (0 or 1) times level through segment i."""
+    points = [f"0 {{{levels[0]}*{level}}}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            switch = window(index - 1)[1]
-            points.append(f"{switch:.6e} {{{levels[index - 1]}*vdd}}")
-            points.append(f"{switch + EDGE:.6e} {{{levels[index]}*vdd}}")
+            switch = windows(index - 1)[1]
+            points.append(f"{switch:.6e} {{{levels[index - 1]}*{level}}}")
+            points.append(f"{switch + EDGE:.6e} {{{levels[index]}*{level}}}")
     return f"PWL({' '.join(points)})"
 
 
-def deck(code, start_state, plan=None, stop=None, run=None):
-    """Return a deck of the ring with its lane load at one DAC code, stepping through plan."""
-    plan = plan or segments(code)
-    stop = stop or window(len(plan) - 1)[1] + TAIL
-    run = run or f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata code{code}.txt " + \
-        " ".join(f"v({phase})" for phase in PHASES) + " i(Vdd_ring)"
-    controls = []
-    for bit in range(3):
-        controls.append(f"Vband{bit} band{bit} 0 {pwl([band >> bit & 1 for band, _, _ in plan])}")
-    for bit in range(8):
-        controls.append(f"Vdac{bit} dac{bit} 0 {{{code >> bit & 1}*vdd}}")
+def controls(code, plan, windows, level):
+    """Return the band, DAC and proportional sources for a plan of (band, up, dn) segments."""
+    lines = [f"Vband{bit} band{bit} 0 {pwl([band >> bit & 1 for band, _, _ in plan], windows, level)}"
+             for bit in range(3)]
+    lines += [f"Vdac{bit} dac{bit} 0 {{{code >> bit & 1}*{level}}}" for bit in range(BITS)]
     for unit in range(UNITS):
-        controls.append(f"Vup{unit} up{unit} 0 {pwl([int(unit < up) for _, up, _ in plan])}")
-        controls.append(f"Vdn{unit} dn{unit} 0 {pwl([int(unit < dn) for _, _, dn in plan])}")
-    loads = []
-    for k in range(8):
-        complement = PHASES[(k + 4) % 8]
-        loads.append(f"Xsampler{k} dp dn {PHASES[k]} {complement} 0 0 0 0 0 0 0 q{k} vb_latch vdd 0 sampler")
-        loads.append(f"Xconvert{k} {PHASES[k]} {complement} clock{k} vdd 0 cml2cmos")
-        loads.append(f"Cq{k} q{k} 0 {{2f*wire_scale*cap_scale}}")
-        loads.append(f"Cclock{k} clock{k} 0 {{1f*wire_scale*cap_scale}}")
-    ports = " ".join(PHASES + [f"band{b}" for b in range(3)] + [f"dac{b}" for b in range(8)]
-                     + [f"up{u}" for u in range(UNITS)] + [f"dn{u}" for u in range(UNITS)])
-    text = f"""* ring band table at DAC code {code}
-{spice.corner_includes()}
-{spice.level("ring.sp")}
-{spice.level("sampler.sp")}
+        lines.append(f"Vup{unit} up{unit} 0 {pwl([int(unit < up) for _, up, _ in plan], windows, level)}")
+        lines.append(f"Vdn{unit} dn{unit} 0 {pwl([int(unit < dn) for _, _, dn in plan], windows, level)}")
+    return "\n".join(lines)
 
-* supplies and bias
-Vdd vdd 0 {{vdd}}
-Vdd_ring vdd_ring 0 {{vdd}}
+
+def ring_ports():
+    return " ".join(PHASES + [f"band{bit}" for bit in range(3)] + [f"dac{bit}" for bit in range(BITS)]
+                    + [f"up{unit}" for unit in range(UNITS)] + [f"dn{unit}" for unit in range(UNITS)])
+
+
+def core(level):
+    """Return the supplies, bias, ring and clock path, the ring and buffers each on a supply of their own."""
+    return f"""* supplies and bias
+Vdd vdd 0 {level}
+Vdd_ring vdd_ring 0 {level}
+Vdd_clock vdd_clock 0 {level}
 Iref 0 iref 50u
 Xbias iref vb_ctle vb_latch vb_ring vdd 0 bias
 Cvb_latch vb_latch 0 {{20f*wire_scale*cap_scale}}
 Cvb_ring vb_ring 0 {{20f*wire_scale*cap_scale}}
 
-* static codes, band and proportional units stepped between segments
-{chr(10).join(controls)}
+* ring and its four clock buffers
+Xring {ring_ports()} vb_ring vdd_ring 0 ring
+Xclock {' '.join(PHASES + CLOCKS)} vb_latch vdd_clock 0 clock_path"""
 
-* ring under test
-Xring {ports} vb_ring vdd_ring 0 ring
 
-* lane load: samplers with idle data and clock converters on every phase
-Vdata_p dp 0 {{{DATA_COMMON}+{DATA_SWING / 2}}}
-Vdata_n dn 0 {{{DATA_COMMON}-{DATA_SWING / 2}}}
+def deck(code, start_state, plan=None, stop=None, run=None, supply=None, temp=None):
+    """Return a deck of the ring and buffers with the buffers' sampler clock load, stepping through plan.
+
+    Each buffer drives the master and slave latches of its two samplers and two clock converters;
+    the latches hold static data. supply and temp override the corner's for the drift points."""
+    plan = plan or segments(code)
+    stop = stop or window(len(plan) - 1)[1] + TAIL
+    level = f"{supply}" if supply else "{vdd}"
+    run = run or f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata code{code}.txt " + \
+        " ".join(f"v({phase})" for phase in PHASES) + " i(Vdd_ring)"
+    loads = []
+    for k in range(8):
+        positive, negative = CLOCKS[k], CLOCKS[(k + 4) % 8]
+        loads.append(f"Xmaster{k} dp dn {negative} {positive} master_p{k} master_n{k} vb_latch vdd 0 cml_latch")
+        loads.append(f"Xslave{k} master_p{k} master_n{k} {positive} {negative} slave_p{k} slave_n{k} vb_latch vdd 0 "
+                     "cml_latch")
+        loads.append(f"Xconvert{k} {positive} {negative} clock{k} vdd 0 cml2cmos")
+        loads.append(f"Cclock{k} clock{k} 0 {{1f*wire_scale*cap_scale}}")
+    state = start_state if not supply else start_state.replace("{vdd*", f"{{{supply}*")
+    text = f"""* ring band table at DAC code {code}
+{spice.corner_includes()}
+{spice.level("ring.sp")}
+{spice.level("clock_path.sp")}
+{f".temp {temp}" if temp is not None else ""}
+
+{core(level)}
+
+* static DAC code, band and proportional units stepped between segments
+{controls(code, plan, window, level.strip("{}") if not supply else supply)}
+
+* clock load of two samplers and two converters on every buffer, data held
+Vdata_p dp 0 {{{DATA_COMMON if not supply else f"{supply}-0.15"}+{DATA_SWING / 2}}}
+Vdata_n dn 0 {{{DATA_COMMON if not supply else f"{supply}-0.15"}-{DATA_SWING / 2}}}
 {chr(10).join(loads)}
 
 * start state
-{start_state}
+{state}
 .control
 {run}
 .endc
@@ -119,128 +165,242 @@ Vdata_n dn 0 {{{DATA_COMMON}-{DATA_SWING / 2}}}
 
 
 def warm_start(folder):
-    """Run the ring until the slow bias nodes of its load settle, and return .ic lines of that state.
-
-    The samplers' clock inputs are biased through large resistors, and their mean level takes
-    several nanoseconds to settle, which moves the frequency by about 1 %. The coarse time step
-    is enough for that mean."""
-    run = f"save all\ntran {STEP} {WARM:.6e} {WARM - 20e-12:.6e} {WARM_STEP}\nset filetype=ascii\nwrite warm.raw"
-    text, _ = deck(PROP_CODE, START_STATE, [(PROP_BAND, 0, 0)], WARM, run)
-    print(f"warm start: band {PROP_BAND}, code {PROP_CODE}, {WARM * 1e9:.0f} ns", flush=True)
-    spice.run(text, folder, "warm")
-    names, values = read_raw(Path(folder) / "warm.raw", WARM)
-    lines = [f"v({name})={value:.6f}" for name, value in zip(names, values)
-             if "#" not in name and not DRIVEN.fullmatch(name)]
-    if len(lines) < 100:
-        raise spice.SimulationError(f"warm start holds only {len(lines)} node voltages")
-    return "\n".join(".ic " + " ".join(lines[index:index + 8]) for index in range(0, len(lines), 8))
+    """Return the start state. The bias loops settle from the operating point within START, so no run is needed."""
+    return START_STATE
 
 
-def read_raw(path, stop):
-    """Return the node names and the last values of an ASCII rawfile, failing unless it reached stop."""
-    if not path.exists():
-        raise spice.SimulationError(f"{path.name} was not written")
-    text = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
-        start = text.index("Variables:") + 1
-        names = [line.split()[1] for line in text[start:start + count]]
-        first = text.index("Values:") + 1
-        rows = [line.split()[-1] for line in text[first:] if line.strip()]
-        last = [float(value) for value in rows[-count:]]
-    except (StopIteration, ValueError, IndexError) as failure:
-        raise spice.SimulationError(f"{path.name} is not a readable rawfile: {failure}") from None
-    if names[0] != "time" or last[0] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"{path.name} stops at {last[0]:.4g}, before {stop:.4g}")
-    voltages = [(name, value) for name, value in zip(names, last) if not name.startswith("i(")]
-    return [name[2:-1] if name.startswith("v(") else name for name, _ in voltages[1:]], [v for _, v in voltages[1:]]
+def transmit_pwl(plan, windows):
+    """Return the PWL texts of the two transmitter legs: a long one for 'dc', a 16 Gb/s 1010 for '1010'."""
+    points = [(0.0, 1)]
+    for index, data in enumerate(plan):
+        begin = 0.0 if index == 0 else windows(index - 1)[1]
+        end = windows(index)[1] if index < len(plan) - 1 else windows(index)[1] + TAIL
+        bit = points[-1][1]
+        if data == "1010":
+            time = begin
+            while time + UI < end:
+                bit = 1 - bit
+                points.append((time, 1 - bit))
+                points.append((time + TX_EDGE, bit))
+                time += UI
+        elif bit != 1:
+            points.append((begin, bit))
+            points.append((begin + TX_EDGE, 1))
+    legs = []
+    for sign in (1, -1):
+        text = " ".join(f"{time:.6e} {{0.7*vdd{sign * TX_SWING * (2 * bit - 1) / 2:+.3f}}}" for time, bit in points)
+        legs.append(f"PWL({text})")
+    return legs
 
 
-def simulate(code, folder, start_state):
+def activity_deck(start_state):
+    """Return the deck of the ring, buffers, front end and the samplers' latches on DC data, then 1010, then DC.
+
+    Each sampler is its master and slave latch wired as in the sampler level; its trim DAC and output
+    converter load no clock and are left out to keep the run short."""
+    plan = [(PROP_BAND, 0, 0)] * len(ACTIVITY)
+    stop = activity_window(len(ACTIVITY) - 1)[1] + TAIL
+    positive, negative = transmit_pwl(ACTIVITY, activity_window)
+    samplers = []
+    for k in range(4):
+        for kind, phase in (("d", 2 * k), ("e", 2 * k + 1)):
+            clock, complement = CLOCKS[phase], CLOCKS[(phase + 4) % 8]
+            name = f"{kind}{k}"
+            samplers.append(f"Xmaster_{name} sp sn {complement} {clock} master_p_{name} master_n_{name} vb_latch vdd 0 "
+                            "cml_latch")
+            samplers.append(f"Xslave_{name} master_p_{name} master_n_{name} {clock} {complement} slave_p_{name} "
+                            f"slave_n_{name} vb_latch vdd 0 cml_latch")
+    converters = [f"Xconvert{k} {CLOCKS[k]} {CLOCKS[(k + 4) % 8]} clock{k} vdd 0 cml2cmos\n"
+                  f"Cclock{k} clock{k} 0 {{1f*wire_scale*cap_scale}}" for k in range(8)]
+    saves = " ".join(f"v({name})" for name in PHASES + CLOCKS) + " i(Vdd_ring) i(Vdd_clock)"
+    text = f"""* ring with its lane load on 16 Gb/s data
+{spice.corner_includes()}
+{spice.level("ring.sp")}
+{spice.level("clock_path.sp")}
+{spice.level("front_end.sp")}
+
+{core("{vdd}")}
+
+* codes at mid scale, proportional units stepped at the end
+{controls(MIDDLE, plan, activity_window, "vdd")}
+
+* transmitter, 50 ohm a leg, into the termination and both CTLE stages
+Vtx_p tx_p 0 {positive}
+Vtx_n tx_n 0 {negative}
+Rtx_p tx_p rxp 50
+Rtx_n tx_n rxn 50
+Xfront rxp rxn sp sn vb_ctle 0 vdd vdd 0 front_end
+
+* the latches of eight samplers and eight clock converters on the buffers
+{chr(10).join(samplers)}
+{chr(10).join(converters)}
+
+* start state
+{start_state}
+.control
+tran {STEP} {stop:.6e} 0 {MAX_STEP}
+wrdata activity.txt {saves}
+.endc
+.end
+"""
+    return text, stop
+
+
+def band_run(code, folder, start_state):
     text, stop = deck(code, start_state)
-    print(f"code {code}: {len(segments(code))} segments, {stop * 1e9:.1f} ns", flush=True)
+    plan = segments(code)
+    log(f"code {code}: {len(plan)} segments, {stop * 1e9:.1f} ns")
     spice.run(text, folder, f"code{code}")
     table = spice.read_table(Path(folder) / f"code{code}.txt", PHASES + ["supply"], stop)
     results = []
-    for index, setting in enumerate(segments(code)):
+    for index, setting in enumerate(plan):
         begin, end = window(index)
         frequency = ring.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end, periods=1)
         swings = [ring.segment_swing(table["time"], table[phase], begin, end) for phase in PHASES]
         inside = (table["time"] >= begin) & (table["time"] <= end)
         current = -float(np.mean(table["supply"][inside]))
-        results.append((setting, frequency, swings, current, spacing(table, begin, end, frequency)))
+        results.append((setting, frequency, swings, current))
         band, up, dn = setting
-        print(f"code {code} band {band} up {up} dn {dn}: {frequency / 1e9:.4f} GHz, "
-              f"swing {1e3 * min(swings):.0f} to {1e3 * max(swings):.0f} mV, {1e3 * current:.2f} mA", flush=True)
+        log(f"code {code} band {band} up {up} dn {dn}: {frequency / 1e9:.4f} GHz, "
+            f"swing {1e3 * min(swings):.0f} to {1e3 * max(swings):.0f} mV, ring {1e3 * current:.3f} mA")
     return results
 
 
-def spacing(table, begin, end, frequency):
-    """Return the largest error of the eight phases from k x T/8, from their rising crossings."""
-    period = 1 / frequency
-    inside = (table["time"] >= begin) & (table["time"] <= end)
-    common = np.mean([table[phase][inside].mean() for phase in PHASES])
-    first = ring.crossings(table["time"][inside], table["ph0"][inside], common)
-    if first.size < 1:
-        raise ring.RingError("ph0 never rises in its window")
-    errors = []
-    for k, phase in enumerate(PHASES):
-        edges = ring.crossings(table["time"][inside], table[phase][inside], common)
-        lag = (edges - first[0]) % period
-        nearest = lag[np.argmin(np.abs(lag - k * period / 8))] if edges.size else np.nan
-        errors.append(nearest - k * period / 8)
-    if not np.all(np.isfinite(errors)):
-        raise ring.RingError("a phase never rises in its window")
-    return float(np.max(np.abs(errors)))
+def drift_run(temp, supply, folder, start_state):
+    plan = [(DRIFT_BAND, 0, 0)]
+    name = f"drift_{'cold' if temp < 0 else 'hot'}_{int(round(supply * 1000))}"
+    text, stop = deck(DRIFT_CODE, start_state, plan, DRIFT_STOP, supply=supply, temp=temp,
+                      run=f"tran {STEP} {DRIFT_STOP:.6e} 0 {MAX_STEP}\nwrdata {name}.txt v(ph0) v(ph4)")
+    spice.run(text, folder, name)
+    table = spice.read_table(Path(folder) / f"{name}.txt", ["ph0", "ph4"], stop)
+    frequency = ring.segment_frequency(table["time"], table["ph0"], table["ph4"], *window(0), periods=1)
+    log(f"drift point {temp:+.0f} C, {supply:.3f} V: band {DRIFT_BAND} code {DRIFT_CODE}, {frequency / 1e9:.4f} GHz")
+    return frequency
+
+
+def activity_run(folder, start_state):
+    text, stop = activity_deck(start_state)
+    log(f"activity: band {PROP_BAND} code {MIDDLE}, front end and the latches of eight samplers, {stop * 1e9:.1f} ns")
+    spice.run(text, folder, "activity")
+    table = spice.read_table(Path(folder) / "activity.txt", PHASES + CLOCKS + ["ring", "clock"], stop)
+    result = {"frequency": [], "clock": []}
+    for index, data in enumerate(ACTIVITY):
+        begin, end = activity_window(index)
+        frequency = ring.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end, periods=2)
+        result["frequency"].append(frequency)
+        log(f"activity {data}: {frequency / 1e9:.5f} GHz")
+        inside = (table["time"] >= begin) & (table["time"] <= end)
+        commons = [float(table[clock][inside].mean()) for clock in CLOCKS]
+        amplitudes = [ring.segment_swing(table["time"], table[clock], begin, end) / 2 for clock in CLOCKS]
+        rises = [ring.rise_time(table["time"], table[CLOCKS[k]], table[CLOCKS[k + 4]], begin, end) for k in range(4)]
+        errors = ring.phase_errors(table["time"], [table[clock] for clock in CLOCKS], begin, end)
+        swings = [ring.segment_swing(table["time"], table[phase], begin, end) for phase in PHASES]
+        result["clock"].append({"common": commons, "amplitude": amplitudes, "rise": rises, "errors": errors,
+                                "swing": swings, "buffers": -float(np.mean(table["clock"][inside])),
+                                "ring": -float(np.mean(table["ring"][inside]))})
+        log(f"activity {data}: clocks {min(commons):.3f} to {max(commons):.3f} V common mode, "
+            f"{1e3 * min(amplitudes):.0f} to {1e3 * max(amplitudes):.0f} mV a side, 20-80 % rise "
+            f"{1e12 * min(rises):.1f} to {1e12 * max(rises):.1f} ps, spacing error "
+            f"{1e12 * np.max(np.abs(errors)):.2f} ps")
+    return result
 
 
 def main():
     corner = spice.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ring")) / "ring"
-    print(f"ring bench at {corner['name']}: bands 0 to 7 at DAC codes {CODES}, eight samplers and eight "
-          f"converters on the phases, bias cell on 50 uA", flush=True)
-    try:
-        with ThreadPoolExecutor(2) as pool:
-            start_state = warm_start(folder)
-            runs = dict(zip(CODES, pool.map(lambda code: simulate(code, folder, start_state), CODES)))
-    except (spice.SimulationError, ring.RingError) as failure:
-        print(f"ring bench failed: {failure}", flush=True)
+    log(f"ring bench at {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, wire_scale "
+        f"{corner['wire_scale']}): {BITS}-bit DAC, bands 0 to 7 at codes 0 and {TOP} with the buffers' sampler "
+        f"clock load, data activity and proportional units at code {MIDDLE}, drift at band {DRIFT_BAND} code "
+        f"{DRIFT_CODE}; bias cell on 50 uA")
+    start_state = warm_start(folder)
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {"activity": pool.submit(activity_run, folder, start_state)}
+        jobs.update({code: pool.submit(band_run, code, folder, start_state) for code in (0, TOP)})
+        jobs.update({(temp, supply): pool.submit(drift_run, temp, supply, folder, start_state)
+                     for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES})
+        results, failures = {}, []
+        for key, job in jobs.items():
+            try:
+                results[key] = job.result()
+            except (spice.SimulationError, ring.RingError) as failure:
+                failures.append(f"{key}: {failure}")
+    if failures:
+        for failure in failures:
+            log(f"ring bench failed: {failure}")
         return 1
+    activity = results["activity"]
+    runs = {code: results[code] for code in (0, TOP)}
+    drift_points = {key: results[key] for key in results if isinstance(key, tuple)}
 
+    # band table and DAC
     table = {band: {} for band in range(BANDS)}
-    swings, currents, spacings = [], [], []
-    prop = {}
+    swings, currents = [], []
+    units = {}
     for code, results in runs.items():
-        for (band, up, dn), frequency, swing, current, error in results:
+        for (band, up, dn), frequency, swing, current in results:
             swings += swing
             currents.append(current)
-            spacings.append(error)
             if up or dn:
-                prop[(up, dn)] = frequency
+                units[(up, dn)] = frequency
             else:
                 table[band][code] = frequency
+    max_frequency = units.get((UNITS, 0))
     try:
         summary = ring.band_summary(table)
+        step = ring.band_step(table)
+        own = table[DRIFT_BAND][DRIFT_CODE]
+        drift = ring.drift([own] + list(drift_points.values()))
     except ring.RingError as failure:
-        print(f"ring bench failed: {failure}", flush=True)
+        log(f"ring bench failed: {failure}")
+        return 1
+    if max_frequency is None or max_frequency < summary["band_high_ghz"] * 1e9:
+        log("ring bench failed: the fastest band with every up unit is not the fastest code")
         return 1
 
-    # take the step from up against dn, because the load's slow bias leaves the earlier
-    # segment at the same code a few tenths of a percent off
-    centre = (prop[(UNITS, 0)] + prop[(0, UNITS)]) / 2
-    step = (prop[(UNITS, 0)] - prop[(0, UNITS)]) / (2 * UNITS * centre)
+    # the band's own slope from code 0 to mid scale, measured with the full lane load
+    frequencies = activity["frequency"]
+    middle = frequencies[0]
+    low_slope = (middle - table[PROP_BAND][0]) / MIDDLE / table[PROP_BAND][0]
+    lsb = max(summary["dac_lsb_pct"], 100 * low_slope)
+    quiet = (frequencies[0] + frequencies[2]) / 2
+    shift = frequencies[1] / quiet - 1
+    faster, slower = units[(UNITS, 0)], units[(0, UNITS)]
+    prop = (faster - slower) / (2 * UNITS * (faster + slower) / 2)
+    clocks = activity["clock"]
+    commons = [value for entry in clocks for value in entry["common"]]
+    amplitudes = [value for entry in clocks for value in entry["amplitude"]]
+    rises = [value for entry in clocks for value in entry["rise"]]
+    spacing = max(float(np.max(np.abs(entry["errors"]))) for entry in clocks)
+    need = 100 * (step + 2 * drift) + 0.8
 
-    print("band table, GHz at DAC codes " + ", ".join(str(code) for code in CODES), flush=True)
+    log(f"band table, GHz at DAC codes 0 and {TOP}")
     for band in range(BANDS):
-        print(f"band {band}: " + "  ".join(f"{table[band][code] / 1e9:.4f}" for code in CODES), flush=True)
+        log(f"band {band}: " + "  ".join(f"{table[band][code] / 1e9:.4f}" for code in (0, TOP)))
+    log(f"drift points: {corner['name']} own {own / 1e9:.4f} GHz, " + ", ".join(
+        f"{temp:+.0f} C {supply:.3f} V {value / 1e9:.4f} GHz" for (temp, supply), value in drift_points.items()))
+    log(f"data activity: 1010 {frequencies[1] / 1e9:.5f} GHz against DC {frequencies[0] / 1e9:.5f} and "
+        f"{frequencies[2] / 1e9:.5f} GHz, {100 * shift:+.4f} %")
+    log(f"DAC span needed: band step {100 * step:.2f} % + twice the drift of {100 * drift:.2f} % + twice the "
+        f"band search's count error of 0.4 % = {need:.2f} %")
     for name, value in summary.items():
-        print(f"{name} = {value:.4f}")
+        if name != "dac_lsb_pct":
+            print(f"{name} = {value:.4f}")
+    print(f"dac_lsb_pct = {lsb:.4f}")
+    print(f"dac_span_need_pct = {need:.3f}")
+    print(f"band_step_pct = {100 * step:.3f}")
+    print(f"max_freq_ghz = {max_frequency / 1e9:.4f}")
+    print(f"prop_step_pct = {100 * prop:.4f}")
+    print(f"activity_shift_pct = {100 * abs(shift):.4f}")
+    print(f"drift_pct = {100 * drift:.3f}")
     print(f"swing_mv = {1e3 * min(swings):.1f}")
     print(f"swing_max_mv = {1e3 * max(swings):.1f}")
-    print(f"max_freq_ghz = {summary['band_high_ghz'] * (1 + UNITS * max(step, 0)):.4f}")
-    print(f"prop_step_pct = {100 * step:.4f}")
-    print(f"phase_error_ps = {1e12 * max(spacings):.2f}")
+    print(f"phase_error_ps = {1e12 * spacing:.2f}")
+    print(f"clock_common_mode_v = {np.mean(commons):.4f}")
+    print(f"clock_common_mode_below_vdd_mv = {1e3 * (corner['vdd'] - np.mean(commons)):.1f}")
+    print(f"clock_amplitude_mv = {1e3 * min(amplitudes):.1f}")
+    print(f"clock_rise_ps = {1e12 * max(rises):.2f}")
     print(f"ring_current_ma = {1e3 * max(currents):.3f}")
+    print(f"buffer_current_ma = {1e3 * max(entry['buffers'] for entry in clocks) / 4:.3f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}", flush=True)
     return 0
 

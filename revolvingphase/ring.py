@@ -1,12 +1,30 @@
-"""Ring oscillator frequency and code choice."""
+"""Ring oscillator frequency, band table figures and code choice."""
+import re
+from pathlib import Path
+
 import numpy as np
 
-CODES = 256
 SPREAD_LIMIT = 0.02
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "revolvingphase_pkg.sv"
+DAC_BITS_LINE = re.compile(r"^\s*localparam\s+int\s+DAC_BITS\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
 class RingError(ValueError):
     """A waveform or band table that gives no trustworthy figure."""
+
+
+def dac_bits(path=PACKAGE):
+    """Return N from the one `localparam int DAC_BITS = N;` line of the logic's package."""
+    path = Path(path)
+    if not path.exists():
+        raise RingError(f"no package file {path}")
+    found = DAC_BITS_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise RingError(f"{path.name} holds {len(found)} DAC_BITS lines, not one")
+    bits = int(found[0])
+    if not 8 <= bits <= 10:
+        raise RingError(f"DAC_BITS = {bits} lies outside 8 to 10")
+    return bits
 
 
 def _checked(time, signal):
@@ -52,37 +70,94 @@ def frequency(time, signal, level=0.0, periods=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def segment_frequency(time, positive, negative, start, stop, periods=2):
-    """Return the ring frequency within [start, stop] from the difference of a phase and its complement."""
-    time, positive = _checked(time, positive)
-    _, negative = _checked(time, negative)
+def _inside(time, start, stop):
     if not start < stop:
         raise RingError(f"empty segment {start} to {stop}")
     if start < time[0] or stop > time[-1]:
         raise RingError(f"segment {start} to {stop} lies outside the waveform")
-    inside = (time >= start) & (time <= stop)
+    return (time >= start) & (time <= stop)
+
+
+def segment_frequency(time, positive, negative, start, stop, periods=2):
+    """Return the ring frequency within [start, stop] from the difference of a phase and its complement."""
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    inside = _inside(time, start, stop)
     return frequency(time[inside], positive[inside] - negative[inside], 0.0, periods)
 
 
 def segment_swing(time, signal, start, stop):
     """Return the peak-to-peak value of one single-ended phase within [start, stop]."""
     time, signal = _checked(time, signal)
-    inside = (time >= start) & (time <= stop)
+    inside = _inside(time, start, stop)
     if inside.sum() < 3:
         raise RingError(f"segment {start} to {stop} holds fewer than three samples")
     return float(np.ptp(signal[inside]))
+
+
+def rise_time(time, positive, negative, start, stop, low=0.2, high=0.8):
+    """Return the mean low-to-high rise time of positive - negative within [start, stop].
+
+    The levels are fractions of the differential swing in the window; every rising edge that
+    passes both levels inside the window counts."""
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    inside = _inside(time, start, stop)
+    difference = positive[inside] - negative[inside]
+    bottom, top = difference.min(), difference.max()
+    if not top - bottom > 0:
+        raise RingError("flat clock in its window")
+    first = crossings(time[inside], difference, bottom + low * (top - bottom))
+    second = crossings(time[inside], difference, bottom + high * (top - bottom))
+    rises = []
+    for edge in first:
+        later = second[second > edge]
+        if later.size and (not rises or edge > rises[-1][1]):
+            rises.append((edge, later[0]))
+    if len(rises) < 2:
+        raise RingError(f"{len(rises)} rising edges in the window, need 2")
+    return float(np.mean([end - begin for begin, end in rises]))
+
+
+def phase_errors(time, phases, start, stop):
+    """Return each phase's rising crossing time error against k x T/8 after phase 0, in seconds.
+
+    phases lists eight single-ended waveforms in order; each is crossed at the mean common mode
+    of all eight in the window, and the frequency comes from phase 0 against phase 4."""
+    if len(phases) != 8:
+        raise RingError(f"{len(phases)} phases, need 8")
+    time = np.asarray(time, dtype=float)
+    inside = _inside(time, start, stop)
+    waves = [np.asarray(_checked(time, phase)[1])[inside] for phase in phases]
+    period = 1 / frequency(time[inside], waves[0] - waves[4], 0.0, periods=1)
+    common = float(np.mean([wave.mean() for wave in waves]))
+    first = crossings(time[inside], waves[0], common)
+    if first.size < 1:
+        raise RingError("phase 0 never rises in its window")
+    errors = []
+    for k, wave in enumerate(waves):
+        edges = crossings(time[inside], wave, common)
+        if edges.size < 1:
+            raise RingError(f"phase {k} never rises in its window")
+        lag = (edges - first[0]) % period
+        wrapped = (lag - k * period / 8 + period / 2) % period - period / 2
+        errors.append(float(wrapped[np.argmin(np.abs(wrapped))]))
+    return np.array(errors)
 
 
 def _bands(table):
     if not table:
         raise RingError("empty band table")
     bands = {}
+    ends = None
     for band, points in table.items():
         codes = sorted(points)
         if len(codes) < 2:
             raise RingError(f"band {band} has fewer than two codes")
-        if codes[0] != 0 or codes[-1] != CODES - 1:
-            raise RingError(f"band {band} does not span codes 0 to {CODES - 1}")
+        if ends is None:
+            ends = (codes[0], codes[-1])
+        if codes[0] != 0 or (codes[0], codes[-1]) != ends:
+            raise RingError(f"band {band} spans codes {codes[0]} to {codes[-1]}, not 0 to {ends[1]}")
         values = np.array([points[code] for code in codes], dtype=float)
         if not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise RingError(f"band {band} holds a frequency that is not positive")
@@ -93,17 +168,55 @@ def _bands(table):
 
 
 def band_summary(table):
-    """Return the coverage figures of a band table {band: {code: frequency in Hz}}."""
+    """Return the coverage and DAC figures of a band table {band: {code: frequency in Hz}}.
+
+    Every band must hold code 0 and the same top code. The LSB is the largest step of any band
+    between two of its measured codes, as a share of the lower frequency, and the span of a band
+    is its range over the mean of its two ends."""
     bands = _bands(table)
     ordered = sorted(bands.items(), key=lambda item: item[1][1][0])
     overlaps = [lower[1][1][-1] - upper[1][1][0] for lower, upper in zip(ordered, ordered[1:])]
     slopes = [np.max(np.diff(values) / np.diff(codes) / values[:-1]) for codes, values in bands.values()]
+    spans = [(values[-1] - values[0]) / ((values[-1] + values[0]) / 2) for _, values in bands.values()]
     return {
         "band_low_ghz": min(values[0] for _, values in bands.values()) / 1e9,
         "band_high_ghz": max(values[-1] for _, values in bands.values()) / 1e9,
         "overlap_mhz": min(overlaps) / 1e6 if overlaps else float("nan"),
         "dac_lsb_pct": 100 * max(slopes),
+        "dac_span_pct": 100 * min(spans),
     }
+
+
+def band_step(table):
+    """Return the largest step between bands adjacent in frequency, as a share of the lower one's mean."""
+    bands = _bands(table)
+    middles = sorted(float(np.mean(values[[0, -1]])) for _, values in bands.values())
+    if len(middles) < 2:
+        raise RingError("one band has no step")
+    return max(upper / lower - 1 for lower, upper in zip(middles, middles[1:]))
+
+
+def exponent(frequencies, currents):
+    """Return the power of the DAC current that frequency follows, from two (frequency, current) ends."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if frequencies.shape != (2,) or currents.shape != (2,):
+        raise RingError("the slope needs two frequencies and two currents")
+    if np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0) or np.any(currents <= 0):
+        raise RingError("a slope end is not positive")
+    if currents[1] == currents[0] or frequencies[1] == frequencies[0]:
+        raise RingError("the slope ends do not differ")
+    return float(np.log(frequencies[1] / frequencies[0]) / np.log(currents[1] / currents[0]))
+
+
+def drift(points):
+    """Return the largest change between any two frequencies of points, as a share of the lower."""
+    values = np.array(list(points), dtype=float)
+    if values.size < 2:
+        raise RingError("drift needs two frequencies or more")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise RingError("a drift point is not a positive frequency")
+    return float(values.max() / values.min() - 1)
 
 
 def choose_code(table, target):
@@ -115,13 +228,14 @@ def choose_code(table, target):
     if not target > 0:
         raise RingError(f"target {target} is not a positive frequency")
     bands = _bands(table)
+    top = int(next(iter(bands.values()))[0][-1])
     reaching = []
     ends = []
     for band, (codes, values) in bands.items():
         if values[0] <= target <= values[-1]:
             code = int(round(float(np.interp(target, values, codes))))
-            reaching.append((abs(code - (CODES - 1) / 2), band, code))
-        for code, value in ((0, values[0]), (CODES - 1, values[-1])):
+            reaching.append((abs(code - top / 2), band, code))
+        for code, value in ((0, values[0]), (top, values[-1])):
             ends.append((abs(value - target), band, code))
     if reaching:
         _, band, code = min(reaching)

@@ -4,7 +4,7 @@
 * numparam turns a node named like a .param (the corner header's vdd) into the expression {vdd}.
 
 .subckt rx_lane rxp rxn iref peak0 peak1 band0 band1 band2
-+ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 + trim_d0_0 trim_d0_1 trim_d0_2 trim_d0_3 trim_d0_4 trim_d0_5 trim_d0_6
 + trim_e0_0 trim_e0_1 trim_e0_2 trim_e0_3 trim_e0_4 trim_e0_5 trim_e0_6
 + trim_d1_0 trim_d1_1 trim_d1_2 trim_d1_3 trim_d1_4 trim_d1_5 trim_d1_6
@@ -25,28 +25,31 @@ Xbias iref vb_ctle vb_latch vb_ring vdd_lane vss_lane bias
 Xfront rxp rxn sp sn vb_ctle peak0 peak1 vdd_lane vss_lane front_end
 
 * eight phases at 4 GHz
-Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7
+Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 band0 band1 band2 dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 + up0 up1 up2 up3 dn0 dn1 dn2 dn3 vb_ring vdd_lane vss_lane ring
 
-* data samplers on even phases, edge samplers on odd phases
-Xd0 sp sn ph0 ph4 trim_d0_0 trim_d0_1 trim_d0_2 trim_d0_3 trim_d0_4 trim_d0_5 trim_d0_6 qd0 vb_latch vdd_lane vss_lane sampler
-Xe0 sp sn ph1 ph5 trim_e0_0 trim_e0_1 trim_e0_2 trim_e0_3 trim_e0_4 trim_e0_5 trim_e0_6 qe0 vb_latch vdd_lane vss_lane sampler
-Xd1 sp sn ph2 ph6 trim_d1_0 trim_d1_1 trim_d1_2 trim_d1_3 trim_d1_4 trim_d1_5 trim_d1_6 qd1 vb_latch vdd_lane vss_lane sampler
-Xe1 sp sn ph3 ph7 trim_e1_0 trim_e1_1 trim_e1_2 trim_e1_3 trim_e1_4 trim_e1_5 trim_e1_6 qe1 vb_latch vdd_lane vss_lane sampler
-Xd2 sp sn ph4 ph0 trim_d2_0 trim_d2_1 trim_d2_2 trim_d2_3 trim_d2_4 trim_d2_5 trim_d2_6 qd2 vb_latch vdd_lane vss_lane sampler
-Xe2 sp sn ph5 ph1 trim_e2_0 trim_e2_1 trim_e2_2 trim_e2_3 trim_e2_4 trim_e2_5 trim_e2_6 qe2 vb_latch vdd_lane vss_lane sampler
-Xd3 sp sn ph6 ph2 trim_d3_0 trim_d3_1 trim_d3_2 trim_d3_3 trim_d3_4 trim_d3_5 trim_d3_6 qd3 vb_latch vdd_lane vss_lane sampler
-Xe3 sp sn ph7 ph3 trim_e3_0 trim_e3_1 trim_e3_2 trim_e3_3 trim_e3_4 trim_e3_5 trim_e3_6 qe3 vb_latch vdd_lane vss_lane sampler
+* one CML buffer for each phase pair; the ring drives nothing else
+Xclock ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vb_latch vdd_lane vss_lane clock_path
 
-* clock converters, equal load on every phase; only phi2 and phi6 are used
-Xclock0 ph0 ph4 cdummy0 vdd_lane vss_lane cml2cmos
-Xclock1 ph1 ph5 cdummy1 vdd_lane vss_lane cml2cmos
-Xclock2 ph2 ph6 c2 vdd_lane vss_lane cml2cmos
-Xclock3 ph3 ph7 cdummy3 vdd_lane vss_lane cml2cmos
-Xclock4 ph4 ph0 cdummy4 vdd_lane vss_lane cml2cmos
-Xclock5 ph5 ph1 cdummy5 vdd_lane vss_lane cml2cmos
-Xclock6 ph6 ph2 c6 vdd_lane vss_lane cml2cmos
-Xclock7 ph7 ph3 cdummy7 vdd_lane vss_lane cml2cmos
+* data samplers on even phases, edge samplers on odd phases
+Xd0 sp sn ck0 ck4 trim_d0_0 trim_d0_1 trim_d0_2 trim_d0_3 trim_d0_4 trim_d0_5 trim_d0_6 qd0 vb_latch vdd_lane vss_lane sampler
+Xe0 sp sn ck1 ck5 trim_e0_0 trim_e0_1 trim_e0_2 trim_e0_3 trim_e0_4 trim_e0_5 trim_e0_6 qe0 vb_latch vdd_lane vss_lane sampler
+Xd1 sp sn ck2 ck6 trim_d1_0 trim_d1_1 trim_d1_2 trim_d1_3 trim_d1_4 trim_d1_5 trim_d1_6 qd1 vb_latch vdd_lane vss_lane sampler
+Xe1 sp sn ck3 ck7 trim_e1_0 trim_e1_1 trim_e1_2 trim_e1_3 trim_e1_4 trim_e1_5 trim_e1_6 qe1 vb_latch vdd_lane vss_lane sampler
+Xd2 sp sn ck4 ck0 trim_d2_0 trim_d2_1 trim_d2_2 trim_d2_3 trim_d2_4 trim_d2_5 trim_d2_6 qd2 vb_latch vdd_lane vss_lane sampler
+Xe2 sp sn ck5 ck1 trim_e2_0 trim_e2_1 trim_e2_2 trim_e2_3 trim_e2_4 trim_e2_5 trim_e2_6 qe2 vb_latch vdd_lane vss_lane sampler
+Xd3 sp sn ck6 ck2 trim_d3_0 trim_d3_1 trim_d3_2 trim_d3_3 trim_d3_4 trim_d3_5 trim_d3_6 qd3 vb_latch vdd_lane vss_lane sampler
+Xe3 sp sn ck7 ck3 trim_e3_0 trim_e3_1 trim_e3_2 trim_e3_3 trim_e3_4 trim_e3_5 trim_e3_6 qe3 vb_latch vdd_lane vss_lane sampler
+
+* clock converters, equal load on every buffer; only the ones on phi2 and phi6 are used
+Xclock0 ck0 ck4 cdummy0 vdd_lane vss_lane cml2cmos
+Xclock1 ck1 ck5 cdummy1 vdd_lane vss_lane cml2cmos
+Xclock2 ck2 ck6 c2 vdd_lane vss_lane cml2cmos
+Xclock3 ck3 ck7 cdummy3 vdd_lane vss_lane cml2cmos
+Xclock4 ck4 ck0 cdummy4 vdd_lane vss_lane cml2cmos
+Xclock5 ck5 ck1 cdummy5 vdd_lane vss_lane cml2cmos
+Xclock6 ck6 ck2 c6 vdd_lane vss_lane cml2cmos
+Xclock7 ck7 ck3 cdummy7 vdd_lane vss_lane cml2cmos
 
 * retime onto phi2
 Xalign qd0 qe0 qd1 qe1 qd2 qe2 qd3 qe3 c2 c6 ad0 ae0 ad1 ae1 ad2 ae2 ad3 ae3 vdd_lane vss_lane aligner
@@ -89,6 +92,6 @@ Cw_ae2 ae2 0 {0.15f*wire_scale*cap_scale}
 Cw_ad3 ad3 0 {0.15f*wire_scale*cap_scale}
 Cw_ae3 ae3 0 {0.15f*wire_scale*cap_scale}
 
-* The sampler inputs (sp, sn), phases, sampler outputs and clk1g carry their global estimates
-* inside front_end, ring, sampler and divider.
+* The sampler inputs (sp, sn), buffered clocks, sampler outputs and clk1g carry their global estimates
+* inside front_end, clock_path, sampler and divider.
 .ends rx_lane

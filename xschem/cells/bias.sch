@@ -10,14 +10,16 @@ C {devices/opin.sym} -400 -360 0 0 {name=p3 lab=vb_latch}
 C {devices/opin.sym} -400 -340 0 0 {name=p4 lab=vb_ring}
 C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vss}
-C {devices/nfet.sym} 0 0 0 0 {name=Nreference model=nmos_lvt nfin=10 l=21n}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {reference diode: 10 fins, 5 uA a fin, also the ring bias} 100 -10 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 0 0 0 {name=Rreference_top value="\{1.8k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=iref}
+C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=ref_tap}
+T {reference: 6.8k in two parts holds iref near 0.34 V, where the diode it replaces held it} 100 -10 0 0 0.2 0.2 {}
+C {devices/res.sym} 350 0 0 0 {name=Rreference_bottom value="\{5k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 350 -30 0 1 {name=l3 lab=ref_tap}
+C {devices/lab_pin.sym} 350 30 0 1 {name=l4 lab=vss}
+T {ring reference: 0.25 V times res_scale, the ring DAC divides it by its own resistors} 450 -10 0 0 0.2 0.2 {}
 C {devices/res.sym} 700 0 0 0 {name=Rring value="\{20k*res_scale\}" m=1}
-C {devices/lab_pin.sym} 700 -30 0 1 {name=l5 lab=iref}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l5 lab=ref_tap}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l6 lab=vb_ring}
 C {devices/capa.sym} 1400 0 0 0 {name=Cring value="\{1p*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l7 lab=vb_ring}
