@@ -41,3 +41,17 @@ the logic, which is not built. The cure belongs in the sampler's clock input: it
 the data. Until then the row stands in the pending list.
 
 Every figure in this note comes from ngspice on the schematics, since no layout exists yet.
+
+## Fixed by the clock buffers
+
+The ring now drives only four CML clock buffers, and the samplers hang on the buffers (see the note on the
+clock buffers). The ring bench runs the ring, buffers, both CTLE stages and the latches of the eight
+samplers at band 4 and code 512, first on DC data, then on a 16 Gb/s 1010 from a 50 ohm source with 20 ps
+edges, then on DC again, and compares the 1010 segment with the mean of the two DC segments. The project's
+own row holds that shift under 0.05 % at every corner.
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| frequency shift on 1010 | -0.013 % | +0.0002 % | -0.011 % | -0.016 % |
+
+The figures are from the ring bench through signoff sim, on the schematics.
