@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
 
-.PHONY: all netlists lane model-cases ring-seeds test unit signoff pending clean
+.PHONY: all netlists lane model-cases ring-seeds crossed-corners test unit signoff pending clean
 
 all: netlists
 
@@ -23,6 +23,26 @@ model-cases: netlists
 # ring over 16 fixed mismatch seeds at the typical corner, outside CI
 ring-seeds: netlists
 	$(PYTHON) benches/ring_seeds.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# slow_cold_high: ss at 0.735 V and -40 C; fast_hot_low: ff at 0.665 V and 125 C; the other three cross
+# the passives' spread against the transistors' corner
+CROSSINGS = slow_cold_high fast_hot_low slow_fast_passives_hot slow_fast_passives_cold fast_slow_passives_cold
+CROSSED_BENCHES = ring backend sampler trim model
+crossing_slow_cold_high = --corner ss_cold --at vdd=0.735
+crossing_fast_hot_low = --corner ff_cold --at vdd=0.665 --at temp=125
+crossing_slow_fast_passives_hot = --corner ss_hot --at res_scale=0.85 --at cap_scale=0.85
+crossing_slow_fast_passives_cold = --corner ss_cold --at res_scale=0.85 --at cap_scale=0.85
+crossing_fast_slow_passives_cold = --corner ff_cold --at res_scale=1.15 --at cap_scale=1.15
+CROSSED_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(bench)__$(crossing).log))
+
+crossed-corners: netlists $(CROSSED_RUNS)
+
+build/crossed/%.log:
+	mkdir -p build/crossed
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) $(firstword $(subst __, ,$*)) \
+	  $(crossing_$(lastword $(subst __, ,$*))) --out build/crossed/$* -j 1 2>&1 | tee $@.part
+	mv $@.part $@
 
 unit:
 	$(PYTHON) -m pytest -v tests

@@ -11,10 +11,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from revolvingphase import prbs, spice, timing  # noqa: E402
+from revolvingphase import prbs, ring, spice, timing  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import ring as ring_bench  # noqa: E402
 
 FCK = 4e9
-TOP_CLOCK_STEPS = (6.0e9, 5.8e9, 5.6e9, 5.4e9, 5.2e9, 5.0e9)
+TOP_CLOCK = 6.0e9
+TOP_CLOCK_STEPS = (5.8e9, 5.6e9, 5.4e9, 5.2e9, 5.0e9)
+# The divider must also run at the fastest code of this corner's own ring, raised by the 3 % (3 sigma)
+# that mismatch may add
+RING_SPREAD = 0.03
+RING_TOP_MEASURE = (2.0e-9, 2.8e-9)
 CYCLES = 15
 TOP_CYCLES = 15
 # phase 2 first rises this far into the run, in periods, so every run starts with the clocks low
@@ -589,6 +597,16 @@ def run_backend(folder, name, frequency, cycles, converter, times, vdd):
     return figures
 
 
+def fastest_ring(folder):
+    """Return the frequency of this corner's ring at its fastest code: band 0, top DAC code, every up unit."""
+    plan = [(0, ring_bench.UNITS, 0)]
+    stop = RING_TOP_MEASURE[1] + ring_bench.TAIL
+    text, _ = ring_bench.deck(ring_bench.TOP, ring_bench.warm_start(folder), plan, stop)
+    spice.run(text, folder, "ring_top")
+    table = spice.read_table(Path(folder) / f"code{ring_bench.TOP}.txt", ring_bench.PHASES + ["supply"], stop)
+    return ring.segment_frequency(table["time"], table["ph0"], table["ph4"], *RING_TOP_MEASURE)
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -613,10 +631,14 @@ def main():
                                  f"not {Q_RANGE[0] * 1e12:.0f} to {Q_RANGE[1] * 1e12:.0f} ps")
     retiming = [figures[group[0]] for group in retiming_groups()]
 
-    # Step down from the top clock until the divider and demultiplexers work
+    # Run at the larger of the top clock and the ring's fastest code plus spread, then step down until
+    # the divider and demultiplexers work
+    ring_top = fastest_ring(folder)
+    required = max(TOP_CLOCK, ring_top * (1 + RING_SPREAD))
+    print(f"ring's fastest code {ring_top / 1e9:.3f} GHz; top clock {required / 1e9:.3f} GHz", flush=True)
     top_errors = None
     top_clock = 0.0
-    for index, frequency in enumerate(TOP_CLOCK_STEPS):
+    for index, frequency in enumerate((required,) + tuple(step for step in TOP_CLOCK_STEPS if step < required)):
         try:
             top = run_backend(folder, f"top{index}", frequency, TOP_CYCLES, converter, None, vdd)
             errors = top["word_errors"] + top["divider_errors"]
@@ -642,7 +664,9 @@ def main():
     for cell in CHARACTERISED:
         print(f"{cell}_setup_ps = {times[(cell, 'setup')] * 1e12:.1f}")
         print(f"{cell}_hold_ps = {times[(cell, 'hold')] * 1e12:.1f}")
-    print(f"top_clock_ghz = {top_clock / 1e9:.2f}")
+    print(f"ring_top_ghz = {ring_top / 1e9:.3f}")
+    print(f"top_clock_ghz = {top_clock / 1e9:.3f}")
+    print(f"top_clock_need_ghz = {required / 1e9:.3f}")
     print(f"top_clock_errors = {top_errors}")
     cpu = sum(usage.ru_utime + usage.ru_stime for usage in
               (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)))
@@ -652,6 +676,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, timing.TimingError) as failure:
+    except (spice.SimulationError, timing.TimingError, ring.RingError) as failure:
         print(f"backend bench failed: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -21,3 +21,16 @@ highest clock that works as top_clock_ghz, while top_clock_errors keeps the coun
 A clock of 6.0 GHz covers a fastest code of up to 6.0 / (1.03 × 1.05) = 5.55 GHz. The fastest code of
 5.49 GHz at ff_cold, raised by 3 % and then 5 %, is 5.94 GHz, 1 % under 6.0 GHz. If the resized ring's
 max_freq_ghz at any corner goes past 5.55 GHz, this bench must run at that figure times 1.0815 instead.
+
+## The ring's own fastest code
+
+The resized ring reaches 5.56 GHz at its fastest code at ss_cold, and 6.07 GHz at the crossing of slow
+transistors at −40 °C with resistors and capacitors 15 % low (ring bench, schematic, run outside CI for
+the crossed corners). A fixed 6.0 GHz no longer covers that, and 6.6 GHz fails at ss_hot (8 bits wrong),
+where the ring's fastest code is only 5.03 GHz. The bench therefore measures the fastest code of its own
+corner's ring (band 0, top DAC code, every up unit, on the ring and its clock buffers with their load) and
+runs the back end at that frequency plus 3 % for mismatch, or at 6.0 GHz if that is higher. The 5 % of
+the logic's timing applies to the logic's own clocks and is left to its flow.
+
+At the crossing above the ring ran at 6.065 GHz and the back end worked at 6.247 GHz with no bit wrong
+(backend bench, schematic).
