@@ -63,10 +63,10 @@ C {devices/res.sym} 400 160 0 0 {name=Rload_p value="\{6.2k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 400 190 0 0 {name=l28 lab=outp}
 T {fixed load: 6.2k carries most of the current, leaves vbp range at ff_cold code 0} 460 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 160 0 0 {name=Cfixed_p value="\{4f*cap_scale\}" m=1}
+C {devices/capa.sym} 800 160 0 0 {name=Cfixed_p value="\{3.3f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 lab=vss}
-T {fixed load: 4 fF, keeps doubled wiring to a 10 % shift} 860 110 0 0 0.2 0.2 {}
+T {fixed load: 3.3 fF, the rest of the node in the bank and the gate capacitor} 860 110 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1200 160 0 0 {name=Ncap_p model=nmos_lvt nfin=40 l=21n}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l32 lab=outp}
@@ -99,10 +99,10 @@ C {devices/res.sym} 800 320 0 0 {name=Rload_n value="\{6.2k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 800 350 0 0 {name=l50 lab=outn}
 T {fixed load: 6.2k carries most of the current, leaves vbp range at ff_cold code 0} 860 270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 320 0 0 {name=Cfixed_n value="\{4f*cap_scale\}" m=1}
+C {devices/capa.sym} 1200 320 0 0 {name=Cfixed_n value="\{3.3f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l51 lab=outn}
 C {devices/lab_pin.sym} 1200 350 0 0 {name=l52 lab=vss}
-T {fixed load: 4 fF, keeps doubled wiring to a 10 % shift} 1260 270 0 0 0.2 0.2 {}
+T {fixed load: 3.3 fF, the rest of the node in the bank and the gate capacitor} 1260 270 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1600 320 0 0 {name=Ncap_n model=nmos_lvt nfin=40 l=21n}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1580 320 0 0 {name=l54 lab=outn}
@@ -113,60 +113,60 @@ C {devices/res.sym} 2000 320 0 0 {name=Rsense_n value="\{50k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 2000 290 0 0 {name=l57 lab=outn}
 C {devices/lab_pin.sym} 2000 350 0 0 {name=l58 lab=cm}
 T {common-mode sense: 50k, a 7 % load} 2060 270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 480 0 0 {name=Cband0_p value="\{0.5f*cap_scale\}" m=1}
+C {devices/capa.sym} 0 480 0 0 {name=Cband0_p value="\{0.6f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l59 lab=outp}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l60 lab=bank0_p}
-T {band 0: 0.5 fF, about 3 % of the node} 60 430 0 0 0.2 0.2 {}
+T {band 0: 0.6 fF, about 4 % of frequency} 60 430 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 400 480 0 0 {name=Nband0_p model=nmos_lvt nfin=2 l=21n}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l61 lab=bank0_p}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l62 lab=band0}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l64 lab=vss}
 T {band switch: 2 fins, well under the capacitor's impedance} 460 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 480 0 0 {name=Cband0_n value="\{0.5f*cap_scale\}" m=1}
+C {devices/capa.sym} 800 480 0 0 {name=Cband0_n value="\{0.6f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l65 lab=outn}
 C {devices/lab_pin.sym} 800 510 0 0 {name=l66 lab=bank0_n}
-T {band 0: 0.5 fF, about 3 % of the node} 860 430 0 0 0.2 0.2 {}
+T {band 0: 0.6 fF, about 4 % of frequency} 860 430 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1200 480 0 0 {name=Nband0_n model=nmos_lvt nfin=2 l=21n}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l67 lab=bank0_n}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l68 lab=band0}
 C {devices/lab_pin.sym} 1220 510 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l70 lab=vss}
 T {band switch: 2 fins, well under the capacitor's impedance} 1260 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 480 0 0 {name=Cband1_p value="\{1.0f*cap_scale\}" m=1}
+C {devices/capa.sym} 1600 480 0 0 {name=Cband1_p value="\{1.2f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 1600 450 0 0 {name=l71 lab=outp}
 C {devices/lab_pin.sym} 1600 510 0 0 {name=l72 lab=bank1_p}
-T {band 1: 1.0 fF, about 6 % of the node} 1660 430 0 0 0.2 0.2 {}
+T {band 1: 1.2 fF, about 8 % of frequency} 1660 430 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 2000 480 0 0 {name=Nband1_p model=nmos_lvt nfin=4 l=21n}
 C {devices/lab_pin.sym} 2020 450 0 0 {name=l73 lab=bank1_p}
 C {devices/lab_pin.sym} 1980 480 0 0 {name=l74 lab=band1}
 C {devices/lab_pin.sym} 2020 510 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 480 0 0 {name=l76 lab=vss}
 T {band switch: 4 fins, well under the capacitor's impedance} 2060 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 640 0 0 {name=Cband1_n value="\{1.0f*cap_scale\}" m=1}
+C {devices/capa.sym} 0 640 0 0 {name=Cband1_n value="\{1.2f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l77 lab=outn}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l78 lab=bank1_n}
-T {band 1: 1.0 fF, about 6 % of the node} 60 590 0 0 0.2 0.2 {}
+T {band 1: 1.2 fF, about 8 % of frequency} 60 590 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 400 640 0 0 {name=Nband1_n model=nmos_lvt nfin=4 l=21n}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l79 lab=bank1_n}
 C {devices/lab_pin.sym} 380 640 0 0 {name=l80 lab=band1}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l82 lab=vss}
 T {band switch: 4 fins, well under the capacitor's impedance} 460 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 640 0 0 {name=Cband2_p value="\{2.0f*cap_scale\}" m=1}
+C {devices/capa.sym} 800 640 0 0 {name=Cband2_p value="\{2.4f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 800 610 0 0 {name=l83 lab=outp}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l84 lab=bank2_p}
-T {band 2: 2.0 fF, about 12 % of the node} 860 590 0 0 0.2 0.2 {}
+T {band 2: 2.4 fF, about 16 % of frequency} 860 590 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1200 640 0 0 {name=Nband2_p model=nmos_lvt nfin=8 l=21n}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l85 lab=bank2_p}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l86 lab=band2}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1220 640 0 0 {name=l88 lab=vss}
 T {band switch: 8 fins, well under the capacitor's impedance} 1260 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 640 0 0 {name=Cband2_n value="\{2.0f*cap_scale\}" m=1}
+C {devices/capa.sym} 1600 640 0 0 {name=Cband2_n value="\{2.4f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 1600 610 0 0 {name=l89 lab=outn}
 C {devices/lab_pin.sym} 1600 670 0 0 {name=l90 lab=bank2_n}
-T {band 2: 2.0 fF, about 12 % of the node} 1660 590 0 0 0.2 0.2 {}
+T {band 2: 2.4 fF, about 16 % of frequency} 1660 590 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 2000 640 0 0 {name=Nband2_n model=nmos_lvt nfin=8 l=21n}
 C {devices/lab_pin.sym} 2020 610 0 0 {name=l91 lab=bank2_n}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l92 lab=band2}
