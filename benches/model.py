@@ -83,10 +83,11 @@ def samplers():
     return "\n".join(lines)
 
 
-def front_end_deck(control):
+def front_end_deck(control, options=".options klu"):
     """Return the deck of transmitter, channel, front end and eight samplers, with a control block."""
     peak = lane_bench.PEAK_CODE
     return f"""* transmitter, channel14 and front end with its eight samplers
+{options}
 {spice.corner_includes()}
 {spice.level("channel14.sp")}
 {spice.level("front_end.sp")}
@@ -128,6 +129,7 @@ def measure_front_end(folder):
     spice.run(front_end_deck("\n".join([
         "op",
         "print v(sp) v(sn)",
+        "print all",
         f"ac lin {points} 0 {SWEEP_STOP}",
         "let source = v(txp_open) - v(txn_open)",
         "let transfer = (v(sp) - v(sn)) / source",
@@ -139,13 +141,16 @@ def measure_front_end(folder):
     common = spice.measures(text, ["v(sp)", "v(sn)"])
     log(f"front end: common mode at the sampler inputs {common['v(sp)']:.4f} V and {common['v(sn)']:.4f} V")
 
-    # Integrate the noise at the sampler inputs; .noise runs without KLU, which breaks it
+    # Integrate the noise at the sampler inputs
+    # .noise refuses KLU, and without it the operating point fails at ff_cold, so start it from KLU's
     log(f"front end: .noise at the sampler inputs, integrated from {NOISE_START:.0e} to {NOISE_STOP:.0e} Hz")
+    nodes = spice.operating_point(text)
+    log(f"front end: .noise starts from the .ac deck's operating point on {len(nodes)} nodes")
     spice.run(front_end_deck("\n".join([
         f"noise v(sp,sn) vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_START} {NOISE_SWEEP_STOP}",
         "setplot noise1",
         "wrdata front_noise.txt onoise_spectrum",
-    ])), folder, "front_noise")
+    ]), options=spice.nodeset(nodes)), folder, "front_noise")
     noise = spice.read_table(Path(folder) / "front_noise.txt", ["density"], stop=0.99 * NOISE_SWEEP_STOP)
     rms = measure.integrated_noise(noise["time"], noise["density"], NOISE_STOP)
     log(f"front end: noise {rms * 1e3:.3f} mV rms")

@@ -64,9 +64,9 @@ def homotopy_removed(text):
     On large ASAP7 decks the first Newton attempt reaches singular matrices at BSIM-CMG's
     internal nodes, and ngspice then steps gmin, or failing that the sources, to a converged
     operating point. Only the warnings of a stepping sequence that ends in a completed step, and
-    the one warning of the Newton attempt that started it, are dropped; a sequence that fails ends
+    the warnings of the Newton attempt that started it, are dropped; a sequence that fails ends
     in an error line, which stays."""
-    return re.sub(r"(Warning: singular matrix:[^\n]*\s*)?Note: Starting (dynamic |true )?gmin stepping.*?"
+    return re.sub(r"(Warning: singular matrix:[^\n]*\s*)*Note: Starting (dynamic |true )?gmin stepping.*?"
                   r"Note: (dynamic gmin|true gmin|gmin|source) stepping completed",
                   "", text, flags=re.DOTALL | re.IGNORECASE)
 
@@ -120,3 +120,20 @@ def measures(text, names):
             raise SimulationError(f"measure {name} failed or is missing")
         values[name] = float(found[-1])
     return values
+
+
+def operating_point(text):
+    """Return the node voltages that a "print all" after "op" wrote to a log."""
+    nodes = {}
+    for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", text, re.MULTILINE):
+        if "#" not in name and "(" not in name:
+            nodes[name] = float(value)
+    if len(nodes) < 10:
+        raise SimulationError(f"the operating point names {len(nodes)} nodes; its print is missing")
+    return nodes
+
+
+def nodeset(nodes):
+    """Return a .nodeset card that holds every node at the given voltage."""
+    items = [f"v({name})={value:.6g}" for name, value in nodes.items()]
+    return ".nodeset\n" + "\n".join("+ " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))

@@ -33,6 +33,12 @@ def test_failed_stepping_is_kept():
     assert any("Error" in line for line in failures(text))
 
 
+def test_every_warning_before_completed_stepping_is_accepted():
+    text = "Warning: singular matrix:  check node ph0\n\n" + STEPPED
+    assert failures(text) == []
+    assert failures(text.replace("Note: Source stepping completed", "Warning: source stepping failed"))
+
+
 def test_singular_matrix_outside_stepping_fails():
     assert failures("Warning: singular matrix:  check node x.b\n")
 
@@ -74,3 +80,28 @@ def test_measures_missing_fails():
     assert spice.measures("tdelay = 1.5e-11\n", ["tdelay"]) == {"tdelay": 1.5e-11}
     with pytest.raises(spice.SimulationError):
         spice.measures("other = 1\n", ["tdelay"])
+
+
+def test_operating_point_keeps_nodes_only():
+    lines = ["Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "v(sp) = 5.720700e-01",
+             "vdd#branch = -1.2e-03", "l.xchannel.xn.l1#branch = 3.1e-13"]
+    lines += [f"xbias.node{k} = {0.1 * k:.6e}" for k in range(12)] + ["sp = 5.720700e-01"]
+    nodes = spice.operating_point("\n".join(lines))
+    assert len(nodes) == 13
+    assert nodes["sp"] == 0.57207 and nodes["xbias.node3"] == 0.3
+    assert not any("#" in name or "(" in name for name in nodes)
+
+
+def test_operating_point_missing_print_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.operating_point("v(sp) = 5.7e-01\nv(sn) = 5.7e-01\n")
+
+
+def test_nodeset_holds_every_node():
+    nodes = {f"n{k}": 0.7 - 0.05 * k for k in range(14)}
+    card = spice.nodeset(nodes)
+    assert card.startswith(".nodeset\n+ ")
+    items = card.split()
+    assert len([item for item in items if item.startswith("v(")]) == 14
+    assert "v(n13)=0.05" in items and "v(n0)=0.7" in items
+
