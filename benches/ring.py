@@ -387,6 +387,7 @@ def main():
             print(f"{name} = {value:.4f}")
     print(f"dac_lsb_pct = {lsb:.4f}")
     print(f"dac_span_need_pct = {need:.3f}")
+    print(f"dac_span_spare_pct = {summary['dac_span_pct'] - need:.3f}")
     print(f"band_step_pct = {100 * step:.3f}")
     print(f"max_freq_ghz = {max_frequency / 1e9:.4f}")
     print(f"prop_step_pct = {100 * prop:.4f}")

@@ -36,16 +36,18 @@ inputs (0.3 % each) and the stage loads (0.36 % together).
 ## Result
 
 `make ring-seeds` runs the ring bench's deck at band 4 and code 512 over seeds 1 to 16 at tt, and the
-DAC alone through every code on the same instance paths. Its last run gave these figures.
+DAC alone through every code on the same instance paths. Its last run, after the node capacitors were
+resized for the crossed corners (3.3 fF fixed, band capacitors 0.6, 1.2 and 2.4 fF), gave these figures
+(schematic, 1420 CPU s for the 16 seeds).
 
 | figure | value | rule |
 |---|---|---|
-| frequency spread, one sigma | 0.845 % | |
-| frequency spread, three sigma | 2.53 % | at most 3 % |
-| mean shift against no mismatch | -0.04 % | |
-| clock spacing, one sigma, worst phase | 1.11 ps | at most 2 ps |
-| largest code step of any seed | 0.069 % (code 895 to 896) | |
-| largest code step, mean plus three sigma | 0.069 % | under 0.1 % |
+| frequency spread, one sigma | 0.844 % | |
+| frequency spread, three sigma | 2.531 % | at most 3 % |
+| mean shift against no mismatch | -0.048 % | |
+| clock spacing, one sigma, worst phase | 1.089 ps | at most 2 ps |
+| largest code step of any seed | 0.0686 % (code 895 to 896) | |
+| largest code step, mean plus three sigma | 0.0688 % | under 0.1 % |
 
 Phase spacing is read on the buffer outputs, where the samplers take their clocks, about each seed's
 mean phase. A code step is the step of DAC current at each code's operating point, taken to the power
