@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor lane"""
+import importlib.util
+import json
 import os
 import resource
 import sys
@@ -11,64 +13,440 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from revolvingphase import bits, energy, eye, ring, spice, transmitter  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches"))
-import ring as ring_bench  # noqa: E402
+from revolvingphase import bits, energy, eye, mismatch, ring, spice, transmitter  # noqa: E402
+from revolvingphase import lane as lanes  # noqa: E402
+from revolvingphase import offset as trim_codes  # noqa: E402
 
 PPM = 300.0
 TARGET_HZ = 4e9 * (1 + PPM * 1e-6)
 TOLERANCE = 0.002
-CODE_TRIES = 3
+UI = 62.5e-12
+PREAMBLE_UI = 32
 FLUSH_BITS = 32
+TAIL = 0.8e-9
 PEAK_CODE = (0, 1)
-PRECHECK_STOP = 4e-9
-PRECHECK_FROM = 2.8e-9
 DIVIDER_RESET = 1e-9
 STEP = "1p"
 MAX_STEP = "2.5p"
+START_BAND = 0
+# signoff sets no seed for a row without samples, so the lane draws from its own fixed one
+LANE_SEED = 1
 LEVELS = ["front_end.sp", "sampler.sp", "ring.sp", "clock_path.sp", "aligner.sp", "divider.sp", "demux.sp",
           "rx_lane.sp"]
-SAMPLERS = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"]
+REDUCED_LEVELS = LEVELS[:4]
+SAMPLERS = lanes.SAMPLERS
+CLOCKS = [f"ck{k}" for k in range(8)]
 COLUMNS = (["outp", "outn", "supply", "clk1g"] + [f"data{index}" for index in range(16)]
-           + [f"edge{index}" for index in range(16)])
+           + [f"edge{index}" for index in range(16)] + CLOCKS)
+BANDS = 8
+PROP_BAND = 4
+UNITS = 4
+
+# Ring table and sampler searches in one run of the reduced lane: every band at mid code, then four up
+# and four down units, while the samplers' trim codes are searched on the idle line and after a step
+RING_START = 1.0e-9
+SEGMENT_SETTLE = 0.1e-9
+SEGMENT_MEASURE = 0.5e-9
+SEARCH_START = 0.6e-9
+SEARCH_CYCLES = 20
+SEARCH_SETTLE_CYCLES = 2
+SECOND_CYCLES = 14
+LINE_STEP = 0.1
+READ_AGE = 60e-12
+SEARCH_LIMIT = 14e-9
+
+# Pre-check: the ring at the logic's codes, and a 1010 at 5 % above the data rate through the front end
+# so that its edges cross every sampling instant, for the samplers' own sampling offset
+PRECHECK_STOP = 2.6e-9
+PRECHECK_FROM = 1.2e-9
+BURST_START = 1.25e-9
+BURST_BITS = 20
+BURST_RATE = 1.05
+PLACE_AT = 1.35e-9
 
 
 def log(message):
     print(message, flush=True)
 
 
-def code_levels(codes, prop_en):
-    """Return the level of every static code input, 1 for vdd and 0 for ground."""
-    levels = {"peak0": PEAK_CODE[0], "peak1": PEAK_CODE[1], "prop_en": prop_en}
-    for bit in range(3):
-        levels[f"band{bit}"] = (codes["band"] >> bit) & 1
-    for bit in range(ring_bench.BITS):
-        levels[f"dac{bit}"] = (codes["dac"] >> bit) & 1
-    for name in SAMPLERS:
-        trim = codes["trim"][name] & 0x7F
-        for bit in range(7):
-            levels[f"trim_{name}_{bit}"] = (trim >> bit) & 1
+class Clock:
+    """CPU time of this process and its children, step by step."""
+
+    def __init__(self):
+        self.last = self.now()
+        self.first = self.last
+
+    @staticmethod
+    def now():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return time.process_time() + children.ru_utime + children.ru_stime
+
+    def step(self, name):
+        now = self.now()
+        log(f"lane: {name}: {now - self.last:.0f} s CPU, {now - self.first:.0f} s so far")
+        self.last = now
+
+    def total(self):
+        return self.now() - self.first
+
+
+# decks
+
+def sources():
+    return [os.environ["SIGNOFF_NETLIST"]] + [ROOT / "spice" / name for name in LEVELS]
+
+
+def seeded(text, name, draw):
+    """Return text with a threshold offset on every FinFET, drawn on the whole lane's instance paths."""
+    text, devices = mismatch.seeded_deck(text, [path for path in sources() if f".include {path}" in text],
+                                         draw["seed"], draw["sigma"])
+    log(f"lane: {name}: {mismatch.summary(devices, draw['seed'], draw['sigma'])}")
+    return text
+
+
+def start_state():
+    return spice_ring().START_STATE.replace("v(ph", "v(xlane.ph")
+
+
+def spice_ring():
+    """Return the ring bench's module, for its start state."""
+    return load_bench("ring")
+
+
+def load_bench(name):
+    """Import a bench by path under its own name, so that benches/model.py does not hide the model package."""
+    module_name = f"{name}_bench"
+    if module_name in sys.modules:
+        return sys.modules[module_name]
+    spec = importlib.util.spec_from_file_location(module_name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[module_name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def rails(code, width, name):
+    return {f"{name}{bit}": "supply" if code >> bit & 1 else "0" for bit in range(width)}
+
+
+def trim_rails(trims):
+    levels = {}
+    for name, code in zip(SAMPLERS, trims):
+        for bit, level in enumerate(trim_codes.code_bits(code)):
+            levels[f"trim_{name}_{bit}"] = "supply" if level else "0"
     return levels
 
 
-def lane_instance(levels):
-    """Return the lane instance with its code inputs tied straight to vdd or ground."""
-    ports = (["rxp", "rxn", "iref", "peak0", "peak1", "band0", "band1", "band2"]
-             + [f"dac{bit}" for bit in range(ring_bench.BITS)]
-             + [f"trim_{name}_{bit}" for name in SAMPLERS for bit in range(7)]
-             + ["prop_en", "div_rst"] + [f"data{index}" for index in range(16)]
-             + [f"edge{index}" for index in range(16)] + ["clk1g", "supply", "0"])
-    ports = [("supply" if levels[port] else "0") if port in levels else port for port in ports]
-    words = ["Xlane"] + ports + ["rx_lane"]
-    return "\n+ ".join(" ".join(words[index:index + 12]) for index in range(0, len(words), 12))
+def reduced_text():
+    return lanes.reduced_lane((ROOT / "spice" / "rx_lane.sp").read_text())
 
 
-def deck(corner, codes, tx, stop, prop_en, saves):
-    """Return the lane deck: transmitter, channel, lane, codes and the outputs to write."""
+def reduced_deck(title, connections, stimulus, stop, control, saves):
+    """Return a deck of the reduced lane with its inputs tied as connections say and stimulus driving the rest."""
+    subcircuit, ports = reduced_text()
+    connections = {"vdd_lane": "supply", "vss_lane": "0", "peak0": "supply" if PEAK_CODE[0] else "0",
+                   "peak1": "supply" if PEAK_CODE[1] else "0", **connections}
+    includes = "\n".join([spice.corner_includes()] + [spice.level(name) for name in REDUCED_LEVELS])
+    return f"""* revolvingphase lane, {title}
+{includes}
+{subcircuit}
+* supply, reference and line
+Vvdd supply 0 {{vdd}}
+Iref 0 iref 50u
+Rtxp txp rxp 50
+Rtxn txn rxn 50
+{stimulus}
+
+* the lane without its CMOS back end
+{lanes.instance("Xlane", "rx_lane_reduced", ports, connections)}
+
+{start_state()}
+.options method=gear klu rshunt=1e10
+.save {saves}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def segment_window(index):
+    begin = RING_START + index * (SEGMENT_SETTLE + SEGMENT_MEASURE)
+    return begin + SEGMENT_SETTLE, begin + SEGMENT_SETTLE + SEGMENT_MEASURE
+
+
+def pwl(levels, windows, level="vdd"):
+    """Return a PWL that holds levels[i] (0 or 1) times level through segment i, switching 10 ps after it."""
+    points = [f"0 {{{levels[0]}*{level}}}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            switch = windows(index - 1)[1]
+            points.append(f"{switch:.6e} {{{levels[index - 1]}*{level}}}")
+            points.append(f"{switch + 10e-12:.6e} {{{levels[index]}*{level}}}")
+    return f"PWL({' '.join(points)})"
+
+
+def band_sources(plan):
+    """Return band and proportional sources for a plan of (band, up, dn) segments."""
+    lines = [f"Vband{bit} band{bit} 0 {pwl([band >> bit & 1 for band, _, _ in plan], segment_window)}"
+             for bit in range(3)]
+    for unit in range(UNITS):
+        lines.append(f"Vup{unit} up{unit} 0 {pwl([int(unit < up) for _, up, _ in plan], segment_window)}")
+        lines.append(f"Vdn{unit} dn{unit} 0 {pwl([int(unit < dn) for _, _, dn in plan], segment_window)}")
+    return "\n".join(lines)
+
+
+def main_plan():
+    return [(band, 0, 0) for band in range(BANDS)] + [(PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS), (PROP_BAND, 0, 0)]
+
+
+def search_saves():
+    names = (["v(xlane.ph0)", "v(xlane.ph4)"] + [f"v(xlane.{clock})" for clock in CLOCKS]
+             + [f"v(q{name})" for name in SAMPLERS] + [f"v(trim_{name}_{bit})" for name in SAMPLERS for bit in range(7)]
+             + ["v(xlane.sp)", "v(xlane.sn)", "v(txp)", "v(txn)"])
+    columns = (["ph0", "ph4"] + CLOCKS + [f"q{name}" for name in SAMPLERS]
+               + [f"trim_{name}_{bit}" for name in SAMPLERS for bit in range(7)] + ["sp", "sn", "txp", "txn"])
+    return names, columns
+
+
+# ring table and sampler searches
+
+def search_run(corner, draw, folder):
+    """Run the reduced lane through every band at mid code and the proportional units while the samplers are searched."""
+    vdd, bits_wide = corner["vdd"], ring.dac_bits()
+    middle = 2 ** (bits_wide - 1)
+    plan = main_plan()
+    segments_end = segment_window(len(plan) - 2)[1]
+    names, columns = search_saves()
+    analysis = f"tran {STEP} {SEARCH_LIMIT:.6e} 0 {MAX_STEP}"
+    control = lanes.search_control(analysis, vdd, SEARCH_START, SEARCH_CYCLES, SEARCH_SETTLE_CYCLES, SECOND_CYCLES,
+                                   LINE_STEP, READ_AGE)
+    control += [f"let finish = pause+({segments_end:.6e} gt pause)*({segments_end:.6e}-pause)", "delete all",
+                "stop when time > $&finish", "resume", f"wrdata search.txt {' '.join(names)}"]
+    stimulus = "\n".join(
+        ["* idle line, stepped by the search", f"Vtxp txp 0 dc {0.7 * vdd:.5f}", f"Vtxn txn 0 dc {0.7 * vdd:.5f}",
+         "* band and proportional units stepped by segment", band_sources(plan),
+         "* trim inputs, set by the search"]
+        + [f"Vtrim_{name}_{bit} trim_{name}_{bit} 0 dc 0" for name in SAMPLERS for bit in range(7)])
+    connections = {**rails(middle, bits_wide, "dac")}
+    text = reduced_deck(f"ring table at DAC {middle} and trim code searches", connections, stimulus, SEARCH_LIMIT,
+                        "\n".join(control), " ".join(names))
+    log(f"lane: reduced lane: bands 0 to {BANDS - 1} at DAC {middle}, then {UNITS} up and {UNITS} down units at band "
+        f"{PROP_BAND}, {SEGMENT_MEASURE * 1e9:.1f} ns each; meanwhile every sampler's trim code is searched, both edges "
+        f"on the idle line for {SEARCH_CYCLES} cycles, then the rising edge for {SECOND_CYCLES} cycles after a "
+        f"{LINE_STEP * 1e3:.0f} mV step of the transmitter")
+    spice.run(seeded(text, "search", draw), folder, "search")
+    table = spice.read_table(Path(folder) / "search.txt", columns, stop=segments_end)
+    return table, plan
+
+
+def ring_table(table, plan):
+    """Return the frequency of every segment of the plan."""
+    frequencies = []
+    for index, (band, up, dn) in enumerate(plan[:-1]):
+        begin, end = segment_window(index)
+        frequencies.append(lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end))
+        log(f"lane: band {band}, {up} up, {dn} down units at mid code: {frequencies[-1] / 1e9:.5f} GHz")
+    return frequencies
+
+
+def search_results(table, vdd):
+    """Return each sampler's figures from the decisions of the search run."""
+    time_axis = table["time"]
+    line = table["txp"] - table["txn"]
+    moved = np.nonzero(np.abs(line - line[0]) > LINE_STEP / 4)[0]
+    if moved.size == 0:
+        raise lanes.LaneError("the transmitter never stepped, so the search did not reach its second part")
+    switch = time_axis[moved[0]]
+    settle = SEARCH_SETTLE_CYCLES / TARGET_HZ * 1.2
+    served = lanes.first_served(time_axis, table["ck0"], table["ck4"], SEARCH_START, READ_AGE)
+    figures = []
+    for name in SAMPLERS:
+        found = lanes.decisions(table, name, vdd, served, time_axis[-1])
+        first = [item for item in found if item.time < switch]
+        second = [item for item in found if item.time > switch + settle]
+        log(f"lane: {name}: {len(first)} decisions on the idle line, {len(second)} after the step")
+        figures.append(lanes.sampler_figures(first, second))
+    return figures
+
+
+def ends_run(corner, draw, folder, bands, code):
+    """Return the frequency of each of bands at one end code."""
+    bits_wide = ring.dac_bits()
+    plan = [(band, 0, 0) for band in bands]
+    stop = segment_window(len(plan) - 1)[1] + 20e-12
+    stimulus = "\n".join(["* idle line", "Vtxp txp 0 {0.7*vdd}", "Vtxn txn 0 {0.7*vdd}",
+                          "* bands stepped by segment", band_sources(plan)])
+    connections = {**rails(code, bits_wide, "dac"), **trim_rails([0] * len(SAMPLERS))}
+    control = f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata ends.txt v(xlane.ph0) v(xlane.ph4)"
+    text = reduced_deck(f"bands {', '.join(map(str, bands))} at DAC {code}", connections, stimulus, stop, control,
+                        "v(xlane.ph0) v(xlane.ph4)")
+    spice.run(seeded(text, f"end code {code}", draw), folder, "ends")
+    table = spice.read_table(Path(folder) / "ends.txt", ["ph0", "ph4"], stop=stop)
+    found = {}
+    for index, band in enumerate(bands):
+        begin, end = segment_window(index)
+        found[band] = {code: lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end)}
+        log(f"lane: band {band} at DAC {code}: {found[band][code] / 1e9:.5f} GHz")
+    return found
+
+
+# model parameters
+
+def model_blocks(folder):
+    """Return the model's own front-end and sampler figures, from the model bench's functions at the corner."""
+    model_bench = load_bench("model")
+    from model import measure
+    folder = Path(folder)
+    log("lane: model blocks: the model bench's own decks of transmitter, channel14, front end and samplers, and its "
+        "sampler beats; these are the model's nominal block figures and carry no mismatch")
+    frequency, transfer, middle, common, noise = model_bench.measure_front_end(folder / "front")
+    start, pulse = measure.pulse_response(frequency, transfer, UI)
+    middle_start, middle_pulse = measure.pulse_response(frequency, middle, UI)
+    kernel_start, kernel = measure.impulse_response(frequency, transfer / middle)
+    first_curve, second_curve = model_bench.measure_compression(folder / "front")
+    error = measure.chain_error(start, pulse, middle_start, middle_pulse, kernel_start, kernel)
+    if error > model_bench.CHAIN_TOLERANCE:
+        raise measure.MeasurementError(f"the front end split at stage 1 misses the whole pulse by {error:.1%}")
+    aperture, clock_to_q = model_bench.measure_aperture(folder / "sampler")
+    log(f"lane: model blocks: pulse peak {pulse.max() * 1e3:.1f} mV, noise {noise * 1e3:.3f} mV rms, aperture "
+        f"{aperture * 1e12:.2f} ps, clock to output {clock_to_q * 1e12:.1f} ps")
+    return {"pulse_start": float(start), "pulse_step": measure.PULSE_STEP,
+            "pulse_response": [float(value) for value in pulse], "noise_rms": noise, "aperture": aperture,
+            "clock_to_output": clock_to_q, "middle_pulse_start": float(middle_start),
+            "middle_pulse_response": [float(value) for value in middle_pulse], "first_stage_curve": first_curve,
+            "second_stage_curve": second_curve, "second_stage_start": float(kernel_start),
+            "second_stage_response": [float(value) for value in kernel]}
+
+
+def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figures):
+    from model.parameters import LaneParameters
+    steps = [item.step for item in figures]
+    step = float(np.median(steps))
+    top = 2 ** ring.dac_bits() - 1
+    notes = {"ring": "every band at mid code and the chosen bands' end code on the lane's own seeded ring with its "
+                     "samplers and converters; the other bands take their fractional reach, and the end not measured "
+                     "lies as far from mid code as the measured one",
+             "offsets": f"each sampler's middle code on the idle line times {step * 1e3:.3f} mV, the median of the "
+                        "eight measured trim steps, so the model's search ends where the sampler's own does",
+             "front end": "the model bench's nominal front end, channel and sampler measurements",
+             "latency": "proportional latency of 2.5 cycles from the plan, not measured"}
+    return LaneParameters(
+        generated=f"measured by benches/lane.py at {corner['name']}, wire_scale {corner['wire_scale']:g}, mismatch "
+                  f"seed {draw['seed']}", corner=corner["name"], wire_scale=corner["wire_scale"],
+        dac_bits=ring.dac_bits(), band_codes=[0, 2 ** (ring.dac_bits() - 1), top], band_table=table,
+        prop_step=prop_step, prop_latency_cycles=2.5, phase_errors=phase_errors, activity_shift=0.0, ui=UI,
+        offsets=lanes.model_offsets(figures, step), trim_step=step, notes=notes, **blocks)
+
+
+def train(parameters, folder):
+    """Run the logic from reset on the model and return its band, DAC and trims."""
+    from tb import run as logic
+    name = f"acquire_band{START_BAND}_plus300"
+    path = Path(folder) / "parameters.json"
+    parameters.save(path)
+    log(f"lane: logic: {name}, rtl/ in Icarus around the model with this lane's parameters ({path})")
+    results = logic.run([name], path, build=Path(folder) / "logic")
+    result = next((item for item in results if item["name"] == name), None)
+    if result is None or not result["passed"]:
+        raise lanes.LaneError(f"the logic did not train on the model: {result['detail'] if result else 'no result'}")
+    figures = result["figures"]
+    log(f"lane: logic: {result['detail']}; trims " + " ".join(f"{name}:{code:+d}" for name, code in
+                                                              zip(SAMPLERS, figures["trims"])))
+    return {"band": int(figures["band"]), "dac": int(figures["dac"]), "trims": [int(code) for code in figures["trims"]]}
+
+
+# pre-check and placement
+
+def burst(vdd):
+    """Return the pre-check's transmission: a one, then 1010 and PRBS7 at BURST_RATE times the data rate."""
+    ppm = ((1 + PPM * 1e-6) * BURST_RATE - 1) * 1e6
+    return transmitter.transmit(0.7 * vdd, ppm=ppm, preamble_ui=BURST_BITS, flush_bits=0, start=BURST_START)
+
+
+def precheck(corner, draw, codes, folder):
+    """Run the reduced lane at the codes and return its table: phases, clocks, outputs and the sampler inputs."""
+    bits_wide = ring.dac_bits()
+    sent = burst(corner["vdd"])
+    connections = {**rails(codes["dac"], bits_wide, "dac"), **rails(codes["band"], 3, "band"),
+                   **trim_rails(codes["trims"]), **{vote: "0" for vote in lanes.VOTES}}
+    names = (["v(xlane.ph0)", "v(xlane.ph4)"] + [f"v(xlane.{clock})" for clock in CLOCKS]
+             + [f"v(q{name})" for name in SAMPLERS] + ["v(xlane.sp)", "v(xlane.sn)"])
+    columns = ["ph0", "ph4"] + CLOCKS + [f"q{name}" for name in SAMPLERS] + ["sp", "sn"]
+    stimulus = f"* a one, then the burst\nVtxp txp 0 {sent.positive}\nVtxn txn 0 {sent.negative}"
+    control = f"tran {STEP} {PRECHECK_STOP:.6e} 0 {MAX_STEP}\nwrdata precheck.txt {' '.join(names)}"
+    text = reduced_deck(f"pre-check at band {codes['band']} DAC {codes['dac']}", connections, stimulus,
+                        PRECHECK_STOP, control, " ".join(names))
+    spice.run(seeded(text, "pre-check", draw), folder, "precheck")
+    return spice.read_table(Path(folder) / "precheck.txt", columns, stop=PRECHECK_STOP), sent
+
+
+def sampling_instants(table, names, offset, begin, end):
+    """Return the sampling instants, clock crossing plus offset, of the named samplers between begin and end."""
+    found = []
+    for name in names:
+        phase = lanes.PHASE_OF[SAMPLERS.index(name)]
+        moments = lanes.crossings(table["time"], table[f"ck{phase}"], table[f"ck{(phase + 4) % 8}"])
+        found += [moment + offset for moment in moments if begin <= moment + offset <= end]
+    return np.sort(np.array(found))
+
+
+def measured_offset(table, sent, vdd):
+    """Return the samplers' sampling offset against their clock crossings, from the pre-check's burst."""
+    first = sent.starts[1] - UI
+    last = table["time"][-1] - 150e-12
+    decided = []
+    for name in SAMPLERS:
+        phase = lanes.PHASE_OF[SAMPLERS.index(name)]
+        moments = lanes.crossings(table["time"], table[f"ck{phase}"], table[f"ck{(phase + 4) % 8}"])
+        outputs = np.interp(moments + 110e-12, table["time"], table[f"q{name}"])
+        inside = (moments >= first) & (moments <= last)
+        decided.append(list(zip(moments[inside], trim_codes.decisions(outputs[inside], vdd))))
+    return lanes.sampling_offset(decided, table["time"], table["sp"] - table["sn"])
+
+
+def crossing_delay(parameters):
+    """Return the delay from a bit boundary at the transmitter to the zero crossing at the sampler inputs, on the model."""
+    from model import eye as model_eye
+    sent = transmitter.transmit(0.0, ppm=PPM, preamble_ui=PREAMBLE_UI, flush_bits=0)
+    time_axis, level = model_eye.waveform(parameters, sent.bits, sent.starts)
+    boundaries = sent.starts[PREAMBLE_UI // 2:PREAMBLE_UI]
+    return lanes.boundary_delay(time_axis, level, boundaries, sent.ui)
+
+
+# whole lane
+
+def clock_spacing(table, band, frequency):
+    """Return the eight buffered clocks' departures from k T / 8 in a band's segment of the search run."""
+    from model import measure
+    begin, end = segment_window(band)
+    return measure.phase_errors(table["time"], [table[clock] for clock in CLOCKS], begin, end, frequency)
+
+
+def back_end_state():
+    """Return .ic lines that hold every node of the CMOS back end at 0 V for the operating point.
+
+    With the clocks standing still at the operating point, the flops' dynamic nodes have no DC path
+    but the 10 Gohm shunts, and with mismatch on every device Newton's method and its gmin and
+    source stepping fail to settle them. Held, they leave the analog operating point to converge;
+    the transient then sets them within the first clock edges, long before the data arrives."""
+    texts = [Path(path).read_text() for path in sources()]
+    nets = lanes.inner_nets(texts, "rx_lane", "xlane.", list(lanes.DROPPED))
+    nets += [f"data{index}" for index in range(16)] + [f"edge{index}" for index in range(16)] + ["clk1g"]
+    return "\n".join(".ic " + " ".join(f"v({net})=0" for net in nets[index:index + 16])
+                     for index in range(0, len(nets), 16)), len(nets)
+
+
+def lane_deck(corner, codes, sent, stop, saves):
+    """Return the whole lane deck: transmitter, channel, lane at the codes, and the outputs to write."""
     includes = "\n".join([spice.corner_includes()] + [spice.level(name) for name in LEVELS]
                          + [spice.level("channel14.sp")])
-    loads = "\n".join(f"Cload_{name} {name} 0 1f" for name in COLUMNS[3:])
+    levels = {"peak0": "supply" if PEAK_CODE[0] else "0", "peak1": "supply" if PEAK_CODE[1] else "0",
+              "prop_en": "supply", "vdd_lane": "supply", "vss_lane": "0", **rails(codes["dac"], ring.dac_bits(), "dac"),
+              **rails(codes["band"], 3, "band"), **trim_rails(codes["trims"])}
+    loads = "\n".join(f"Cload_{name} {name} 0 1f" for name in COLUMNS[3:3 + 33])
+    held, _ = back_end_state()
+    ports = lanes.subcircuit_ports((ROOT / "spice" / "rx_lane.sp").read_text(), "rx_lane")
     return f"""revolvingphase lane at {corner['name']}
 {includes}
 
@@ -77,24 +455,27 @@ def deck(corner, codes, tx, stop, prop_en, saves):
 * node named like the corner's .param vdd into the expression {{vdd}}, a new floating node.
 Vvdd supply 0 {{vdd}}
 Iref 0 iref 50u
-Vtxp txp_open 0 {tx.positive}
-Vtxn txn_open 0 {tx.negative}
+Vtxp txp_open 0 {sent.positive}
+Vtxn txn_open 0 {sent.negative}
 Rtxp txp_open txp 50
 Rtxn txn_open txn 50
 Xchannel txp txn rxp rxn channel14
 
 * lane, with its codes tied to the rails
-{lane_instance(code_levels(codes, prop_en))}
+{lanes.instance("Xlane", "rx_lane", ports, levels)}
 Vdiv_rst div_rst 0 pwl(0 {{vdd}} {DIVIDER_RESET:.3e} {{vdd}} {DIVIDER_RESET + 20e-12:.3e} 0)
 
 * logic inputs
 {loads}
 
-{ring_bench.START_STATE.replace("v(ph", "v(xlane.ph")}
+{start_state()}
+* back end held for the operating point
+{held}
 
 * A 10 Gohm shunt on every node keeps the TSPC flops' dynamic nodes defined at the operating point,
 * where the clocks stand still; it is far above any leakage path of the devices.
 .options method=gear klu rshunt=1e10
+.save {saves}
 .tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
@@ -104,112 +485,151 @@ wrdata lane.data {saves}
 """
 
 
-def precheck(corner, codes, folder):
-    """Run the lane with its proportional path off and return the ring frequency at the codes."""
-    tx = transmitter.transmit(0.7 * corner["vdd"], ppm=PPM, flush_bits=0)
-    text = deck(corner, codes, tx, PRECHECK_STOP, prop_en=0, saves="v(xlane.ph0) v(xlane.ph4)")
-    spice.run(text, folder, "precheck")
-    table = spice.read_table(Path(folder) / "lane.data", ["ph0", "ph4"], stop=PRECHECK_STOP)
-    return ring.segment_frequency(table["time"], table["ph0"], table["ph4"], PRECHECK_FROM, PRECHECK_STOP)
-
-
-def ring_frequencies(plan, code, start_state, folder, name):
-    """Return the frequency of each (band, up, dn) segment of plan on the ring with the lane's load."""
-    text, stop = ring_bench.deck(code, start_state, plan)
-    spice.run(text, folder, name)
-    table = spice.read_table(Path(folder) / f"code{code}.txt", ring_bench.PHASES + ["supply"], stop)
-    return [ring.segment_frequency(table["time"], table["ph0"], table["ph4"], *ring_bench.window(index), periods=1)
-            for index in range(len(plan))]
-
-
-def choose_codes(corner, folder):
-    """Pick band and DAC on the ring with the lane's load, then correct the DAC on the lane itself."""
-    folder = Path(folder)
-    start_state = ring_bench.warm_start(folder / "ring")
-
-    # Pick the band whose mid code lies nearest the target
-    middle, top = ring_bench.MIDDLE, ring_bench.TOP
-    mids = ring_frequencies([(band, 0, 0) for band in range(8)], middle, start_state, folder / "ring", "bands")
-    band = int(np.argmin([abs(frequency - TARGET_HZ) for frequency in mids]))
-    log(f"lane: bands at DAC {middle}: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in mids) + " GHz")
-
-    # Interpolate the DAC code between the band's ends
-    table = {band: {middle: mids[band]}}
-    for code in (0, top):
-        table[band][code] = ring_frequencies([(band, 0, 0)], code, start_state, folder / "ring", f"end{code}")[0]
-    band, dac, predicted = ring.choose_code(table, TARGET_HZ)
-    slope = (table[band][top] - table[band][0]) / top
-    codes = {"band": band, "dac": dac, "trim": {name: 0 for name in SAMPLERS}}
-    log(f"lane: ring table gives band {band} dac {dac}, {predicted / 1e9:.5f} GHz for {TARGET_HZ / 1e9:.5f} GHz")
-
-    # Stop here when the band cannot reach the target, before any lane run
-    if abs(predicted / TARGET_HZ - 1) > TOLERANCE:
-        raise spice.SimulationError(f"band {band} reaches only {predicted / 1e9:.4f} GHz at DAC {dac} with the "
-                                    f"lane's load, so the ring cannot run at {TARGET_HZ / 1e9:.4f} GHz here")
-
-    # Correct the DAC on the lane's own ring, a fixed number of tries
-    for attempt in range(1, CODE_TRIES + 1):
-        frequency = precheck(corner, codes, folder / f"precheck{attempt}")
-        error = frequency / TARGET_HZ - 1
-        log(f"lane: pre-check {attempt}: band {codes['band']} dac {codes['dac']} "
-            f"{frequency / 1e9:.5f} GHz, {error * 100:+.3f} %")
-        if abs(error) <= TOLERANCE:
-            return codes, frequency
-        codes["dac"] = int(np.clip(codes["dac"] + round((TARGET_HZ - frequency) / slope), 0, top))
-    raise spice.SimulationError(f"ring at the chosen codes is {error * 100:+.3f} % from target after "
-                                f"{CODE_TRIES} tries, outside {TOLERANCE * 100:.1f} %")
+def phase_check(table, sent, offset, label):
+    """Log how far the edge samplers sit from the data's zero crossings over the preamble and the PRBS period."""
+    level = table["outp"] - table["outn"]
+    crossings_found = np.sort(np.concatenate([
+        lanes.crossings(table["time"], level, np.zeros_like(level), True),
+        lanes.crossings(table["time"], level, np.zeros_like(level), False)]))
+    instants = sampling_instants(table, ["e0", "e1", "e2", "e3"], offset, table["time"][0], table["time"][-1])
+    for name, first, last in (("preamble, first 8 UI", 0, 8), ("preamble, last 8 UI", PREAMBLE_UI - 8, PREAMBLE_UI),
+                              ("PRBS period", PREAMBLE_UI, PREAMBLE_UI + 127)):
+        begin, end = sent.starts[first] + 0.5e-9, sent.starts[last] + 0.9e-9
+        inside = crossings_found[(crossings_found > begin) & (crossings_found < end)]
+        if inside.size == 0 or instants.size == 0:
+            continue
+        errors = [instants[np.argmin(np.abs(instants - moment))] - moment for moment in inside]
+        log(f"lane: {label}: edge samplers against the data crossings over the {name}: mean {np.mean(errors) * 1e12:+.1f} "
+            f"ps, {np.min(errors) * 1e12:+.1f} to {np.max(errors) * 1e12:+.1f} ps")
 
 
 def main():
-    started = time.process_time()
+    clock = Clock()
     corner = spice.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")) / "lane"
-    log(f"lane: corner {corner['name']}, {corner['process']} {corner['vdd']} V {corner['temp']} C, "
-        f"wire_scale {corner['wire_scale']}")
-    log("lane: every block of the data path is transistors (rx_lane.sp); no mismatch in this run")
+    try:
+        draw = {"seed": int(os.environ.get("SIGNOFF_SEED") or LANE_SEED),
+                "sigma": float(os.environ["SIGNOFF_VTH_SIGMA"])}
+    except (KeyError, ValueError):
+        raise spice.SimulationError("SIGNOFF_VTH_SIGMA is missing or SIGNOFF_SEED is no number; run the bench "
+                                    "through signoff") from None
+    vdd = corner["vdd"]
+    log(f"lane: corner {corner['name']}, {corner['process']} {vdd} V {corner['temp']} C, wire_scale "
+        f"{corner['wire_scale']:g}; mismatch seed {draw['seed']}, {draw['sigma'] * 1e3:.1f} mV for one fin")
+    log("lane: every block of the data path is transistors (rx_lane.sp); every deck below draws its mismatch on the "
+        "whole lane's instance paths, so a device keeps its threshold offset from deck to deck")
 
-    # Choose codes on the lane's own ring
-    codes, frequency = choose_codes(corner, folder)
-    log(f"lane: pre-check passed, ring {frequency / 1e9:.6f} GHz within {TOLERANCE * 100:.1f} % of "
-        f"{TARGET_HZ / 1e9:.6f} GHz")
+    # Measure the lane's own ring and samplers, then the model's blocks
+    table, plan = search_run(corner, draw, folder / "search")
+    clock.step("ring table and sampler searches")
+    blocks = model_blocks(folder / "model")
+    clock.step("model blocks")
 
-    # Run preamble, PRBS period and flush
-    tx = transmitter.transmit(0.7 * corner["vdd"], ppm=PPM, flush_bits=FLUSH_BITS)
-    stop = tx.stop + 1e-9
-    saves = " ".join(["v(xlane.sp)", "v(xlane.sn)", "i(vvdd)", "v(clk1g)"]
-                     + [f"v(data{index})" for index in range(16)] + [f"v(edge{index})" for index in range(16)])
-    log(f"lane: transient to {stop * 1e9:.2f} ns, {len(tx.sent)} bits sent, "
-        f"{tx.prbs_first} UI of preamble, one PRBS7 period")
-    spice.run(deck(corner, codes, tx, stop, prop_en=1, saves=saves), folder / "long", "lane")
-    table = spice.read_table(folder / "long" / "lane.data", COLUMNS, stop=stop)
+    # Ring table from the search run
+    frequencies = ring_table(table, plan)
+    middles = frequencies[:BANDS]
+    up, down = frequencies[BANDS], frequencies[BANDS + 1]
+    prop_step = (up - down) / (2 * UNITS * (up + down) / 2)
+    nearest = sorted(range(BANDS), key=lambda band: abs(middles[band] - TARGET_HZ))[:2]
+    spacing = clock_spacing(table, nearest[0], frequencies[nearest[0]])
+    log(f"lane: proportional step {prop_step * 100:.4f} % a vote; clock spacing errors at band {nearest[0]}: "
+        + " ".join(f"{value * 1e12:+.2f}" for value in spacing) + " ps")
+
+    # Sampler offsets and trim steps
+    figures = search_results(table, vdd)
+    log("lane: sampler  R      F      middle  step mV  offset mV  hysteresis mV (codes on the idle line)")
+    for name, item in zip(SAMPLERS, figures):
+        log(f"lane: {name}       {item.rising.value:+6.1f} {item.falling.value:+6.1f} {item.middle:+7.2f} "
+            f"{item.step * 1e3:7.3f}{' (at most)' if item.step_bound else ''} {item.offset * 1e3:+9.2f} "
+            f"{item.hysteresis * 1e3:9.2f}")
+
+    # End code of the bands nearest the target
+    top = 2 ** ring.dac_bits() - 1
+    end_code = top if TARGET_HZ > middles[nearest[0]] else 0
+    ends = ends_run(corner, draw, folder / "ends", sorted(nearest), end_code)
+    band_rows = lanes.band_table(middles, ends, top)
+    clock.step(f"ring end code {end_code}")
+
+    # Train the logic on this lane's model
+    parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, spacing, figures)
+    codes = train(parameters, folder)
+    log(f"lane: codes from the logic on the model: band {codes['band']} DAC {codes['dac']} trims "
+        + " ".join(f"{name}:{code:+d}" for name, code in zip(SAMPLERS, codes["trims"])))
+    for name, item, code in zip(SAMPLERS, figures, codes["trims"]):
+        log(f"lane: {name}: offset {item.offset * 1e3:+.2f} mV, after trim code {code:+d} {(item.middle - code) * item.step * 1e3:+.2f} mV")
+    clock.step("logic on the model")
+
+    # Pre-check the ring at the codes, and find where the samplers sample
+    pre, burst = precheck(corner, draw, codes, folder / "precheck")
+    frequency = ring.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], PRECHECK_FROM, PRECHECK_STOP, periods=2)
+    error = frequency / TARGET_HZ - 1
+    log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz, {error * 100:+.3f} % "
+        f"from {TARGET_HZ / 1e9:.6f} GHz")
+    if abs(error) > TOLERANCE:
+        raise lanes.LaneError(f"the ring at the logic's codes runs {error * 100:+.3f} % from the data rate, outside "
+                              f"{TOLERANCE * 100:.1f} %")
+    offset, low, high = measured_offset(pre, burst, vdd)
+    delay = crossing_delay(parameters)
+    instants = sampling_instants(pre, ["e0", "e1", "e2", "e3"], offset, PRECHECK_FROM, PRECHECK_STOP)
+    start = lanes.first_start(instants, PLACE_AT, transmitter.unit_interval(PPM), delay)
+    log(f"lane: samplers decide {offset * 1e12:+.1f} ps from their clock crossings ({low * 1e12:+.1f} to "
+        f"{high * 1e12:+.1f} ps agree with every decision of the burst); the model puts a data crossing "
+        f"{delay * 1e12:.1f} ps after its bit boundary; the first preamble crossing is placed on an edge sampler's "
+        f"instant at {(start + transmitter.unit_interval(PPM) + delay) * 1e9:.4f} ns, so the transmitter starts at "
+        f"{start * 1e9:.4f} ns")
+    clock.step("pre-check")
+
+    # Run the whole lane
+    sent = transmitter.transmit(0.7 * vdd, ppm=PPM, preamble_ui=PREAMBLE_UI, flush_bits=FLUSH_BITS, start=start)
+    stop = sent.stop + TAIL
+    saves = " ".join(["v(xlane.sp)", "v(xlane.sn)", "i(vvdd)", "v(clk1g)"] + [f"v(data{index})" for index in range(16)]
+                     + [f"v(edge{index})" for index in range(16)] + [f"v(xlane.{name})" for name in CLOCKS])
+    _, held = back_end_state()
+    log(f"lane: whole lane to {stop * 1e9:.2f} ns, {len(sent.sent)} bits sent: {PREAMBLE_UI} UI of 1010 preamble, "
+        f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm, with the logic's codes; {held} nodes of "
+        "the CMOS back end start at 0 V")
+    spice.run(seeded(lane_deck(corner, codes, sent, stop, saves), "whole lane", draw), folder / "long", "lane")
+    (folder / "long" / "transmitter.json").write_text(json.dumps(
+        {"start": start, "preamble_ui": PREAMBLE_UI, "flush_bits": FLUSH_BITS, "ppm": PPM, "stop": stop}) + "\n")
+    long = spice.read_table(folder / "long" / "lane.data", COLUMNS, stop=stop)
+    clock.step("whole lane")
 
     # Compare the bits
-    alignment = bits.compare(table, corner["vdd"], tx.bits, tx.prbs_first)
-    log(f"lane: aligned at offset {alignment.offset}, {alignment.bits} PRBS bits compared")
+    alignment = bits.compare(long, vdd, sent.bits, sent.prbs_first)
+    log(f"lane: aligned at offset {alignment.offset}, {alignment.bits} PRBS bits compared, {alignment.errors} errors")
+    phase_check(long, sent, offset, "whole lane")
 
     # Measure eye and energy over the PRBS period
-    prbs_bits = tx.bits[tx.prbs_first:tx.prbs_first + tx.prbs_count]
-    prbs_starts = tx.starts[tx.prbs_first:tx.prbs_first + tx.prbs_count]
-    opening = eye.measure(table["time"], table["outp"] - table["outn"], prbs_bits, prbs_starts, tx.ui)
-    first, last = tx.prbs_window()
-    energy_pj = energy.energy_per_bit(table["time"], -table["supply"], corner["vdd"],
-                                      first + opening.delay, last + opening.delay)
+    prbs_bits = sent.bits[sent.prbs_first:sent.prbs_first + sent.prbs_count]
+    prbs_starts = sent.starts[sent.prbs_first:sent.prbs_first + sent.prbs_count]
+    opening = eye.measure(long["time"], long["outp"] - long["outn"], prbs_bits, prbs_starts, sent.ui)
+    first, last = sent.prbs_window()
+    energy_pj = energy.energy_per_bit(long["time"], -long["supply"], vdd, first + opening.delay, last + opening.delay)
 
-    # Report
-    log(f"lane: codes band {codes['band']} dac {codes['dac']} peak {PEAK_CODE[0] + 2 * PEAK_CODE[1]}, trims 0")
+    # Compare the model's noiseless eye over the same bits
+    from model import eye as model_eye
+    model = model_eye.untracked_eye(parameters, codes, ppm=PPM, preamble_ui=PREAMBLE_UI, flush_bits=FLUSH_BITS)
+    log(f"lane: eye at the sampler inputs: transistors {opening.height * 1e3:.1f} mV, {opening.width_ui:.3f} UI; "
+        f"model {model.height * 1e3:.1f} mV, {model.width_ui:.3f} UI (noiseless, untracked, same bits and codes)")
+    height_error = lanes.error_pct(model.height, opening.height)
+    width_error = lanes.error_pct(model.width_ui, opening.width_ui)
+    clock.step("comparison and model eye")
+
     print(f"errors = {alignment.errors}")
     print(f"bits = {alignment.bits}")
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width_ui:.4f}")
     print(f"energy_pj_per_bit = {energy_pj:.4f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"lane: CPU time {time.process_time() - started:.0f} s here and "
-        f"{children.ru_utime + children.ru_stime:.0f} s in ngspice")
+    print(f"eye_height_error_pct = {height_error:.2f}")
+    print(f"eye_width_error_pct = {width_error:.2f}")
+    print(f"precheck_error_pct = {error * 100:.4f}")
+    print(f"cpu_s = {clock.total():.0f}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ring.RingError, ValueError) as failure:
+    except (spice.SimulationError, ring.RingError, mismatch.MismatchError, trim_codes.OffsetError, ValueError,
+            RuntimeError) as failure:
         print(f"lane: FAILED: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)
