@@ -24,6 +24,11 @@ model-cases: netlists
 ring-seeds: netlists
 	$(PYTHON) benches/ring_seeds.py
 
+# logic timing estimate at the ring's top clk_1g, outside CI
+.PHONY: logic-timing
+logic-timing:
+	$(PYTHON) tools/logic_timing.py
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 # slow_cold_high: ss at 0.735 V and -40 C; fast_hot_low: ff at 0.665 V and 125 C; the other three cross
 # the passives' spread against the transistors' corner

@@ -27,6 +27,18 @@ samplers in the same order. The 1:2 stage pairs two clk_1g words into 32-bit wor
 checker and the eye scan run on clk_word. The sequencer, the frequency counter's windows, every
 time-out and the registers run on clk_ref, because clk_word comes from the ring.
 
+## Clocks
+
+| clock | source | period | from |
+|---|---|---|---|
+| clk_1g | port clk_1g, the lane's divider | 628.9 ps (1.590 GHz) | the ring's fastest code, 5.908 GHz at ss_cold (ring bench, schematic), raised by the 2.531 % 3σ spread of the ring's 16-seed run at tt and by 5 %, divided by four |
+| clk_word | clk_1g divided by two in word_stage | 1257.8 ps (795 MHz) | twice clk_1g |
+| clk_ref | port clk_ref | 8 ns (125 MHz) | the specification's reference |
+
+`rtl/rx_logic.sdc` sets these periods and bounds each crossing between clk_ref and the ring's clocks.
+`make logic-timing` estimates the logic's slack against it before the flow, as the design note on logic
+paths at the ring's top frequency describes.
+
 ## Normal operation
 
 After reset the logic holds div_rst for 16 reference cycles, drives band from START_BAND, the DAC at
