@@ -1,5 +1,8 @@
-"""Parsing of the logic timing estimate's OpenSTA report."""
+"""Parsing of the logic timing estimate's OpenSTA report, and the timing repair's function."""
 import importlib.util
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -162,3 +165,36 @@ def test_period_from_the_sdc():
 def test_unreadable_sdc_period_fails(text):
     with pytest.raises(ReportError):
         logic_timing.sdc_period(text)
+
+
+def count_cycles(counter, tmp_path):
+    """Run the frequency counter beside a plain binary count and return the cycles and mismatches."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog is not on the path")
+    program = tmp_path / "counter.vvp"
+    bench = ROOT / "tests" / "cases" / "frequency_counter_tb.sv"
+    build = subprocess.run([iverilog, "-g2012", "-o", str(program), str(bench), str(counter)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^cycles=(\d+) mismatches=(\d+)$", result.stdout, re.M)
+    assert match, result.stdout
+    return int(match.group(1)), int(match.group(2))
+
+
+def test_split_counter_counts_like_a_binary_count(tmp_path):
+    print("running the frequency counter over one wrap of its count", flush=True)
+    cycles, mismatches = count_cycles(ROOT / "rtl" / "frequency_counter.sv", tmp_path)
+    assert cycles > 70000
+    assert mismatches == 0
+
+
+def test_early_carry_is_caught(tmp_path):
+    counter = tmp_path / "frequency_counter.sv"
+    source = (ROOT / "rtl" / "frequency_counter.sv").read_text()
+    assert "8'hfe" in source
+    counter.write_text(source.replace("8'hfe", "8'hfd"))
+    _, mismatches = count_cycles(counter, tmp_path)
+    assert mismatches > 0

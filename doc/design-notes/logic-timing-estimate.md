@@ -19,9 +19,10 @@ With the ring clock in the SDC, the 16-bit clk_1g counter of the frequency count
 gates). The flow's 5 % derate
 alone would take 29 ps of that. The counter's high byte now adds a carry that is registered one cycle
 ahead, when the low byte reads 0xfe, so each byte's adder spans only eight bits. The counter then meets
-by 228 ps. The count sequence is unchanged: an Icarus run of the new counter beside the previous one over
+by 228 ps. The count sequence is unchanged. An Icarus run of the new counter beside the previous one over
 71,000 clk_1g cycles, with a reset in between, found no difference in the binary count, the Gray copy or
-the count in clk_ref, while a copy with the flag at 0xfd differed in 574 cycles.
+the count in clk_ref, while a copy with the flag at 0xfd differed in 574 cycles. `tests/test_logic_timing.py`
+repeats the comparison against a plain binary count, for the counter and for that faulty copy.
 
 ## Results
 
