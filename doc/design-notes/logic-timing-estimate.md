@@ -16,8 +16,7 @@ buffering of the reset nets and no derate.
 
 With the ring clock in the SDC, the 16-bit clk_1g counter of the frequency counter met by only 14.6 ps
 (580 ps from the clock edge to the counter's top bit, through an incrementer mapped as a chain of OR
-gates). The flow's 5 % derate
-alone would take 29 ps of that. The counter's high byte now adds a carry that is registered one cycle
+gates). The flow's 5 % derate alone would take 29 ps of that. The counter's high byte now adds a carry that is registered one cycle
 ahead, when the low byte reads 0xfe, so each byte's adder spans only eight bits. The counter then meets
 by 228 ps. The count sequence is unchanged. An Icarus run of the new counter beside the previous one over
 71,000 clk_1g cycles, with a reset in between, found no difference in the binary count, the Gray copy or
@@ -26,7 +25,7 @@ repeats the comparison against a plain binary count, for the counter and for tha
 
 ## Results
 
-Each endpoint's worst setup slack, by block, from `tools/logic_timing.py` on the present RTL (estimate,
+The worst setup slack of each block comes from `tools/logic_timing.py` on the present RTL (estimate,
 slow corner, 11,452 cells, 37 CPU s). The previous counter is in the last column, from the same script on
 the RTL before the change.
 
@@ -51,7 +50,7 @@ because ABC maps the whole design against one delay target, so a change anywhere
 | worst setup slack, clk_word | 185.3 ps (data_newer into data_word, half a clk_1g period) |
 | worst setup slack, clk_ref | 3560.4 ps |
 | worst bounded crossing | 454.6 ps (the Gray count into clk_ref) |
-| worst hold slack | 7.0 ps (reg_wdata into the register block, no input delay) |
+| worst hold slack | 7.0 ps (reg_wdata into the register block, at the SDC's minimum input delay of 0) |
 | unconstrained endpoints | 0 |
 
 The worst clk_1g path is the lane's words into the falling-edge capture, and its slack follows only from
