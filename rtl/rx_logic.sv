@@ -162,8 +162,9 @@ module rx_logic
   );
 
   // Bring the sequencer's levels into clk_word
-  // The DAC request, the scan settings and the start band are held for many cycles
-  // before the level or toggle that uses them arrives, so they cross without synchronisers.
+  // The DAC request changes with its toggle and is loaded only after the toggle has passed two
+  // clk_word flops, and the scan settings and start band are written before they are used, so
+  // they cross without synchronisers. The timing constraints bound each of them.
   bit_sync trim_run_sync   (.clk(clk_word), .rst_n(rst_word_n), .level(trim_run),     .level_sync(trim_run_word));
   bit_sync integrate_sync  (.clk(clk_word), .rst_n(rst_word_n), .level(integrate),    .level_sync(integrate_word));
   bit_sync scan_run_sync   (.clk(clk_word), .rst_n(rst_word_n), .level(scan_run),     .level_sync(scan_run_word));
