@@ -33,21 +33,30 @@ Each attempt was measured with the trim bench's servo method, the step from code
    the replica's smaller current is kept in the unit, which sets the unit's own slope to 1.28 from -40 to
    125 C.
 
+5. The replica's unit, a small difference of two mirrored currents, spread by a third of its mean
+   between seeds (design note "Trim step differs tenfold between samplers"). The unit is now the
+   voltage of two stacked slvt diodes of 96 fins at about 15 uA, ref_source, across 118k. That
+   voltage falls with temperature like the latch's gm at its decision. Its slope is set by the
+   diodes' current density: 32-fin diodes at the same current left the unit 9 % higher at 125 C,
+   against -40 C, than 96-fin diodes (DAC alone at ss, DC, outside CI). The clock pair's flavours
+   matter as much: with the track side slvt and the hold side lvt the step ratio was 1.28 at ss, and
+   with lvt against slvt, as now, 1.11, both on the first version of this reference (trim bench,
+   outside CI).
+
 ## Result
 
 The trim bench gives, at each process, the step at -40 and 125 C, the reach at codes -64 and 63 and the
-ratio of the steps (trim bench, schematic, run outside CI because the bench has no configuration entry
-yet; ss_hot and ss_cold give the same runs):
+ratio of the steps (trim bench, schematic, through signoff sim; ss from the ss_cold run, ff from the
+ff_cold run, each of which runs both temperatures):
 
 | process | step at -40 C | step at 125 C | reach at -40 C | reach at 125 C | step ratio |
 |---|---|---|---|---|---|
-| ss, 0.665 V | 1.398 mV | 1.411 mV | 86.0 mV | 77.5 mV | 1.010 |
-| tt, 0.70 V | 1.551 mV | 1.642 mV | 99.3 mV | 92.1 mV | 1.059 |
-| ff, 0.735 V | 1.693 mV | 1.806 mV | 113.2 mV | 106.8 mV | 1.067 |
+| ss, 0.665 V | 1.342 mV | 1.339 mV | 87.8 mV | 79.6 mV | 0.998 |
+| tt, 0.70 V | 1.302 mV | 1.372 mV | 85.2 mV | 80.0 mV | 1.054 |
+| ff, 0.735 V | 1.285 mV | 1.375 mV | 83.4 mV | 81.5 mV | 1.070 |
 
-A 30 mV offset trimmed at -40 C leaves at most 2 mV at 125 C, besides the step's own half. Since the
-trim no longer acts in hold, every code from -64 to 63 now gives a threshold.
+A 30 mV offset trimmed at -40 C leaves at most 2.1 mV at 125 C, besides the step's own half. Since the
+trim acts only while the master tracks, every code from -64 to 63 gives a threshold.
 
-The replica pair's mismatch (about 4 mV at one sigma against its 25 mV input) scales the step of one
-sampler by about 16 % at one sigma. That scale is the same at both temperatures, so it moves the step and
-the reach, not the ratio.
+The unit's mismatch scales the step of one sampler by 2 to 3 % at one sigma. That scale is the same at
+both temperatures, so it moves the step and the reach, not the ratio.
