@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sampler offset bench"""
 import os
+import re
 import resource
 import sys
 import time
@@ -41,18 +42,21 @@ CODE_CHANGE = 150e-12
 READ_INPUT = -20e-12
 READ_OUTPUT = 150e-12
 
-# Searches: limits of the stage input (V) and cycles
-ZERO_LIMIT = 0.08
-ZERO_CYCLES = 17
-NEAR_LIMIT = 0.025
-NEAR_CYCLES = 14
+# Searches: limits of the stage input (V) and cycles. The code 0 edges of the sixteen seeds lie within
+# 25 mV of zero at the stage input, and the step code moves them by under 50 mV.
+ZERO_LIMIT = 0.05
+ZERO_CYCLES = 14
+NEAR_LIMIT = 0.02
+NEAR_CYCLES = 12
 END_LIMIT = 0.15
 END_CYCLES = 10
 STEP_CODE = 16
-STEP_LIMIT = 0.12
-STEP_CYCLES = 16
-RESIDUAL_LIMIT = 0.032
-RESIDUAL_CYCLES = 14
+STEP_LIMIT = 0.08
+STEP_CYCLES = 14
+RESIDUAL_LIMIT = 0.024
+RESIDUAL_CYCLES = 12
+# The widest hysteresis that the probes allow for, at the stage input (8.5 mV after the stage at ff_cold)
+HYSTERESIS_LIMIT = 0.03
 # A frozen code scales the trim only from 8 codes out: over fewer, the edges' own width swamps the step
 SCALE_CODES = 8
 # Older decisions move an edge by a tenth of a millivolt or so through the stage's slow settling
@@ -234,11 +238,18 @@ def control(segments, vdd, cycles):
     def probe(index, segment):
         lu, hu, ld, hd = (f"{name}{index}" for name in ("lu", "hu", "ld", "hd"))
         top, bottom = f"(centre{index}+{segment.limit:.6g})", f"(centre{index}-{segment.limit:.6g})"
-        lines.extend([f"let rising = {hu}-{lu}", f"let falling = {hd}-{ld}",
+        # Narrow each edge's limits by the other's: the falling edge lies below the rising one, by at most
+        # HYSTERESIS_LIMIT. The limits only place the probes; the edges come from the decisions alone.
+        width = f"{HYSTERESIS_LIMIT:.6g}"
+        lines.extend([f"let rising_low = {lu}+({ld} gt {lu})*({ld}-{lu})",
+                      f"let rising_high = {hu}-({hu} gt ({hd}+{width}))*({hu}-{hd}-{width})",
+                      f"let falling_low = {ld}+(({lu}-{width}) gt {ld})*({lu}-{width}-{ld})",
+                      f"let falling_high = {hd}-({hd} gt {hu})*({hd}-{hu})",
+                      "let rising = rising_high-rising_low", "let falling = falling_high-falling_low",
                       "let force = (1-state)*(rising lt (0.5*falling))+state*(falling lt (0.5*rising))",
-                      f"let above = {hu}+0.25*rising", f"let above = above-(above gt {top})*(above-{top})",
-                      f"let below = {ld}-0.25*falling", f"let below = below+(below lt {bottom})*({bottom}-below)",
-                      f"let middle = (1-state)*({lu}+{hu})/2+state*({ld}+{hd})/2",
+                      "let above = rising_high+0.25*rising", f"let above = above-(above gt {top})*(above-{top})",
+                      "let below = falling_low-0.25*falling", f"let below = below+(below lt {bottom})*({bottom}-below)",
+                      "let middle = (1-state)*(rising_low+rising_high)/2+state*(falling_low+falling_high)/2",
                       "let probe = (1-force)*middle+force*((1-state)*above+state*below)"])
         for position, seed in enumerate(SEEDS):
             lines.extend([f"let level = probe[{position}]/2", f"alter vdrive_p_{seed} dc = level",
@@ -325,7 +336,7 @@ def search_deck(corner, temperature, segments):
     lines += ["* A 10 Gohm shunt on every node lets the operating point of sixteen latches converge at -40 C.",
               ".options klu rshunt=1e10", ".save " + " ".join(saves), ".control"]
     lines += control(segments, vdd, cycles)
-    lines += [f"wrdata record.txt {' '.join(records)}", ".endc", ".end"]
+    lines += ["rusage traniter tranpoints", f"wrdata record.txt {' '.join(records)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -347,7 +358,10 @@ def simulate(corner, temperature, segments, folder, name, stage):
     """Run one search deck and return the edges of every segment and the codes applied."""
     text, stop = search_deck(corner, temperature, segments)
     note = f"{len(segments)} searches in {schedule(segments)} cycles"
-    spice.run(seeded(text, name, temperature, note), folder, name)
+    report = spice.run(seeded(text, name, temperature, note), folder, name)
+    counts = re.findall(r"Transient (iterations|timepoints) = (\d+)", report)
+    if len(counts) == 2:
+        log(f"{name}: {counts[0][1]} Newton iterations over {counts[1][1]} time points")
     folder = Path(folder)
 
     # Read the decisions at each cycle
@@ -570,6 +584,9 @@ def main():
         if rising.closed and falling.closed:
             hysteresis.append(transfer.referred(rising.middle) - transfer.referred(falling.middle))
     largest = int(np.argmax(steps))
+    smallest_step, mean_step, largest_step, sigma = offset.step_spread(steps)
+    log(f"trim step a code over the seeds: {smallest_step * 1e3:.3f} to {largest_step * 1e3:.3f} mV, mean "
+        f"{mean_step * 1e3:.3f} mV, {100 * sigma:.1f} % of the mean at one sigma")
     smallest = min(range(len(reaches)), key=lambda index: reaches[index][0])
     log(f"largest trim step a code at seed {SEEDS[largest]}, from code 0 to code {-STEP_CODE} or {STEP_CODE - 1}; "
         f"smallest reach at seed {SEEDS[smallest // 2]}, code {(offset.CODE_MIN, offset.CODE_MAX)[smallest % 2]}"
@@ -586,7 +603,9 @@ def main():
         f"{children.ru_utime + children.ru_stime:.0f} s in ngspice and Icarus")
     print(f"offset_before_mv = {before * 1e3:.2f}")
     print(f"offset_after_mv = {after * 1e3:.2f}")
-    print(f"trim_lsb_mv = {max(steps) * 1e3:.2f}")
+    print(f"trim_lsb_mv = {largest_step * 1e3:.2f}")
+    print(f"trim_lsb_min_mv = {smallest_step * 1e3:.2f}")
+    print(f"trim_lsb_sigma_pct = {100 * sigma:.1f}")
     print(f"trim_range_mv = {reaches[smallest][0] * 1e3:.2f}")
     print(f"offset_temperature_mv = {temperature * 1e3:.2f}")
     if hysteresis:

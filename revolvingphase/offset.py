@@ -253,6 +253,20 @@ def largest_step(model, transfer):
     return float(np.max(np.abs(np.diff(centres))))
 
 
+def step_spread(steps):
+    """Return (smallest, mean, largest, sigma over mean) of the seeds' trim steps.
+
+    Every step must be a positive number: a trim whose step vanishes or turns over has no spread to
+    speak of, and fails here."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.size < 2 or not np.all(np.isfinite(steps)):
+        raise OffsetError("a spread needs two or more steps, each a number")
+    if np.any(steps <= 0):
+        raise OffsetError(f"a step of {steps.min() * 1e3:.3f} mV does not move the decision the code's way")
+    mean = float(np.mean(steps))
+    return float(steps.min()), mean, float(steps.max()), float(np.std(steps)) / mean
+
+
 def worst(values):
     """Return (index, value) of the value with the largest magnitude."""
     values = np.asarray(values, dtype=float)

@@ -213,6 +213,20 @@ def test_held_against_reads_how_far_a_code_pushes():
         offset.held_against([(0.0, 0), (0.1, 0)], 0)
 
 
+def test_step_spread_reads_the_seeds_in_any_order():
+    print("steps of 1, 2 and 3 mV in two orders")
+    for steps in ([0.001, 0.002, 0.003], [0.003, 0.001, 0.002]):
+        smallest, mean, largest, sigma = offset.step_spread(steps)
+        assert (smallest, mean, largest) == pytest.approx((0.001, 0.002, 0.003))
+        assert sigma == pytest.approx(math.sqrt(2 / 3) / 2)
+
+
+@pytest.mark.parametrize("steps", [[], [0.001], [0.001, math.nan], [0.001, -0.0002], [0.001, 0.0]])
+def test_step_spread_of_a_missing_or_turned_step_fails(steps):
+    with pytest.raises(offset.OffsetError):
+        offset.step_spread(steps)
+
+
 @pytest.mark.parametrize("values, index", [([0.002, -0.009, 0.004], 1), ([-0.009, 0.002, 0.004], 0),
                                            ([0.004, 0.002, -0.009], 2), ([0.009, -0.002], 0), ([-0.002, 0.009], 1)])
 def test_worst_picks_the_largest_magnitude_in_any_order(values, index):

@@ -1,22 +1,22 @@
 # Offset bench cost
 
-A corner point of the offset bench takes more CPU time than the plan's 200 seconds. Each ngspice cycle of
-the sixteen slices costs about 3 CPU seconds at a 4 ps step, about 0.2 s for each seed's CTLE stage and
-sampler, and a point runs 120 to 155 such cycles:
+A corner point of the offset bench takes more CPU time than the plan's 200 seconds. The transient runs at
+a 4 ps step, so each 250 ps cycle of the sixteen slices takes about 65 time points and 3.5 Newton
+iterations a point, and nearly all of the time goes into evaluating the FinFETs. A cycle costs 2.5 to 4
+CPU seconds, depending on the corner and on how busy the machine is, and a point runs 107 to 137 cycles:
 
 | run at each temperature | cycles |
 |---|---|
-| code 0 search at the corner | 18 |
-| step code search (-16 or 15) | 17 |
+| code 0 search at the corner | 15 |
+| step code search (-16 or 15) | 15 |
 | end code searches, -64 and 63, for the reach | 22 |
-| code 0 search at another temperature, about the corner's own edges | 15 |
-| residual search at one set of codes | 15 |
+| code 0 search at another temperature, about the corner's own edges | 13 |
+| residual search at one set of codes | 13 |
 
-The latch's hysteresis makes every offset a pair of edges, which takes 15 to 18 decisions where a single
-threshold would take 8 or 9 (design note "Sampler threshold follows its last decision").
-The case of codes frozen from one temperature end to the other adds the other end at the corners at -40
-and 125 C, and both ends at tt, so tt runs five ngspice decks and the other corners three. Each deck also
-needs its operating point, 5 to 30 s for sixteen latches.
+The latch's hysteresis makes every offset a pair of edges (design note "Sampler threshold follows its last
+decision"). The case of codes frozen from one temperature end to the other adds the other end at the
+corners at -40 and 125 C, and both ends at tt, so tt runs five ngspice decks and the other corners three.
+Each deck also needs its operating point, 5 to 40 s for sixteen latches at -40 C.
 
 ## Attempts
 
@@ -41,17 +41,41 @@ needs its operating point, 5 to 30 s for sixteen latches.
    from 0, in place of a step code search there. A first version took the scale from any frozen code on
    the search's side: at ss_hot a seed frozen at -1 took its scale from one step, was trimmed 8 codes too
    far at -40 C and read 9.9 mV at 125 C. Nearer codes now take the other temperature's step.
+6. Steps of 6 and 8 ps, with gear integration, with 40 Newton iterations allowed a time point, and with
+   a breakpoint source that forces small steps around each clock edge, all stopped at ff_cold and -40 C
+   with a time step of 1e-23 s within 15 ps of a decision edge (two seeds, outside CI). At tt a 6 ps
+   step gave the same edges at 20 % less CPU time, but the step must hold at every corner.
+7. Two seeds in a deck cost 13 CPU seconds a seed for the corner's first deck, against 11 s a seed with
+   sixteen (tt, outside CI), so splitting the seeds into smaller decks saves nothing.
+8. Each search now narrows the limits of one edge by the other's before it places a probe: the falling
+   edge lies below the rising one, and by at most 30 mV at the stage input. The edges themselves still
+   come from the decisions alone. On four seeds at ss_cold the step code search then bracketed its edges
+   within 0.6 to 1.4 mV in 15 cycles, where the plain search left 1.3 to 3.1 mV (outside CI). With that,
+   the code 0 search runs 14 cycles over 50 mV either side, the step code search 14 cycles over 80 mV,
+   the near code 0 search 12 cycles over 20 mV and the residual searches 12 cycles over 24 mV, in place
+   of 17, 16, 14 and 14 cycles over 80, 120, 25 and 32 mV. The code 0 edges of the sixteen seeds lie
+   within 25 mV of zero at the stage input, and the new trim DAC moves them by under 50 mV at the step
+   code.
+9. The new trim DAC has 55 devices against the old one's 61, which cut the deck from 1556 FinFETs to 1460.
 
 ## Result
 
-| corner | CPU seconds |
-|---|---|
-| tt | 536 |
-| ss_hot | 321 |
-| ss_cold | 320 |
-| ff_cold | 480 |
+| corner | CPU seconds before | CPU seconds now | cycles now | Newton iterations now |
+|---|---|---|---|---|
+| tt | 536 | 475 | 137 | 30608 |
+| ss_hot | 321 | 393 | 107 | 23217 |
+| ss_cold | 320 | 393 | 107 | 23868 |
+| ff_cold | 480 | 385 | 107 | 25086 |
 
-(offset bench, schematic, through signoff sim on a machine shared with other runs.) A latch whose
-threshold does not follow its last decision would let each search find one edge and cut about 40 % of
-the cycles. ss_hot and ss_cold repeat the same frozen-code case, at the same process and supply, so the
-case could be held at ss_cold alone.
+(offset bench, schematic, through signoff sim on a machine shared with other runs.) The CPU time of one
+Newton iteration on decks of the same size moved from 9 to 12 ms in the earlier runs to 15 to 17 ms in
+these, with the machine's load, so the CPU seconds of the two columns do not compare. The iteration count
+does not move with the load: it fell by 11 % at every corner (from 34477 at tt, 26044 at ss_hot, 26922 at
+ss_cold and 28389 at ff_cold), and the devices by 6 %, so a point now costs about 84 % of the earlier
+one's work. The plan's 200 s is still missed by about a factor of two, and the cuts that remain would drop
+a figure: one temperature end for the frozen codes, the end code searches, or seeds.
+
+A latch whose threshold does not follow its last decision would let each search find one edge and cut
+about 40 % of the cycles (design note "Sampler threshold follows its last decision"). ss_hot and ss_cold
+repeat the same frozen-code case, at the same process and supply, so the case could be held at ss_cold
+alone.
