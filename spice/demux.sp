@@ -2,26 +2,40 @@
 
 .subckt demux ad0 ae0 ad1 ae1 ad2 ae2 ad3 ae3 c2 clk1g data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 edge10 edge11 edge12 edge13 edge14 edge15 vdd vss
 
-* take clk1g on c2, then twice on the falling edge of c2
+* widen the high phase of c2 for the gated clocks
+* At the ring's top clock on slow, hot transistors c2 is high for only 40 to 55 ps and peaks well under the
+* rail, so the load windows shrank to runts that wrote no 0 into the output bank. c2b is therefore held low
+* until a copy of c2 two inverters late has fallen too, which widens every window by about 20 ps and still
+* leaves c2b high for 80 ps at 7.2 GHz.
+Xc2_delay0 c2 c2_mid vdd vss cmos_inv
+Xc2_delay1 c2_mid c2_late vdd vss cmos_inv
+Xc2b c2 c2_late c2b vdd vss cmos_nor2 m=2
+
+* take clk1g on c2, then twice on the rising edge of c2b
 * clk1g lags c2 by up to 110 ps at ss_hot, too close to the falling edge to sample there directly.
-* The two phase bits change while c2 is low, so the gated clocks below are free of glitches. phase0 is
+* The two phase bits change while c2b is high, so the gated clocks below are free of glitches. phase0 is
 * delayed into the second flop, which shares its clock, to hold it 20 ps past the edge.
-Xc2b c2 c2b vdd vss cmos_inv m=2
 Xretime clk1g c2 retimed vdd vss cmos_tspc
 Xphase0 retimed c2b phase0 phase0b vdd vss cmos_dff
 Xphase0_delay phase0 phase0_late vdd vss cmos_delay
 Xphase1 phase0_late c2b phase1 phase1b vdd vss cmos_dff
 
-* gate c2 into one high half cycle in four for each bank
+* gate c2b into one window in four for each bank
 * load0 opens the output bank in the cycle in which clk1g rises, load1 to load3 the three staging banks.
-Xload0 c2b phase0b phase1 load0 vdd vss cmos_nor3 m=2
-Xload1 c2b phase0b phase1b load1 vdd vss cmos_nor3
-Xload2 c2b phase0 phase1b load2 vdd vss cmos_nor3
-Xload3 c2b phase0 phase1 load3 vdd vss cmos_nor3
-Xload0b load0 load0b vdd vss cmos_inv m=3
-Xload1b load1 load1b vdd vss cmos_inv
-Xload2b load2 load2b vdd vss cmos_inv
-Xload3b load3 load3b vdd vss cmos_inv
+* Each gated pulse is restored by two inverters, so the latches see full-swing edges. Those of load0 are
+* four wide for its 32 latches, the others two wide for 8.
+Xgate0 c2b phase0b phase1 pulse0 vdd vss cmos_nor3
+Xgate1 c2b phase0b phase1b pulse1 vdd vss cmos_nor3
+Xgate2 c2b phase0 phase1b pulse2 vdd vss cmos_nor3
+Xgate3 c2b phase0 phase1 pulse3 vdd vss cmos_nor3
+Xload0b pulse0 load0b vdd vss cmos_inv m=4
+Xload1b pulse1 load1b vdd vss cmos_inv m=2
+Xload2b pulse2 load2b vdd vss cmos_inv m=2
+Xload3b pulse3 load3b vdd vss cmos_inv m=2
+Xload0 load0b load0 vdd vss cmos_inv m=4
+Xload1 load1b load1 vdd vss cmos_inv m=2
+Xload2 load2b load2 vdd vss cmos_inv m=2
+Xload3 load3b load3 vdd vss cmos_inv m=2
 
 * ad0: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ad0 ad0 load1 load1b ad0_s0b vdd vss cmos_latch
@@ -104,6 +118,8 @@ Xout2_ae3 ae3_s2b load0 load0b edge11 vdd vss cmos_latch
 Xout3_ae3 ae3_b load0 load0b edge15 vdd vss cmos_latch
 
 * wire loads
+Cw_c2_mid c2_mid 0 {0.15f*wire_scale*cap_scale}
+Cw_c2_late c2_late 0 {0.15f*wire_scale*cap_scale}
 Cw_c2b c2b 0 {0.15f*wire_scale*cap_scale}
 Cw_retimed retimed 0 {0.15f*wire_scale*cap_scale}
 Cw_phase0 phase0 0 {0.15f*wire_scale*cap_scale}
@@ -111,6 +127,10 @@ Cw_phase0_late phase0_late 0 {0.15f*wire_scale*cap_scale}
 Cw_phase0b phase0b 0 {0.15f*wire_scale*cap_scale}
 Cw_phase1 phase1 0 {0.15f*wire_scale*cap_scale}
 Cw_phase1b phase1b 0 {0.15f*wire_scale*cap_scale}
+Cw_pulse0 pulse0 0 {0.15f*wire_scale*cap_scale}
+Cw_pulse1 pulse1 0 {0.15f*wire_scale*cap_scale}
+Cw_pulse2 pulse2 0 {0.15f*wire_scale*cap_scale}
+Cw_pulse3 pulse3 0 {0.15f*wire_scale*cap_scale}
 Cw_load0 load0 0 {0.15f*wire_scale*cap_scale}
 Cw_load1 load1 0 {0.15f*wire_scale*cap_scale}
 Cw_load2 load2 0 {0.15f*wire_scale*cap_scale}
