@@ -3,10 +3,10 @@
 .subckt demux ad0 ae0 ad1 ae1 ad2 ae2 ad3 ae3 c2 clk1g data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 edge10 edge11 edge12 edge13 edge14 edge15 vdd vss
 
 * widen the high phase of c2 for the gated clocks
-* At the ring's top clock on slow, hot transistors c2 is high for only 40 to 55 ps and peaks well under the
-* rail, so the load windows shrank to runts that wrote no 0 into the output bank. c2b is therefore held low
-* until a copy of c2 two inverters late has fallen too, which widens every window by about 20 ps and still
-* leaves c2b high for 80 ps at 7.2 GHz.
+* At the ring's top clock on slow, hot transistors c2 is high for only about 50 ps and peaks well under
+* the rail, so the load windows shrank to runts that wrote no 0 into the output bank. c2b is therefore held
+* low until a copy of c2 two inverters late has fallen too. That widens every window by two inverter delays
+* and still leaves c2b high for 65 ps or more up to 7.2 GHz.
 Xc2_delay0 c2 c2_mid vdd vss cmos_inv
 Xc2_delay1 c2_mid c2_late vdd vss cmos_inv
 Xc2b c2 c2_late c2b vdd vss cmos_nor2 m=2

@@ -14,3 +14,8 @@ The hold fixes of the phase detector, divider and demultiplexers added 96 device
 in the phase detector and three four-stage delay cells (cmos_delay) in the divider and demultiplexers. The
 CMOS blocks now hold 834 devices, counting an instance of several in parallel once as above. The backend
 bench's 4 ns run of these blocks, with ten clock and data converters, takes 39 to 58 CPU seconds.
+
+The wider load windows of the demultiplexers added 14 devices: two inverters that delay c2, a NOR2 in
+place of the c2 inverter, and a second inverter behind each of the four gated clocks. The CMOS blocks now
+hold 848 devices, counted the same way. The backend bench's 4 ns run of these blocks took 41 to 75 CPU
+seconds over the four corners.

@@ -34,3 +34,14 @@ the logic's timing applies to the logic's own clocks and is left to its flow.
 
 At the crossing above the ring ran at 6.065 GHz and the back end worked at 6.247 GHz with no bit wrong
 (backend bench, schematic).
+
+## Fast passives on slow, hot transistors
+
+With resistors and capacitors 15 % low on ss_hot transistors the ring's fastest code is 5.991 GHz, faster
+than at any locked corner, so the back end must run at 6.171 GHz. From about 5.3 GHz up the
+demultiplexers lost every output that had to fall, because c2 is high too briefly there for their load
+windows to open the latches fully. The 6.6 GHz failure at the locked ss_hot corner above had the same
+cause. The windows are now widened and buffered. The back end works at 6.171 GHz on that crossing with no
+bit wrong (backend bench, schematic), and the top-clock deck run alone works up to 7.2 GHz there and at
+ss_hot. The design note on the demultiplexer load windows at the top clock gives the cause and every run.
+The crossing is kept as the row backend_top_clock_fast_passives.
