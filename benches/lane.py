@@ -21,7 +21,10 @@ PPM = 300.0
 TARGET_HZ = 4e9 * (1 + PPM * 1e-6)
 TOLERANCE = 0.002
 UI = 62.5e-12
+# A 160 UI preamble pulls in from any phase but costs 10 ns of transient, so the lane runs 32 UI and
+# starts its data at the sampling phase that the pre-check measured
 PREAMBLE_UI = 32
+PLAN_PREAMBLE_UI = 160
 FLUSH_BITS = 32
 TAIL = 0.8e-9
 PEAK_CODE = (0, 1)
@@ -43,8 +46,10 @@ PROP_BAND = 4
 UNITS = 4
 
 # Ring table and sampler searches in one run of the reduced lane: every band at mid code, then four up
-# and four down units, while the samplers' trim codes are searched on the idle line and after a step
-RING_START = 1.0e-9
+# and four down units, while the samplers' trim codes are searched on the idle line and after a step.
+# The ring's bias loops take about 3 ns from the start state to settle (0.5 % at ss_hot with doubled
+# wire loads), while a band or code settles within a cycle, so every ring reading starts at 3 ns.
+RING_START = 3.0e-9
 SEGMENT_SETTLE = 0.1e-9
 SEGMENT_MEASURE = 0.5e-9
 SEARCH_START = 0.6e-9
@@ -55,10 +60,15 @@ LINE_STEP = 0.1
 READ_AGE = 60e-12
 SEARCH_LIMIT = 14e-9
 
+# End codes of the band nearest the target. These runs read the ring before its bias loops settle,
+# which moves the DAC's slope by a few per cent, about 0.05 % of frequency 50 codes from mid code.
+ENDS_START = 1.0e-9
+
 # Pre-check: the ring at the logic's codes, and a 1010 at 5 % above the data rate through the front end
 # so that its edges cross every sampling instant, for the samplers' own sampling offset
-PRECHECK_STOP = 2.6e-9
+PRECHECK_STOP = 4.0e-9
 PRECHECK_FROM = 1.2e-9
+SETTLED_FROM = 3.0e-9
 BURST_START = 1.25e-9
 BURST_BITS = 20
 BURST_RATE = 1.05
@@ -170,8 +180,8 @@ Rtxn txn rxn 50
 """
 
 
-def segment_window(index):
-    begin = RING_START + index * (SEGMENT_SETTLE + SEGMENT_MEASURE)
+def segment_window(index, start=RING_START):
+    begin = start + index * (SEGMENT_SETTLE + SEGMENT_MEASURE)
     return begin + SEGMENT_SETTLE, begin + SEGMENT_SETTLE + SEGMENT_MEASURE
 
 
@@ -186,13 +196,14 @@ def pwl(levels, windows, level="vdd"):
     return f"PWL({' '.join(points)})"
 
 
-def band_sources(plan):
+def band_sources(plan, start=RING_START):
     """Return band and proportional sources for a plan of (band, up, dn) segments."""
-    lines = [f"Vband{bit} band{bit} 0 {pwl([band >> bit & 1 for band, _, _ in plan], segment_window)}"
-             for bit in range(3)]
+    def windows(index):
+        return segment_window(index, start)
+    lines = [f"Vband{bit} band{bit} 0 {pwl([band >> bit & 1 for band, _, _ in plan], windows)}" for bit in range(3)]
     for unit in range(UNITS):
-        lines.append(f"Vup{unit} up{unit} 0 {pwl([int(unit < up) for _, up, _ in plan], segment_window)}")
-        lines.append(f"Vdn{unit} dn{unit} 0 {pwl([int(unit < dn) for _, _, dn in plan], segment_window)}")
+        lines.append(f"Vup{unit} up{unit} 0 {pwl([int(unit < up) for _, up, _ in plan], windows)}")
+        lines.append(f"Vdn{unit} dn{unit} 0 {pwl([int(unit < dn) for _, _, dn in plan], windows)}")
     return "\n".join(lines)
 
 
@@ -274,9 +285,9 @@ def ends_run(corner, draw, folder, bands, code):
     """Return the frequency of each of bands at one end code."""
     bits_wide = ring.dac_bits()
     plan = [(band, 0, 0) for band in bands]
-    stop = segment_window(len(plan) - 1)[1] + 20e-12
+    stop = segment_window(len(plan) - 1, ENDS_START)[1] + 20e-12
     stimulus = "\n".join(["* idle line", "Vtxp txp 0 {0.7*vdd}", "Vtxn txn 0 {0.7*vdd}",
-                          "* bands stepped by segment", band_sources(plan)])
+                          "* bands stepped by segment", band_sources(plan, ENDS_START)])
     connections = {**rails(code, bits_wide, "dac"), **trim_rails([0] * len(SAMPLERS))}
     control = f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata ends.txt v(xlane.ph0) v(xlane.ph4)"
     text = reduced_deck(f"bands {', '.join(map(str, bands))} at DAC {code}", connections, stimulus, stop, control,
@@ -285,7 +296,7 @@ def ends_run(corner, draw, folder, bands, code):
     table = spice.read_table(Path(folder) / "ends.txt", ["ph0", "ph4"], stop=stop)
     found = {}
     for index, band in enumerate(bands):
-        begin, end = segment_window(index)
+        begin, end = segment_window(index, ENDS_START)
         found[band] = {code: lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end)}
         log(f"lane: band {band} at DAC {code}: {found[band][code] / 1e9:.5f} GHz")
     return found
@@ -324,9 +335,9 @@ def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figure
     steps = [item.step for item in figures]
     step = float(np.median(steps))
     top = 2 ** ring.dac_bits() - 1
-    notes = {"ring": "every band at mid code and the chosen bands' end code on the lane's own seeded ring with its "
-                     "samplers and converters; the other bands take their fractional reach, and the end not measured "
-                     "lies as far from mid code as the measured one",
+    notes = {"ring": "every band at mid code, and both end codes of the band nearest the target, on the lane's "
+                     "own seeded ring with its samplers and converters; the other bands take that band's fractional "
+                     "reach at each end",
              "offsets": f"each sampler's middle code on the idle line times {step * 1e3:.3f} mV, the median of the "
                         "eight measured trim steps, so the model's search ends where the sampler's own does",
              "front end": "the model bench's nominal front end, channel and sampler measurements",
@@ -516,8 +527,9 @@ def main():
     vdd = corner["vdd"]
     log(f"lane: corner {corner['name']}, {corner['process']} {vdd} V {corner['temp']} C, wire_scale "
         f"{corner['wire_scale']:g}; mismatch seed {draw['seed']}, {draw['sigma'] * 1e3:.1f} mV for one fin")
-    log("lane: every block of the data path is transistors (rx_lane.sp); every deck below draws its mismatch on the "
-        "whole lane's instance paths, so a device keeps its threshold offset from deck to deck")
+    log("lane: every block of the data path is transistors (rx_lane.sp); every deck of the lane below, reduced or "
+        "whole, draws its mismatch on the whole lane's instance paths, so a device keeps its threshold offset from "
+        "deck to deck; the model bench's block decks stay nominal, as the model bench runs them")
 
     # Measure the lane's own ring and samplers, then the model's blocks
     table, plan = search_run(corner, draw, folder / "search")
@@ -543,12 +555,13 @@ def main():
             f"{item.step * 1e3:7.3f}{' (at most)' if item.step_bound else ''} {item.offset * 1e3:+9.2f} "
             f"{item.hysteresis * 1e3:9.2f}")
 
-    # End code of the bands nearest the target
+    # Measure both end codes of the band nearest the target, which the logic's band search keeps
     top = 2 ** ring.dac_bits() - 1
-    end_code = top if TARGET_HZ > middles[nearest[0]] else 0
-    ends = ends_run(corner, draw, folder / "ends", sorted(nearest), end_code)
+    ends = {nearest[0]: {}}
+    for code in (0, top):
+        ends[nearest[0]].update(ends_run(corner, draw, folder / f"ends{code}", nearest[:1], code)[nearest[0]])
     band_rows = lanes.band_table(middles, ends, top)
-    clock.step(f"ring end code {end_code}")
+    clock.step(f"ring end codes of band {nearest[0]}")
 
     # Train the logic on this lane's model
     parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, spacing, figures)
@@ -561,10 +574,10 @@ def main():
 
     # Pre-check the ring at the codes, and find where the samplers sample
     pre, burst = precheck(corner, draw, codes, folder / "precheck")
-    frequency = ring.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], PRECHECK_FROM, PRECHECK_STOP, periods=2)
+    frequency = ring.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], SETTLED_FROM, PRECHECK_STOP, periods=2)
     error = frequency / TARGET_HZ - 1
-    log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz, {error * 100:+.3f} % "
-        f"from {TARGET_HZ / 1e9:.6f} GHz")
+    log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz from "
+        f"{SETTLED_FROM * 1e9:.1f} to {PRECHECK_STOP * 1e9:.1f} ns, {error * 100:+.3f} % from {TARGET_HZ / 1e9:.6f} GHz")
     if abs(error) > TOLERANCE:
         raise lanes.LaneError(f"the ring at the logic's codes runs {error * 100:+.3f} % from the data rate, outside "
                               f"{TOLERANCE * 100:.1f} %")
@@ -573,10 +586,13 @@ def main():
     instants = sampling_instants(pre, ["e0", "e1", "e2", "e3"], offset, PRECHECK_FROM, PRECHECK_STOP)
     start = lanes.first_start(instants, PLACE_AT, transmitter.unit_interval(PPM), delay)
     log(f"lane: samplers decide {offset * 1e12:+.1f} ps from their clock crossings ({low * 1e12:+.1f} to "
-        f"{high * 1e12:+.1f} ps agree with every decision of the burst); the model puts a data crossing "
-        f"{delay * 1e12:.1f} ps after its bit boundary; the first preamble crossing is placed on an edge sampler's "
-        f"instant at {(start + transmitter.unit_interval(PPM) + delay) * 1e9:.4f} ns, so the transmitter starts at "
-        f"{start * 1e9:.4f} ns")
+        f"{high * 1e12:+.1f} ps explain the most decisions of the burst); the model puts the data crossings "
+        f"{delay * 1e12:.1f} ps after the bit boundaries, modulo one UI")
+    log(f"lane: the preamble is {PREAMBLE_UI} UI, not the {PLAN_PREAMBLE_UI} UI of pull-in from any phase, so the "
+        f"transmitter starts at {start * 1e9:.4f} ns to put the preamble's crossings on the edge samplers' instants "
+        f"that this pre-check measured on the same seeded ring from the same start state (the instant at "
+        f"{(start + transmitter.unit_interval(PPM) + delay) * 1e9:.4f} ns and every UI after it); the model covers "
+        "pull-in from any phase")
     clock.step("pre-check")
 
     # Run the whole lane

@@ -191,8 +191,10 @@ def search_control(analysis, vdd, start, first_cycles, settle_cycles, second_cyc
     After a 0 a decision tests the rising edge R, the largest code that still gives a 1; after a 1
     it tests the falling edge F, the smallest code that gives a 0. The next code halves the tested
     edge's limits, or, once they are one code apart, goes to the known side to turn the sampler
-    over. The first search takes both edges with the line idle. The line then steps by line_step
-    (open-circuit differential, volts) towards the codes' middle, and after settle_cycles the
+    over. A crossing is served once, since a period estimate that moves between two pauses can
+    put one crossing in the window of both, and a second serve would book its decision against
+    the code just set. The first search takes both edges with the line idle. The line then steps
+    by line_step (open-circuit differential, volts) towards the codes' middle, and after settle_cycles the
     second search takes the rising edge alone, which the step moved by line_step over the trim step.
     analysis is the tran line, which starts at the first pause. The lines end at the last pause,
     with the transient stopped. Each name holds one element a sampler, in the order d0 d1 d2 d3 e0
@@ -201,6 +203,7 @@ def search_control(analysis, vdd, start, first_cycles, settle_cycles, second_cyc
     lines = [f"let phase = vector({count})"] + [f"let phase[{index}] = {value}" for index, value in enumerate(PHASE_OF)]
     for name, value in (("state", 0), ("started", 0), ("code", 0), ("decision", 0)):
         lines.append(f"let {name} = vector({count})*0{value:+d}")
+    lines += [f"let served = vector({count})*0-1"]
     lines += [f"let lor = vector({count})*0-{-CODE_LOW + 1}", f"let hir = vector({count})*0+{CODE_HIGH + 1}",
               f"let lof = vector({count})*0-{-CODE_LOW + 1}", f"let hif = vector({count})*0+{CODE_HIGH + 1}",
               f"let period = {first_period:.6e}", f"let pause = {start:.6e}", "let window = pause-8e-10",
@@ -216,6 +219,9 @@ def search_control(analysis, vdd, start, first_cycles, settle_cycles, second_cyc
             "let age = pause-upward-phase*period/8",
             "let age = age-period*floor(age/period)",
             f"let serve = (age ge {read_age:.4e})*(age lt {read_age:.4e}+period/4)",
+            "let moment = pause-age",
+            "let serve = serve*(moment gt served+period/2)",
+            "let served = served+serve*(moment-served)",
         ]
         steps += [f"let decision[{index}] = v(q{name})[length(time)-1] gt {vdd / 2:.5f}"
                   for index, name in enumerate(SAMPLERS)]
@@ -420,7 +426,7 @@ class SamplerFigures:
     step_bound: bool
 
 
-def sampler_figures(first, second, widest=2):
+def sampler_figures(first, second, widest=4):
     """Return a sampler's middle code, trim step, offset and hysteresis from its two searches.
 
     first holds the decisions on the idle line and second those after the line stepped. The middle
@@ -467,40 +473,35 @@ def model_offsets(figures, step):
 def band_table(middles, ends, top):
     """Return the band table [[f(0), f(mid), f(top)] for each band].
 
-    middles holds every band's frequency at mid code, ends {band: {code: frequency}} the measured
-    end codes of some bands, all at the same end code. Bands without a measured end take the mean
-    fractional reach of those that have one. The end that was not measured lies as far from mid
-    code, in frequency, as the measured one, the DAC's span being about even on both sides."""
+    middles holds every band's frequency at mid code, ends {band: {0: frequency, top: frequency}}
+    both end codes of some bands. Bands without measured ends take the mean fractional reach, at
+    each end, of those that have them."""
     if len(middles) < 2 or not all(value > 0 for value in middles):
         raise LaneError("band table needs a positive frequency for every band at mid code")
     if not ends:
-        raise LaneError("band table needs a measured end code")
-    codes = {code for points in ends.values() for code in points}
-    if len(codes) != 1 or codes.pop() not in (0, top):
-        raise LaneError(f"the ends must all be at code 0 or at {top}")
-    code = next(iter(next(iter(ends.values()))))
-    reach = [ends[band][code] / middles[band] for band in ends]
-    if not all((value < 1) if code == 0 else (value > 1) for value in reach):
-        raise LaneError(f"the frequency at code {code} does not lie on the expected side of mid code")
-    fraction = float(np.mean(reach))
-    table = []
-    for band, middle in enumerate(middles):
-        measured = ends[band][code] if band in ends else middle * fraction
-        other = 2 * middle - measured
-        table.append([measured, middle, other] if code == 0 else [other, middle, measured])
-    return table
+        raise LaneError("band table needs the end codes of at least one band")
+    for band, points in ends.items():
+        if set(points) != {0, top}:
+            raise LaneError(f"band {band} needs its frequency at code 0 and at {top}, not at {sorted(points)}")
+        if not points[0] < middles[band] < points[top]:
+            raise LaneError(f"band {band}'s end codes do not lie on either side of its mid code")
+    reach = {code: float(np.mean([ends[band][code] / middles[band] for band in ends])) for code in (0, top)}
+    return [[ends[band][0], middle, ends[band][top]] if band in ends
+            else [middle * reach[0], middle, middle * reach[top]] for band, middle in enumerate(middles)]
 
 
 # placement of the data
 
-def sampling_offset(decisions_by_sampler, time, level, limit=62.5e-12, step=0.25e-12, margin=0.01):
+def sampling_offset(decisions_by_sampler, time, level, limit=62.5e-12, step=0.25e-12, margin=0.01, spare=0.05):
     """Return (offset, low, high): where each sampler's decision lies against its clock crossing.
 
     Each sampler decides the sign of the level at its sampling instant, its clock crossing plus the
-    offset. Every offset from -limit to limit is tried, and the offsets at which every decision
-    agrees with the recorded level form runs; the middle of the longest is returned with its ends.
-    A decision whose level lies within margin of zero at the instant tried is left out there, since
-    offset and hysteresis decide it. No run, or a run that reaches the end of the scan, fails."""
+    offset. Every offset from -limit to limit is tried and the decisions that disagree with the
+    recorded level are counted. The offsets with the fewest form runs, and the middle of the
+    longest is returned with its ends. A decision whose level lies within margin of zero at the
+    instant tried is left out there, since offset and hysteresis decide it. The samplers' own
+    delays differ by a picosecond or so, so a spare share of the decisions may disagree; more than
+    that, or a run that reaches the end of the scan, fails."""
     time = np.asarray(time, dtype=float)
     level = np.asarray(level, dtype=float)
     items = [(moment, bit) for decisions in decisions_by_sampler for moment, bit in decisions]
@@ -509,21 +510,22 @@ def sampling_offset(decisions_by_sampler, time, level, limit=62.5e-12, step=0.25
     moments = np.array([moment for moment, _ in items])
     bits = np.array([bit for _, bit in items])
     offsets = np.arange(-limit, limit + step / 2, step)
-    agree = []
+    wrong = []
     for value in offsets:
         sampled = np.interp(moments + value, time, level)
         clear = np.abs(sampled) > margin
-        agree.append(bool(np.any(clear) and np.all((sampled[clear] > 0) == (bits[clear] == 1))))
-    agree = np.array(agree)
+        wrong.append(int(np.sum((sampled[clear] > 0) != (bits[clear] == 1))) if np.any(clear) else len(items))
+    wrong = np.array(wrong)
+    fewest = int(wrong.min())
+    if fewest > spare * len(items):
+        raise LaneError(f"every sampling instant leaves {fewest} of {len(items)} decisions unexplained")
     runs, start = [], None
-    for index, flag in enumerate(np.append(agree, False)):
+    for index, flag in enumerate(np.append(wrong == fewest, False)):
         if flag and start is None:
             start = index
         elif not flag and start is not None:
             runs.append((start, index - 1))
             start = None
-    if not runs:
-        raise LaneError("no sampling instant agrees with every decision")
     first, last = max(runs, key=lambda run: run[1] - run[0])
     if first == 0 or last == offsets.size - 1:
         raise LaneError("the agreeing sampling instants reach the end of the scan")

@@ -219,6 +219,19 @@ def test_sampler_figures_fail_on_a_wrong_sign_or_an_open_edge():
         lane.sampler_figures([], second)
 
 
+def test_sampler_figures_fail_on_a_search_cut_short():
+    print("searches that stop before both edges are known to four codes", flush=True)
+    _, second = both_searches(7e-3, 4e-3, 2e-3, 24e-3)
+    for cycles in (9, 11):
+        first, _ = both_searches(7e-3, 4e-3, 2e-3, 24e-3, first_cycles=cycles)
+        with pytest.raises(lane.LaneError, match="known only to (8|16) codes"):
+            lane.sampler_figures(first, second)
+    first, _ = both_searches(7e-3, 4e-3, 2e-3, 24e-3, first_cycles=13)
+    rising, falling = lane.code_edges([(item.code, item.bit) for item in first])
+    assert max(rising.width, falling.width) == 4
+    assert lane.sampler_figures(first, second).offset == pytest.approx(7e-3, abs=3e-3)
+
+
 def test_sampler_figures_bound_a_step_that_leaves_the_codes():
     print("a weak trim whose rising edge leaves the codes after the step", flush=True)
     first, second = both_searches(30e-3, 1e-3, 0.6e-3, 24e-3)
@@ -270,6 +283,11 @@ def test_search_control_serves_every_sampler():
         for bit in range(7):
             assert f"alter vtrim_{name}_{bit} dc = level" in text
     assert "alter vtxp dc = level" in text and "alter vtxn dc = level" in text
+    stripped = [line.strip() for line in lines]
+    guards = [index for index, line in enumerate(stripped) if line == "let serve = serve*(moment gt served+period/2)"]
+    assert len(guards) == 3
+    assert all(stripped[index + 1] == "let served = served+serve*(moment-served)" for index in guards)
+    assert lines.index("let served = vector(8)*0-1") < lines.index("tran 1p 10n 0 2.5p")
     assert lines[-1] == "end"
 
 
@@ -286,21 +304,25 @@ def test_segment_frequency_from_rising_and_falling_periods():
         lane.segment_frequency(time, wave, np.zeros_like(wave), 1.5e-9, 2.5e-9)
 
 
-def test_band_table_from_middles_and_one_end():
-    print("bands at mid code, two bands measured at the top code", flush=True)
+def test_band_table_from_middles_and_both_ends():
+    print("bands at mid code, two bands measured at both end codes", flush=True)
     middles = [4.4e9, 4.2e9, 4.0e9, 3.8e9]
-    table = lane.band_table(middles, {1: {1023: 4.2e9 * 1.2}, 2: {1023: 4.0e9 * 1.1}}, 1023)
+    ends = {1: {0: 4.2e9 * 0.8, 1023: 4.2e9 * 1.2}, 2: {0: 4.0e9 * 0.9, 1023: 4.0e9 * 1.1}}
+    table = lane.band_table(middles, ends, 1023)
     assert table[1] == pytest.approx([4.2e9 * 0.8, 4.2e9, 4.2e9 * 1.2])
     assert table[2] == pytest.approx([4.0e9 * 0.9, 4.0e9, 4.0e9 * 1.1])
     assert table[0] == pytest.approx([4.4e9 * 0.85, 4.4e9, 4.4e9 * 1.15])
-    low = lane.band_table(middles, {3: {0: 3.8e9 * 0.8}}, 1023)
-    assert low[3] == pytest.approx([3.8e9 * 0.8, 3.8e9, 3.8e9 * 1.2])
-    with pytest.raises(lane.LaneError, match="side"):
-        lane.band_table(middles, {3: {0: 3.9e9}}, 1023)
-    with pytest.raises(lane.LaneError, match="end"):
+    uneven = lane.band_table(middles, {3: {0: 3.8e9 * 0.7, 1023: 3.8e9 * 1.2}}, 1023)
+    assert uneven[3] == pytest.approx([3.8e9 * 0.7, 3.8e9, 3.8e9 * 1.2])
+    assert uneven[0] == pytest.approx([4.4e9 * 0.7, 4.4e9, 4.4e9 * 1.2])
+    with pytest.raises(lane.LaneError, match="either side"):
+        lane.band_table(middles, {3: {0: 3.9e9, 1023: 4.5e9}}, 1023)
+    with pytest.raises(lane.LaneError, match="either side"):
+        lane.band_table(middles, {3: {0: 4.5e9, 1023: 3.0e9}}, 1023)
+    with pytest.raises(lane.LaneError, match="end codes"):
         lane.band_table(middles, {}, 1023)
-    with pytest.raises(lane.LaneError, match="code 0 or"):
-        lane.band_table(middles, {3: {512: 3.9e9}}, 1023)
+    with pytest.raises(lane.LaneError, match="code 0 and"):
+        lane.band_table(middles, {3: {0: 3.0e9}}, 1023)
 
 
 # placement
@@ -326,6 +348,17 @@ def test_sampling_offset_finds_the_instant(offset):
     found, low, high = lane.sampling_offset(decided, time, level)
     assert low <= offset <= high
     assert abs(found - offset) < 5e-12
+
+
+def test_sampling_offset_spares_one_late_sampler():
+    print("one sampler 6 ps later than the other seven", flush=True)
+    decided, time, level = burst_record(-20e-12)
+    late, _, _ = burst_record(-14e-12)
+    decided[3] = late[3]
+    found, low, high = lane.sampling_offset(decided, time, level)
+    assert -21e-12 <= found <= -13e-12 and low <= -20e-12 + 1e-12
+    with pytest.raises(lane.LaneError, match="unexplained"):
+        lane.sampling_offset(decided, time, level, spare=0.0)
 
 
 def test_sampling_offset_fails_without_agreement():
