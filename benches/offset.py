@@ -239,7 +239,7 @@ def control(segments, vdd, cycles):
         lu, hu, ld, hd = (f"{name}{index}" for name in ("lu", "hu", "ld", "hd"))
         top, bottom = f"(centre{index}+{segment.limit:.6g})", f"(centre{index}-{segment.limit:.6g})"
         # Narrow each edge's limits by the other's: the falling edge lies below the rising one, by at most
-        # HYSTERESIS_LIMIT. The limits only place the probes; the edges come from the decisions alone.
+        # HYSTERESIS_LIMIT. The limits only place the probes, and the edges are read with the same order.
         width = f"{HYSTERESIS_LIMIT:.6g}"
         lines.extend([f"let rising_low = {lu}+({ld} gt {lu})*({ld}-{lu})",
                       f"let rising_high = {hu}-({hu} gt ({hd}+{width}))*({hu}-{hd}-{width})",
@@ -388,7 +388,8 @@ def simulate(corner, temperature, segments, folder, name, stage):
                     raise offset.OffsetError(f"seed {seed}: the chosen code is not held at {-STEP_CODE} or "
                                              f"{STEP_CODE - 1}")
             records[seed].append(list(zip(levels, bits)))
-            edges[seed].append(None if segment.reach else offset.edge_brackets(records[seed][-1], TOLERANCE))
+            edges[seed].append(None if segment.reach else
+                               offset.edge_brackets(records[seed][-1], TOLERANCE, ordered=True))
             codes[seed].append(code)
 
     return Run(temperature, segments, stage, edges, codes, records, late)

@@ -62,14 +62,19 @@ class Bracket:
         return self.high - self.low
 
 
-def edge_brackets(records, tolerance=0.0):
+def edge_brackets(records, tolerance=0.0, ordered=False):
     """Return the rising and falling decision edges that a sequence of decisions brackets.
 
     records holds (input, decision) in cycle order. A latch that remembers its last decision has
     two edges: after a 0 it decides 1 only above the rising edge, and after a 1 it decides 0 only
     below the falling edge. The first record only sets the state. Decisions further back can move
     an edge a little; where they put it both above one input and below another that lies lower, by
-    no more than tolerance, the edge is taken to lie between the two."""
+    no more than tolerance, the edge is taken to lie between the two.
+
+    With ordered, the falling edge is known to lie below the rising one, so an end of one edge that
+    no decision set takes the other edge's bound: the rising edge's lower end the falling edge's,
+    and the falling edge's upper end the rising edge's. A latch whose edges lie the other way round
+    then fails as contradicting decisions, unless every end was set."""
     records = [(float(level), decision) for level, decision in records]
     if len(records) < 2:
         raise OffsetError("a search needs at least two decisions")
@@ -84,6 +89,13 @@ def edge_brackets(records, tolerance=0.0):
             edge.high = min(edge.high, level)
         else:
             edge.low = max(edge.low, level)
+
+    if ordered:
+        rising, falling = brackets[RISING], brackets[FALLING]
+        if rising.open_low:
+            rising.low = falling.low
+        if falling.open_high:
+            falling.high = rising.high
 
     # Let an edge that older decisions move by up to the tolerance span its conflicting inputs
     for edge, name in ((brackets[RISING], "rising"), (brackets[FALLING], "falling")):

@@ -89,6 +89,30 @@ def test_brackets_leave_untested_ends_open():
     assert offset.edge_values(rising, falling) == (pytest.approx(0.03), pytest.approx(0.03), True)
 
 
+def test_ordered_brackets_close_an_end_from_the_other_edge():
+    print("rising edge +3 mV, falling +2.5 mV; the probes never put a 0 below the rising edge after a 0")
+    decide = latch(0.003, 0.0025)
+    levels = [0.0, 0.004, 0.0028, 0.0022, 0.0035, 0.0031, 0.0029]
+    rising, falling = offset.edge_brackets(records_of(decide, levels))
+    assert rising.open_low and rising.high == pytest.approx(0.0035)
+    rising, falling = offset.edge_brackets(records_of(decide, levels), ordered=True)
+    assert rising.low == pytest.approx(0.0022) and rising.high == pytest.approx(0.0035)
+    assert falling.low == pytest.approx(0.0022) and falling.high == pytest.approx(0.0028)
+    print("a 1 after a 1 at 4 mV, above the rising edge's 0 after a 0 at 2 mV")
+    rising, falling = offset.edge_brackets([(0.0, 0), (0.002, 0), (0.005, 1), (0.004, 1)], ordered=True)
+    assert falling.high == pytest.approx(0.004) and falling.open_low
+    assert rising.low == pytest.approx(0.002) and rising.high == pytest.approx(0.005)
+
+
+def test_ordered_brackets_fail_on_edges_the_other_way_round():
+    print("rising edge -2 mV, falling +3 mV, the falling edge's upper end never set")
+    records = records_of(latch(-0.002, 0.003), [0.0, -0.001, 0.001, 0.0025, 0.002])
+    unordered = offset.edge_brackets(records)
+    assert unordered[1].open_high
+    with pytest.raises(offset.OffsetError):
+        offset.edge_brackets(records, ordered=True)
+
+
 def test_contradicting_decisions_fail_beyond_the_tolerance():
     print("a 1 at 2 mV and a 0 at 3 mV, both after a 0")
     records = [(0.0, 0), (0.002, 1), (0.0, 0), (0.003, 0)]

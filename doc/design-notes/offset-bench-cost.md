@@ -48,32 +48,34 @@ Each deck also needs its operating point, 5 to 40 s for sixteen latches at -40 C
 7. Two seeds in a deck cost 13 CPU seconds a seed for the corner's first deck, against 11 s a seed with
    sixteen (tt, outside CI), so splitting the seeds into smaller decks saves nothing.
 8. Each search now narrows the limits of one edge by the other's before it places a probe: the falling
-   edge lies below the rising one, and by at most 30 mV at the stage input. The edges themselves still
-   come from the decisions alone. On four seeds at ss_cold the step code search then bracketed its edges
-   within 0.6 to 1.4 mV in 15 cycles, where the plain search left 1.3 to 3.1 mV (outside CI). With that,
-   the code 0 search runs 14 cycles over 50 mV either side, the step code search 14 cycles over 80 mV,
-   the near code 0 search 12 cycles over 20 mV and the residual searches 12 cycles over 24 mV, in place
-   of 17, 16, 14 and 14 cycles over 80, 120, 25 and 32 mV. The code 0 edges of the sixteen seeds lie
-   within 25 mV of zero at the stage input, and the new trim DAC moves them by under 50 mV at the step
-   code.
+   edge lies below the rising one, and by at most 30 mV at the stage input. The edges are read with the
+   same order: where a latch's band is under a millivolt or so, the probes may never put a 0 below the
+   rising edge after a 0, and that end then takes the falling edge's lower end. On four seeds at
+   ss_cold the step code search then bracketed its edges within 0.6 to 1.4 mV in 15 cycles, where the
+   plain search left 1.3 to 3.1 mV (outside CI). With that, the code 0 search runs 14 cycles over 50 mV
+   either side, the step code search 14 cycles over 80 mV, the near code 0 search 12 cycles over 20 mV
+   and the residual searches 12 cycles over 24 mV, in place of 17, 16, 14 and 14 cycles over 80, 120,
+   25 and 32 mV. The code 0 edges of the sixteen seeds lie within 25 mV of zero at the stage input, and
+   the new trim DAC moves them by under 50 mV at the step code.
 9. The new trim DAC has 55 devices against the old one's 61, which cut the deck from 1556 FinFETs to 1460.
 
 ## Result
 
-| corner | CPU seconds before | CPU seconds now | cycles now | Newton iterations now |
+| corner | CPU seconds before | CPU seconds now, two runs | cycles now | Newton iterations now |
 |---|---|---|---|---|
-| tt | 536 | 475 | 137 | 30608 |
-| ss_hot | 321 | 393 | 107 | 23217 |
-| ss_cold | 320 | 393 | 107 | 23868 |
-| ff_cold | 480 | 385 | 107 | 25086 |
+| tt | 536 | 475, 524 | 137 | 30608 |
+| ss_hot | 321 | 393, 408 | 107 | 23217 |
+| ss_cold | 320 | 393, 442 | 107 | 23868 |
+| ff_cold | 480 | 385, 420 | 107 | 25086 |
 
-(offset bench, schematic, through signoff sim on a machine shared with other runs.) The CPU time of one
-Newton iteration on decks of the same size moved from 9 to 12 ms in the earlier runs to 15 to 17 ms in
-these, with the machine's load, so the CPU seconds of the two columns do not compare. The iteration count
-does not move with the load: it fell by 11 % at every corner (from 34477 at tt, 26044 at ss_hot, 26922 at
-ss_cold and 28389 at ff_cold), and the devices by 6 %, so a point now costs about 84 % of the earlier
-one's work. The plan's 200 s is still missed by about a factor of two, and the cuts that remain would drop
-a figure: one temperature end for the frozen codes, the end code searches, or seeds.
+(offset bench, schematic, through signoff sim on a machine shared with other runs; both runs gave the same
+figures.) The CPU time of one Newton iteration on decks of the same size moved from 9 to 12 ms in the
+earlier runs to 15 to 17 ms in these, with the machine's load, so the CPU seconds of the two columns do
+not compare. The iteration count does not move with the load: it fell by 11 % at every corner (from 34477
+at tt, 26044 at ss_hot, 26922 at ss_cold and 28389 at ff_cold), and the devices by 6 %, so a point now
+costs about 84 % of the earlier one's work. The plan's 200 s is still missed by about a factor of two, and
+the cuts that remain would drop a figure: one temperature end for the frozen codes, the end code searches,
+or seeds.
 
 A latch whose threshold does not follow its last decision would let each search find one edge and cut
 about 40 % of the cycles (design note "Sampler threshold follows its last decision"). ss_hot and ss_cold

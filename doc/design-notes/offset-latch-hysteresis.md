@@ -15,14 +15,16 @@ half the band stays in the residual besides the trim step.
 
 ## How the bench measures it
 
-The bench searches both edges of every sampler at once. After each decision edge the transient pauses,
-and the decision narrows the edge that the latch's previous state tested: a decision after a 0 moves the
+The bench searches both edges of every sampler at once. After each decision edge the transient pauses, and
+the decision narrows the edge that the latch's previous state tested: a decision after a 0 moves the
 limits of the rising edge, one after a 1 those of the falling edge. The next input is the middle of the
-limits that the new state tests. Where that edge is already known to under half the width of the other,
-the input goes a quarter width beyond it, which turns the latch over so that the next cycles test the
-other edge. The offset is the middle of the two edges and the hysteresis their distance, both referred to
-the sampler input through the seed's own CTLE stage. The trim model keeps both edges, so the search in
-Icarus sees a sampler that keeps its state inside the band, as the transistors do.
+limits that the new state tests, after each edge's limits are narrowed by the other's: the falling edge
+lies below the rising one, by at most 30 mV at the stage input, and an end of one edge that no decision
+set takes the other edge's bound when the edges are read. Where that edge is already known to under half
+the width of the other, the input goes a quarter width beyond it, which turns the latch over so that the
+next cycles test the other edge. The offset is the middle of the two edges and the hysteresis their
+distance, both referred to the sampler input through the seed's own CTLE stage. The trim model keeps both
+edges, so the search in Icarus sees a sampler that keeps its state inside the band, as the transistors do.
 
 Two more effects set the bench's timing. An input that steps while the master tracks can turn a latch
 whose band holds the new input: after -50 mV at the stage input, an input of 0 gave a 1 although the latch
@@ -34,15 +36,48 @@ more than the last decision.
 
 ## Result
 
-With the trim DAC that acts only while the master tracks, the hysteresis at code 0 over the sixteen seeds
-and the worst residual after trim were (offset bench, schematic, through signoff sim):
+With the trim DAC whose unit is a diode voltage across a resistor, the hysteresis at code 0 over the
+sixteen seeds, the worst residual after trim, and the worst offset read at one temperature end with the
+codes found at the other were (offset bench, schematic, through signoff sim):
 
-| corner | hysteresis at code 0 | worst residual after trim |
+| corner | hysteresis at code 0 | worst residual after trim | worst with frozen codes |
+|---|---|---|---|
+| tt, 25 C | 2.7 to 4.9 mV | 2.4 mV | 4.0 mV |
+| ss_hot, 125 C | 2.4 to 3.8 mV | 2.5 mV | 3.6 mV |
+| ss_cold, -40 C | 1.1 to 3.2 mV | 2.2 mV | 3.5 mV |
+| ff_cold, -40 C | 3.6 to 8.0 mV | 4.2 mV | 5.8 mV |
+
+The first DAC that acts only while the master tracks gave 3.6, 3.1, 2.3 and 6.5 mV after trim, in the
+same order. The residual at ff_cold still exceeds the 4 mV design target, because up to half of the band
+stays in it.
+
+## Attempts to remove it
+
+The hold bias causes the band. The hold gate sits 100 mV above the track gate (design note "Master and
+slave latch open together on the ring's clock"), so the hold switch still carries part of the tail at the
+peak of the tracking phase, and the cross pair keeps feeding back the last decision while the data pair
+tracks. A staircase of 0.5 mV steps, up and back down, on one nominal sampler at ff_cold and code 0
+(outside CI) measured the band at the sampler input for each change of the latch's clock switches:
+
+| latch | band at ff_cold | sampler bench |
 |---|---|---|
-| tt, 25 C | 2.5 to 5.2 mV | 3.6 mV |
-| ss_hot, 125 C | 1.6 to 3.0 mV | 3.1 mV |
-| ss_cold, -40 C | 1.3 to 2.9 mV | 2.3 mV |
-| ff_cold, -40 C | 3.7 to 8.5 mV | 6.5 mV |
+| as built: both switches lvt 40 fins, hold gate 0.14 vdd above track | 10.0 mV | met at every corner |
+| hold switch rvt | 0.5 mV | 2 decisions lost to a race at ss_hot, 4 with doubled wires |
+| both switches rvt | 3.0 mV | swing 262 mV at ss_hot, under 270 mV (run with an earlier trim DAC) |
+| hold switch rvt 48 fins, hold gate 0.2 vdd above track | 4.0 mV | met at every corner |
+
+The rvt hold switch cuts the hold side's share while the latch tracks, but on its own it undoes the hold
+bias that stops the race. The last row keeps the race margin with a larger gate offset: no decision lost
+in either race sweep at tt, ss_hot, ss_cold and ff_cold, setup plus hold 0 to 1 ps, clock to q 24.0 to
+29.5 ps against 26.3 to 32.5 ps, and held swing 277.5, 296.5, 304.9 and 318.1 mV at ss_hot, ss_cold, tt
+and ff_cold (sampler bench, schematic, through signoff sim with the latch netlisted outside the tree).
+It was not adopted. The offset bench's sixteen slices found no operating point at ff_cold and -40 C with
+it, in gmin stepping, source stepping or the transient operating point, and a node set that put every
+latch in one state did not help (operating point alone, outside CI). Its other corners stopped where the
+step code search left a rising edge open, which the bench now closes from the falling edge. The lane
+holds the same latch and would meet the same operating point at ff_cold, and its own benches were not run
+with the change. A start-up that fixes each latch's state before the operating point, or a hold bias
+that the master and slave take separately, would be the next step.
 
 Where the band is wide, the search's end depends on the state the sampler holds at each trial, so two
 codes that differ by two steps can both end a search. At tt seed 16 was trimmed to -7 at 125 C, where -4
