@@ -96,12 +96,12 @@ T {bias diode: 1 fin rvt, few uA near the rail so the driver keeps gain} 100 790
 C {devices/res.sym} 700 800 0 0 {name=Rreplica_latch value="\{3.75k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l56 lab=load_latch}
-C {devices/nfet.sym} 1400 800 0 0 {name=Nstack_latch model=nmos_slvt nfin=16 l=21n}
+C {devices/nfet.sym} 1400 800 0 0 {name=Nstack_latch model=nmos_slvt nfin=11 l=21n}
 C {devices/lab_pin.sym} 1420 770 0 1 {name=l57 lab=load_latch}
-C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 lab=cm07}
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l59 lab=drain_latch}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l59 lab=switch_latch}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l60 lab=vss}
-T {latch stack copy: 16 fins, drain a little above the latch tail's mean, so the latch runs 1 % lighter and its cold swing stays under 330 mV at 0.735 V} 1500 790 0 0 0.2 0.2 {}
+T {cross pair copy: 11 fins, a fifth of one side, gate at vdd like the on side's gate in hold} 1500 790 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 2100 800 0 0 {name=Ntail_latch model=nmos_lvt nfin=8 l=21n}
 C {devices/lab_pin.sym} 2120 770 0 1 {name=l61 lab=drain_latch}
 C {devices/lab_pin.sym} 2080 800 0 0 {name=l62 lab=vb_latch}
@@ -155,6 +155,7 @@ C {devices/lab_pin.sym} 2120 1200 0 1 {name=l94 lab=vss}
 T {bias diode: 1 fin lvt, about 10 uA at vb_latch, the latch tail's density} 2200 1190 0 0 0.2 0.2 {}
 T {The swing reference is 4/7 of vdd, so each loop holds 3/7 vdd across its replica load (0.30 V at 0.70 V).} -400 -560 0 0 0.2 0.2 {}
 T {A 0.30 V target tied to vdd keeps the CML stages out of triode at 0.665 V.} -400 -530 0 0 0.2 0.2 {}
+T {The latch replica copies a latch in hold, where the swing is read: cross pair over hold switch over tail.} -400 -470 0 0 0.2 0.2 {}
 T {At 125 C a latch in hold loses part of its tail through the track path, so the latch replica draws a scaled copy of that path.} -400 -500 0 0 0.2 0.2 {}
 C {devices/res.sym} 0 1400 0 0 {name=Rdivider_tap value="\{1k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 1370 0 1 {name=l95 lab=swing_ref}
@@ -172,3 +173,9 @@ C {devices/lab_pin.sym} 1380 1400 0 0 {name=l102 lab=leak_gate}
 C {devices/lab_pin.sym} 1420 1430 0 1 {name=l103 lab=drain_latch}
 C {devices/lab_pin.sym} 1420 1400 0 1 {name=l104 lab=vss}
 T {leak copy, track switch: 64 fins, twice the track path, so it also stands for the cross pair's and tail's hold losses at 125 C} 1500 1390 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2100 1400 0 0 {name=Nswitch_latch model=nmos_lvt nfin=8 l=21n}
+C {devices/lab_pin.sym} 2120 1370 0 1 {name=l105 lab=switch_latch}
+C {devices/lab_pin.sym} 2080 1400 0 0 {name=l106 lab=vdd}
+C {devices/lab_pin.sym} 2120 1430 0 1 {name=l107 lab=drain_latch}
+C {devices/lab_pin.sym} 2120 1400 0 1 {name=l108 lab=vss}
+T {hold switch copy: 8 fins, a fifth of the latch's, gate at vdd, the hold gate's level through the hold phase} 2200 1390 0 0 0.2 0.2 {}
