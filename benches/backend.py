@@ -40,7 +40,9 @@ Q_RANGE = (40e-12, 60e-12)
 MINIMUM_WORD_BITS = 64
 STEP = "1p"
 SUPPLY_RAMP = 30e-12
-MAX_STEP = "2.5p"
+# Steps of at most 1 ps: at 2.5 ps the 4 GHz run on ff transistors with slow passives stopped at 1.65 ns with a
+# time step too small at the clock source
+MAX_STEP = "1p"
 OPTIONS = ".options method=gear klu rshunt=1e10"
 # Steps of at most 1 ps for the flop copies, whose data changes right at a clock edge: at 2 ps the ff_cold
 # run stops with a time step too small. Trapezoidal steps cost a quarter less than Gear's there.
