@@ -42,21 +42,23 @@ CODE_CHANGE = 150e-12
 READ_INPUT = -20e-12
 READ_OUTPUT = 150e-12
 
-# Searches: limits of the stage input (V) and cycles. The code 0 edges of the sixteen seeds lie within
-# 25 mV of zero at the stage input, and the step code moves them by under 50 mV.
-ZERO_LIMIT = 0.05
-ZERO_CYCLES = 14
-NEAR_LIMIT = 0.02
-NEAR_CYCLES = 12
+# Searches: limits of the stage input (V) and cycles. With the hold gate 0.2 vdd above the track gate the
+# code 0 edges of the sixteen seeds lie up to 45 mV from zero at the stage input at ff_cold, and a trimmed
+# seed's edges up to 25 mV.
+ZERO_LIMIT = 0.08
+ZERO_CYCLES = 15
+NEAR_LIMIT = 0.04
+NEAR_CYCLES = 13
 END_LIMIT = 0.15
 END_CYCLES = 10
 STEP_CODE = 16
-STEP_LIMIT = 0.08
+STEP_LIMIT = 0.1
 STEP_CYCLES = 14
-RESIDUAL_LIMIT = 0.024
-RESIDUAL_CYCLES = 12
-# The widest hysteresis that the probes allow for, at the stage input (8.5 mV after the stage at ff_cold)
-HYSTERESIS_LIMIT = 0.03
+RESIDUAL_LIMIT = 0.05
+RESIDUAL_CYCLES = 13
+# The widest hysteresis that the probes allow for, at the stage input: about 40 mV there at ff_cold with the
+# hold gate 0.2 vdd above the track gate
+HYSTERESIS_LIMIT = 0.1
 # A frozen code scales the trim only from 8 codes out: over fewer, the edges' own width swamps the step
 SCALE_CODES = 8
 # Older decisions move an edge by a tenth of a millivolt or so through the stage's slow settling
@@ -417,7 +419,12 @@ def models_of(run, index, fallback=None):
         zero = offset.edge_values(*run.edges[seed][0])[:2]
         code, edges = run.codes[seed][index], run.edges[seed][index]
         side = search_side(run.edges[seed][0])
-        if code * side >= SCALE_CODES and all(edge.closed for edge in edges):
+        # The deck picks the step code's side from its own limits, which can disagree with the edges read
+        # here when the rising edge lies within a fraction of a millivolt of zero, so a step code on
+        # either side counts
+        adaptive_step = run.segments[index].adaptive and code in (-STEP_CODE, STEP_CODE - 1)
+        measured = code * side >= SCALE_CODES or adaptive_step
+        if measured and all(edge.closed for edge in edges):
             point = (code,) + tuple(edge.middle for edge in edges)
         elif fallback is not None:
             borrowed.append(seed)

@@ -3,15 +3,15 @@
 A corner point of the offset bench takes more CPU time than the plan's 200 seconds. The transient runs at
 a 4 ps step, so each 250 ps cycle of the sixteen slices takes about 65 time points and 3.5 Newton
 iterations a point, and nearly all of the time goes into evaluating the FinFETs. A cycle costs 2.5 to 4
-CPU seconds, depending on the corner and on how busy the machine is, and a point runs 107 to 137 cycles:
+CPU seconds, depending on the corner and on how busy the machine is, and a point runs 112 to 143 cycles:
 
 | run at each temperature | cycles |
 |---|---|
-| code 0 search at the corner | 15 |
+| code 0 search at the corner | 16 |
 | step code search (-16 or 15) | 15 |
 | end code searches, -64 and 63, for the reach | 22 |
-| code 0 search at another temperature, about the corner's own edges | 13 |
-| residual search at one set of codes | 13 |
+| code 0 search at another temperature, about the corner's own edges | 14 |
+| residual search at one set of codes | 14 |
 
 The latch's hysteresis makes every offset a pair of edges (design note "Sampler threshold follows its last
 decision"). The case of codes frozen from one temperature end to the other adds the other end at the
@@ -48,34 +48,38 @@ Each deck also needs its operating point, 5 to 40 s for sixteen latches at -40 C
 7. Two seeds in a deck cost 13 CPU seconds a seed for the corner's first deck, against 11 s a seed with
    sixteen (tt, outside CI), so splitting the seeds into smaller decks saves nothing.
 8. Each search now narrows the limits of one edge by the other's before it places a probe: the falling
-   edge lies below the rising one, and by at most 30 mV at the stage input. The edges are read with the
-   same order: where a latch's band is under a millivolt or so, the probes may never put a 0 below the
-   rising edge after a 0, and that end then takes the falling edge's lower end. On four seeds at
-   ss_cold the step code search then bracketed its edges within 0.6 to 1.4 mV in 15 cycles, where the
-   plain search left 1.3 to 3.1 mV (outside CI). With that, the code 0 search runs 14 cycles over 50 mV
-   either side, the step code search 14 cycles over 80 mV, the near code 0 search 12 cycles over 20 mV
-   and the residual searches 12 cycles over 24 mV, in place of 17, 16, 14 and 14 cycles over 80, 120,
-   25 and 32 mV. The code 0 edges of the sixteen seeds lie within 25 mV of zero at the stage input, and
-   the new trim DAC moves them by under 50 mV at the step code.
+   edge lies below the rising one, and by at most a set width at the stage input. That width was 30 mV
+   in the trials below; it is now 100 mV, since with the hold gate 0.2 vdd above the track gate the
+   band at ff_cold reached about 40 mV there and the probes then stopped short of the rising edge. The
+   edges are read with the same order: where a latch's band is under a millivolt or so, the probes may
+   never put a 0 below the rising edge after a 0, and that end then takes the falling edge's lower end.
+   On four seeds at ss_cold the step code search then bracketed its edges within 0.6 to 1.4 mV in 15
+   cycles, where the plain search left 1.3 to 3.1 mV (outside CI). With that, the code 0 search runs 15
+   cycles over 80 mV either side, the step code search 14 cycles over 100 mV, the near code 0 search 13
+   cycles over 40 mV and the residual searches 13 cycles over 50 mV, in place of 17, 16, 14 and 14
+   cycles over 80, 120, 25 and 32 mV. Narrower limits (50, 80, 20 and 24 mV) held with the hold gate
+   0.14 vdd above the track gate, but with 0.2 vdd two seeds' edges at ss_hot lay beyond the residual
+   search's 24 mV.
 9. The new trim DAC has 55 devices against the old one's 61, which cut the deck from 1556 FinFETs to 1460.
 
 ## Result
 
-| corner | CPU seconds before | CPU seconds now, two runs | cycles now | Newton iterations now |
+| corner | CPU seconds before | CPU seconds, hold gate 0.14 vdd, two runs | CPU seconds, 0.2 vdd | Newton iterations before, 0.14 vdd, 0.2 vdd |
 |---|---|---|---|---|
-| tt | 536 | 475, 524 | 137 | 30608 |
-| ss_hot | 321 | 393, 408 | 107 | 23217 |
-| ss_cold | 320 | 393, 442 | 107 | 23868 |
-| ff_cold | 480 | 385, 420 | 107 | 25086 |
+| tt | 536 | 475, 524 | 531 | 34477, 30608, 32170 |
+| ss_hot | 321 | 393, 408 | 385 | 26044, 23217, 24372 |
+| ss_cold | 320 | 393, 442 | 385 | 26922, 23868, 24956 |
+| ff_cold | 480 | 385, 420 | 440 | 28389, 25086, 27024 |
 
-(offset bench, schematic, through signoff sim on a machine shared with other runs; both runs gave the same
-figures.) The CPU time of one Newton iteration on decks of the same size moved from 9 to 12 ms in the
-earlier runs to 15 to 17 ms in these, with the machine's load, so the CPU seconds of the two columns do
-not compare. The iteration count does not move with the load: it fell by 11 % at every corner (from 34477
-at tt, 26044 at ss_hot, 26922 at ss_cold and 28389 at ff_cold), and the devices by 6 %, so a point now
-costs about 84 % of the earlier one's work. The plan's 200 s is still missed by about a factor of two, and
-the cuts that remain would drop a figure: one temperature end for the frozen codes, the end code searches,
-or seeds.
+(offset bench, schematic, through signoff sim on a machine shared with other runs.) The runs with the hold
+gate 0.14 vdd above the track gate used the narrower limits of attempt 8, and those with 0.2 vdd the wider
+ones, 112 cycles a point (143 at tt) against 120 (152) before. The CPU time of one Newton iteration on
+decks of the same size moved from 9 to 12 ms in the earlier runs to 15 to 17 ms in these, with the
+machine's load, so the CPU seconds do not compare across the columns. The iteration count does not move
+with the load: it fell by 5 to 7 % with the wider limits, and the devices by 6 %, so a point now costs
+about 88 % of the earlier one's work. The plan's 200 s is still missed by about a factor of two, and the
+cuts that remain would drop a figure: one temperature end for the frozen codes, the end code searches, or
+seeds.
 
 A latch whose threshold does not follow its last decision would let each search find one edge and cut
 about 40 % of the cycles (design note "Sampler threshold follows its last decision"). ss_hot and ss_cold

@@ -47,7 +47,8 @@ units of the step code that is about 2 to 3 % at one sigma.
 
 ## Result
 
-The offset bench's sixteen seeds give (offset bench, schematic, through signoff sim):
+With the hold gate 0.14 vdd above the track gate, the offset bench's sixteen seeds gave (offset bench,
+schematic, through signoff sim):
 
 | corner | smallest step | mean step | largest step | sigma over mean | smallest reach at -64 or 63 |
 |---|---|---|---|---|---|
@@ -56,9 +57,18 @@ The offset bench's sixteen seeds give (offset bench, schematic, through signoff 
 | ss_cold, -40 C | 1.23 mV | 1.31 mV | 1.41 mV | 4.4 % | 81.4 mV |
 | ff_cold, -40 C | 1.21 mV | 1.28 mV | 1.34 mV | 2.8 % | 81.9 mV |
 
+With the hold gate 0.2 vdd above the track gate, as the latch now has, the same bench gives:
+
+| corner | smallest step | mean step | largest step | sigma over mean | smallest reach at -64 or 63 |
+|---|---|---|---|---|---|
+| tt, 25 C | 1.46 mV | 1.51 mV | 1.63 mV | 3.4 % | 102.0 mV |
+| ss_hot, 125 C | 1.41 mV | 1.50 mV | 1.57 mV | 2.7 % | 85.0 mV |
+| ss_cold, -40 C | 1.45 mV | 1.48 mV | 1.55 mV | 2.4 % | 98.4 mV |
+| ff_cold, -40 C | 1.37 mV | 1.42 mV | 1.47 mV | 2.1 % | 105.3 mV |
+
 The spread includes the resolution of the two searches that give each step, about 0.5 mV over sixteen
-codes. At three sigma the step moves by 8 to 13 %, and every seed reaches at least 72 mV at codes -64 and
-63. The reach is the largest input that still followed the end code, so it is short of the true
-threshold by up to one probe of the end code search, about 5 mV after the stage. The trimmed offsets,
-2.2 to 4.2 mV, and the frozen-code offsets, 3.5 to 5.8 mV, are given in the design note "Sampler
-threshold follows its last decision".
+codes. At three sigma the step moves by 6 to 13 %, and every seed reaches at least 72 mV at codes -64 and
+63. The reach is the largest input that still followed the end code, so it is short of the true threshold
+by up to one probe of the end code search, about 5 mV after the stage. The trimmed and frozen-code
+offsets, which the latch's band now sets, are given in the design note "Sampler threshold follows its last
+decision".
