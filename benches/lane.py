@@ -25,12 +25,13 @@ UI = 62.5e-12
 # starts its data at the sampling phase that the pre-check measured
 PREAMBLE_UI = 32
 PLAN_PREAMBLE_UI = 160
-FLUSH_BITS = 32
+FLUSH_BITS = 24
 TAIL = 0.8e-9
 PEAK_CODE = (0, 1)
 DIVIDER_RESET = 1e-9
 STEP = "1p"
 MAX_STEP = "2.5p"
+FINE_MAX_STEP = "1p"
 START_BAND = 0
 # signoff sets no seed for a row without samples, so the lane draws from its own fixed one
 LANE_SEED = 1
@@ -53,20 +54,22 @@ RING_START = 3.0e-9
 SEGMENT_SETTLE = 0.1e-9
 SEGMENT_MEASURE = 0.5e-9
 SEARCH_START = 0.6e-9
-SEARCH_CYCLES = 20
+SEARCH_CYCLES = 24
 SEARCH_SETTLE_CYCLES = 2
 SECOND_CYCLES = 14
 LINE_STEP = 0.1
 READ_AGE = 60e-12
 SEARCH_LIMIT = 14e-9
 
-# End codes of the band nearest the target. These runs read the ring before its bias loops settle,
-# which moves the DAC's slope by a few per cent, about 0.05 % of frequency 50 codes from mid code.
+# Static codes of the band nearest the target. While the samplers are searched the ring runs 0.1 to 0.2 %
+# faster than at rest, so that band's mid code is read again in a run of its own, after the bias loops
+# settle. The end codes are read before that, which moves the DAC's slope by a few per cent, about
+# 0.05 % of frequency 50 codes from mid code.
 ENDS_START = 1.0e-9
 
 # Pre-check: the ring at the logic's codes, and a 1010 at 5 % above the data rate through the front end
 # so that its edges cross every sampling instant, for the samplers' own sampling offset
-PRECHECK_STOP = 4.0e-9
+PRECHECK_STOP = 3.6e-9
 PRECHECK_FROM = 1.2e-9
 SETTLED_FROM = 3.0e-9
 BURST_START = 1.25e-9
@@ -112,6 +115,26 @@ def seeded(text, name, draw):
                                          draw["seed"], draw["sigma"])
     log(f"lane: {name}: {mismatch.summary(devices, draw['seed'], draw['sigma'])}")
     return text
+
+
+def simulate(deck, folder, name):
+    """Run a deck, and once more if ngspice exits non-zero or stalls on its time step.
+
+    ngspice has exited 1 after a complete run of the end-code deck at ff_cold, and the same deck
+    run again exited 0 with the same log and table. At ff_cold the search run has also stopped on
+    "timestep too small" at node iref, as the sampler's beat run did at a 2 ps maximum step, so
+    that deck runs again at the sampler bench's 1 ps. A second failure stands."""
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SimulationError as failure:
+        text = str(failure)
+        if "ngspice exit" in text:
+            log(f"lane: {name}: {text.splitlines()[0]}; running the same deck once more")
+            return spice.run(deck, folder, name)
+        if "timestep too small" in text.lower() and f" 0 {MAX_STEP}" in deck:
+            log(f"lane: {name}: timestep too small; running the deck again at a {FINE_MAX_STEP} maximum step")
+            return spice.run(deck.replace(f" 0 {MAX_STEP}", f" 0 {FINE_MAX_STEP}"), folder, name)
+        raise
 
 
 def start_state():
@@ -246,7 +269,7 @@ def search_run(corner, draw, folder):
         f"{PROP_BAND}, {SEGMENT_MEASURE * 1e9:.1f} ns each; meanwhile every sampler's trim code is searched, both edges "
         f"on the idle line for {SEARCH_CYCLES} cycles, then the rising edge for {SECOND_CYCLES} cycles after a "
         f"{LINE_STEP * 1e3:.0f} mV step of the transmitter")
-    spice.run(seeded(text, "search", draw), folder, "search")
+    simulate(seeded(text, "search", draw), folder, "search")
     table = spice.read_table(Path(folder) / "search.txt", columns, stop=segments_end)
     return table, plan
 
@@ -281,22 +304,22 @@ def search_results(table, vdd):
     return figures
 
 
-def ends_run(corner, draw, folder, bands, code):
-    """Return the frequency of each of bands at one end code."""
+def static_run(corner, draw, folder, bands, code, start):
+    """Return the frequency of each of bands at one code, read in segments from start."""
     bits_wide = ring.dac_bits()
     plan = [(band, 0, 0) for band in bands]
-    stop = segment_window(len(plan) - 1, ENDS_START)[1] + 20e-12
+    stop = segment_window(len(plan) - 1, start)[1] + 20e-12
     stimulus = "\n".join(["* idle line", "Vtxp txp 0 {0.7*vdd}", "Vtxn txn 0 {0.7*vdd}",
-                          "* bands stepped by segment", band_sources(plan, ENDS_START)])
+                          "* bands stepped by segment", band_sources(plan, start)])
     connections = {**rails(code, bits_wide, "dac"), **trim_rails([0] * len(SAMPLERS))}
     control = f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata ends.txt v(xlane.ph0) v(xlane.ph4)"
     text = reduced_deck(f"bands {', '.join(map(str, bands))} at DAC {code}", connections, stimulus, stop, control,
                         "v(xlane.ph0) v(xlane.ph4)")
-    spice.run(seeded(text, f"end code {code}", draw), folder, "ends")
+    simulate(seeded(text, f"code {code}", draw), folder, "ends")
     table = spice.read_table(Path(folder) / "ends.txt", ["ph0", "ph4"], stop=stop)
     found = {}
     for index, band in enumerate(bands):
-        begin, end = segment_window(index, ENDS_START)
+        begin, end = segment_window(index, start)
         found[band] = {code: lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end)}
         log(f"lane: band {band} at DAC {code}: {found[band][code] / 1e9:.5f} GHz")
     return found
@@ -335,9 +358,9 @@ def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figure
     steps = [item.step for item in figures]
     step = float(np.median(steps))
     top = 2 ** ring.dac_bits() - 1
-    notes = {"ring": "every band at mid code, and both end codes of the band nearest the target, on the lane's "
-                     "own seeded ring with its samplers and converters; the other bands take that band's fractional "
-                     "reach at each end",
+    notes = {"ring": "every band at mid code while the samplers are searched, and the band nearest the target at "
+                     "static mid and end codes, on the lane's own seeded ring with its samplers and converters; the "
+                     "other bands take that band's fractional reach at each end",
              "offsets": f"each sampler's middle code on the idle line times {step * 1e3:.3f} mV, the median of the "
                         "eight measured trim steps, so the model's search ends where the sampler's own does",
              "front end": "the model bench's nominal front end, channel and sampler measurements",
@@ -388,7 +411,7 @@ def precheck(corner, draw, codes, folder):
     control = f"tran {STEP} {PRECHECK_STOP:.6e} 0 {MAX_STEP}\nwrdata precheck.txt {' '.join(names)}"
     text = reduced_deck(f"pre-check at band {codes['band']} DAC {codes['dac']}", connections, stimulus,
                         PRECHECK_STOP, control, " ".join(names))
-    spice.run(seeded(text, "pre-check", draw), folder, "precheck")
+    simulate(seeded(text, "pre-check", draw), folder, "precheck")
     return spice.read_table(Path(folder) / "precheck.txt", columns, stop=PRECHECK_STOP), sent
 
 
@@ -555,13 +578,19 @@ def main():
             f"{item.step * 1e3:7.3f}{' (at most)' if item.step_bound else ''} {item.offset * 1e3:+9.2f} "
             f"{item.hysteresis * 1e3:9.2f}")
 
-    # Measure both end codes of the band nearest the target, which the logic's band search keeps
+    # Measure the band nearest the target, which the logic's band search keeps, at static codes
     top = 2 ** ring.dac_bits() - 1
+    middle = 2 ** (ring.dac_bits() - 1)
     ends = {nearest[0]: {}}
     for code in (0, top):
-        ends[nearest[0]].update(ends_run(corner, draw, folder / f"ends{code}", nearest[:1], code)[nearest[0]])
+        ends[nearest[0]].update(static_run(corner, draw, folder / f"ends{code}", nearest[:1], code,
+                                           ENDS_START)[nearest[0]])
+    settled = static_run(corner, draw, folder / f"middle{middle}", nearest[:1], middle, RING_START)[nearest[0]][middle]
+    log(f"lane: band {nearest[0]} at mid code with the samplers at rest: {settled / 1e9:.5f} GHz, "
+        f"{(settled / middles[nearest[0]] - 1) * 100:+.3f} % from the search run's reading")
+    middles[nearest[0]] = settled
     band_rows = lanes.band_table(middles, ends, top)
-    clock.step(f"ring end codes of band {nearest[0]}")
+    clock.step(f"ring at static codes, band {nearest[0]}")
 
     # Train the logic on this lane's model
     parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, spacing, figures)
@@ -574,7 +603,7 @@ def main():
 
     # Pre-check the ring at the codes, and find where the samplers sample
     pre, burst = precheck(corner, draw, codes, folder / "precheck")
-    frequency = ring.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], SETTLED_FROM, PRECHECK_STOP, periods=2)
+    frequency = lanes.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], SETTLED_FROM, PRECHECK_STOP)
     error = frequency / TARGET_HZ - 1
     log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz from "
         f"{SETTLED_FROM * 1e9:.1f} to {PRECHECK_STOP * 1e9:.1f} ns, {error * 100:+.3f} % from {TARGET_HZ / 1e9:.6f} GHz")
@@ -604,7 +633,7 @@ def main():
     log(f"lane: whole lane to {stop * 1e9:.2f} ns, {len(sent.sent)} bits sent: {PREAMBLE_UI} UI of 1010 preamble, "
         f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm, with the logic's codes; {held} nodes of "
         "the CMOS back end start at 0 V")
-    spice.run(seeded(lane_deck(corner, codes, sent, stop, saves), "whole lane", draw), folder / "long", "lane")
+    simulate(seeded(lane_deck(corner, codes, sent, stop, saves), "whole lane", draw), folder / "long", "lane")
     (folder / "long" / "transmitter.json").write_text(json.dumps(
         {"start": start, "preamble_ui": PREAMBLE_UI, "flush_bits": FLUSH_BITS, "ppm": PPM, "stop": stop}) + "\n")
     long = spice.read_table(folder / "long" / "lane.data", COLUMNS, stop=stop)

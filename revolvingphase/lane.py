@@ -16,6 +16,8 @@ EXPOSED = VOTES + DECISIONS
 SUPPLIES = ("vdd_lane", "vss_lane")
 CODE_LOW = trim_codes.CODE_MIN
 CODE_HIGH = trim_codes.CODE_MAX
+# codes by which a search widens an edge's limits when a decision contradicts them
+REOPEN = 4
 
 
 class LaneError(ValueError):
@@ -191,7 +193,10 @@ def search_control(analysis, vdd, start, first_cycles, settle_cycles, second_cyc
     After a 0 a decision tests the rising edge R, the largest code that still gives a 1; after a 1
     it tests the falling edge F, the smallest code that gives a 0. The next code halves the tested
     edge's limits, or, once they are one code apart, goes to the known side to turn the sampler
-    over. A crossing is served once, since a period estimate that moves between two pauses can
+    over. A decision that contradicts the tested edge's limits keeps its own code as the new limit
+    and moves the other REOPEN codes away, since the latch remembers a little of how hard it decided
+    before, and a search that trusted an early decision would test one code to its end. A crossing
+    is served once, since a period estimate that moves between two pauses can
     put one crossing in the window of both, and a second serve would book its decision against
     the code just set. The first search takes both edges with the line idle. The line then steps
     by line_step (open-circuit differential, volts) towards the codes' middle, and after settle_cycles the
@@ -231,6 +236,16 @@ def search_control(analysis, vdd, start, first_cycles, settle_cycles, second_cyc
             steps += ["let live = serve*started", "let rising = live*(1-state)", "let falling = live*state",
                       "let lor = lor+rising*decision*(code-lor)", "let hir = hir+rising*(1-decision)*(code-hir)",
                       "let lof = lof+falling*decision*(code-lof)", "let hif = hif+falling*(1-decision)*(code-hif)",
+                      "let clash = rising*(hir le lor)",
+                      f"let lor = lor-clash*(1-decision)*(lor-hir+{REOPEN})",
+                      f"let hir = hir+clash*decision*(lor+{REOPEN}-hir)",
+                      "let clash = falling*(hif le lof)",
+                      f"let lof = lof-clash*(1-decision)*(lof-hif+{REOPEN})",
+                      f"let hif = hif+clash*decision*(lof+{REOPEN}-hif)",
+                      f"let lor = lor+(lor lt {CODE_LOW - 1})*({CODE_LOW - 1}-lor)",
+                      f"let lof = lof+(lof lt {CODE_LOW - 1})*({CODE_LOW - 1}-lof)",
+                      f"let hir = hir-(hir gt {CODE_HIGH + 1})*(hir-{CODE_HIGH + 1})",
+                      f"let hif = hif-(hif gt {CODE_HIGH + 1})*(hif-{CODE_HIGH + 1})",
                       "let state = state+serve*(decision-state)", "let started = started+serve*(1-started)",
                       "let nextr = (hir-lor gt 1)*floor((lor+hir)/2)+(hir-lor le 1)*lor"]
             if mode == "both":
@@ -377,14 +392,16 @@ class Edge:
         return self.low < CODE_LOW or self.high > CODE_HIGH
 
 
-def code_edges(records, tolerance=1):
+def code_edges(records, tolerance=2, clashes=2):
     """Return the rising and falling edges that a sequence of decisions at trim codes brackets.
 
     records holds (code, bit) in order. After a 0 the sampler decides 1 at codes up to R, the
     rising edge; after a 1 it decides 0 at codes from F, the falling edge. The first record only
     sets the state. Where the decisions put an edge both at or above one code and below another
-    that lies no higher, by up to tolerance codes, the edge is taken to lie between them;
-    anything wider means that the sampler remembers more than its last decision, and fails."""
+    that lies no higher, by up to tolerance codes, the edge is taken to lie between them. A
+    decision that contradicts an edge's limit by more than that clears the limit, the later
+    decision being the one the search went on from; more than clashes such decisions on one edge
+    mean that the sampler remembers more than its last decision, and fail."""
     records = list(records)
     if len(records) < 2:
         raise LaneError("a code search needs at least two decisions")
@@ -392,22 +409,24 @@ def code_edges(records, tolerance=1):
         if bit not in (0, 1) or isinstance(bit, bool) or not CODE_LOW <= code <= CODE_HIGH:
             raise LaneError(f"decision ({code}, {bit}) is not a code and a bit")
     rising, falling = Edge(), Edge()
+    count = {"rising": 0, "falling": 0}
     for (_, previous), (code, bit) in zip(records, records[1:]):
-        if previous == 0:
-            if bit:
-                rising.low = max(rising.low, code)
-            else:
-                rising.high = min(rising.high, code)
+        edge, name = (rising, "rising") if previous == 0 else (falling, "falling")
+        if bit:
+            if code - edge.high + 1 > tolerance:
+                edge.high = CODE_HIGH + 1
+                count[name] += 1
+            edge.low = max(edge.low, code)
         else:
-            if bit:
-                falling.low = max(falling.low, code)
-            else:
-                falling.high = min(falling.high, code)
+            if edge.low - code + 1 > tolerance:
+                edge.low = CODE_LOW - 1
+                count[name] += 1
+            edge.high = min(edge.high, code)
     for edge, name in ((rising, "rising"), (falling, "falling")):
+        if count[name] > clashes:
+            raise LaneError(f"{count[name]} decisions contradict the {name} edge's earlier limits by more than "
+                            f"{tolerance} codes")
         if edge.high <= edge.low:
-            if edge.low - edge.high + 1 > tolerance:
-                raise LaneError(f"the decisions put the {name} edge both at or above code {edge.low} and below "
-                                f"code {edge.high}")
             edge.low, edge.high = edge.high - 1, edge.low + 1
     return rising, falling
 

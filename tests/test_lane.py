@@ -126,17 +126,24 @@ def test_code_edges_keep_the_edges_apart_when_swapped():
 
 def test_code_edges_fail_on_memory_and_garbage():
     print("conflicting and garbled records", flush=True)
-    with pytest.raises(lane.LaneError, match="rising edge"):
-        lane.code_edges([(0, 0), (10, 1), (0, 0), (5, 0)])
+    with pytest.raises(lane.LaneError, match="3 decisions contradict the rising edge"):
+        lane.code_edges([(0, 0), (10, 1), (0, 0), (3, 0), (10, 1), (20, 0), (3, 0)])
+    # one decision far off clears the limit that an earlier one set
+    rising, _ = lane.code_edges([(0, 0), (10, 1), (0, 0), (5, 0), (3, 1), (0, 0), (4, 0)])
+    assert (rising.low, rising.high) == (3, 4)
     with pytest.raises(lane.LaneError, match="at least two"):
         lane.code_edges([(0, 0)])
     with pytest.raises(lane.LaneError, match="not a code"):
         lane.code_edges([(0, 0), (70, 1)])
     with pytest.raises(lane.LaneError, match="not a code"):
         lane.code_edges([(0, 0), (3, 2)])
-    # one code of noise at the edge is taken as the edge
+    # up to two codes of noise at the edge are taken as the edge
     rising, _ = lane.code_edges([(0, 0), (5, 1), (0, 0), (5, 0)])
     assert rising.value == 5
+    rising, _ = lane.code_edges([(0, 0), (5, 1), (0, 0), (4, 0)])
+    assert (rising.low, rising.high) == (3, 6)
+    rising, _ = lane.code_edges([(0, 0), (5, 1), (0, 0), (3, 0)])
+    assert rising.open
 
 
 def decisions(decide, codes, level, state=0):
@@ -288,6 +295,9 @@ def test_search_control_serves_every_sampler():
     assert len(guards) == 3
     assert all(stripped[index + 1] == "let served = served+serve*(moment-served)" for index in guards)
     assert lines.index("let served = vector(8)*0-1") < lines.index("tran 1p 10n 0 2.5p")
+    reopen = [index for index, line in enumerate(stripped) if line == "let clash = rising*(hir le lor)"]
+    assert len(reopen) == 2
+    assert stripped[reopen[0] + 1] == f"let lor = lor-clash*(1-decision)*(lor-hir+{lane.REOPEN})"
     assert lines[-1] == "end"
 
 
