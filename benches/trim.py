@@ -21,8 +21,10 @@ TEMPERATURES = (-40.0, 125.0)
 SETTLE_CYCLES = 6
 BITS = 7
 
-# Servo steps in volts a cycle, each held for its count of cycles; the last stage is read
-STAGES = ((0.008, 10), (0.003, 6), (0.0015, 24))
+# Servo steps in volts a cycle, each held for its count of cycles; the last stage is read. Its 48 cycles
+# cross a band of 25 mV, as the latch has at ff_cold with the hold gate 0.2 vdd above the track gate, at
+# least once each way.
+STAGES = ((0.008, 10), (0.003, 6), (0.0015, 48))
 SEGMENT_CYCLES = sum(cycles for _, cycles in STAGES)
 
 # Codes measured: the step from -16 to 15, and the reach at both ends of the code range

@@ -19,7 +19,7 @@ The bench searches both edges of every sampler at once. After each decision edge
 the decision narrows the edge that the latch's previous state tested: a decision after a 0 moves the
 limits of the rising edge, one after a 1 those of the falling edge. The next input is the middle of the
 limits that the new state tests, after each edge's limits are narrowed by the other's: the falling edge
-lies below the rising one, by at most 30 mV at the stage input, and an end of one edge that no decision
+lies below the rising one, by at most 100 mV at the stage input, and an end of one edge that no decision
 set takes the other edge's bound when the edges are read. Where that edge is already known to under half
 the width of the other, the input goes a quarter width beyond it, which turns the latch over so that the
 next cycles test the other edge. The offset is the middle of the two edges and the hysteresis their
@@ -36,8 +36,8 @@ more than the last decision.
 
 ## Result
 
-With the trim DAC whose unit is a diode voltage across a resistor, the hysteresis at code 0 over the
-sixteen seeds, the worst residual after trim, and the worst offset read at one temperature end with the
+With the trim DAC whose unit is a diode voltage across a resistor and the hold gate 0.14 vdd above the
+track gate, the hysteresis at code 0 over the sixteen seeds, the worst residual after trim, and the worst offset read at one temperature end with the
 codes found at the other were (offset bench, schematic, through signoff sim):
 
 | corner | hysteresis at code 0 | worst residual after trim | worst with frozen codes |
@@ -51,9 +51,24 @@ The first DAC that acts only while the master tracks gave 3.6, 3.1, 2.3 and 6.5 
 same order. The residual at ff_cold still exceeds the 4 mV design target, because up to half of the band
 stays in it.
 
+The hold gate now sits 0.2 vdd above the track gate, which clears the race with fast passives at ss_hot.
+The band grew two to three times with it, and the residuals with it (offset bench, schematic, through
+signoff sim, same trim DAC):
+
+| corner | hysteresis at code 0 | worst residual after trim | worst with frozen codes |
+|---|---|---|---|
+| tt, 25 C | 10.5 to 15.8 mV | 7.8 mV | 9.6 mV |
+| ss_hot, 125 C | 7.6 to 11.6 mV | 6.4 mV | 7.9 mV |
+| ss_cold, -40 C | 6.5 to 11.7 mV | 6.7 mV | 7.9 mV |
+| ff_cold, -40 C | 18.5 to 25.6 mV | 10.4 mV | 12.0 mV |
+
+At ff_cold the frozen codes read 12.01 mV at 125 C, just past the 12 mV of the offset_temperature row,
+and the trimmed offset is 10.4 mV against the specification's 12 mV. Both come from the band, not from
+the trim's step, which holds within 2 to 4 % between seeds and from -40 to 125 C.
+
 ## Attempts to remove it
 
-The hold bias causes the band. The hold gate sits 100 mV above the track gate (design note "Master and
+The hold bias causes the band. The hold gate sat 0.14 vdd above the track gate (design note "Master and
 slave latch open together on the ring's clock"), so the hold switch still carries part of the tail at the
 peak of the tracking phase, and the cross pair keeps feeding back the last decision while the data pair
 tracks. A staircase of 0.5 mV steps, up and back down, on one nominal sampler at ff_cold and code 0
@@ -61,7 +76,7 @@ tracks. A staircase of 0.5 mV steps, up and back down, on one nominal sampler at
 
 | latch | band at ff_cold | sampler bench |
 |---|---|---|
-| as built: both switches lvt 40 fins, hold gate 0.14 vdd above track | 10.0 mV | met at every corner |
+| both switches lvt 40 fins, hold gate 0.14 vdd above track | 10.0 mV | met at every corner |
 | hold switch rvt | 0.5 mV | 2 decisions lost to a race at ss_hot, 4 with doubled wires |
 | both switches rvt | 3.0 mV | swing 262 mV at ss_hot, under 270 mV (run with an earlier trim DAC) |
 | hold switch rvt 48 fins, hold gate 0.2 vdd above track | 4.0 mV | met at every corner |

@@ -55,6 +55,11 @@ ff_cold run, each of which runs both temperatures):
 | tt, 0.70 V | 1.302 mV | 1.372 mV | 85.2 mV | 80.0 mV | 1.054 |
 | ff, 0.735 V | 1.285 mV | 1.375 mV | 83.4 mV | 81.5 mV | 1.070 |
 
+With the hold gate 0.2 vdd above the track gate, as the latch now has, the same bench gives a step of
+1.521 and 1.493 mV at ss, 1.457 and 1.518 mV at tt and 1.450 and 1.535 mV at ff, at -40 and 125 C, ratios
+of 0.981, 1.042 and 1.059, and a reach of 89 to 103 mV. Its last servo stage now runs 48 cycles, so that
+the servo crosses the latch's wider band both ways (trim bench, schematic, through signoff sim).
+
 A 30 mV offset trimmed at -40 C leaves at most 2.1 mV at 125 C, besides the step's own half. Since the
 trim acts only while the master tracks, every code from -64 to 63 gives a threshold.
 
