@@ -64,7 +64,8 @@ signoff sim, same trim DAC):
 
 At ff_cold the frozen codes read 12.01 mV at 125 C, just past the 12 mV of the offset_temperature row,
 and the trimmed offset is 10.4 mV against the specification's 12 mV. Both come from the band, not from
-the trim's step, which holds within 2 to 4 % between seeds and from -40 to 125 C.
+the trim's step, which spreads by 2 to 4 % between seeds and moves by at most 6 % from -40 to
+125 C.
 
 ## Attempts to remove it
 
