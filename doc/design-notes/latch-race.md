@@ -36,4 +36,53 @@ swing at the sampler inputs in the lane runs of the first sign-off was 518 mVppd
 covers the lane. The sampler bench now clocks the sampler with a sine of the ring's swing and adds two
 race sweeps at 600 mVppd, and it fails if any decision changes after the falling crossing.
 
+## Fast resistors and capacitors at ss_hot
+
+With resistors and capacitors 15 % low on ss_hot transistors (0.665 V, 125 C) the sampler bench lost 2
+decisions again, one in each race sweep, at the 100 mV skew. A rerun of the rising sweep's deck with the
+slave's outputs written showed the mechanism. The master flips at the falling crossing, while the slave's
+track switch still carries part of the tail. The slave's held output falls from 265 mV to about 120 mV
+within 12 ps, and where the master's edge comes just before the crossing, the slave does not regenerate
+back but follows the master 25 to 40 ps after the crossing. The low resistors raise every tail current by
+35 % against the ss_hot corner and shorten the master's output time constant by the same ratio, so the
+master flips sooner while the slave's cross pair runs at its highest current density and its lowest
+gm/Id.
+
+The skew is set by the middle resistor of the clock-gate divider, and the divider keeps its 26 kohm and
+its 0.77 vdd centre. Race sweeps of the bench's own decks at this crossing, run outside CI on the
+schematics (the clock to q from the bench's positive offset-ramp deck), gave:
+
+| hold skew | decisions lost at 600 mVppd | clock to q, ss_hot | clock to q, ff hot at 0.665 V |
+|---|---|---|---|
+| 0.142 vdd (95 mV at 0.665 V), as built | 2 | 26.3 ps | 16.7 ps |
+| 0.177 vdd | 2 | 30.7 ps | 21.4 ps |
+| 0.2 vdd | 0 | 33.7 ps | 24.6 ps |
+| 0.2 vdd, hold switch 48 fins rvt | 2 | | 16.6 ps |
+
+The latch now uses 0.2 vdd (133 mV at 0.665 V, 147 mV at 0.735 V). An rvt hold switch takes back the skew
+that its threshold costs, so it does not help here. The larger skew costs 7 to 10 ps of clock to q at
+every corner, because the slave opens later at the rising crossing and its hold side keeps a larger
+share of the tail while it tracks. For the same reason the ambiguity width and the threshold's
+hysteresis grow. The figures after the change are in the table below.
+
+## Result
+
+The sampler bench through signoff sim, on the schematics, after the change:
+
+| point | decisions lost | setup plus hold | clock to q (doubled wires) | ambiguity | CPU |
+|---|---|---|---|---|---|
+| ss_hot, resistors and capacitors 0.85 | 0 (0 with doubled wires) | 2 ps | 18.1 ps (25.8 ps) | 6.5 mV | 178 s |
+| ff_cold transistors, 125 C, 0.665 V | 0 (0) | 2 ps | 23.6 ps (28.6 ps) | 17.5 mV | 188 s |
+| ss_hot | 0 (0) | 2 ps | 32.8 ps (43.1 ps) | 16.5 mV | 182 s |
+| ss_cold | 0 (0) | 0 ps | 40.9 ps (49.9 ps) | 15.5 mV | 178 s |
+| tt | 0 (0) | 1 ps | 36.2 ps (42.8 ps) | 19.5 mV | 193 s |
+| ff_cold | 0 (0) | 0 ps | 36.0 ps (40.3 ps) | 23.5 mV (33.5 mV) | 232 s |
+
+Before the change the bench read a clock to q of 26.3 ps (36.5 ps) at ss_hot and 32.5 ps (41.3 ps) at
+ss_cold, and an ambiguity width of 5.5 mV at both. The clock to q now lies 7 to 10 ps later at every
+corner. The ambiguity width has grown three to four times, to 23.5 mV at ff_cold and 33.5 mV there with
+doubled wires, beyond the 20 mV of the vertical budget. That is the price of this fix, and the
+threshold's hysteresis that the offset search sees grows with it (see the note on the sampler's
+threshold following its last decision).
+
 Every figure in this note comes from ngspice on the schematics, since no layout exists yet.

@@ -12,3 +12,11 @@ lies within 8 mV of the replica's at tt, ss_cold and ff_cold, and the latch's me
 five times the replica's. At ss_hot the copy of the track path's leakage raises the latch tail on purpose
 (see the note on the latch's swing at ss_hot), and its mean drain sits 19 mV below the replica's. These
 figures come from the sampler bench's deck at the four corners, run outside CI on the schematics.
+
+## Replica in hold
+
+A drain copied over a whole cycle is still the wrong drain for the held swing. In hold, the latch's tail
+drain sits up to 50 mV above its mean at -40 C, because the hold gate is high, so cold latches carried
+up to 4 % more than five times the replica. The single stack device is therefore gone. The replica
+load now drives a copy of one side of the cross pair over a copy of the hold switch, both gated at vdd,
+as the note on the latch's swing at ss_hot describes.
