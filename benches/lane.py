@@ -25,7 +25,7 @@ UI = 62.5e-12
 # starts its data at the sampling phase that the pre-check measured
 PREAMBLE_UI = 32
 PLAN_PREAMBLE_UI = 160
-FLUSH_BITS = 24
+FLUSH_BITS = 32
 TAIL = 0.8e-9
 PEAK_CODE = (0, 1)
 DIVIDER_RESET = 1e-9
