@@ -85,15 +85,15 @@ C {devices/res.sym} 0 600 0 0 {name=Rbias_hold value="\{20k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=clock_hold}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=bias_hold}
 T {gate bias feed: 20k, 0.4 ns with the coupling capacitor, light enough on the ring phase} 120 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 700 600 0 0 {name=Rdivider_top value="\{3.38k*res_scale\}" m=1}
+C {devices/res.sym} 700 600 0 0 {name=Rdivider_top value="\{4.15k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 700 570 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l42 lab=bias_hold}
 T {divider: clock gates centred at 0.77 vdd, 27 uA, about 4.6k source for fast settling} 820 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 2100 600 0 0 {name=Rdivider_mid value="\{5.2k*res_scale\}" m=1}
+C {devices/res.sym} 2100 600 0 0 {name=Rdivider_mid value="\{3.7k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 2100 570 0 1 {name=l45 lab=bias_hold}
 C {devices/lab_pin.sym} 2100 630 0 1 {name=l46 lab=bias_track}
-T {hold gate 0.2 vdd above track gate, so a slave in hold stays shut against 600 mVppd data with fast resistors at 125 C} 2220 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 1400 600 0 0 {name=Rdivider_bottom value="\{17.42k*res_scale\}" m=1}
+T {hold gate 0.142 vdd above track gate, shut against 600 mVppd data at every corner; more skew widens the threshold's hysteresis} 2220 590 0 0 0.2 0.2 {}
+C {devices/res.sym} 1400 600 0 0 {name=Rdivider_bottom value="\{18.15k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l43 lab=bias_track}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l44 lab=vss}
 T {divider: clock gates centred at 0.77 vdd, 27 uA, about 4.6k source for fast settling} 1520 590 0 0 0.2 0.2 {}

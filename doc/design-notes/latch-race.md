@@ -85,4 +85,29 @@ doubled wires, beyond the 20 mV of the vertical budget. That is the price of thi
 threshold's hysteresis that the offset search sees grows with it (see the note on the sampler's
 threshold following its last decision).
 
+## Skew returned to 0.142 vdd
+
+The 0.2 vdd skew was not kept. It widened the threshold's hysteresis two to three times (up to 25.6 mV at
+ff_cold in the offset bench's 16 slices), so the trimmed offset rose to 6.4 to 10.4 mV against a design
+target of 4 mV, and the frozen-code case at ff_cold read 12.01 mV against its 12 mV row (offset bench,
+signoff sim, schematic). A 20 mV vertical budget cannot carry an ambiguity width of 23.5 to 33.5 mV at
+every corner to protect one crossing. The race at the crossing needs a 600 mVppd input, while the largest
+swing at the sampler inputs in the lane runs so far is 518 mVppd (ss_cold, the first sign-off), and the
+crossing's low resistors lower the front end's gain.
+
+The latch is back at 0.142 vdd, with the bias cell's replica of a latch in hold (see the note on the
+latch's hot swing) kept. The sampler bench through signoff sim, on the schematics, then gave:
+
+| point | decisions lost | setup plus hold | latch swing | clock to q (doubled wires) | ambiguity | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0 (0) | 1 ps | 295.3 mV | 27.9 ps (35.0 ps) | 5.5 mV | 163 s |
+| ss_hot | 0 (0) | 1 ps (2 ps) | 283.3 mV | 25.6 ps (36.6 ps) | 7.5 mV | 160 s |
+| ss_cold | 0 (0) | 0 ps | 281.8 mV | 33.3 ps (43.2 ps) | 3.5 mV | 167 s |
+| ff_cold | 0 (0) | 0 ps | 308.1 mV | 26.6 ps (31.3 ps) | 8.5 mV (9.5 mV) | 166 s |
+| ff_cold transistors, 125 C, 0.665 V | 0 | 1 ps | 271.4 mV | 15.9 ps | 7.5 mV | 108 s |
+| ss_hot, resistors and capacitors 0.85 | 2 | | | | | |
+
+The race at ss_hot with fast passives stays listed as unmet (row latch_race_fast_passives), with the four
+skews tried above as its attempts.
+
 Every figure in this note comes from ngspice on the schematics, since no layout exists yet.
