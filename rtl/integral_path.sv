@@ -3,7 +3,7 @@
 module integral_path
   import revolvingphase_pkg::*;
 #(
-  parameter int LIMIT = 256
+  parameter int LIMIT = 128
 ) (
   input  logic                clk,
   input  logic                rst_n,

@@ -1,10 +1,14 @@
 """Integral path driven by words of known votes."""
+import re
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge
 
 ALTERNATE = 0x5555_5555
-LIMIT = 256
+LIMIT = int(re.search(r"parameter int LIMIT = (\d+)",
+                      (Path(__file__).resolve().parent.parent / "rtl" / "integral_path.sv").read_text()).group(1))
 
 
 async def start(dut, code):
@@ -44,6 +48,9 @@ async def up_votes_step_once_per_overflow_and_saturate(dut):
     top = (1 << len(dut.dac)) - 1
     await start(dut, top - 3)
     vote(dut, +1)
+
+    # Let the down votes of the idle pattern leave the pipeline before the path integrates
+    await ClockCycles(dut.clk, 5)
     dut.enable.value = 1
     seen = await codes_over(dut, 6 * LIMIT // 32 + 20)
     steps = [b - a for a, b in zip(seen, seen[1:]) if b != a]

@@ -68,7 +68,7 @@ the release of reset from every start band at +300 and −300 ppm. Of that, trim
 search 1.8 µs, the DAC search 17.4 µs with its settling, and lock 0.5 µs.
 
 In TRACK the integral path sums the Alexander votes of every word (UPk = Dk ⊕ Ek, DNk = Ek ⊕ Dk+1) and
-moves the DAC one code up when the sum reaches +256 and one code down at −256. The code saturates at 0
+moves the DAC one code up when the sum reaches +128 and one code down at −128. The code saturates at 0
 and 2^N − 1, and STATUS.drift is set while the code sits at either end with the integral path on. A
 drift flag means that the ring has drifted beyond the DAC's reach in its band, and the lane must be
 trained again.
@@ -183,16 +183,17 @@ path, the PRBS checker and the divider.
 
 These are the results of the logic bench (`signoff sim signoff/revolvingphase.toml logic --corner tt`),
 RTL in Icarus around the model with the typical corner's parameter set, and each corner's set for the
-nearer-band cases. The bench used 51 CPU seconds.
+nearer-band cases, after the parameter sets were regenerated from the present circuits. The bench used
+51 CPU seconds.
 
 | case | result |
 |---|---|
 | reset | 0 unknown output bits |
-| acquire_band{0..7}_{plus,minus}300 | all 16 locked, 20.76 to 20.79 µs, band 5, DAC 580 to 588, no PRBS errors in the µs after lock |
-| eye_scan_plus300, eye_scan_minus300 | 1.02 and 0.98 ps against an aperture of 1.0 ps, beat 225 cycles, trim span −64 to 63 |
-| drift_ramp, dac_saturation | DAC 584 to 1023 without errors, then held at 1023 with the drift flag |
-| no_lock_slow, no_lock_fast | FAIL with cause 4 at 20.6 and 19.7 µs |
-| nearer_band (four corners) | band 4 kept at every corner, lock at 20.8 µs |
-| dac_boundary_phase{0,1,2} | final errors −0.024, −0.075 and −0.041 % |
-| dac_carry | DAC 513 to 510 across the carry without errors |
-| trim | worst residual 0.85 mV with a step of 1.69 mV |
+| acquire_band{0..7}_{plus,minus}300 | all 16 locked, 20.88 to 20.91 µs, band 3, DAC 478 to 480, no PRBS errors in the µs after lock |
+| eye_scan_plus300, eye_scan_minus300 | 1.05 and 1.00 ps against an aperture of 1.0 ps, beats of 192 and 161 cycles, trim span −64 to 63 |
+| drift_ramp, dac_saturation | DAC 479 to 1023 without errors in 372,704 bits, then held at 1023 with the drift flag |
+| no_lock_slow, no_lock_fast | FAIL with cause 4 at 20.8 and 19.6 µs |
+| nearer_band (four corners) | band 4 kept at every corner, lock at 20.84 to 20.89 µs |
+| dac_boundary_phase{0,1,2} | final error −0.026 % at each phase |
+| dac_carry | DAC 513 to 506 across the carry without errors |
+| trim | worst residual 0.64 mV with a step of 1.31 mV |

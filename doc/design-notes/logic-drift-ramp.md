@@ -11,3 +11,12 @@ while it holds a frequency error of that many votes times its step (0.1 % a vote
 no errors in 6 µs. The case therefore ramps at 20 codes a µs, whatever the slope of the parameter set, which is 0.16 % a µs on the typical set and far
 faster than a lane warms. A faster integral path (128 votes a code) would follow twice as fast, at the
 cost of a smaller ratio between the proportional and the integral step.
+
+## 128 votes a code
+
+The parameter sets were regenerated after the ring got its 10-bit DAC with a span of about 40 % of a
+band, so a code is now 0.042 % at tt (tests/cases/model_tt.json, from the model bench's block runs), and
+20 codes a µs is 0.85 % a µs. With 256 votes a code the drift case then made 27 PRBS errors while the DAC
+followed (logic bench, tt, RTL in Icarus around the model). With 128 votes a code it followed from code
+479 to 1023 and set the flag with no errors in 372,704 bits, and every other case of the logic bench still
+passed (32 cases, 49 CPU s). The integral path now moves one code for every 128 net votes.
