@@ -101,3 +101,22 @@ and -5 hold zero inside the band, and it read -7.1 mV at -40 C with that code. A
 off while it tracks would remove this part of the residual and halve the cycles that the bench spends on
 each search. A search whose last steps approach the crossing from both states and keep the middle code
 would remove it as well.
+
+## With the hold skew back at 0.142 vdd
+
+The hold skew of 0.2 vdd that cleared the race at the fast-passives crossing widened the band to 18 to
+26 mV, and the frozen-code case then read 12.01 mV at ff_cold against its 12 mV row. The latch went back
+to 0.142 vdd (see the note on the latch race), with the bias cell's replica of a latch in hold and the
+diode-referenced trim DAC kept. The offset bench through signoff sim, on the schematics, then gave:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset before trim | 11.80 mV | 10.85 mV | 10.86 mV | 11.98 mV |
+| offset after trim | 2.36 mV | 2.79 mV | 2.23 mV | 4.79 mV |
+| frozen codes, other temperature end | 4.23 mV | 3.85 mV | 3.85 mV | 5.70 mV |
+| largest hysteresis | 3.80 mV | 3.82 mV | 2.02 mV | 7.14 mV |
+| trim step, mean and spread at one sigma | 1.40 mV, 2.7 % | 1.41 mV, 3.9 % | 1.45 mV, 4.8 % | 1.36 mV, 3.9 % |
+| smallest reach | 84.8 mV | 72.9 mV | 84.1 mV | 83.7 mV |
+| CPU | 413 s | 310 s | 333 s | 319 s |
+
+The residual at ff_cold stays above the 4 mV design target, from the band that remains there.
