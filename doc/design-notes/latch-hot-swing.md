@@ -119,3 +119,8 @@ Only the larger clock switches raise the latch's tail drain, and they reach 270 
 3 ps of clock to q at every corner, and load the clock buffers with 40 % more switch gate, so they were
 not adopted. The swing at this crossing is still missed, and its best figure is 259.4 mV in the latch as
 built.
+
+The hold skew later went back from 0.2 to 0.142 vdd, with this replica kept (see the note on the latch
+race). The held swing is then 295.3, 283.3, 281.8 and 308.1 mV at tt, ss_hot, ss_cold and ff_cold, and
+271.4 mV on ff transistors at 125 C and 0.665 V (sampler bench, signoff sim, schematic). On ss_hot
+transistors with fast passives the bench stops on the race before it reads the swing.
