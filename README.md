@@ -62,9 +62,19 @@ period. The offset, acquisition, timing margin, model agreement, logic and flow 
 
 Every figure comes from ngspice on the schematics (leaf cells from xschem, levels above in SPICE), with
 ideal resistors and capacitors carrying their corner spread, 0.15 fF on every local net and the estimated
-global wire loads. No layout exists, so no figure is from an extracted layout. The transistor lane runs
-one 127-bit PRBS7 period after 160 UI of 1010 preamble, at +300 ppm, with no noise and no mismatch: a run
-of that length proves no low error rate, and its bit count is given with each result.
+global wire loads. No layout exists, so no figure is from an extracted layout.
+
+The transistor lane runs as the chip is brought up, with one fixed mismatch seed (seed 1, 20 mV for one
+fin) drawn on every FinFET of every deck by its instance path. It measures its own ring table and its
+eight samplers' offsets and trim steps on its seeded instances, builds a model parameter set from them
+and from the model bench's front-end and sampler figures, and lets the logic acquire and trim on that
+model in Icarus. At the logic's band, DAC and trims the seeded ring must run within ±0.2 % of 4 GHz ×
+(1 + 300 ppm), or the run fails before the long transient. The whole lane then carries 32 UI of 1010
+preamble, one 127-bit PRBS7 period and a flush at +300 ppm through channel14. Its data starts at the
+sampling phase that the pre-check measured, since 32 UI pull the clock in by only about 8 ps.
+The model's noiseless eye over the same bits is compared with the transistors'. ngspice adds no noise,
+so a run of that length proves no low error rate, and its bit count is given with each result. The
+design note "Training the seeded lane" gives the steps, their CPU time and the figures of each corner.
 
 The rows that are not met yet, and the parts of the specification that are not built yet, are listed with
 their reasons in `signoff/pending`, which the test command prints.
@@ -81,7 +91,8 @@ command that judges the project against its locked limits. Only a last line of `
 | command | what it does |
 |---|---|
 | `make netlists` | netlists every xschem leaf cell into `build/netlist/`, adding the local wire loads |
-| `make lane` | runs the whole transistor lane at the typical corner through `signoff sim` |
+| `make lane` | runs the seeded lane bench at the typical corner through `signoff sim` |
+| `signoff sim signoff/revolvingphase.toml lane --corner ss_hot --at wire_scale=2 --out build/lane -j 1` | runs one lane point (here ss_hot with doubled wire loads): block measurements, training on the model, pre-check and the whole lane, within about 900 CPU seconds |
 | `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
 
 `make test` is the test command that CI runs (`.ci/run` installs the packages first).
