@@ -53,7 +53,7 @@ code has its own run.
 The eight samplers share one front end, so a sweep of the input cannot find each threshold. Each sampler
 is searched on its own trim code instead, with the line idle. The transient pauses four times a ring
 cycle, reads every sampler whose clock rose 60 ps to a quarter cycle earlier, and sets its next code
-while its master holds. The latch's hysteresis (21 to 27 mV at tt) splits each threshold into two
+while its master holds. The latch's hysteresis (21 to 27 mV in the final tt run) splits each threshold into two
 edges, so the search takes both: after a 0 the decision tests the rising edge R, after a 1 the falling
 edge F. The middle code (R + F) / 2 is where the logic's search, which counts ones over many decisions,
 also ends. Each edge must be known to four codes or better after 24 cycles.
@@ -66,7 +66,7 @@ A wider contradiction fails the point.
 
 After 24 cycles the transmitter steps by 100 mV open-circuit, about 23 mV at the sampler inputs, and 14
 more cycles search R again. The sampler's trim step is that input step over R's move in codes (0.9 to
-1.2 mV at tt), and its offset at the sampler input, the CTLE's own offset included, is the middle
+1.2 mV in the final tt run), and its offset at the sampler input, the CTLE's own offset included, is the middle
 code times the step. The model takes one trim step, the median of the eight, and gives each sampler the
 offset of its middle code at that step, so the logic on the model ends on each sampler's own middle code.
 
