@@ -14,7 +14,7 @@ netlists:
 
 # whole transistor lane at the typical corner
 lane: netlists
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt --at wire_scale=1
 
 # model parameter sets of the four corners for the logic bench, from the model bench's block runs
 model-cases: netlists

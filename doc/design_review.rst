@@ -23,45 +23,51 @@ or part stands in ``signoff/pending``.
      - Mismatch is drawn from the seed and each device's instance path. The lane bench measures its own
        ring table and offsets with the full lane load and stops before the long run unless the ring is
        within 0.2 % of target.
-     - The lane bench's pre-check on the lane's own ring at the chosen codes, printed in its log. The
-       seeded lane and in-lane offsets are not built yet.
+     - The lane bench draws mismatch on every FinFET from the seed and the instance path, measures its
+       own ring table and eight sampler offsets, trains the logic on a model built from them, and stops
+       before the long run unless the ring is within 0.2 % of target. The pre-checks of the last lane runs read
+       -0.002 to +0.066 % at the four corners and with doubled wire loads.
    * - R2
      - Binary band search keeps a band that brackets the target. For about a third of target positions
        the DAC then ends at code 0 still 0.5 % off, and lock times out on a good ring.
      - serious
      - Keep the nearer of the two bracketing bands, and step the band when the DAC search ends at a code
        limit.
-     - None yet. The logic and its cocotb bench are not built.
+     - The logic bench's nearer_band cases on every corner's parameter set, and the no_lock cases.
    * - R3
      - A first DAC window of 32 counts decides the top bit with 3 % error, and binary search keeps that
        error, ending up to 45 MHz off.
      - serious
      - No window shorter than 128 cycles, the last two of 512.
-     - None yet. The logic is not built.
+     - The logic bench's dac_boundary_phase cases (final errors within 0.08 %).
    * - R4
      - The model's tracked 1e-12 eye was compared with the noiseless 127-bit transistor eye, which differ
        by 38 % with a perfect model.
      - serious
      - The agreement rows use a noiseless, untracked model eye over the same bits, codes and offset.
-     - None yet. The model is not built.
+     - The lane bench prints eye_height_error_pct and eye_width_error_pct against the model's noiseless
+       untracked eye over the same bits, preamble, codes and offset (rows model_eye_height and
+       model_eye_width): 0.6 to 10.6 % in height and 4.2 to 8.2 % in width in the last lane runs.
    * - R5
      - The in-lane beat scan took the frequency offset from the reference while the beat is against data
        up to 300 ppm away, so a 10 ps sampler could read anywhere from 1 to 19 ps.
      - moderate
      - The logic times the beat period itself and reports 62.5 ps times the window over the period.
-     - None yet. The logic is not built. The transistor beat bench times its own beat from the known
-       source frequencies.
+     - The logic bench's eye_scan cases at +300 and -300 ppm (1.02 and 0.98 ps against the model's
+       1.0 ps). The transistor beat bench times its own beat from the known source frequencies.
    * - R6
      - With 0.5 ps a vote and 2.5 cycles of latency the limit cycle spans 7 to 12 ps, and the margin falls
        to 0.08 UI.
      - serious
      - 0.1 % (0.25 ps) a vote, 6 ps of dither in the budget, and 160 UI of 1010 preamble.
-     - The ring bench prints the proportional step. The model's dither figure is not built yet.
+     - The ring bench prints the proportional step (0.07 to 0.12 % a vote). The model bench's margin_ui
+       includes the dither of the bang-bang loop with its latency.
    * - R7
      - A 6-bit trim cannot keep both a 3 mV step and a 60 mV range from -40 to 125 C.
      - moderate
      - The trim is 7 bits signed.
-     - The trim DAC is 7 bits signed. The offset bench that prints step and range is not built yet.
+     - The offset bench prints the trim step and range of 16 seeded slices at every corner: 1.19 to 1.45 mV
+       and at least 72.9 mV.
    * - R8
      - Tails mirrored from a fixed reference swing with the resistor spread, from 0.22 V to triode.
      - serious
@@ -78,7 +84,7 @@ or part stands in ``signoff/pending``.
      - Mismatch in the ring's mirrors moves its frequency, which the nominal ring bench never sees.
      - moderate
      - Mirrors sized for under 3 % at 3 sigma.
-     - None yet. The seeded ring sweep is not built.
+     - ``make ring-seeds``: 2.53 % at three sigma over 16 seeds at tt.
 
 A second reading of the plan raised two more cases. Both held for the plan as it was written.
 
@@ -98,8 +104,8 @@ A second reading of the plan raised two more cases. Both held for the plan as it
      - serious
      - The DAC span must cover one band step plus twice the ring's drift over temperature and supply at
        fixed codes, and the DAC code saturates at its ends.
-     - Still open. The ring bench does not yet measure the drift at fixed codes, and the logic is not built.
-       Both are listed in ``signoff/pending``.
+     - Closed by L4 below: the ring bench's drift_pct and dac_span_spare_pct (row ring_dac_span), and the
+       logic bench's drift_ramp and dac_saturation cases.
    * - S2
      - The ring is not limited at the top. Its fastest code runs at 5.2 to 5.45 GHz at tt, ss_cold and
        ff_cold, so clk1g reaches about 1.36 GHz during band search, while the logic is timed at 1 GHz. A
@@ -107,5 +113,90 @@ A second reading of the plan raised two more cases. Both held for the plan as it
      - serious
      - The ring bench prints the highest frequency of any code at each corner (``max_freq_ghz``). The divider
        was simulated at 5 GHz at ff_cold and at 4.6 GHz at ss_hot and ss_cold, and divides correctly.
-     - The ring bench's ``max_freq_ghz``. Not yet covered: the divider at 5.28 GHz at ss_cold and 5.45 GHz at ff_cold, and the
-       logic's timing at the highest clk1g, because the logic and its flow are not built. Both are listed.
+     - Closed by L5 below: the back end runs at its corner's fastest code plus 3 % (rows backend_top_clock
+       and backend_top_clock_errors), and the logic is constrained at the top clk1g (see L5).
+
+A review of the first transistor lane read its netlists, benches, logs and pending list, and a reviewer
+read the revised plan. Findings L1 to L8 come from the lane, L9 to L11 from the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The ring drove the samplers' clock pairs itself. Their load moved with the data, so the ring ran
+       0.6 to 1.0 % faster on PRBS than on the 1010 preamble, and the ss_cold lane made 26 errors in 143
+       bits.
+     - serious
+     - Four CML clock buffers, one for each phase pair, between the ring and the samplers.
+     - The ring bench's activity_shift_pct, at most 0.019 % at every corner (row ring_activity, at most
+       0.05 %), and prbs_corners: 0 errors at every corner in the seeded lane.
+   * - L2
+     - With doubled wire loads the fastest band reached 3.41 GHz at ss_hot and 3.82 GHz at ss_cold, and
+       the slowest band at ff_cold was 3.76 GHz.
+     - serious
+     - The ring drives only its buffers, and its node and band capacitors were resized.
+     - ring_low, ring_high and ring_overlap at every corner; the ring bench at wire_scale 2 (note on the
+       ring's band range); the wired eye rows.
+   * - L3
+     - The ring moved 17 to 23 % at one sigma under mismatch, so about a third of seeds could reach
+       4 GHz at every corner.
+     - serious
+     - The ring's current and swing set by resistor ratios, with large amplifier inputs and mirrors and no
+       cross pair in the stages.
+     - ``make ring-seeds``: 2.53 % at three sigma, phase spacing 1.09 ps at one sigma; the seeded lane's
+       pre-check.
+   * - L4
+     - A lane locked cold and warmed drifts about 11 % at fixed codes, past the DAC's reach.
+     - serious
+     - A 10-bit DAC that spans one band step, twice the drift and twice the band count error; the code
+       saturates with a flag.
+     - The ring bench's drift_pct and dac_span_spare_pct (rows ring_dac_span and ring_dac_lsb); the
+       logic bench's drift_ramp, dac_carry and dac_saturation cases.
+   * - L5
+     - The fastest code reaches 5.5 GHz and more, while the divider ran to 5 GHz and the logic was timed
+       at 1 GHz.
+     - serious
+     - The back end is simulated at the corner's fastest code, and the logic is timed at that clk1g raised
+       by the three-sigma spread and 5 %.
+     - The ring bench's max_freq_ghz; rows backend_top_clock, backend_top_clock_errors and
+       backend_top_clock_fast_passives; the logic's constraints at 628.9 ps for clk_1g, which the
+       pre-flow estimate (``make logic-timing``) meets with 139.7 ps of setup slack. The routed logic is
+       timed by the flow, which is not built yet.
+   * - L6
+     - The latch held 219 mV of swing at ss_hot, its replica loop at the rail.
+     - moderate
+     - The latch's replica loop and tail were resized.
+     - The sampler bench's latch_swing_mv at every corner (row latch_swing, 270 to 330 mV).
+   * - L7
+     - The phase detector's registers kept 8 ps of hold slack at ff_cold.
+     - moderate
+     - Delay cells in the phase detector's retiming path.
+     - The backend bench's pd_hold_slack_ps at every corner (row backend_pd_hold, at least 20 ps).
+   * - L8
+     - The benches would have cost 16,000 to 20,000 CPU seconds, past 30 minutes on eight cores.
+     - serious
+     - Ring tables on the ring and its buffers alone, shorter beat records and fewer runs a point.
+     - Every bench prints its CPU time, and the README gives each bench point's cost and the whole CI run's
+       time. The offset bench still costs 310 to 413 CPU s a point against 200 s, and stays listed.
+   * - L9
+     - A binary DAC's mid-code carry could leave a gap of 0.5 % beside the target under mismatch.
+     - serious
+     - The DAC's three top bits are unary.
+     - ``make ring-seeds``: largest code step 0.069 % at mean plus three sigma.
+   * - L10
+     - A fixed trim current grows 1.6 times in input-referred value from -40 to 125 C.
+     - serious
+     - The trim current tracks the gm of the latch's input pair.
+     - The offset bench's frozen-code case at both temperature ends (row offset_temperature, at most
+       12 mV).
+   * - L11
+     - A beat timed on clk_ref is off by up to 30 %.
+     - moderate
+     - Delta t and T are counted on clk_word over 64 beats.
+     - The logic bench's eye_scan cases at +300 and -300 ppm.
