@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from revolvingphase import offset as trim_codes
+from revolvingphase.mismatch import joined_lines
 
 SAMPLERS = ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")
 # ring phase of each sampler; Dk decides on phase 2k and Ek on phase 2k + 1
@@ -26,16 +27,6 @@ class LaneError(ValueError):
 
 # netlists
 
-def _joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def _nodes(words):
     kind = words[0][0].upper()
     if kind == "X":
@@ -53,7 +44,7 @@ def reduced_lane(text, name="rx_lane_reduced"):
     whole lane. The detector's outputs (up, dn) become ports for the bench to drive, and so do the
     sampler outputs. Every other net that a dropped instance read gets one inverter for each such
     instance, as the gate load of the flops that read it."""
-    lines = _joined(text)
+    lines = joined_lines(text)
     headers = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".subckt rx_lane ")]
     if len(headers) != 1:
         raise LaneError("the lane level holds no single .subckt rx_lane")
@@ -106,7 +97,7 @@ def reduced_lane(text, name="rx_lane_reduced"):
 
 def subcircuit_ports(text, name):
     """Return the ports of subcircuit name in a netlist text."""
-    for line in _joined(text):
+    for line in joined_lines(text):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word for word in words[2:] if "=" not in word]
@@ -124,7 +115,7 @@ def _devices(texts):
     found = {}
     for text in texts:
         current = None
-        for line in _joined(text):
+        for line in joined_lines(text):
             words = line.split()
             if not words or words[0][0] in "*+":
                 continue
