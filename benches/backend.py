@@ -40,14 +40,13 @@ Q_RANGE = (40e-12, 60e-12)
 MINIMUM_WORD_BITS = 64
 STEP = "1p"
 SUPPLY_RAMP = 30e-12
-# Steps of at most 1 ps: at 2.5 ps the 4 GHz run on ff transistors with slow passives stopped at 1.65 ns with a
-# time step too small at the clock source
+# Steps of at most 1 ps: at 2 ps the flop copies stalled at ff_cold with a time step too small, and at 2.5 ps
+# so did the 4 GHz run on ff transistors with slow passives, at 1.65 ns at the clock source
 MAX_STEP = "1p"
 OPTIONS = ".options method=gear klu rshunt=1e10"
-# Steps of at most 1 ps for the flop copies, whose data changes right at a clock edge: at 2 ps the ff_cold
-# run stops with a time step too small. Trapezoidal steps cost a quarter less than Gear's there.
+# The flop copies change their data right at a clock edge, where trapezoidal steps cost a quarter less
+# than Gear's
 CHARACTERISE_OPTIONS = ".options klu rshunt=1e10"
-CHARACTERISE_MAX_STEP = "1p"
 STREAMS = ["d0", "e0", "d1", "e1", "d2", "e2", "d3", "e3"]
 ALIGNED = ["a" + name for name in STREAMS]
 PD_OUTPUTS = [f"up{k}" for k in range(4)] + [f"dn{k}" for k in range(4)]
@@ -303,7 +302,7 @@ Vdd vdd 0 {{vdd}}
 {chr(10).join(lines)}
 
 {CHARACTERISE_OPTIONS}
-.tran {STEP} {stop:.6e} 0 {CHARACTERISE_MAX_STEP}
+.tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
 wrdata characterise.txt {saves}

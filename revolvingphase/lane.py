@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from revolvingphase import offset as trim_codes
+from revolvingphase import ring
 from revolvingphase.mismatch import joined_lines
 
 SAMPLERS = ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")
@@ -285,16 +286,11 @@ class Decision:
 
 def crossings(time, positive, negative, rising=True):
     """Return the interpolated times at which positive - negative crosses zero upward (or downward)."""
-    time = np.asarray(time, dtype=float)
     difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
-    if time.ndim != 1 or time.shape != difference.shape or time.size < 3:
-        raise LaneError("a clock record needs equal series of three points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(difference))) or np.any(np.diff(time) <= 0):
-        raise LaneError("a clock record is not finite on rising time")
-    sign = difference if rising else -difference
-    index = np.nonzero((sign[:-1] < 0) & (sign[1:] >= 0))[0]
-    fraction = sign[index] / (sign[index] - sign[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    try:
+        return ring.crossings(time, difference if rising else -difference)
+    except ring.RingError as failure:
+        raise LaneError(f"clock record: {failure}") from None
 
 
 def first_served(time, positive, negative, start, read_age, first_period=250e-12):
