@@ -25,8 +25,8 @@ or part stands in ``signoff/pending``.
        within 0.2 % of target.
      - The lane bench draws mismatch on every FinFET from the seed and the instance path, measures its
        own ring table and eight sampler offsets, trains the logic on a model built from them, and stops
-       before the long run unless the ring is within 0.2 % of target. The pre-checks of the last lane runs read
-       -0.002 to +0.066 % at the four corners and with doubled wire loads.
+       before the long run unless the ring is within 0.2 % of target. In the CI run of commit ec9c168
+       (schematic) the pre-checks read -0.012 to +0.066 % at the four corners and with doubled wire loads.
    * - R2
      - Binary band search keeps a band that brackets the target. For about a third of target positions
        the DAC then ends at code 0 still 0.5 % off, and lock times out on a good ring.
@@ -39,7 +39,8 @@ or part stands in ``signoff/pending``.
        error, ending up to 45 MHz off.
      - serious
      - No window shorter than 128 cycles, the last two of 512.
-     - The logic bench's dac_boundary_phase cases (final errors within 0.08 %).
+     - The logic bench's dac_boundary_phase cases (final error -0.026 % at each phase, RTL around the model
+       in the CI run of commit ec9c168).
    * - R4
      - The model's tracked 1e-12 eye was compared with the noiseless 127-bit transistor eye, which differ
        by 38 % with a perfect model.
@@ -47,27 +48,29 @@ or part stands in ``signoff/pending``.
      - The agreement rows use a noiseless, untracked model eye over the same bits, codes and offset.
      - The lane bench prints eye_height_error_pct and eye_width_error_pct against the model's noiseless
        untracked eye over the same bits, preamble, codes and offset (rows model_eye_height and
-       model_eye_width): 0.6 to 10.6 % in height and 4.2 to 8.2 % in width in the last lane runs.
+       model_eye_width): 0.6 to 10.6 % in height and 3.7 to 8.2 % in width, model against schematic, in the
+       CI run of commit ec9c168.
    * - R5
      - The in-lane beat scan took the frequency offset from the reference while the beat is against data
        up to 300 ppm away, so a 10 ps sampler could read anywhere from 1 to 19 ps.
      - moderate
      - The logic times the beat period itself and reports 62.5 ps times the window over the period.
-     - The logic bench's eye_scan cases at +300 and -300 ppm (1.02 and 0.98 ps against the model's
+     - The logic bench's eye_scan cases at +300 and -300 ppm (1.05 and 1.00 ps against the model's
        1.0 ps). The transistor beat bench times its own beat from the known source frequencies.
    * - R6
      - With 0.5 ps a vote and 2.5 cycles of latency the limit cycle spans 7 to 12 ps, and the margin falls
        to 0.08 UI.
      - serious
      - 0.1 % (0.25 ps) a vote, 6 ps of dither in the budget, and 160 UI of 1010 preamble.
-     - The ring bench prints the proportional step (0.07 to 0.12 % a vote). The model bench's margin_ui
+     - The ring bench prints the proportional step (0.08 to 0.12 % a vote, schematic, CI run of commit
+       ec9c168). The model bench's margin_ui
        includes the dither of the bang-bang loop with its latency.
    * - R7
      - A 6-bit trim cannot keep both a 3 mV step and a 60 mV range from -40 to 125 C.
      - moderate
      - The trim is 7 bits signed.
-     - The offset bench prints the trim step and range of 16 seeded slices at every corner: 1.19 to 1.45 mV
-       and at least 72.9 mV.
+     - The offset bench prints the trim step and range of 16 seeded slices at every corner: 1.36 to 1.45 mV
+       and at least 72.9 mV (schematic, CI run of commit ec9c168).
    * - R8
      - Tails mirrored from a fixed reference swing with the resistor spread, from 0.22 V to triode.
      - serious
@@ -84,7 +87,7 @@ or part stands in ``signoff/pending``.
      - Mismatch in the ring's mirrors moves its frequency, which the nominal ring bench never sees.
      - moderate
      - Mirrors sized for under 3 % at 3 sigma.
-     - ``make ring-seeds``: 2.53 % at three sigma over 16 seeds at tt.
+     - ``make ring-seeds``: 2.53 % at three sigma over 16 seeds at tt (schematic).
 
 A second reading of the plan raised two more cases. Both held for the plan as it was written.
 
@@ -134,7 +137,8 @@ read the revised plan. Findings L1 to L8 come from the lane, L9 to L11 from the 
        bits.
      - serious
      - Four CML clock buffers, one for each phase pair, between the ring and the samplers.
-     - The ring bench's activity_shift_pct, at most 0.019 % at every corner (row ring_activity, at most
+     - The ring bench's activity_shift_pct, at most 0.019 % at every corner in the CI run of commit ec9c168
+       (schematic) (row ring_activity, at most
        0.05 %), and prbs_corners: 0 errors at every corner in the seeded lane.
    * - L2
      - With doubled wire loads the fastest band reached 3.41 GHz at ss_hot and 3.82 GHz at ss_cold, and
@@ -149,7 +153,7 @@ read the revised plan. Findings L1 to L8 come from the lane, L9 to L11 from the 
      - serious
      - The ring's current and swing set by resistor ratios, with large amplifier inputs and mirrors and no
        cross pair in the stages.
-     - ``make ring-seeds``: 2.53 % at three sigma, phase spacing 1.09 ps at one sigma; the seeded lane's
+     - ``make ring-seeds`` (schematic): 2.53 % at three sigma, phase spacing 1.09 ps at one sigma; the seeded lane's
        pre-check.
    * - L4
      - A lane locked cold and warmed drifts about 11 % at fixed codes, past the DAC's reach.
@@ -188,7 +192,7 @@ read the revised plan. Findings L1 to L8 come from the lane, L9 to L11 from the 
      - A binary DAC's mid-code carry could leave a gap of 0.5 % beside the target under mismatch.
      - serious
      - The DAC's three top bits are unary.
-     - ``make ring-seeds``: largest code step 0.069 % at mean plus three sigma.
+     - ``make ring-seeds`` (schematic): largest code step 0.069 % at mean plus three sigma.
    * - L10
      - A fixed trim current grows 1.6 times in input-referred value from -40 to 125 C.
      - serious
