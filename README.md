@@ -62,6 +62,12 @@ carries one mismatch seed. Limits are the specification's, or the project's wher
 | channel loss at 8 GHz, pads included (bench model) | 14.0 to 14.5 dB | 14.25 dB | | | | met |
 | 17 dB channel loss at 8 GHz (bench model) | 17.0 to 17.5 dB | 17.25 dB | | | | met |
 
+Doubled wire loads (wire_scale 2, the layout estimate) shift the figures of that run by little. The
+lane's eye height moves by −0.6 mV at ss_hot and −0.5 mV at ss_cold, and its width not at all. The
+sampler's setup plus hold goes from 1 to 2 ps at ss_hot and stays 0 ps at ss_cold, while its clock to
+output grows from 25.6 to 36.6 ps at ss_hot and from 33.3 to 43.2 ps at ss_cold. The model's timing
+margin moves by +0.036, −0.024, −0.008 and +0.008 UI at tt, ss_hot, ss_cold and ff_cold.
+
 The crossed corners that are project rows ran in the same CI run: the fastest band with slow passives on
 ff_cold transistors reached 4.598 GHz (at least 4.4), the back end with fast passives on ss_hot
 transistors delivered 0 bits wrong at its top clock, and the latch held 271.4 mV on ff transistors at
