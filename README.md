@@ -26,8 +26,9 @@ The channel, the bench transmitter and the reference current belong to the testb
 
 ## Results
 
-The figures below come from the CI run of commit ec9c168 on a clean clone (`.ci/run`, which runs
-`make test`; signoff's `spec/values.csv` and each bench's log), on the schematics. The model rows are
+The figures below come from the CI run of commit 21f465a on a clean clone (`.ci/run`, which runs
+`make test`; signoff's `spec/values.csv` and each bench's log), on the schematics. The run of commit
+ec9c168 before it gave the same figures. The model rows are
 figures of the bit-by-bit model, built at each corner from that corner's block simulations. The lane
 carries one mismatch seed. Limits are the specification's, or the project's where the row says so.
 
@@ -75,9 +76,10 @@ transistors delivered 0 bits wrong at its top clock, and the latch held 271.4 mV
 in its race sweeps, so that row stays listed in `signoff/pending`, with the flow rows and the parts not
 built yet.
 
-Each bench point's CPU time in that run was: lane 633 to 768 s, offset 356 to 501 s, backend 271 to
-283 s, sampler 170 to 214 s, ring 146 to 245 s, model 166 to 200 s, logic 56 s. The whole run took 25
-minutes on 8 cores (188 CPU minutes).
+Each bench point's CPU time in that run was: lane 711 to 903 s, offset 417 to 621 s, backend 287 to
+300 s, sampler 147 to 223 s, ring 222 to 268 s, model 201 to 231 s, logic 54 s. The whole run took 29
+minutes on 8 cores. The run of commit ec9c168 took 25 minutes, with points up to a third cheaper, so the
+CPU time of a point moves with the machine's load.
 
 The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 128 cycles
 around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
@@ -139,8 +141,9 @@ command that judges the project against its locked limits. Only a last line of `
 | `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
 
 `make test` is the test command that CI runs (`.ci/run` installs the packages first).
-The `.ci/run` that gave the results above took 25 minutes on 8 cores and 188 CPU minutes, so a 2-core
-machine, where signoff runs two benches at a time, needs over 90 minutes. Start it in the background.
+The `.ci/run` that gave the results above took 29 minutes on 8 cores, and the one before it 25 minutes
+and 188 CPU minutes, so a 2-core machine, where signoff runs two benches at a time, needs over 90
+minutes. Start it in the background.
 
 ## Repository
 
