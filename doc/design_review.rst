@@ -187,7 +187,7 @@ read the revised plan. Findings L1 to L8 come from the lane, L9 to L11 from the 
      - serious
      - Ring tables on the ring and its buffers alone, shorter beat records and fewer runs a point.
      - Every bench prints its CPU time, and the README gives each bench point's cost and the whole CI run's
-       time. The offset, ring and model points still pass their target CPU in the CI runs, and stay listed.
+       time. The offset, ring and model points still go over their target CPU in the CI runs, and stay listed.
    * - L9
      - A binary DAC's mid-code carry could leave a gap of 0.5 % beside the target under mismatch.
      - serious
