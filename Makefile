@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
 
-.PHONY: all netlists lane model-cases ring-seeds crossed-corners test unit signoff pending clean
+.PHONY: all netlists lane model-cases ring-seeds crossed-corners floorplan test unit signoff pending clean
 
 all: netlists
 
@@ -23,6 +23,10 @@ model-cases: netlists
 # ring over 16 fixed mismatch seeds at the typical corner, outside CI
 ring-seeds: netlists
 	$(PYTHON) benches/ring_seeds.py
+
+# slice floorplan on paper: the global nets' table in doc/ and its plot
+floorplan: netlists
+	$(PYTHON) tools/floorplan.py
 
 # logic timing estimate at the ring's top clk_1g, outside CI
 .PHONY: logic-timing

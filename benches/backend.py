@@ -132,7 +132,7 @@ def data_sources(frequency, bits, converter_delay):
                   f"Rdata_{name}_p source_{name}_p cml_{name}_p {DATA_SOURCE}",
                   f"Rdata_{name}_n source_{name}_n cml_{name}_n {DATA_SOURCE}",
                   f"Xconvert_{name} cml_{name}_p cml_{name}_n {name} vdd 0 cml2cmos",
-                  f"Cw_{name} {name} 0 {{2f*wire_scale*cap_scale}}"]
+                  f"Cw_{name} {name} 0 {spice.wire_load('sampler.sp', 'q')}"]
     return "\n".join(lines)
 
 
@@ -161,6 +161,7 @@ def backend_deck(frequency, cycles, bits, converter_delay):
     saves = " ".join(f"v({name})" for name in backend_columns())
     text = f"""* CMOS back end at {frequency / 1e9:.2f} GHz
 {spice.corner_includes()}
+{spice.level("cmos_clock.sp")}
 {spice.level("aligner.sp")}
 {spice.level("divider.sp")}
 {spice.level("demux.sp")}
@@ -173,10 +174,10 @@ Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
 
 * ring phases 2 and 6 into the two clock converters
 {clock_sources()}
-Xclock2 ph2 ph6 c2 vdd 0 cml2cmos
-Xclock6 ph6 ph2 c6 vdd 0 cml2cmos
-Cw_c2 c2 0 {{0.15f*wire_scale*cap_scale}}
-Cw_c6 c6 0 {{0.15f*wire_scale*cap_scale}}
+Xclock2 ph2 ph6 c2 vdd 0 cmos_clock
+Xclock6 ph6 ph2 c6 vdd 0 cmos_clock
+Cw_c2 c2 0 {spice.wire_load("rx_lane.sp", "c2")}
+Cw_c6 c6 0 {spice.wire_load("rx_lane.sp", "c6")}
 
 * sampler outputs through their converters
 {data_sources(frequency, bits, converter_delay)}
@@ -188,7 +189,7 @@ Xdivider c2 div_rst clk1g vdd 0 divider
 Xdemux ad0 ae0 ad1 ae1 ad2 ae2 ad3 ae3 c2 clk1g
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 edge10 edge11 edge12 edge13 edge14 edge15 vdd 0 demux
-{chr(10).join(f"Cw_{name} {name} 0 {{0.15f*wire_scale*cap_scale}}" for name in ALIGNED + PD_OUTPUTS)}
+{chr(10).join(f"Cw_{name} {name} 0 {spice.wire_load('rx_lane.sp', name)}" for name in ALIGNED + PD_OUTPUTS)}
 
 * divider reset from the logic
 Vdiv_rst div_rst 0 PWL(0 {{vdd}} {reset_end:.6e} {{vdd}} {reset_end + 20e-12:.6e} 0)
@@ -255,11 +256,11 @@ def characterise_deck(frequency, sweeps, clock_delay, with_step=False):
     copies, lines, columns = [], [], ["ph2", "ph6"]
     for (cell, test), by_level in sweeps.items():
         clock = f"ck_{cell}_{test}"
-        lines.append(f"Xconvert_{cell}_{test} ph2 ph6 {clock} vdd 0 cml2cmos")
+        lines.append(f"Xconvert_{cell}_{test} ph2 ph6 {clock} vdd 0 cmos_clock")
         lines.append(f"Cw_{clock} {clock} 0 {{0.15f*wire_scale*cap_scale}}")
         columns.append(clock)
         if cell == "latch":
-            lines.append(f"Xgate_{test} {clock} {clock}_b vdd 0 cmos_inv m=2")
+            lines.append(f"Xgate_{test} {clock} {clock}_b vdd 0 cmos_inv")
         capture = capture_time(cell, t, clock_delay)
         reference = -0.3 * t if test == "setup" else 0.15 * t
         for new, offsets in by_level.items():
@@ -286,12 +287,13 @@ def characterise_deck(frequency, sweeps, clock_delay, with_step=False):
                   f"Rstep_p step_source_p step_p {DATA_SOURCE}",
                   f"Rstep_n step_source_n step_n {DATA_SOURCE}",
                   "Xconvert_step step_p step_n step vdd 0 cml2cmos",
-                  "Cw_step step 0 {2f*wire_scale*cap_scale}"]
+                  f"Cw_step step 0 {spice.wire_load('sampler.sp', 'q')}"]
         columns += ["step_p", "step_n", "step"]
     stop = capture_time("latch", t, clock_delay) + 0.3 * t
     saves = " ".join(f"v({name})" for name in columns)
     text = f"""* capture cells at {frequency / 1e9:.2f} GHz
 {spice.corner_includes()}
+{spice.level("cmos_clock.sp")}
 .param frequency={frequency:.6e}
 
 * supply and clock
@@ -613,7 +615,7 @@ def main():
     vdd = corner["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / "backend"
     print(f"backend bench at {corner['name']}: vdd {vdd} V, {corner['temp']} C; aligner, phase detector, "
-          f"divider and demultiplexers as transistors, clocked through two cml2cmos converters", flush=True)
+          f"divider and demultiplexers as transistors, clocked through two converters with their clock drivers", flush=True)
     print(f"sampler clock-to-output {EARLY_Q * 1e12:.0f} and {LATE_Q * 1e12:.0f} ps in alternate cycles, "
           f"around the sampler bench's 40 to 60 ps", flush=True)
 

@@ -35,9 +35,9 @@ FINE_MAX_STEP = "1p"
 START_BAND = 0
 # signoff sets no seed for a row without samples, so the lane draws from its own fixed one
 LANE_SEED = 1
-LEVELS = ["front_end.sp", "sampler.sp", "ring.sp", "clock_path.sp", "aligner.sp", "divider.sp", "demux.sp",
-          "rx_lane.sp"]
-REDUCED_LEVELS = LEVELS[:4]
+LEVELS = ["front_end.sp", "sampler.sp", "ring.sp", "clock_path.sp", "cmos_clock.sp", "aligner.sp", "divider.sp",
+          "demux.sp", "rx_lane.sp"]
+REDUCED_LEVELS = LEVELS[:5]
 SAMPLERS = lanes.SAMPLERS
 CLOCKS = [f"ck{k}" for k in range(8)]
 COLUMNS = (["outp", "outn", "supply", "clk1g"] + [f"data{index}" for index in range(16)]

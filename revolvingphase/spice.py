@@ -42,6 +42,17 @@ def level(name):
     return f".include {path}"
 
 
+def wire_load(name, net):
+    """Return the wire load that a SPICE level in spice/ puts on one of its nets, as its value text."""
+    path = ROOT / "spice" / name
+    if not path.exists():
+        raise SimulationError(f"no SPICE level {path}")
+    found = re.findall(rf"^Cw_{re.escape(net)}\s+{re.escape(net)}\s+0\s+(\{{[^}}]+\}})\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise SimulationError(f"{path.name}: expected one wire load on {net}, found {len(found)}")
+    return found[0]
+
+
 def corner():
     """Return the corner's name, supply and parameters from the signoff environment."""
     try:

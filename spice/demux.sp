@@ -9,7 +9,7 @@
 * and still leaves c2b high for 65 ps or more up to 7.2 GHz.
 Xc2_delay0 c2 c2_mid vdd vss cmos_inv
 Xc2_delay1 c2_mid c2_late vdd vss cmos_inv
-Xc2b c2 c2_late c2b vdd vss cmos_nor2 m=2
+Xc2b c2 c2_late c2b vdd vss cmos_nor2
 
 * take clk1g on c2, then twice on the rising edge of c2b
 * clk1g lags c2 by up to 110 ps at ss_hot, too close to the falling edge to sample there directly.
@@ -22,20 +22,19 @@ Xphase1 phase0_late c2b phase1 phase1b vdd vss cmos_dff
 
 * gate c2b into one window in four for each bank
 * load0 opens the output bank in the cycle in which clk1g rises, load1 to load3 the three staging banks.
-* Each gated pulse is restored by two inverters, so the latches see full-swing edges. Those of load0 are
-* four wide for its 32 latches, the others two wide for 8.
+* Each gated pulse is restored by two inverters, so the latches see full-swing edges.
 Xgate0 c2b phase0b phase1 pulse0 vdd vss cmos_nor3
 Xgate1 c2b phase0b phase1b pulse1 vdd vss cmos_nor3
 Xgate2 c2b phase0 phase1b pulse2 vdd vss cmos_nor3
 Xgate3 c2b phase0 phase1 pulse3 vdd vss cmos_nor3
-Xload0b pulse0 load0b vdd vss cmos_inv m=4
-Xload1b pulse1 load1b vdd vss cmos_inv m=2
-Xload2b pulse2 load2b vdd vss cmos_inv m=2
-Xload3b pulse3 load3b vdd vss cmos_inv m=2
-Xload0 load0b load0 vdd vss cmos_inv m=4
-Xload1 load1b load1 vdd vss cmos_inv m=2
-Xload2 load2b load2 vdd vss cmos_inv m=2
-Xload3 load3b load3 vdd vss cmos_inv m=2
+Xload0b pulse0 load0b vdd vss cmos_inv
+Xload1b pulse1 load1b vdd vss cmos_inv
+Xload2b pulse2 load2b vdd vss cmos_inv
+Xload3b pulse3 load3b vdd vss cmos_inv
+Xload0 load0b load0 vdd vss cmos_inv
+Xload1 load1b load1 vdd vss cmos_inv
+Xload2 load2b load2 vdd vss cmos_inv
+Xload3 load3b load3 vdd vss cmos_inv
 
 * ad0: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ad0 ad0 load1 load1b ad0_s0b vdd vss cmos_latch
@@ -171,5 +170,39 @@ Cw_ae3_s0b ae3_s0b 0 {0.15f*wire_scale*cap_scale}
 Cw_ae3_s1b ae3_s1b 0 {0.15f*wire_scale*cap_scale}
 Cw_ae3_s2b ae3_s2b 0 {0.15f*wire_scale*cap_scale}
 Cw_ae3_b ae3_b 0 {0.15f*wire_scale*cap_scale}
+
+* routes of the words to the logic, from the floorplan
+Cw_data0 data0 0 {1f*wire_scale*cap_scale}
+Cw_data1 data1 0 {1f*wire_scale*cap_scale}
+Cw_data2 data2 0 {1f*wire_scale*cap_scale}
+Cw_data3 data3 0 {1f*wire_scale*cap_scale}
+Cw_data4 data4 0 {1f*wire_scale*cap_scale}
+Cw_data5 data5 0 {1f*wire_scale*cap_scale}
+Cw_data6 data6 0 {1f*wire_scale*cap_scale}
+Cw_data7 data7 0 {1f*wire_scale*cap_scale}
+Cw_data8 data8 0 {1f*wire_scale*cap_scale}
+Cw_data9 data9 0 {1f*wire_scale*cap_scale}
+Cw_data10 data10 0 {1f*wire_scale*cap_scale}
+Cw_data11 data11 0 {1f*wire_scale*cap_scale}
+Cw_data12 data12 0 {1f*wire_scale*cap_scale}
+Cw_data13 data13 0 {1f*wire_scale*cap_scale}
+Cw_data14 data14 0 {1f*wire_scale*cap_scale}
+Cw_data15 data15 0 {1f*wire_scale*cap_scale}
+Cw_edge0 edge0 0 {1f*wire_scale*cap_scale}
+Cw_edge1 edge1 0 {1f*wire_scale*cap_scale}
+Cw_edge2 edge2 0 {1f*wire_scale*cap_scale}
+Cw_edge3 edge3 0 {1f*wire_scale*cap_scale}
+Cw_edge4 edge4 0 {1f*wire_scale*cap_scale}
+Cw_edge5 edge5 0 {1f*wire_scale*cap_scale}
+Cw_edge6 edge6 0 {1f*wire_scale*cap_scale}
+Cw_edge7 edge7 0 {1f*wire_scale*cap_scale}
+Cw_edge8 edge8 0 {1f*wire_scale*cap_scale}
+Cw_edge9 edge9 0 {1f*wire_scale*cap_scale}
+Cw_edge10 edge10 0 {1f*wire_scale*cap_scale}
+Cw_edge11 edge11 0 {1f*wire_scale*cap_scale}
+Cw_edge12 edge12 0 {1f*wire_scale*cap_scale}
+Cw_edge13 edge13 0 {1f*wire_scale*cap_scale}
+Cw_edge14 edge14 0 {1f*wire_scale*cap_scale}
+Cw_edge15 edge15 0 {1f*wire_scale*cap_scale}
 
 .ends demux

@@ -13,8 +13,8 @@ Xstate0 next0_late c2 state0 vdd vss cmos_tspc
 Xstate1 next1_late c2 state1 vdd vss cmos_tspc
 Xinvert0 state0 state0b vdd vss cmos_inv
 
-* drive clk1g, three inverters in parallel for its 10 fF
-Xdrive state1 clk1g vdd vss cmos_inv m=3
+* drive clk1g
+Xdrive state1 clk1g vdd vss cmos_inv
 
 * wire loads
 Cw_next0 next0 0 {0.15f*wire_scale*cap_scale}

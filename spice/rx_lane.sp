@@ -44,11 +44,11 @@ Xe3 sp sn ck7 ck3 trim_e3_0 trim_e3_1 trim_e3_2 trim_e3_3 trim_e3_4 trim_e3_5 tr
 * clock converters, equal load on every buffer; only the ones on phi2 and phi6 are used
 Xclock0 ck0 ck4 cdummy0 vdd_lane vss_lane cml2cmos
 Xclock1 ck1 ck5 cdummy1 vdd_lane vss_lane cml2cmos
-Xclock2 ck2 ck6 c2 vdd_lane vss_lane cml2cmos
+Xclock2 ck2 ck6 c2 vdd_lane vss_lane cmos_clock
 Xclock3 ck3 ck7 cdummy3 vdd_lane vss_lane cml2cmos
 Xclock4 ck4 ck0 cdummy4 vdd_lane vss_lane cml2cmos
 Xclock5 ck5 ck1 cdummy5 vdd_lane vss_lane cml2cmos
-Xclock6 ck6 ck2 c6 vdd_lane vss_lane cml2cmos
+Xclock6 ck6 ck2 c6 vdd_lane vss_lane cmos_clock
 Xclock7 ck7 ck3 cdummy7 vdd_lane vss_lane cml2cmos
 
 * retime onto phi2
@@ -67,31 +67,33 @@ Xdemux ad0 ae0 ad1 ae1 ad2 ae2 ad3 ae3 c2 clk1g
 Cw_vb_ctle vb_ctle 0 {0.15f*wire_scale*cap_scale}
 Cw_vb_latch vb_latch 0 {0.15f*wire_scale*cap_scale}
 Cw_vb_ring vb_ring 0 {0.15f*wire_scale*cap_scale}
-Cw_up0 up0 0 {0.15f*wire_scale*cap_scale}
-Cw_up1 up1 0 {0.15f*wire_scale*cap_scale}
-Cw_up2 up2 0 {0.15f*wire_scale*cap_scale}
-Cw_up3 up3 0 {0.15f*wire_scale*cap_scale}
-Cw_dn0 dn0 0 {0.15f*wire_scale*cap_scale}
-Cw_dn1 dn1 0 {0.15f*wire_scale*cap_scale}
-Cw_dn2 dn2 0 {0.15f*wire_scale*cap_scale}
-Cw_dn3 dn3 0 {0.15f*wire_scale*cap_scale}
-Cw_c2 c2 0 {0.15f*wire_scale*cap_scale}
-Cw_c6 c6 0 {0.15f*wire_scale*cap_scale}
 Cw_cdummy0 cdummy0 0 {0.15f*wire_scale*cap_scale}
 Cw_cdummy1 cdummy1 0 {0.15f*wire_scale*cap_scale}
 Cw_cdummy3 cdummy3 0 {0.15f*wire_scale*cap_scale}
 Cw_cdummy4 cdummy4 0 {0.15f*wire_scale*cap_scale}
 Cw_cdummy5 cdummy5 0 {0.15f*wire_scale*cap_scale}
 Cw_cdummy7 cdummy7 0 {0.15f*wire_scale*cap_scale}
-Cw_ad0 ad0 0 {0.15f*wire_scale*cap_scale}
-Cw_ae0 ae0 0 {0.15f*wire_scale*cap_scale}
-Cw_ad1 ad1 0 {0.15f*wire_scale*cap_scale}
-Cw_ae1 ae1 0 {0.15f*wire_scale*cap_scale}
-Cw_ad2 ad2 0 {0.15f*wire_scale*cap_scale}
-Cw_ae2 ae2 0 {0.15f*wire_scale*cap_scale}
-Cw_ad3 ad3 0 {0.15f*wire_scale*cap_scale}
-Cw_ae3 ae3 0 {0.15f*wire_scale*cap_scale}
 
-* The sampler inputs (sp, sn), buffered clocks, sampler outputs and clk1g carry their global estimates
-* inside front_end, clock_path, sampler and divider.
+* routes between the blocks, from the floorplan
+Cw_c2 c2 0 {3.5f*wire_scale*cap_scale}
+Cw_c6 c6 0 {2.5f*wire_scale*cap_scale}
+Cw_ad0 ad0 0 {2f*wire_scale*cap_scale}
+Cw_ae0 ae0 0 {2f*wire_scale*cap_scale}
+Cw_ad1 ad1 0 {2f*wire_scale*cap_scale}
+Cw_ae1 ae1 0 {2f*wire_scale*cap_scale}
+Cw_ad2 ad2 0 {2f*wire_scale*cap_scale}
+Cw_ae2 ae2 0 {2f*wire_scale*cap_scale}
+Cw_ad3 ad3 0 {2f*wire_scale*cap_scale}
+Cw_ae3 ae3 0 {2f*wire_scale*cap_scale}
+Cw_up0 up0 0 {3f*wire_scale*cap_scale}
+Cw_up1 up1 0 {3f*wire_scale*cap_scale}
+Cw_up2 up2 0 {3f*wire_scale*cap_scale}
+Cw_up3 up3 0 {3f*wire_scale*cap_scale}
+Cw_dn0 dn0 0 {3f*wire_scale*cap_scale}
+Cw_dn1 dn1 0 {3f*wire_scale*cap_scale}
+Cw_dn2 dn2 0 {3f*wire_scale*cap_scale}
+Cw_dn3 dn3 0 {3f*wire_scale*cap_scale}
+
+* The sampler inputs (sp, sn), buffered clocks, sampler outputs, clk1g and the words carry their global
+* estimates inside front_end, clock_path, sampler, divider and demux.
 .ends rx_lane

@@ -9,10 +9,10 @@ Xslave master_p master_n ckp ckn slave_p slave_n vb_latch vdd vss cml_latch
 Xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 master_p master_n ckn ckp vb_latch vdd vss trim_dac
 Xconvert slave_p slave_n q vdd vss cml2cmos
 
-* wire loads
+* wire loads; the output carries its route to the aligner from the floorplan
 Cw_master_p master_p 0 {0.15f*wire_scale*cap_scale}
 Cw_master_n master_n 0 {0.15f*wire_scale*cap_scale}
 Cw_slave_p slave_p 0 {0.15f*wire_scale*cap_scale}
 Cw_slave_n slave_n 0 {0.15f*wire_scale*cap_scale}
-Cw_q q 0 {2f*wire_scale*cap_scale}
+Cw_q q 0 {2.5f*wire_scale*cap_scale}
 .ends

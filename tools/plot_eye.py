@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plot the lane's eye at the sampler inputs from a lane run's data file."""
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -17,21 +18,26 @@ import lane  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="lane.data of the long lane run")
-    parser.add_argument("--vdd", type=float, default=0.70)
+    parser.add_argument("point", help="folder of one lane point, holding long/lane.data and long/transmitter.json")
+    parser.add_argument("--vdd", type=float, required=True, help="the point's supply, which sets the swing sent")
     parser.add_argument("--run", required=True, help="words naming the run, for the title")
-    parser.add_argument("--out", default="doc/plots/eye_tt.png")
+    parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
     # Rebuild the bits sent and read the waveform
-    tx = transmitter.transmit(0.7 * args.vdd, ppm=lane.PPM, flush_bits=lane.FLUSH_BITS)
-    stop = tx.stop + 1e-9
-    table = spice.read_table(args.data, lane.COLUMNS, stop=stop)
+    folder = Path(args.point) / "long"
+    for name in ("lane.data", "transmitter.json"):
+        if not (folder / name).exists():
+            sys.exit(f"plot_eye: no {folder / name}")
+    setting = json.loads((folder / "transmitter.json").read_text())
+    tx = transmitter.transmit(0.7 * args.vdd, ppm=setting["ppm"], preamble_ui=setting["preamble_ui"],
+                              flush_bits=setting["flush_bits"], start=setting["start"])
+    table = spice.read_table(folder / "lane.data", lane.COLUMNS, stop=setting["stop"])
     first, count = tx.prbs_first, tx.prbs_count
     bits, starts = tx.bits[first:first + count], tx.starts[first:first + count]
     differential = table["outp"] - table["outn"]
     opening = eye.measure(table["time"], differential, bits, starts, tx.ui)
-    print(f"eye: {opening.height * 1e3:.1f} mV, {opening.width_ui:.3f} UI", flush=True)
+    print(f"eye: {opening.height * 1e3:.2f} mV, {opening.width_ui:.4f} UI", flush=True)
 
     # Fold two UI around each bit
     origin, values = eye.resample(table["time"], differential)

@@ -27,8 +27,10 @@ gate against the keeper, and it reached 0.18 V, while the staging latch that dro
 c2b is now the NOR2 of c2 and a copy of c2 delayed by two inverters, so it stays low about 18 ps past the
 fall of c2 at that crossing. The phase flops still change on the rising edge of c2b, which comes later by
 the same amount, so the phase bits still change only while every window is shut. Each NOR3 drives two
-inverters, four wide for the output bank and two wide for each staging bank, and these drive the
-latches' gates with full-swing edges.
+inverters in series, and these drive the latches' gates with full-swing edges. The netlist first gave these
+inverters and the NOR2 a multiplier of two or four, which ngspice ignores on these devices (see the note on
+the subcircuit multiplier), so every figure in this note comes from single-width gates, and the netlist now
+says so.
 
 At 6.171 GHz on the crossing the narrowest load window is now 73 ps wide at half the supply, against 42 ps
 before, and load0 peaks at 0.61 V or more. c2b stays high for 90 ps, which leaves the phase flops their
