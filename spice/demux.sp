@@ -41,80 +41,80 @@ Xstage0_ad0 ad0 load1 load1b ad0_s0b vdd vss cmos_latch
 Xstage1_ad0 ad0 load2 load2b ad0_s1b vdd vss cmos_latch
 Xstage2_ad0 ad0 load3 load3b ad0_s2b vdd vss cmos_latch
 Xinvert_ad0 ad0 ad0_b vdd vss cmos_inv
-Xout0_ad0 ad0_s0b load0 load0b data0 vdd vss cmos_latch
-Xout1_ad0 ad0_s1b load0 load0b data4 vdd vss cmos_latch
-Xout2_ad0 ad0_s2b load0 load0b data8 vdd vss cmos_latch
-Xout3_ad0 ad0_b load0 load0b data12 vdd vss cmos_latch
+Xout0_ad0 ad0_s0b load0 load0b data0 vdd vss cmos_out_latch
+Xout1_ad0 ad0_s1b load0 load0b data4 vdd vss cmos_out_latch
+Xout2_ad0 ad0_s2b load0 load0b data8 vdd vss cmos_out_latch
+Xout3_ad0 ad0_b load0 load0b data12 vdd vss cmos_out_latch
 
 * ae0: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ae0 ae0 load1 load1b ae0_s0b vdd vss cmos_latch
 Xstage1_ae0 ae0 load2 load2b ae0_s1b vdd vss cmos_latch
 Xstage2_ae0 ae0 load3 load3b ae0_s2b vdd vss cmos_latch
 Xinvert_ae0 ae0 ae0_b vdd vss cmos_inv
-Xout0_ae0 ae0_s0b load0 load0b edge0 vdd vss cmos_latch
-Xout1_ae0 ae0_s1b load0 load0b edge4 vdd vss cmos_latch
-Xout2_ae0 ae0_s2b load0 load0b edge8 vdd vss cmos_latch
-Xout3_ae0 ae0_b load0 load0b edge12 vdd vss cmos_latch
+Xout0_ae0 ae0_s0b load0 load0b edge0 vdd vss cmos_out_latch
+Xout1_ae0 ae0_s1b load0 load0b edge4 vdd vss cmos_out_latch
+Xout2_ae0 ae0_s2b load0 load0b edge8 vdd vss cmos_out_latch
+Xout3_ae0 ae0_b load0 load0b edge12 vdd vss cmos_out_latch
 
 * ad1: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ad1 ad1 load1 load1b ad1_s0b vdd vss cmos_latch
 Xstage1_ad1 ad1 load2 load2b ad1_s1b vdd vss cmos_latch
 Xstage2_ad1 ad1 load3 load3b ad1_s2b vdd vss cmos_latch
 Xinvert_ad1 ad1 ad1_b vdd vss cmos_inv
-Xout0_ad1 ad1_s0b load0 load0b data1 vdd vss cmos_latch
-Xout1_ad1 ad1_s1b load0 load0b data5 vdd vss cmos_latch
-Xout2_ad1 ad1_s2b load0 load0b data9 vdd vss cmos_latch
-Xout3_ad1 ad1_b load0 load0b data13 vdd vss cmos_latch
+Xout0_ad1 ad1_s0b load0 load0b data1 vdd vss cmos_out_latch
+Xout1_ad1 ad1_s1b load0 load0b data5 vdd vss cmos_out_latch
+Xout2_ad1 ad1_s2b load0 load0b data9 vdd vss cmos_out_latch
+Xout3_ad1 ad1_b load0 load0b data13 vdd vss cmos_out_latch
 
 * ae1: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ae1 ae1 load1 load1b ae1_s0b vdd vss cmos_latch
 Xstage1_ae1 ae1 load2 load2b ae1_s1b vdd vss cmos_latch
 Xstage2_ae1 ae1 load3 load3b ae1_s2b vdd vss cmos_latch
 Xinvert_ae1 ae1 ae1_b vdd vss cmos_inv
-Xout0_ae1 ae1_s0b load0 load0b edge1 vdd vss cmos_latch
-Xout1_ae1 ae1_s1b load0 load0b edge5 vdd vss cmos_latch
-Xout2_ae1 ae1_s2b load0 load0b edge9 vdd vss cmos_latch
-Xout3_ae1 ae1_b load0 load0b edge13 vdd vss cmos_latch
+Xout0_ae1 ae1_s0b load0 load0b edge1 vdd vss cmos_out_latch
+Xout1_ae1 ae1_s1b load0 load0b edge5 vdd vss cmos_out_latch
+Xout2_ae1 ae1_s2b load0 load0b edge9 vdd vss cmos_out_latch
+Xout3_ae1 ae1_b load0 load0b edge13 vdd vss cmos_out_latch
 
 * ad2: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ad2 ad2 load1 load1b ad2_s0b vdd vss cmos_latch
 Xstage1_ad2 ad2 load2 load2b ad2_s1b vdd vss cmos_latch
 Xstage2_ad2 ad2 load3 load3b ad2_s2b vdd vss cmos_latch
 Xinvert_ad2 ad2 ad2_b vdd vss cmos_inv
-Xout0_ad2 ad2_s0b load0 load0b data2 vdd vss cmos_latch
-Xout1_ad2 ad2_s1b load0 load0b data6 vdd vss cmos_latch
-Xout2_ad2 ad2_s2b load0 load0b data10 vdd vss cmos_latch
-Xout3_ad2 ad2_b load0 load0b data14 vdd vss cmos_latch
+Xout0_ad2 ad2_s0b load0 load0b data2 vdd vss cmos_out_latch
+Xout1_ad2 ad2_s1b load0 load0b data6 vdd vss cmos_out_latch
+Xout2_ad2 ad2_s2b load0 load0b data10 vdd vss cmos_out_latch
+Xout3_ad2 ad2_b load0 load0b data14 vdd vss cmos_out_latch
 
 * ae2: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ae2 ae2 load1 load1b ae2_s0b vdd vss cmos_latch
 Xstage1_ae2 ae2 load2 load2b ae2_s1b vdd vss cmos_latch
 Xstage2_ae2 ae2 load3 load3b ae2_s2b vdd vss cmos_latch
 Xinvert_ae2 ae2 ae2_b vdd vss cmos_inv
-Xout0_ae2 ae2_s0b load0 load0b edge2 vdd vss cmos_latch
-Xout1_ae2 ae2_s1b load0 load0b edge6 vdd vss cmos_latch
-Xout2_ae2 ae2_s2b load0 load0b edge10 vdd vss cmos_latch
-Xout3_ae2 ae2_b load0 load0b edge14 vdd vss cmos_latch
+Xout0_ae2 ae2_s0b load0 load0b edge2 vdd vss cmos_out_latch
+Xout1_ae2 ae2_s1b load0 load0b edge6 vdd vss cmos_out_latch
+Xout2_ae2 ae2_s2b load0 load0b edge10 vdd vss cmos_out_latch
+Xout3_ae2 ae2_b load0 load0b edge14 vdd vss cmos_out_latch
 
 * ad3: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ad3 ad3 load1 load1b ad3_s0b vdd vss cmos_latch
 Xstage1_ad3 ad3 load2 load2b ad3_s1b vdd vss cmos_latch
 Xstage2_ad3 ad3 load3 load3b ad3_s2b vdd vss cmos_latch
 Xinvert_ad3 ad3 ad3_b vdd vss cmos_inv
-Xout0_ad3 ad3_s0b load0 load0b data3 vdd vss cmos_latch
-Xout1_ad3 ad3_s1b load0 load0b data7 vdd vss cmos_latch
-Xout2_ad3 ad3_s2b load0 load0b data11 vdd vss cmos_latch
-Xout3_ad3 ad3_b load0 load0b data15 vdd vss cmos_latch
+Xout0_ad3 ad3_s0b load0 load0b data3 vdd vss cmos_out_latch
+Xout1_ad3 ad3_s1b load0 load0b data7 vdd vss cmos_out_latch
+Xout2_ad3 ad3_s2b load0 load0b data11 vdd vss cmos_out_latch
+Xout3_ad3 ad3_b load0 load0b data15 vdd vss cmos_out_latch
 
 * ae3: stage cycles 0 to 2, load all four into the output bank
 Xstage0_ae3 ae3 load1 load1b ae3_s0b vdd vss cmos_latch
 Xstage1_ae3 ae3 load2 load2b ae3_s1b vdd vss cmos_latch
 Xstage2_ae3 ae3 load3 load3b ae3_s2b vdd vss cmos_latch
 Xinvert_ae3 ae3 ae3_b vdd vss cmos_inv
-Xout0_ae3 ae3_s0b load0 load0b edge3 vdd vss cmos_latch
-Xout1_ae3 ae3_s1b load0 load0b edge7 vdd vss cmos_latch
-Xout2_ae3 ae3_s2b load0 load0b edge11 vdd vss cmos_latch
-Xout3_ae3 ae3_b load0 load0b edge15 vdd vss cmos_latch
+Xout0_ae3 ae3_s0b load0 load0b edge3 vdd vss cmos_out_latch
+Xout1_ae3 ae3_s1b load0 load0b edge7 vdd vss cmos_out_latch
+Xout2_ae3 ae3_s2b load0 load0b edge11 vdd vss cmos_out_latch
+Xout3_ae3 ae3_b load0 load0b edge15 vdd vss cmos_out_latch
 
 * wire loads
 Cw_c2_mid c2_mid 0 {0.15f*wire_scale*cap_scale}
