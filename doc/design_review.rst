@@ -207,7 +207,8 @@ read the revised plan. Findings L1 to L8 come from the lane, L9 to L11 from the 
 
 The paper floorplan of the layout estimate (``make floorplan``, the page "Global wire estimate") placed
 every block and routed every net between blocks as straight runs, at the kit's wire capacitance per
-micrometre. F1 to F4 are the estimates it raised; F5 was found while mending F1.
+micrometre; its figures below are those of the present page. F1 to F4 are the estimates it raised; F5 was found while mending F1, and F6 and F7 when the
+raised estimates were doubled.
 
 .. list-table::
    :header-rows: 1
@@ -220,30 +221,34 @@ micrometre. F1 to F4 are the estimates it raised; F5 was found while mending F1.
      - Test or run
    * - F1
      - The CMOS clocks c2 and c6 carried only the 0.15 fF of a local net, although c2 runs to the aligner,
-       phase detector, divider and demultiplexers (2.95 fF on paper) and c6 to the aligner (2.13 fF). With
+       phase detector, divider and demultiplexers (2.98 fF on paper) and c6 to the aligner (2.14 fF). With
        the route on c2 the converter alone peaked at 0.47 V at the ring's top clock, and the back end lost
        6 bits there on ss_hot transistors with resistors and capacitors 15 % low.
      - serious
      - c2 carries 3.5 fF and c6 2.5 fF, and each converter drives its clock through three inverters into
        ten (the CMOS clock level).
      - The backend bench at every corner and at the fast-passives crossing (rows backend_top_clock,
-       backend_top_clock_errors, backend_top_clock_fast_passives), and the lane bench. RUN_F
+       backend_top_clock_errors, backend_top_clock_fast_passives), and the lane bench.
+       In the CI run of commit ed0bdef (schematic) each of these met its rows.
    * - F2
-     - The aligned streams and the phase detector's votes carried 0.15 fF, against 1.95 fF and 2.75 fF
+     - The aligned streams and the phase detector's votes carried 0.15 fF, against 1.96 fF and 2.75 fF
        on paper, because the votes run down to the proportional units at the corner of the ring's replica.
      - moderate
      - 2 fF on each aligned stream and 3 fF on each vote.
-     - The backend bench's retiming and phase-detector slacks at every corner, and the lane bench. RUN_F
+     - The backend bench's retiming and phase-detector slacks at every corner, and the lane bench.
+       In the CI run of commit ed0bdef (schematic) each of these met its rows.
    * - F3
-     - Each sampler output carried 2 fF, and the farthest row needs 2.31 fF on paper.
+     - Each sampler output carried 2 fF, and the farthest row needs 2.32 fF on paper.
      - moderate
      - 2.5 fF, which the backend bench also puts on the converter that it characterises.
-     - The sampler bench (clock-to-output), the backend bench and the lane bench. RUN_F
+     - The sampler bench (clock-to-output), the backend bench and the lane bench.
+       In the CI run of commit ed0bdef (schematic) each of these met its rows.
    * - F4
-     - The 32 output bits to the logic carried no wire estimate (0.88 fF on paper).
+     - The 32 output bits to the logic carried no wire estimate (0.90 fF on paper).
      - minor
      - 1 fF on each, in the demultiplexers.
-     - The backend bench's word checks and the lane bench. RUN_F
+     - The backend bench's word checks and the lane bench.
+       In the CI run of commit ed0bdef (schematic) each of these met its rows.
    * - F5
      - ngspice ignores a multiplier on a subcircuit of these devices, so the inverters written two, three
        and four wide in the demultiplexers and divider had been single gates in every run.
@@ -251,3 +256,18 @@ micrometre. F1 to F4 are the estimates it raised; F5 was found while mending F1.
      - Those netlists carry no multiplier, so they read as simulated, and parallel gates are separate
        instances. The floorplan stops on any multiplier.
      - The floorplan's unit tests and its run on the netlists in the unit tests.
+   * - F6
+     - With the raised estimates doubled, the lane at ss_hot lost 9 of 144 bits, all in data0 and data1. The
+       output latch's inverter drove both its keeper and the word's route, and flipped too slowly to let a
+       write of 1 finish within the load0 window.
+     - serious
+     - The output bank has its own latch cell, with one inverter for the keeper and another for the word.
+     - The lane bench at ss_hot and ss_cold with doubled wire loads (the PRBS rows).
+       In the CI run of commit ed0bdef (schematic) each of these met its rows.
+   * - F7
+     - With the raised estimates doubled, the phase detector at ss_hot fell 6.9 to 19.6 ps short of its
+       setup, with 9 wrong votes in one backend run, because each aligned stream had one 2-fin driver.
+     - moderate
+     - Each aligned stream is driven by two inverters in parallel.
+     - The backend bench at ss_hot with doubled loads, outside CI: 6.7 ps of setup slack and no wrong vote,
+       still under the plan's 20 ps, so that rule stays in ``signoff/pending``.

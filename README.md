@@ -26,20 +26,20 @@ The channel, the bench transmitter and the reference current belong to the testb
 
 ## Results
 
-The figures below come from the CI run of commit 21f465a on a clean clone (`.ci/run`, which runs
-`make test`; signoff's `spec/values.csv` and each bench's log), on the schematics. The run of commit
-ec9c168 before it gave the same figures. The model rows are
+The figures below come from the CI run of commit ed0bdef on a clean clone (`.ci/run`, which runs
+`make test`; signoff's `spec/values.csv` and each bench's log), on the schematics, with the global wire
+estimates that the paper floorplan raised. The model rows are
 figures of the bit-by-bit model, built at each corner from that corner's block simulations. The lane
 carries one mismatch seed. Limits are the specification's, or the project's where the row says so.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors in the seeded transistor lane, bits compared | 0 errors, at least 127 bits | 0 in 141 | 0 in 140 | 0 in 144 | 0 in 141 | met |
+| PRBS7 errors in the seeded transistor lane, bits compared | 0 errors, at least 127 bits | 0 in 141 | 0 in 140 | 0 in 144 | 0 in 145 | met |
 | the same with doubled wire loads | 0 errors | | 0 in 144 | 0 in 144 | | met |
 | eye height at the sampler inputs (lane) | at least 50 mV at ss | 220.2 mV | 227.4 mV | 298.4 mV | 160.6 mV | met |
 | eye width at the sampler inputs (lane) | at least 0.40 UI at ss | 0.836 UI | 0.844 UI | 0.860 UI | 0.828 UI | met |
 | eye with doubled wire loads (lane) | 50 mV, 0.40 UI at ss | | 226.8 mV, 0.844 UI | 297.9 mV, 0.860 UI | | met |
-| energy of the lane | at most 2.5 pJ/bit at tt | 0.862 pJ/bit | 0.698 | 0.671 | 1.124 | met |
+| energy of the lane | at most 2.5 pJ/bit at tt | 0.864 pJ/bit | 0.701 | 0.674 | 1.126 | met |
 | model against lane eye, height and width (noiseless, untracked) | within 20 % | 1.7 %, 7.2 % | 0.8 %, 8.1 % | 4.0 %, 4.2 % | 10.6 %, 8.2 % | met |
 | ring pre-check at the logic's codes (lane) | within 0.2 % | +0.023 % | +0.041 % | +0.043 % | +0.015 % | met |
 | acquisition from any band at ±300 ppm (model) | at most 40 µs | 20.91 µs | 20.91 µs | 20.84 µs | 20.94 µs | met |
@@ -56,18 +56,20 @@ carries one mismatch seed. Limits are the specification's, or the project's wher
 | ring shift with data activity (project row) | at most 0.05 % | 0.008 % | 0.002 % | 0.017 % | 0.019 % | met |
 | DAC span spare and step (project rows) | at least 0 %, at most 0.06 % | 12.0 %, 0.042 % | 5.0 %, 0.045 % | 9.4 %, 0.053 % | 6.1 %, 0.034 % | met |
 | ring drift at fixed codes, fastest code (ring) | reported | 8.36 %, 5.373 GHz | 12.23 %, 5.332 | 12.34 %, 5.923 | 9.00 %, 5.184 | |
-| phase-detector hold slack (backend, project row) | at least 20 ps | 40.7 ps | 59.9 ps | 55.2 ps | 27.7 ps | met |
-| retiming setup and hold slack (backend, project rows) | at least 20 ps | 48.5, 40.7 ps | 53.5, 32.4 | 42.5, 48.3 | 46.9, 27.7 | met |
+| phase-detector hold slack (backend, project row) | at least 20 ps | 40.9 ps | 63.2 ps | 57.6 ps | 27.1 ps | met |
+| retiming setup and hold slack (backend, project rows) | at least 20 ps | 59.4, 40.9 ps | 68.1, 36.1 | 56.1, 51.4 | 56.4, 27.1 | met |
 | top clock of divider and demultiplexers, bits wrong (backend, project rows) | at least 6.0 GHz, 0 | 6.0 GHz, 0 | 6.0, 0 | 6.1, 0 | 6.0, 0 | met |
 | logic bench: failures, cases, unknown bits after reset (RTL around the model) | 0, at least 18, 0 | 0, 32, 0 | | | | met |
 | channel loss at 8 GHz, pads included (bench model) | 14.0 to 14.5 dB | 14.25 dB | | | | met |
 | 17 dB channel loss at 8 GHz (bench model) | 17.0 to 17.5 dB | 17.25 dB | | | | met |
 
-Doubled wire loads (wire_scale 2, the layout estimate) shift the figures of that run by little. The
-lane's eye height moves by −0.6 mV at ss_hot and −0.5 mV at ss_cold, and its width not at all. The
-sampler's setup plus hold goes from 1 to 2 ps at ss_hot and stays 0 ps at ss_cold, while its clock to
-output grows from 25.6 to 36.6 ps at ss_hot and from 33.3 to 43.2 ps at ss_cold. The model's timing
-margin moves by +0.036, −0.024, −0.008 and +0.008 UI at tt, ss_hot, ss_cold and ff_cold.
+Doubled wire loads (wire_scale 2, the layout estimate) shift the figures of that run by little, and the
+datasheet's section on the layout estimate gives every shift. The lane's eye height moves by −0.6 mV at
+ss_hot and −0.5 mV at ss_cold, and its width not at all. The sampler's setup plus hold goes from 1 to 2 ps
+at ss_hot and stays 0 ps at ss_cold, while its clock to output grows from 27.5 to 40.6 ps at ss_hot and
+from 35.1 to 46.8 ps at ss_cold. The model's timing margin moves by +0.036, −0.024, −0.008 and +0.008 UI at
+tt, ss_hot, ss_cold and ff_cold, in steps of the sampler's aperture, which the beat method resolves to
+1 ps.
 
 The crossed corners that are project rows ran in the same CI run: the fastest band with slow passives on
 ff_cold transistors reached 4.598 GHz (at least 4.4), the back end with fast passives on ss_hot
@@ -76,10 +78,9 @@ transistors delivered 0 bits wrong at its top clock, and the latch held 271.4 mV
 in its race sweeps, so that row stays listed in `signoff/pending`, with the flow rows and the parts not
 built yet.
 
-Each bench point's CPU time in that run was: lane 711 to 903 s, offset 417 to 621 s, backend 287 to
-300 s, sampler 147 to 223 s, ring 222 to 268 s, model 201 to 231 s, logic 54 s. The whole run took 29
-minutes on 8 cores. The run of commit ec9c168 took 25 minutes, with points up to a third cheaper, so the
-CPU time of a point moves with the machine's load.
+Each bench point's CPU time in that run was: lane 585 to 800 s, offset 307 to 457 s, backend 280 to
+314 s, sampler 133 to 192 s, ring 184 to 212 s, model 159 to 199 s, logic 49 s. The whole run took 25
+minutes on 8 cores, and its bench points add up to about 181 CPU minutes.
 
 The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 128 cycles
 around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
@@ -97,11 +98,15 @@ low supply, and passives against transistors) were run outside CI with `make cro
 note "Crossed corners" gives every figure, and the cases that once failed are rows of the project.
 
 ![Eye at the sampler inputs at tt, from the first nominal lane run, before the seeded lane](doc/plots/eye_tt.png)
+![Eye at the sampler inputs at ss_hot with doubled wire loads, lane bench, CI run of commit ed0bdef](doc/plots/eye_ss_hot_wired.png)
 ![Channel loss](doc/plots/channel_loss.png)
 
 Every figure comes from ngspice on the schematics (leaf cells from xschem, levels above in SPICE), with
 ideal resistors and capacitors carrying their corner spread, 0.15 fF on every local net and the estimated
-global wire loads. No layout exists, so no figure is from an extracted layout.
+global wire loads. No layout exists, so no figure is from an extracted layout. The layout view is the
+wire estimate doubled (wire_scale 2), and every global estimate covers the figure of a floorplan on paper
+(`make floorplan`); the datasheet's section on the layout estimate gives the floorplan, the estimates it
+raised and the shift of each wired figure.
 
 The transistor lane runs as the chip is brought up, with one fixed mismatch seed (seed 1, 20 mV for one
 fin) drawn on every FinFET of every deck by its instance path. It measures its own ring table and its
@@ -136,14 +141,15 @@ command that judges the project against its locked limits. Only a last line of `
 | `make model-cases` | remakes the model parameter sets of the four corners in `tests/cases/` from the model bench's block runs |
 | `make ring-seeds` | runs the ring over 16 fixed mismatch seeds at tt and prints the spread, phase spacing and largest DAC step |
 | `make crossed-corners` | runs the ring, backend, sampler, trim and model benches at the five crossed corners into `build/crossed/` |
+| `make floorplan` | places the slice on paper, costs every global route at the kit's wire capacitance, and writes the page "Global wire estimate" and its plot into `doc/` |
 | `make logic-timing` | maps the logic onto the ASAP7 cells with Yosys and times it with OpenSTA against its constraints, an estimate before the flow |
 | `signoff sim signoff/revolvingphase.toml BENCH --corner CORNER --out DIR -j 1` | runs one bench (channel, sampler, trim, offset, ring, model, backend, logic or lane) at one corner |
 | `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
 
 `make test` is the test command that CI runs (`.ci/run` installs the packages first).
-The `.ci/run` that gave the results above took 29 minutes on 8 cores, and the one before it 25 minutes
-and 188 CPU minutes, so a 2-core machine, where signoff runs two benches at a time, needs over 90
-minutes. Start it in the background.
+The `.ci/run` that gave the results above took 25 minutes on 8 cores and about 181 CPU minutes, so a
+2-core machine, where signoff runs two benches at a time, needs over 90 minutes. Start it in the
+background.
 
 ## Repository
 
@@ -156,7 +162,7 @@ minutes. Start it in the background.
 | `model/` | the bit-by-bit lane model and its measurements |
 | `rtl/` | the SystemVerilog logic and its timing constraints |
 | `tb/` | the cocotb testbenches of the logic, around the model |
-| `tools/` | netlister, channel generator, model parameter sets, logic timing estimate, eye plot |
+| `tools/` | netlister, channel generator, model parameter sets, logic timing estimate, paper floorplan, table of the layout estimate's shifts, eye plot |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet (its section on the layout estimate so far), global wire estimate, design review, design notes and plots |
 | `tests/` | unit tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |

@@ -4,7 +4,7 @@ The slice was placed on paper (`make floorplan`) to check the global wire estima
 
 The first placement stacked the four buffers in the spine above a ring laid out of ring order. Its phases came to 1.2 to 1.8 fF, above the 1 fF that the ring carries on each phase, and the first ring order had two diagonal hops. Laying the stages out in ring order and moving each buffer to its seam brought every phase to 0.95 fF. The clock routes then grew to 17 to 23 um, and they are matched in length to the longest, 4.38 fF against the 5 fF estimate.
 
-Nets between blocks at the lane level were the real finding. The CMOS clocks c2 and c6, the aligned streams and the phase detector's votes carried only the 0.15 fF of a local net, although each of them crosses from one block to another. The floorplan gives c2 3.01 fF (it reaches the aligner, detector, divider and demultiplexers), c6 2.09 fF, each aligned stream 1.95 fF and each vote 2.75 fF, because the votes run down to the proportional units at the corner of the ring's replica. The sampler outputs reach 2.31 fF from the farthest row, against 2 fF, and the words to the logic had no wire estimate at all (0.88 fF on paper).
+Nets between blocks at the lane level were the real finding. The figures in this note are those of the first floorplan, before the back end's drivers and output latches changed the block areas a little; the page "Global wire estimate" gives the present ones. The CMOS clocks c2 and c6, the aligned streams and the phase detector's votes carried only the 0.15 fF of a local net, although each of them crosses from one block to another. The floorplan gave c2 3.01 fF (it reaches the aligner, detector, divider and demultiplexers), c6 2.09 fF, each aligned stream 1.95 fF and each vote 2.75 fF, because the votes run down to the proportional units at the corner of the ring's replica. The sampler outputs reach 2.31 fF from the farthest row, against 2 fF, and the words to the logic had no wire estimate at all (0.88 fF on paper).
 
 Each of these was raised to the floorplan figure rounded up to the next 0.5 fF: c2 3.5 fF, c6 2.5 fF, the aligned streams 2 fF, the votes 3 fF, the sampler outputs 2.5 fF and the words 1 fF. The back-end bench takes its copies of these loads from the lane's netlists, so it cannot drift from them. No estimate was lowered. The sampler inputs (4.21 fF against 8 fF) and clk1g (1.10 fF against 10 fF) keep their larger estimates.
 
