@@ -10,6 +10,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from revolvingphase import mismatch  # noqa: E402
+
 RAILS = {"0", "vdd", "vss", "gnd", "vdd_lane", "vss_lane"}
 
 # device footprints, assumed: the kit draws no analog device
@@ -71,24 +75,13 @@ def subcircuits(paths):
     """Return each subcircuit's device lines, continuation lines joined, from the netlist files."""
     cells = {}
     for path in paths:
-        lines = []
-        for line in Path(path).read_text().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        current = None
-        for line in lines:
-            words = line.split()
-            if not words or words[0][0] in "*$":
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1]
-                cells[current] = []
-            elif words[0].lower().startswith(".ends"):
-                current = None
-            elif current is not None and not words[0].startswith("."):
-                cells[current].append(words)
+        try:
+            _, found = mismatch.parse(Path(path).read_text(), path)
+        except mismatch.MismatchError as error:
+            raise FloorplanError(str(error)) from None
+        for name, subcircuit in found.items():
+            lines = [line.split() for line in subcircuit.body]
+            cells[name] = [words for words in lines if words and words[0][0] not in "*$."]
     return cells
 
 
@@ -143,7 +136,7 @@ def content(cells, name, seen=()):
         elif kind == "X":
             if times != 1:
                 raise FloorplanError(f"{name}: {words[0]} carries m, which ngspice ignores on these devices")
-            cell = [word for word in words[1:] if "=" not in word][-1]
+            cell = [word for word in words[1:] if "=" not in word][-1].lower()
             total.add(content(cells, cell, seen + (name,)))
         elif kind not in "C":
             raise FloorplanError(f"{name}: unexpected device {words[0]}")
@@ -184,6 +177,9 @@ class Block:
     height: float
     x: float = 0.0
     y: float = 0.0
+
+    def centre(self):
+        return self.x + self.width / 2, self.y + self.height / 2
 
     def pin(self, side, fraction=0.5):
         """Return a point on one side of the block, fraction along it from its lower or left end."""
@@ -321,7 +317,7 @@ def place(cells):
 def nets(blocks):
     """Return the slice's global nets with their pins and where the netlists estimate them."""
     def centre(name):
-        return blocks[name].pin("left", 0.5)[0] + blocks[name].width / 2, blocks[name].y + blocks[name].height / 2
+        return blocks[name].centre()
 
     def latch_end(name, fraction):
         block = blocks[name]
@@ -401,9 +397,9 @@ class Row:
         return self.estimate_f >= self.figure_f
 
 
-def estimate(cells, net):
+def estimate(cells, net, loads=None):
     """Return the netlists' wire estimate for a net at wire_scale 1, or fail where it has none."""
-    loads = wire_estimates(cells)
+    loads = wire_estimates(cells) if loads is None else loads
     if net.estimate not in loads:
         raise FloorplanError(f"{net.name}: no wire load on {net.estimate[1]} in subcircuit {net.estimate[0]}")
     return loads[net.estimate]
@@ -418,10 +414,11 @@ def table(cells, blocks, per_um):
     for net, length in routed.values():
         if net.matched:
             longest[net.matched] = max(longest.get(net.matched, 0.0), length)
+    loads = wire_estimates(cells)
     rows = []
     for net, length in routed.values():
         used = longest[net.matched] if net.matched else length
-        rows.append(Row(net, length, used, used * per_um * 1e-15, estimate(cells, net)))
+        rows.append(Row(net, length, used, used * per_um * 1e-15, estimate(cells, net, loads)))
     return rows
 
 
