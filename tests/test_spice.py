@@ -105,3 +105,19 @@ def test_nodeset_holds_every_node():
     assert len([item for item in items if item.startswith("v(")]) == 14
     assert "v(n13)=0.05" in items and "v(n0)=0.7" in items
 
+
+
+def test_wire_load_of_a_level(tmp_path, monkeypatch):
+    print("a level's wire load read as its value text; a missing, doubled or absent load fails", flush=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "block.sp").write_text(
+        "* block\n.subckt block a b\nCw_a a 0 {3.5f*wire_scale*cap_scale}\n"
+        "Cw_b b 0 {1f*wire_scale*cap_scale}\nCw_b b 0 {2f*wire_scale*cap_scale}\n.ends\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert spice.wire_load("block.sp", "a") == "{3.5f*wire_scale*cap_scale}"
+    with pytest.raises(spice.SimulationError):
+        spice.wire_load("block.sp", "b")
+    with pytest.raises(spice.SimulationError):
+        spice.wire_load("block.sp", "c")
+    with pytest.raises(spice.SimulationError):
+        spice.wire_load("absent.sp", "a")
