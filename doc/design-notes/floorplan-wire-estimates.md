@@ -8,6 +8,6 @@ Nets between blocks at the lane level were the real finding. The figures in this
 
 Each of these was raised to the floorplan figure rounded up to the next 0.5 fF: c2 3.5 fF, c6 2.5 fF, the aligned streams 2 fF, the votes 3 fF, the sampler outputs 2.5 fF and the words 1 fF. The back-end bench takes its copies of these loads from the lane's netlists, so it cannot drift from them. No estimate was lowered. The sampler inputs (4.21 fF against 8 fF) and clk1g (1.10 fF against 10 fF) keep their larger estimates.
 
-Raising the sampler output's load broke the back-end bench at ss_hot before any row was judged. The bench places each converter's input change so that its output switches 40 to 60 ps after the phase, and it characterises that converter on a 2 fF load. With 2.5 fF on the real outputs they switched 40.4 to 65.1 ps after their phases, and the bench stopped. The characterising converter now takes the same load from the sampler's netlist.
+Raising the sampler output's load broke the back-end bench at ss_hot before any row was judged. The bench places each converter's input change so that its output switches 40 to 60 ps after the phase, and it characterises that converter on a 2 fF load. With 2.5 fF on the real outputs they switched 40.4 to 65.1 ps after their phases, and the bench stopped (backend bench, ss_hot, schematic, outside CI). The characterising converter now takes the same load from the sampler's netlist.
 
-With 3.5 fF of route on c2, the back end failed the crossed row backend_top_clock_fast_passives: 6 output bits wrong at 6.17 and 5.8 GHz on ss_hot transistors with resistors and capacitors 15 % low, none at 5.6 GHz. The converter that made c2 was sized for a sampler output. Its c2 now peaked at 0.47 V instead of 0.56 V, and stayed above half the supply for 39 to 44 ps of the period instead of 52 ps, so the demultiplexers' load windows shrank again. Each of the two working converters now drives its clock through three inverters into ten (the CMOS clock level), which adds about 15 ps to c2 and c6 at ss_hot and restores a rail-to-rail clock. The six dummy converters stay bare, since the driver adds no load on the buffered clocks.
+With 3.5 fF of route on c2, the back end failed the crossed row backend_top_clock_fast_passives: 6 output bits wrong at 6.17 and 5.8 GHz on ss_hot transistors with resistors and capacitors 15 % low, none at 5.6 GHz (backend bench, schematic, outside CI, 390 CPU s). The converter that made c2 was sized for a sampler output. Its c2 now peaked at 0.47 V instead of 0.56 V, and stayed above half the supply for 39 to 44 ps of the period instead of 52 ps (the backend bench's 6.17 GHz deck on that crossing, schematic, outside CI, against the same deck of the last `make crossed-corners` run), so the demultiplexers' load windows shrank again. Each of the two working converters now drives its clock through three inverters into ten (the CMOS clock level), which adds about 15 ps to c2 and c6 at ss_hot and restores a rail-to-rail clock; the crossed row then read 0 bits wrong at 6.167 GHz, outside CI and again in the CI run of commit ed0bdef. The six dummy converters stay bare, since the driver adds no load on the buffered clocks.
