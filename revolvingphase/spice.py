@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -86,7 +87,7 @@ def run(deck, folder, name):
     """Run one deck in batch mode in folder, print its CPU time and return the text of its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi_path()}\n")
+    write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(folder / f"{name}.out", "w") as output:
@@ -99,10 +100,40 @@ def run(deck, folder, name):
     if process.returncode != 0:
         stderr = (folder / f"{name}.out").read_text(errors="replace")
         raise SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}{stderr[-2000:]}")
-    bad = [line for line in homotopy_removed(text).splitlines() if FAILURE.search(line)]
+    bad = failures(text)
     if bad:
         raise SimulationError(f"{name}: ngspice reported\n" + "\n".join(bad[:10]))
     return text
+
+
+def write_spiceinit(folder):
+    """Write the folder's .spiceinit (one thread, the BSIM-CMG library) by an atomic rename.
+
+    A bench may run two decks at once in one folder. Rewriting the file in place let a second
+    ngspice start on an empty .spiceinit, without the device library, and fail on the first
+    transistor card (seen once, on the backend bench at ss_cold)."""
+    path = folder / ".spiceinit"
+    text = f"set num_threads=1\nosdi {osdi_path()}\n"
+    if path.exists() and path.read_text() == text:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def failures(text):
+    """Return the lines of a log that report a failure, with the card and message after an error on a line.
+
+    ngspice writes "Error on line N or its substitute:" and puts the card and the reason on the
+    next two lines, which the failure pattern alone would drop."""
+    lines = homotopy_removed(text).splitlines()
+    kept = set()
+    for index, line in enumerate(lines):
+        if FAILURE.search(line):
+            kept.add(index)
+            if re.search(r"error on line \d+", line, re.IGNORECASE):
+                kept.update(range(index + 1, min(index + 3, len(lines))))
+    return [lines[index] for index in sorted(kept)]
 
 
 def read_table(path, columns, stop=None):

@@ -18,7 +18,7 @@ No. of Data Rows : 10
 
 
 def failures(text):
-    return [line for line in spice.homotopy_removed(text).splitlines() if spice.FAILURE.search(line)]
+    return spice.failures(text)
 
 
 def test_completed_stepping_is_accepted():
@@ -121,3 +121,40 @@ def test_wire_load_of_a_level(tmp_path, monkeypatch):
         spice.wire_load("block.sp", "c")
     with pytest.raises(spice.SimulationError):
         spice.wire_load("absent.sp", "a")
+
+
+def test_error_on_a_line_keeps_its_card_and_reason():
+    print("an error on a line reports the card and the reason after it", flush=True)
+    text = ("Circuit: deck\nError on line 4 or its substitute:\n  n.x1.ninput_p mirror inp source vss nmos_slvt\n"
+            "  could not find a valid modelname\nSimulation interrupted due to error!\n")
+    assert failures(text) == ["Error on line 4 or its substitute:",
+                              "  n.x1.ninput_p mirror inp source vss nmos_slvt",
+                              "  could not find a valid modelname",
+                              "Simulation interrupted due to error!"]
+
+
+def test_spiceinit_is_whole_and_replaced_not_rewritten(tmp_path, monkeypatch):
+    print("the .spiceinit names the device library, leaves no partial file and is not rewritten", flush=True)
+    library = tmp_path / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    spice.write_spiceinit(folder)
+    path = folder / ".spiceinit"
+    assert path.read_text() == f"set num_threads=1\nosdi {library}\n"
+    inode = path.stat().st_ino
+    spice.write_spiceinit(folder)
+    assert path.stat().st_ino == inode
+    path.write_text("")
+    spice.write_spiceinit(folder)
+    assert path.read_text() == f"set num_threads=1\nosdi {library}\n"
+    assert sorted(item.name for item in folder.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_without_library_fails(tmp_path, monkeypatch):
+    print("a missing device library fails", flush=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SimulationError):
+        spice.write_spiceinit(tmp_path)
