@@ -82,7 +82,10 @@ Each bench point's CPU time in that run was: lane 585 to 800 s, offset 307 to 45
 314 s, sampler 133 to 192 s, ring 184 to 212 s, model 159 to 199 s, logic 49 s. The whole run took 25
 minutes on 8 cores, and its bench points add up to about 181 CPU minutes. The CI run of commit 57bb418,
 on the same circuits, gave the same figures in 32 minutes and about 230 CPU minutes (lane 832 to 1073 s,
-offset 415 to 632 s), so a point's CPU time moves with the machine's load.
+offset 415 to 632 s), so a point's CPU time moves with the machine's load. The CI run of commit e926d50,
+after a fix to the runner alone (each run folder's ngspice start-up file is now written whole, by a rename),
+gave the same figures again in 27 minutes and about 198 CPU minutes (lane 715 to 881 s, offset 356 to
+559 s, sampler 146 to 207 s, ring 140 to 196 s, model 172 to 211 s, backend 277 to 309 s, logic 50 s).
 
 The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 128 cycles
 around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
