@@ -17,34 +17,30 @@ No. of Data Rows : 10
 """
 
 
-def failures(text):
-    return spice.failures(text)
-
-
 def test_completed_stepping_is_accepted():
     print("completed source stepping after failed gmin stepping", flush=True)
-    assert failures(STEPPED) == []
+    assert spice.failures(STEPPED) == []
 
 
 def test_failed_stepping_is_kept():
     text = STEPPED.replace("Note: Source stepping completed", "Warning: source stepping failed\n"
                            "Error: The operating point could not be simulated successfully.")
-    assert any("singular matrix" in line for line in failures(text))
-    assert any("Error" in line for line in failures(text))
+    assert any("singular matrix" in line for line in spice.failures(text))
+    assert any("Error" in line for line in spice.failures(text))
 
 
 def test_every_warning_before_completed_stepping_is_accepted():
     text = "Warning: singular matrix:  check node ph0\n\n" + STEPPED
-    assert failures(text) == []
-    assert failures(text.replace("Note: Source stepping completed", "Warning: source stepping failed"))
+    assert spice.failures(text) == []
+    assert spice.failures(text.replace("Note: Source stepping completed", "Warning: source stepping failed"))
 
 
 def test_singular_matrix_outside_stepping_fails():
-    assert failures("Warning: singular matrix:  check node x.b\n")
+    assert spice.failures("Warning: singular matrix:  check node x.b\n")
 
 
 def test_warning_after_completed_stepping_still_fails():
-    assert failures(STEPPED + "doAnalyses: TRAN:  Timestep too small\n")
+    assert spice.failures(STEPPED + "doAnalyses: TRAN:  Timestep too small\n")
 
 
 def write(path, rows):
@@ -127,7 +123,7 @@ def test_error_on_a_line_keeps_its_card_and_reason():
     print("an error on a line reports the card and the reason after it", flush=True)
     text = ("Circuit: deck\nError on line 4 or its substitute:\n  n.x1.ninput_p mirror inp source vss nmos_slvt\n"
             "  could not find a valid modelname\nSimulation interrupted due to error!\n")
-    assert failures(text) == ["Error on line 4 or its substitute:",
+    assert spice.failures(text) == ["Error on line 4 or its substitute:",
                               "  n.x1.ninput_p mirror inp source vss nmos_slvt",
                               "  could not find a valid modelname",
                               "Simulation interrupted due to error!"]

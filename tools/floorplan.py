@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Floorplan of the lane slice on paper."""
 import argparse
-import ast
-import operator
 import os
 import re
 import sys
@@ -12,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from revolvingphase import mismatch  # noqa: E402
+from revolvingphase import arithmetic, mismatch  # noqa: E402
 
 RAILS = {"0", "vdd", "vss", "gnd", "vdd_lane", "vss_lane"}
 
@@ -34,7 +32,6 @@ PROPORTIONAL_UNITS = 0.95
 # routes of the global nets run on M4 and M5 and are costed on the larger of the two
 ROUTE_LAYERS = ("M4", "M5")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 class FloorplanError(Exception):
@@ -52,23 +49,10 @@ def value(text, scales=None):
     text = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumkg])(?![a-z])",
                   lambda match: f"({match.group(1)}*{SUFFIX[match.group(2).lower()]!r})", text, flags=re.I)
 
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id in names:
-            return names[node.id]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-            return -walk(node.operand)
-        raise FloorplanError(f"cannot read the value {text!r}")
-
     try:
-        return walk(ast.parse(text, mode="eval"))
-    except SyntaxError as error:
-        raise FloorplanError(f"cannot read the value {text!r}") from error
+        return arithmetic.evaluate(text, names)
+    except arithmetic.ExpressionError as error:
+        raise FloorplanError(str(error)) from None
 
 
 def subcircuits(paths):

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Logic timing estimate"""
 import argparse
-import ast
 import gzip
-import operator
 import os
 import re
 import resource
@@ -14,6 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from revolvingphase import arithmetic  # noqa: E402
+
 RTL = ROOT / "rtl"
 SDC = RTL / "rx_logic.sdc"
 TOP = "rx_logic"
@@ -48,7 +50,6 @@ BLOCKS = {"words": "word_stage", "counter": "frequency_counter", "registers": "r
 SECTIONS = (["clocks", "checks"] + [name for name, _, _ in PATH_SECTIONS]
             + [f"block {instance}" for instance in BLOCKS] + ["end"])
 
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 # Liberty's timing groups on output pins, which the flow suppresses as well
 SUPPRESSED = [1212]
@@ -96,23 +97,10 @@ def evaluate(expression, values):
             raise ReportError(f"the SDC uses ${match.group(1)} before it is set")
         return repr(values[match.group(1)])
 
-    tree = ast.parse(re.sub(r"\$(\w+)", name, expression), mode="eval")
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            return -walk(node.operand) if isinstance(node.op, ast.USub) else walk(node.operand)
-        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
-            left, right = walk(node.left), walk(node.right)
-            if isinstance(node.op, ast.Div) and right == 0:
-                raise ReportError(f"division by zero in the SDC expression {expression!r}")
-            return OPERATORS[type(node.op)](left, right)
-        raise ReportError(f"cannot evaluate the SDC expression {expression!r}")
-
-    return walk(tree)
+    try:
+        return arithmetic.evaluate(re.sub(r"\$(\w+)", name, expression), {})
+    except arithmetic.ExpressionError as error:
+        raise ReportError(f"the SDC: {error}") from None
 
 
 def split_sections(text):
