@@ -85,7 +85,10 @@ on the same circuits, gave the same figures in 32 minutes and about 230 CPU minu
 offset 415 to 632 s), so a point's CPU time moves with the machine's load. The CI run of commit e926d50,
 after a fix to the runner alone (each run folder's ngspice start-up file is now written whole, by a rename),
 gave the same figures again in 27 minutes and about 198 CPU minutes (lane 715 to 881 s, offset 356 to
-559 s, sampler 146 to 207 s, ring 140 to 196 s, model 172 to 211 s, backend 277 to 309 s, logic 50 s).
+559 s, sampler 146 to 207 s, ring 140 to 196 s, model 172 to 211 s, backend 277 to 309 s, logic 50 s). The CI
+run of commit 51454db, after expression reading was shared between two tools, gave the same figures in 26
+minutes and about 199 CPU minutes (lane 769 to 939 s, offset 374 to 597 s, sampler 138 to 198 s, ring 146
+to 200 s, model 165 to 213 s, backend 242 to 259 s, logic 47 s).
 
 The sampler bench clocks one sampler with a sine shaped like the ring's phases and simulates 128 cycles
 around each of the two passings of a data edge in a beat, at 0.5 ps a cycle. Its noiseless run resolves the
