@@ -59,6 +59,7 @@ class Bench:
         self.clock = None
         self.release_ns = 0.0
         self.tag = None
+        self.trace = [] if os.environ.get("LOGIC_TRACE") else None
 
     # clocks, reset and the model's cycles
 
@@ -140,6 +141,9 @@ class Bench:
         self.prop_en = bool((packed >> 3) & 1)
         state = (packed >> 5) & 7
         self.model.set_controls(self.band, self.dac, trims, self.prop_en)
+        if self.trace is not None:
+            self.trace.append([get_sim_time("ns"), STATES[state], self.band, self.dac, self.prop_en,
+                               self.model.ring_frequency()])
         if state != self.state:
             self.state = state
             self.transitions.append((get_sim_time("ns"), STATES[state]))
@@ -237,6 +241,15 @@ class Session:
         self.results.append(result)
         Path(self.results_path).write_text(json.dumps(self.results, indent=1) + "\n")
         verdict = "pass" if passed else "MISS"
+
+        # Keep the controls' trace of the case where LOGIC_TRACE names a file
+        if self.last is not None and self.last.trace is not None:
+            path = Path(os.environ["LOGIC_TRACE"])
+            traces = json.loads(path.read_text()) if path.exists() else {}
+            traces[name] = {"release_ns": self.last.release_ns, "ppm": self.last.ppm,
+                            "columns": ["time_ns", "state", "band", "dac", "prop_en", "ring_hz"],
+                            "trace": self.last.trace}
+            path.write_text(json.dumps(traces) + "\n")
         print(f"case {name}: {verdict}, {detail} ({result['cpu_s']} CPU s)", flush=True)
         return result
 
