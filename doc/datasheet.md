@@ -1,8 +1,393 @@
 # revolvingphase datasheet
 
-revolvingphase is a 16 Gb/s NRZ receiver slice for the host link between a processor and an accelerator card. It is a pre-layout design on the ASAP7 FinFET predictive models at 0.7 V ±5 % from −40 to 125 °C. A two-stage CML CTLE feeds eight quarter-rate samplers clocked by a four-stage ring oscillator, whose phase is steered by an Alexander phase detector and whose frequency is set by the logic. The same ring, offset from the data rate, lets the logic measure its own samplers by the beat-frequency method.
+revolvingphase is a 16 Gb/s NRZ receiver slice for the host link between a processor and an accelerator card. It is a pre-layout design on the ASAP7 FinFET predictive models and runs from 0.7 V ±5 % between −40 and 125 °C. You give it the differential line from the channel, a 50 µA reference current and a 125 MHz reference clock. It gives you 16 data bits and 16 edge bits on each edge of its 1 GHz word clock, and its logic trains the lane by itself after you set one register bit.
 
-This sheet is not complete yet. It holds the section on the layout estimate only; the user guide, the block diagram, ports, registers, start-up sequence and the table of electrical characteristics are still to be written, and the project's list of open items says so.
+A two-stage CML CTLE feeds eight CML master-slave samplers at quarter rate, four for data and four for edges. A four-stage differential ring gives the eight 4 GHz sampling phases through four CML clock buffers. An Alexander phase detector steers the ring's proportional path, and the logic closes the integral path through the ring's 10-bit current DAC. The same ring, moved a few DAC codes away from the data rate, lets the logic measure any of its own samplers by the beat-frequency method, so you can read a sampler's setup plus hold in the system.
+
+No compliance with a standard is claimed, and the channel, the bench transmitter and the reference current belong to the testbenches, not to the IP.
+
+## Block diagram
+
+![Block diagram of the slice, drawn by tools/plot_block_diagram.py](plots/block_diagram.png)
+
+Data sampler Dk decides on phase φ2k and edge sampler Ek on φ2k+1, so Ek lies between Dk and Dk+1. The sampler outputs are converted to CMOS and retimed onto the CMOS clock of φ2 in two steps (φ6 of the same cycle, then φ2 of the next). The phase detector and the demultiplexers read the aligned word. A ÷4 divider on that clock gives clk1g, and eight 1:4 demultiplexers give the 32 output bits. The ring drives only the clock buffers, so the samplers' data-dependent clock load does not move its frequency.
+
+## Ports
+
+### Slice
+
+These are the ports of the `rx_lane` subcircuit (`spice/rx_lane.sp`). Every control input is a static CMOS level between vss_lane and vdd_lane, driven by the logic.
+
+| port | direction | width | domain | meaning |
+|---|---|---|---|---|
+| rxp, rxn | in | 2 | analog, 16 Gb/s | line from the channel, terminated by 50 Ω on each side to 0.7 of the supply |
+| iref | in | 1 | DC | reference current of the bias cell, 50 µA into the pin |
+| peak0, peak1 | in | 2 | static | CTLE peaking code, peak0 switching 55 fF and peak1 110 fF of degeneration a side in each stage; code 2 (peak1 high) for the 14 dB channel |
+| band0 to band2 | in | 3 | static | ring band, binary, a higher code is slower |
+| dac0 to dac9 | in | 10 | static | ring DAC code, binary, a higher code is faster |
+| trim_d0_0 to trim_e3_6 | in | 8 × 7 | static | trim of each sampler (d0 to d3, e0 to e3), bit 0 first, two's complement; a positive code moves the decisions towards 0 |
+| prop_en | in | 1 | static | enables the phase detector's votes into the ring |
+| div_rst | in | 1 | static | holds the clk1g divider in reset while high |
+| data0 to data15 | out | 16 | clk1g | bit 4j + k is Dk of 4 GHz cycle j, j = 0 the oldest |
+| edge0 to edge15 | out | 16 | clk1g | bit 4j + k is Ek of cycle j, between data bit 4j + k and the next |
+| clk1g | out | 1 | 1 GHz at lock | word clock, the ring's frequency divided by four |
+| vdd_lane, vss_lane | supply | 2 | | 0.7 V ±5 % |
+
+The slice launches data and edge on the rising edge of clk1g. Capture them on the falling edge, which leaves half a clk1g period of setup and of hold. Word alignment after reset is arbitrary, because the PRBS checker and the phase detector need none.
+
+### Logic
+
+These are the ports of `rx_logic` (`rtl/rx_logic.sv`). The DAC width N is `DAC_BITS` in `rtl/revolvingphase_pkg.sv`, 10 at present.
+
+| port | direction | width | domain | meaning |
+|---|---|---|---|---|
+| clk_1g | in | 1 | | clk1g from the slice, up to the ring's fastest code divided by four during band search |
+| data_1g, edge_1g | in | 16 each | clk_1g | the slice's data and edge bits, captured on the falling edge |
+| clk_ref | in | 1 | | 125 MHz reference |
+| rst_n | in | 1 | asynchronous | reset, active low, synchronised into each clock domain |
+| reg_addr, reg_wdata, reg_write | in | 6, 16, 1 | clk_ref | register write, taken on the rising edge |
+| reg_rdata | out | 16 | clk_ref | register read, valid one clk_ref cycle after reg_addr |
+| band | out | 3 | static | to band0 to band2 |
+| dac | out | N | static | to dac0 to dac9 |
+| trim_d0 to trim_d3, trim_e0 to trim_e3 | out | 7 each | static | to each sampler's trim |
+| prop_en | out | 1 | static | to prop_en |
+| div_rst | out | 1 | static | to div_rst |
+
+Inside the logic, a 1:2 stage pairs two clk_1g words into 32-bit data and edge words on clk_word (clk_1g divided by two), the older word in the low half. The trim search, the integral path, the PRBS checker and the eye scan run on clk_word. The sequencer, the frequency counter's windows, every time-out and the registers run on clk_ref, because clk_word comes from the ring and stops with it.
+
+## Start-up
+
+After reset the logic holds div_rst for 16 reference cycles and then releases it. It drives band from START_BAND (0 after reset), the DAC at mid code (512), every trim at 0 and prop_en low. To train the lane:
+
+1. Keep the line idle (no transitions), as a link partner does during start-up.
+2. Write START_BAND if the ring must start from a band other than 0.
+3. Write 1 to CONTROL.train.
+4. Switch the line to PRBS7 data once STATUS.trim done is set, and wait for STATUS.state to read TRACK (5), with STATUS.locked set.
+
+The sequencer then steps through these states, which STATUS.state reports. Each time-out counts reference cycles from the entry into its state.
+
+| state | code | what happens | line | time-out | when the time-out fires |
+|---|---|---|---|---|---|
+| RESET | 0 | divider reset for 16 cycles, then wait for CONTROL.train | any | none | |
+| TRIM | 1 | binary search of each sampler's trim for a ones density of one half, in windows of 64 words | idle | 1024 (8.2 µs) | FAIL, cause 1 |
+| BAND | 2 | binary band search at mid DAC in windows of 32 cycles, then one more window to keep the nearer of the two bands that bracket the target | any | 512 (4.1 µs) | FAIL, cause 2 |
+| DAC | 3 | binary DAC search in windows of 128 cycles, the last two of 512 | any | 8191 (65.5 µs) | FAIL, cause 3 |
+| LOCK | 4 | prop_en and the integral path on, wait for 256 error-free PRBS words | PRBS7 | 2048 (16.4 µs) | FAIL, cause 5 |
+| TRACK | 5 | the integral path follows the ring, ERRORS and BITS count | PRBS7 | none | |
+| SCAN | 6 | beat scan of one sampler, then back to TRACK | 1010 | 16383 (131 µs) | back to TRACK with STATUS.scan timed out set |
+| FAIL | 7 | codes held, prop_en low | | none | |
+
+The target is eight clk_1g cycles per reference cycle, so a window of W reference cycles counts 8W clk_1g cycles when the ring runs at 4 GHz. Every change of band or DAC code is followed by 13 reference cycles (104 ns) of settling. A DAC search that ends at code 0 steps to the next slower band and searches again, and one that ends at the top code steps to the next faster band. If a search ends at either end again after two such steps, or ends at code 0 in band 7 or at the top code in band 0, the sequencer fails with cause 4. The DAC time-out runs on across these steps.
+
+| cause | name | meaning |
+|---|---|---|
+| 0 | none | |
+| 1 | trim time-out | the trim search did not finish, for example because clk_1g stopped |
+| 2 | band time-out | the band search did not finish |
+| 3 | DAC time-out | the DAC searches did not finish |
+| 4 | no band reaches the target | a DAC search ended at code 0 in band 7, at the top code in band 0, or at an end after two band steps |
+| 5 | lock time-out | no 256 error-free PRBS words within the LOCK time-out |
+
+FAIL holds the codes. To leave it, write CONTROL.restart, or clear CONTROL.train, and the sequencer returns to RESET. The training trace among the plots shows one acquisition on the model, with the time that each state takes.
+
+### Tracking
+
+In TRACK the integral path sums the Alexander votes of every word (UPk = Dk ⊕ Ek, DNk = Ek ⊕ Dk+1) and moves the DAC one code up when the sum reaches +128 and one code down at −128. The proportional path adds about 0.1 % of frequency a net vote through prop_en. The DAC code saturates at 0 and at the top code, and STATUS.drift is set while the code sits at either end with the integral path on. A drift flag means that the ring has drifted beyond the DAC's reach in its band, and you must train the lane again (CONTROL.restart). The sequencer never returns from TRACK to BAND by itself.
+
+The PRBS checker is self-synchronising (x^7 + x^6 + 1). ERRORS counts the checker's flags, so a single wrong bit counts three. ERRORS and BITS start from zero when TRACK is entered, and writing CONTROL bit 3 clears them.
+
+### Eye scan
+
+The scan measures one sampler's setup plus hold in the lane by the beat method. It runs from TRACK, and the link partner must send the 1010 clock pattern while STATUS.state reads SCAN. To run it:
+
+1. Write SCAN_CONFIG with the sampler and the DAC offset.
+2. Write CONTROL with bits 0 and 2 set.
+3. Wait for STATUS.state to return to TRACK and STATUS bit 13 to clear, then read SETUP_HOLD and the scan registers.
+
+The sequencer sets prop_en low, freezes the integral path and moves the DAC by the offset, raised to four codes if it is smaller. The ring then beats against the data, and once a beat a data edge passes the sampler's instant. Over 256 beats the scan counts the beat period T and the decision changes N, in 4 GHz cycles on clk_word, and takes the error window as Δt = 2N − 1 cycles a beat. The logic reports
+
+setup plus hold = 62.5 ps × Δt / T,
+
+which needs neither the reference nor the data rate, so a data rate 300 ppm off the reference does not enter the result. The scan then searches the trim of the sampler under test for the codes at which it still resolves the pattern (SCAN_TRIM_LOW and SCAN_TRIM_HIGH). The sequencer restores the DAC code, prop_en and the integral path and returns to TRACK.
+
+Choose the offset so that the ring moves by about 0.12 % (15 codes at tt). The beat is then about 210 cycles, and an aperture of 1 ps spans about three cycles. The scan cannot resolve less than one cycle of slip, and random jitter and noise widen the window beyond the sampler's own aperture.
+
+## Registers
+
+Every register is 16 bits and is read one clk_ref cycle after its address. Command bits read as 0, values wider than 16 bits are split into a low and a high register, and any other address reads 0. The fields that come from the clk_word domain (DAC, the trims, STATUS bits 6 to 11, ERRORS, BITS and the scan results) reach the registers as one coherent snapshot, so they read 0 until the first snapshot has crossed, which needs clk_1g running.
+
+| address | name | fields | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 train, 1 restart, 2 start the eye scan, 3 clear ERRORS and BITS | rw (bits 1 to 3 are commands) | 0x0000 | training runs while train is 1; restart returns the sequencer to RESET |
+| 0x01 | START_BAND | [2:0] band | rw | 0x0000 | band driven before training |
+| 0x02 | SCAN_CONFIG | [2:0] sampler (0 to 7: d0 d1 d2 d3 e0 e1 e2 e3), [15:8] DAC offset in codes, signed | rw | 0x0400 | sampler and DAC offset of the eye scan |
+| 0x03 | STATUS | [2:0] state, [5:3] FAIL cause, 6 locked, 7 drift, 8 trim done, 9 scan busy, 10 scan done, 11 scan valid, 12 scan timed out, 13 setup plus hold being computed | r | 0x0000 | sequencer and loop status |
+| 0x04 | BAND | [2:0] band | r | 0x0000 | band driven now |
+| 0x05 | DAC | [N−1:0] code | r | 0x0000, then 0x0200 | DAC code driven now |
+| 0x06 | ACQUISITION | [15:0] | r | 0x0000 | reference cycles from the release of reset (or a restart) to lock, saturating at 0xFFFF |
+| 0x07 | CLOCK_COUNT | [15:0] | r | 0x0000 | clk_1g cycles counted in the last search window |
+| 0x08 to 0x0F | TRIM_D0 to TRIM_E3 | [15:0] code, sign-extended | r | 0x0000 | trim codes found by the search |
+| 0x10, 0x11 | ERRORS | low and high 16 bits | r | 0x0000 | PRBS checker flags since TRACK, saturating |
+| 0x12, 0x13 | BITS | low and high 16 bits | r | 0x0000 | bits checked since TRACK |
+| 0x14, 0x15 | SCAN_WINDOW | low and high 16 bits | r | 0x0000 | error window summed over the scan's beats, in 4 GHz cycles |
+| 0x16, 0x17 | SCAN_PERIOD | low and high 16 bits | r | 0x0000 | beat period summed over the scan's beats, in 4 GHz cycles |
+| 0x18 | SCAN_ERRORS | [15:0] | r | 0x0000 | decision changes counted over the scan's beats |
+| 0x19 | SETUP_HOLD | [15:0] | r | 0x0000 | setup plus hold in units of 1/256 ps |
+| 0x1A | SCAN_TRIM_LOW | [15:0] code, sign-extended | r | 0x0000 | lowest trim code at which the sampler under test still resolves the pattern |
+| 0x1B | SCAN_TRIM_HIGH | [15:0] code, sign-extended | r | 0x0000 | highest such code |
+
+CONTROL reads back only its train bit. STATUS.state and the FAIL cause come straight from the sequencer on clk_ref.
+
+## Electrical characteristics
+
+The table holds every row of the specification at every corner it is held at, then the project's own rows, then the figures that are reported without a limit. Each figure says where it comes from:
+
+- schematic: ngspice on the xschem leaf cells and the SPICE levels above them, with ideal resistors and capacitors at the corner's spread, 0.15 fF on every local net and the estimated global wire loads;
+- model: the bit-by-bit lane model, built at the corner from that corner's block simulations, with the logic in Icarus around it where the row says so;
+- RTL: the logic in Icarus under cocotb around the model;
+- bench model: the project's own RLGC channel, which no corner moves;
+- layout: the logic routed by the flow (no analog block is drawn).
+
+The corners are tt (0.70 V, 25 °C), ss_hot (0.665 V, 125 °C), ss_cold (0.665 V, −40 °C) and ff_cold (0.735 V, −40 °C), with resistors and capacitors 15 % high on the slow corners and 15 % low on the fast one. A condition after the corner (wire_scale 2, or a changed supply, temperature or passive spread) is the row's own. The whole lane carries one mismatch seed (seed 1, 20 mV for one fin over the square root of the fin count) and one PRBS7 period after a short 1010 preamble, so its error count proves no low error rate, and its bit count is given with it. ngspice adds no noise. A rate from the model is an estimate, with the 0.5 ps rms random jitter, ±300 ppm and front-end noise that it assumes.
+
+A point that the run did not reach is written as "not run in this run", and its reason is among the open items. `make datasheet` writes this table, the open items, the bench cost and the README's results table from one signoff run folder, so the two documents agree.
+
+<!-- begin: generated by tools/datasheet.py (characteristics); do not edit -->
+
+Every figure below comes from one run (CI run of commit 51454db). Points: 110 met, 9 pending, 12 reported, 3 stretch met.
+
+| row | what it measures | corner and conditions | limit | figure | status | source | run |
+|---|---|---|---|---|---|---|---|
+| channel_loss | differential loss of the channel at 8 GHz with 150 fF of pad and ESD at each end | tt: tt, 0.7 V, 25 °C | 14 to 14.5 dB | 14.25 dB | met | bench model | CI run of commit 51454db |
+| prbs_typical | PRBS7 errors at 16 Gb/s through the channel, whole lane | tt: tt, 0.7 V, 25 °C | at most 0 bits | 0 bits | met | schematic | CI run of commit 51454db |
+| prbs_typical_bits | bits compared against those sent, whole lane | tt: tt, 0.7 V, 25 °C | at least 127 bits | 141 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners | PRBS7 errors at 16 Gb/s through the channel, whole lane | tt: tt, 0.7 V, 25 °C | at most 0 bits | 0 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners | PRBS7 errors at 16 Gb/s through the channel, whole lane | ss_hot: ss, 0.665 V, 125 °C | at most 0 bits | 0 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners | PRBS7 errors at 16 Gb/s through the channel, whole lane | ss_cold: ss, 0.665 V, −40 °C | at most 0 bits | 0 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners | PRBS7 errors at 16 Gb/s through the channel, whole lane | ff_cold: ff, 0.735 V, −40 °C | at most 0 bits | 0 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners_bits | bits compared against those sent, whole lane | tt: tt, 0.7 V, 25 °C | at least 127 bits | 141 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners_bits | bits compared against those sent, whole lane | ss_hot: ss, 0.665 V, 125 °C | at least 127 bits | 140 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners_bits | bits compared against those sent, whole lane | ss_cold: ss, 0.665 V, −40 °C | at least 127 bits | 144 bits | met | schematic | CI run of commit 51454db |
+| prbs_corners_bits | bits compared against those sent, whole lane | ff_cold: ff, 0.735 V, −40 °C | at least 127 bits | 145 bits | met | schematic | CI run of commit 51454db |
+| eye_height | differential eye height at the sampler inputs, whole lane | ss_hot: ss, 0.665 V, 125 °C | at least 50 mV | 227.4 mV | met | schematic | CI run of commit 51454db |
+| eye_height | differential eye height at the sampler inputs, whole lane | ss_cold: ss, 0.665 V, −40 °C | at least 50 mV | 298.4 mV | met | schematic | CI run of commit 51454db |
+| eye_width | eye width at the sampler inputs, whole lane | ss_hot: ss, 0.665 V, 125 °C | at least 0.4 UI | 0.8443 UI | met | schematic | CI run of commit 51454db |
+| eye_width | eye width at the sampler inputs, whole lane | ss_cold: ss, 0.665 V, −40 °C | at least 0.4 UI | 0.8603 UI | met | schematic | CI run of commit 51454db |
+| eye_height_wired | eye height at the sampler inputs with doubled wire loads, layout estimate | ss_hot: ss, 0.665 V, 125 °C, wire_scale 2 | at least 50 mV | 226.8 mV | met | schematic | CI run of commit 51454db |
+| eye_height_wired | eye height at the sampler inputs with doubled wire loads, layout estimate | ss_cold: ss, 0.665 V, −40 °C, wire_scale 2 | at least 50 mV | 297.9 mV | met | schematic | CI run of commit 51454db |
+| eye_width_wired | eye width at the sampler inputs with doubled wire loads, layout estimate | ss_hot: ss, 0.665 V, 125 °C, wire_scale 2 | at least 0.4 UI | 0.8443 UI | met | schematic | CI run of commit 51454db |
+| eye_width_wired | eye width at the sampler inputs with doubled wire loads, layout estimate | ss_cold: ss, 0.665 V, −40 °C, wire_scale 2 | at least 0.4 UI | 0.8603 UI | met | schematic | CI run of commit 51454db |
+| energy | supply energy of all analog blocks over the PRBS window, whole lane | tt: tt, 0.7 V, 25 °C | at most 2.5 pJ/bit | 0.8641 pJ/bit | met | schematic | CI run of commit 51454db |
+| model_eye_height | model against transistors, eye height at the sampler inputs | tt: tt, 0.7 V, 25 °C | at most 20 % | 1.72 % | met | schematic | CI run of commit 51454db |
+| model_eye_height | model against transistors, eye height at the sampler inputs | ss_hot: ss, 0.665 V, 125 °C | at most 20 % | 0.75 % | met | schematic | CI run of commit 51454db |
+| model_eye_height | model against transistors, eye height at the sampler inputs | ss_cold: ss, 0.665 V, −40 °C | at most 20 % | 3.99 % | met | schematic | CI run of commit 51454db |
+| model_eye_height | model against transistors, eye height at the sampler inputs | ff_cold: ff, 0.735 V, −40 °C | at most 20 % | 10.59 % | met | schematic | CI run of commit 51454db |
+| model_eye_width | model against transistors, eye width at the sampler inputs | tt: tt, 0.7 V, 25 °C | at most 20 % | 7.18 % | met | schematic | CI run of commit 51454db |
+| model_eye_width | model against transistors, eye width at the sampler inputs | ss_hot: ss, 0.665 V, 125 °C | at most 20 % | 8.06 % | met | schematic | CI run of commit 51454db |
+| model_eye_width | model against transistors, eye width at the sampler inputs | ss_cold: ss, 0.665 V, −40 °C | at most 20 % | 4.19 % | met | schematic | CI run of commit 51454db |
+| model_eye_width | model against transistors, eye width at the sampler inputs | ff_cold: ff, 0.735 V, −40 °C | at most 20 % | 8.21 % | met | schematic | CI run of commit 51454db |
+| setup_hold | setup plus hold by the beat method, fCK 4 GHz, delta f 4 MHz, 100 mVppd | ss_hot: ss, 0.665 V, 125 °C | at most 10 ps | 1 ps | met | schematic | CI run of commit 51454db |
+| setup_hold | setup plus hold by the beat method, fCK 4 GHz, delta f 4 MHz, 100 mVppd | ss_cold: ss, 0.665 V, −40 °C | at most 10 ps | 0 ps | met | schematic | CI run of commit 51454db |
+| setup_hold_wired | setup plus hold with doubled wire loads, layout estimate | ss_hot: ss, 0.665 V, 125 °C, wire_scale 2 | at most 10 ps | 2 ps | met | schematic | CI run of commit 51454db |
+| setup_hold_wired | setup plus hold with doubled wire loads, layout estimate | ss_cold: ss, 0.665 V, −40 °C, wire_scale 2 | at most 10 ps | 0 ps | met | schematic | CI run of commit 51454db |
+| offset_trimmed | worst sampler offset after trim over the fixed-seed run | tt: tt, 0.7 V, 25 °C | at most 12 mV | 2.36 mV | met | schematic | CI run of commit 51454db |
+| offset_trimmed | worst sampler offset after trim over the fixed-seed run | ss_hot: ss, 0.665 V, 125 °C | at most 12 mV | 2.79 mV | met | schematic | CI run of commit 51454db |
+| offset_trimmed | worst sampler offset after trim over the fixed-seed run | ss_cold: ss, 0.665 V, −40 °C | at most 12 mV | 2.23 mV | met | schematic | CI run of commit 51454db |
+| offset_trimmed | worst sampler offset after trim over the fixed-seed run | ff_cold: ff, 0.735 V, −40 °C | at most 12 mV | 4.79 mV | met | schematic | CI run of commit 51454db |
+| ring_low | lowest frequency that the bands reach | tt: tt, 0.7 V, 25 °C | at most 3.6 GHz | 2.888 GHz | met | schematic | CI run of commit 51454db |
+| ring_low | lowest frequency that the bands reach | ss_hot: ss, 0.665 V, 125 °C | at most 3.6 GHz | 2.777 GHz | met | schematic | CI run of commit 51454db |
+| ring_low | lowest frequency that the bands reach | ss_cold: ss, 0.665 V, −40 °C | at most 3.6 GHz | 2.902 GHz | met | schematic | CI run of commit 51454db |
+| ring_low | lowest frequency that the bands reach | ff_cold: ff, 0.735 V, −40 °C | at most 3.6 GHz | 3.045 GHz | met | schematic | CI run of commit 51454db |
+| ring_high | highest frequency that the bands reach | tt: tt, 0.7 V, 25 °C | at least 4.4 GHz | 5.333 GHz | met | schematic | CI run of commit 51454db |
+| ring_high | highest frequency that the bands reach | ss_hot: ss, 0.665 V, 125 °C | at least 4.4 GHz | 5.3 GHz | met | schematic | CI run of commit 51454db |
+| ring_high | highest frequency that the bands reach | ss_cold: ss, 0.665 V, −40 °C | at least 4.4 GHz | 5.903 GHz | met | schematic | CI run of commit 51454db |
+| ring_high | highest frequency that the bands reach | ff_cold: ff, 0.735 V, −40 °C | at least 4.4 GHz | 5.146 GHz | met | schematic | CI run of commit 51454db |
+| ring_overlap | smallest overlap between bands adjacent in frequency | tt: tt, 0.7 V, 25 °C | at least 1 MHz | 1162 MHz | met | schematic | CI run of commit 51454db |
+| ring_overlap | smallest overlap between bands adjacent in frequency | ss_hot: ss, 0.665 V, 125 °C | at least 1 MHz | 1186 MHz | met | schematic | CI run of commit 51454db |
+| ring_overlap | smallest overlap between bands adjacent in frequency | ss_cold: ss, 0.665 V, −40 °C | at least 1 MHz | 1479 MHz | met | schematic | CI run of commit 51454db |
+| ring_overlap | smallest overlap between bands adjacent in frequency | ff_cold: ff, 0.735 V, −40 °C | at least 1 MHz | 984.6 MHz | met | schematic | CI run of commit 51454db |
+| acquisition | acquisition from any band with +-300 ppm offset, the logic around the model | tt: tt, 0.7 V, 25 °C | at most 40 us | 20.91 us | met | model | CI run of commit 51454db |
+| acquisition | acquisition from any band with +-300 ppm offset, the logic around the model | ss_hot: ss, 0.665 V, 125 °C | at most 40 us | 20.91 us | met | model | CI run of commit 51454db |
+| acquisition | acquisition from any band with +-300 ppm offset, the logic around the model | ss_cold: ss, 0.665 V, −40 °C | at most 40 us | 20.84 us | met | model | CI run of commit 51454db |
+| acquisition | acquisition from any band with +-300 ppm offset, the logic around the model | ff_cold: ff, 0.735 V, −40 °C | at most 40 us | 20.94 us | met | model | CI run of commit 51454db |
+| timing_margin | eye width at an estimated 1e-12 less the sampler aperture, +-300 ppm, 0.5 ps rms random jitter | tt: tt, 0.7 V, 25 °C | at least 0.1 UI | 0.7282 UI | met | model | CI run of commit 51454db |
+| timing_margin | eye width at an estimated 1e-12 less the sampler aperture, +-300 ppm, 0.5 ps rms random jitter | ss_hot: ss, 0.665 V, 125 °C | at least 0.1 UI | 0.7478 UI | met | model | CI run of commit 51454db |
+| timing_margin | eye width at an estimated 1e-12 less the sampler aperture, +-300 ppm, 0.5 ps rms random jitter | ss_cold: ss, 0.665 V, −40 °C | at least 0.1 UI | 0.7558 UI | met | model | CI run of commit 51454db |
+| timing_margin | eye width at an estimated 1e-12 less the sampler aperture, +-300 ppm, 0.5 ps rms random jitter | ff_cold: ff, 0.735 V, −40 °C | at least 0.1 UI | 0.7482 UI | met | model | CI run of commit 51454db |
+| timing_margin_wired | timing margin from block benches with doubled wire loads | tt: tt, 0.7 V, 25 °C, wire_scale 2 | at least 0.1 UI | 0.7638 UI | met | model | CI run of commit 51454db |
+| timing_margin_wired | timing margin from block benches with doubled wire loads | ss_hot: ss, 0.665 V, 125 °C, wire_scale 2 | at least 0.1 UI | 0.7238 UI | met | model | CI run of commit 51454db |
+| timing_margin_wired | timing margin from block benches with doubled wire loads | ss_cold: ss, 0.665 V, −40 °C, wire_scale 2 | at least 0.1 UI | 0.7482 UI | met | model | CI run of commit 51454db |
+| timing_margin_wired | timing margin from block benches with doubled wire loads | ff_cold: ff, 0.735 V, −40 °C, wire_scale 2 | at least 0.1 UI | 0.7558 UI | met | model | CI run of commit 51454db |
+| logic_bench | failed cases of the self-checking bench that closes the loops around the model | tt: tt, 0.7 V, 25 °C | at most 0 cases | 0 cases | met | RTL | CI run of commit 51454db |
+| logic_cases | cases run: every start band at +300 and -300 ppm, a band that cannot lock, and the reset test | tt: tt, 0.7 V, 25 °C | at least 18 cases | 32 cases | met | RTL | CI run of commit 51454db |
+| logic_reset | output bits that are unknown after reset in Icarus | tt: tt, 0.7 V, 25 °C | at most 0 bits | 0 bits | met | RTL | CI run of commit 51454db |
+| flow_setup_slack | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | tt: tt, 0.7 V, 25 °C | at least 0 ns | not run in this run | pending | layout | CI run of commit 51454db |
+| flow_hold_slack | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | tt: tt, 0.7 V, 25 °C | at least 0 ns | not run in this run | pending | layout | CI run of commit 51454db |
+| flow_violations | router violations of the routed logic | tt: tt, 0.7 V, 25 °C | at most 0 markers | not run in this run | pending | layout | CI run of commit 51454db |
+| flow_derate | on-chip derate applied in the timing of the routed logic | tt: tt, 0.7 V, 25 °C | at least 5 % | not run in this run | pending | layout | CI run of commit 51454db |
+| flow_period_bit | period timed for the 1 GHz demultiplexer clock | tt: tt, 0.7 V, 25 °C | at most 1 ns | not run in this run | pending | layout | CI run of commit 51454db |
+| flow_period_word | period timed for the 500 MHz word clock | tt: tt, 0.7 V, 25 °C | at most 2 ns | not run in this run | pending | layout | CI run of commit 51454db |
+| setup_hold_stretch | setup plus hold by the beat method at 100 mVppd | ss_hot: ss, 0.665 V, 125 °C | at most 6 ps | 1 ps | stretch, met | schematic | CI run of commit 51454db |
+| setup_hold_stretch | setup plus hold by the beat method at 100 mVppd | ss_cold: ss, 0.665 V, −40 °C | at most 6 ps | 0 ps | stretch, met | schematic | CI run of commit 51454db |
+| channel17_loss | loss at 8 GHz of the longer channel, pads included | tt: tt, 0.7 V, 25 °C | 17 to 17.5 dB | 17.25 dB | stretch, met | bench model | CI run of commit 51454db |
+| prbs_17db | PRBS7 errors at 16 Gb/s through the 17 dB channel, whole lane | tt: tt, 0.7 V, 25 °C | at most 0 bits | not run in this run | pending | schematic | CI run of commit 51454db |
+| prbs_17db_bits | bits compared through the 17 dB channel, whole lane | tt: tt, 0.7 V, 25 °C | at least 127 bits | not run in this run | pending | schematic | CI run of commit 51454db |
+| backend_pd_hold | hold slack at the phase detector's registers against their own hold time, 4 GHz | tt: tt, 0.7 V, 25 °C | at least 20 ps (project's) | 40.9 ps | met | schematic | CI run of commit 51454db |
+| backend_pd_hold | hold slack at the phase detector's registers against their own hold time, 4 GHz | ss_hot: ss, 0.665 V, 125 °C | at least 20 ps (project's) | 63.2 ps | met | schematic | CI run of commit 51454db |
+| backend_pd_hold | hold slack at the phase detector's registers against their own hold time, 4 GHz | ss_cold: ss, 0.665 V, −40 °C | at least 20 ps (project's) | 57.6 ps | met | schematic | CI run of commit 51454db |
+| backend_pd_hold | hold slack at the phase detector's registers against their own hold time, 4 GHz | ff_cold: ff, 0.735 V, −40 °C | at least 20 ps (project's) | 27.1 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_setup | worst setup slack over every retiming edge of the aligner, phase detector, divider and demultiplexers, 4 GHz, sampler outputs 40 to 60 ps after their phases | tt: tt, 0.7 V, 25 °C | at least 20 ps (project's) | 59.4 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_setup | worst setup slack over every retiming edge of the aligner, phase detector, divider and demultiplexers, 4 GHz, sampler outputs 40 to 60 ps after their phases | ss_hot: ss, 0.665 V, 125 °C | at least 20 ps (project's) | 68.1 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_setup | worst setup slack over every retiming edge of the aligner, phase detector, divider and demultiplexers, 4 GHz, sampler outputs 40 to 60 ps after their phases | ss_cold: ss, 0.665 V, −40 °C | at least 20 ps (project's) | 56.1 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_setup | worst setup slack over every retiming edge of the aligner, phase detector, divider and demultiplexers, 4 GHz, sampler outputs 40 to 60 ps after their phases | ff_cold: ff, 0.735 V, −40 °C | at least 20 ps (project's) | 56.4 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_hold | worst hold slack over the same edges | tt: tt, 0.7 V, 25 °C | at least 20 ps (project's) | 40.9 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_hold | worst hold slack over the same edges | ss_hot: ss, 0.665 V, 125 °C | at least 20 ps (project's) | 36.1 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_hold | worst hold slack over the same edges | ss_cold: ss, 0.665 V, −40 °C | at least 20 ps (project's) | 51.4 ps | met | schematic | CI run of commit 51454db |
+| backend_retime_hold | worst hold slack over the same edges | ff_cold: ff, 0.735 V, −40 °C | at least 20 ps (project's) | 27.1 ps | met | schematic | CI run of commit 51454db |
+| backend_words | demultiplexed bits and clk1g periods wrong at 4 GHz against the bits sent | tt: tt, 0.7 V, 25 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_words | demultiplexed bits and clk1g periods wrong at 4 GHz against the bits sent | ss_hot: ss, 0.665 V, 125 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_words | demultiplexed bits and clk1g periods wrong at 4 GHz against the bits sent | ss_cold: ss, 0.665 V, −40 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_words | demultiplexed bits and clk1g periods wrong at 4 GHz against the bits sent | ff_cold: ff, 0.735 V, −40 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_top_clock | highest clock, from the larger of 6.0 GHz and the corner's fastest ring code plus 3 % downwards, at which the divider divides by four and the demultiplexers deliver their inputs | tt: tt, 0.7 V, 25 °C | at least 6 GHz (project's) | 6 GHz | met | schematic | CI run of commit 51454db |
+| backend_top_clock | highest clock, from the larger of 6.0 GHz and the corner's fastest ring code plus 3 % downwards, at which the divider divides by four and the demultiplexers deliver their inputs | ss_hot: ss, 0.665 V, 125 °C | at least 6 GHz (project's) | 6 GHz | met | schematic | CI run of commit 51454db |
+| backend_top_clock | highest clock, from the larger of 6.0 GHz and the corner's fastest ring code plus 3 % downwards, at which the divider divides by four and the demultiplexers deliver their inputs | ss_cold: ss, 0.665 V, −40 °C | at least 6 GHz (project's) | 6.1 GHz | met | schematic | CI run of commit 51454db |
+| backend_top_clock | highest clock, from the larger of 6.0 GHz and the corner's fastest ring code plus 3 % downwards, at which the divider divides by four and the demultiplexers deliver their inputs | ff_cold: ff, 0.735 V, −40 °C | at least 6 GHz (project's) | 6 GHz | met | schematic | CI run of commit 51454db |
+| backend_top_clock_errors | demultiplexed bits and clk1g periods wrong at the larger of 6.0 GHz and the corner's fastest ring code plus 3 % | tt: tt, 0.7 V, 25 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_top_clock_errors | demultiplexed bits and clk1g periods wrong at the larger of 6.0 GHz and the corner's fastest ring code plus 3 % | ss_hot: ss, 0.665 V, 125 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_top_clock_errors | demultiplexed bits and clk1g periods wrong at the larger of 6.0 GHz and the corner's fastest ring code plus 3 % | ss_cold: ss, 0.665 V, −40 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_top_clock_errors | demultiplexed bits and clk1g periods wrong at the larger of 6.0 GHz and the corner's fastest ring code plus 3 % | ff_cold: ff, 0.735 V, −40 °C | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| backend_top_clock_fast_passives | demultiplexed bits and clk1g periods wrong at the corner's fastest ring code plus 3 %, with resistors and capacitors 15 % low on ss_hot transistors | ss_hot: ss, 0.665 V, 125 °C, cap_scale 0.85, res_scale 0.85 | at most 0 bits (project's) | 0 bits | met | schematic | CI run of commit 51454db |
+| offset_temperature | worst sampler offset read at one temperature end with the trim codes found at the other | tt: tt, 0.7 V, 25 °C | at most 12 mV (project's) | 4.23 mV | met | schematic | CI run of commit 51454db |
+| offset_temperature | worst sampler offset read at one temperature end with the trim codes found at the other | ss_hot: ss, 0.665 V, 125 °C | at most 12 mV (project's) | 3.85 mV | met | schematic | CI run of commit 51454db |
+| offset_temperature | worst sampler offset read at one temperature end with the trim codes found at the other | ss_cold: ss, 0.665 V, −40 °C | at most 12 mV (project's) | 3.85 mV | met | schematic | CI run of commit 51454db |
+| offset_temperature | worst sampler offset read at one temperature end with the trim codes found at the other | ff_cold: ff, 0.735 V, −40 °C | at most 12 mV (project's) | 5.7 mV | met | schematic | CI run of commit 51454db |
+| ring_activity | ring frequency with the samplers on a 16 Gb/s 1010 through the front end against DC data, same codes | tt: tt, 0.7 V, 25 °C | at most 0.05 % (project's) | 0.0082 % | met | schematic | CI run of commit 51454db |
+| ring_activity | ring frequency with the samplers on a 16 Gb/s 1010 through the front end against DC data, same codes | ss_hot: ss, 0.665 V, 125 °C | at most 0.05 % (project's) | 0.0024 % | met | schematic | CI run of commit 51454db |
+| ring_activity | ring frequency with the samplers on a 16 Gb/s 1010 through the front end against DC data, same codes | ss_cold: ss, 0.665 V, −40 °C | at most 0.05 % (project's) | 0.0168 % | met | schematic | CI run of commit 51454db |
+| ring_activity | ring frequency with the samplers on a 16 Gb/s 1010 through the front end against DC data, same codes | ff_cold: ff, 0.735 V, −40 °C | at most 0.05 % (project's) | 0.0187 % | met | schematic | CI run of commit 51454db |
+| ring_dac_span | narrowest band's DAC span less one band step, twice the drift from -40 to 125 C and 0.665 to 0.735 V, and 0.8 % | tt: tt, 0.7 V, 25 °C | at least 0 % (project's) | 12.01 % | met | schematic | CI run of commit 51454db |
+| ring_dac_span | narrowest band's DAC span less one band step, twice the drift from -40 to 125 C and 0.665 to 0.735 V, and 0.8 % | ss_hot: ss, 0.665 V, 125 °C | at least 0 % (project's) | 5.044 % | met | schematic | CI run of commit 51454db |
+| ring_dac_span | narrowest band's DAC span less one band step, twice the drift from -40 to 125 C and 0.665 to 0.735 V, and 0.8 % | ss_cold: ss, 0.665 V, −40 °C | at least 0 % (project's) | 9.395 % | met | schematic | CI run of commit 51454db |
+| ring_dac_span | narrowest band's DAC span less one band step, twice the drift from -40 to 125 C and 0.665 to 0.735 V, and 0.8 % | ff_cold: ff, 0.735 V, −40 °C | at least 0 % (project's) | 6.074 % | met | schematic | CI run of commit 51454db |
+| ring_dac_lsb | largest mean frequency step of one DAC code over the bands | tt: tt, 0.7 V, 25 °C | at most 0.06 % (project's) | 0.0423 % | met | schematic | CI run of commit 51454db |
+| ring_dac_lsb | largest mean frequency step of one DAC code over the bands | ss_hot: ss, 0.665 V, 125 °C | at most 0.06 % (project's) | 0.0451 % | met | schematic | CI run of commit 51454db |
+| ring_dac_lsb | largest mean frequency step of one DAC code over the bands | ss_cold: ss, 0.665 V, −40 °C | at most 0.06 % (project's) | 0.0531 % | met | schematic | CI run of commit 51454db |
+| ring_dac_lsb | largest mean frequency step of one DAC code over the bands | ff_cold: ff, 0.735 V, −40 °C | at most 0.06 % (project's) | 0.0343 % | met | schematic | CI run of commit 51454db |
+| ring_high_slow_passives | fastest band at its top code with resistors and capacitors 15 % high on ff_cold transistors | ff_cold: ff, 0.735 V, −40 °C, cap_scale 1.15, res_scale 1.15 | at least 4.4 GHz (project's) | 4.598 GHz | met | schematic | CI run of commit 51454db |
+| latch_swing | held master swing at trim code 0, within 10 % of the 0.30 V design swing | tt: tt, 0.7 V, 25 °C | 270 to 330 mV (project's) | 295.3 mV | met | schematic | CI run of commit 51454db |
+| latch_swing | held master swing at trim code 0, within 10 % of the 0.30 V design swing | ss_hot: ss, 0.665 V, 125 °C | 270 to 330 mV (project's) | 283.3 mV | met | schematic | CI run of commit 51454db |
+| latch_swing | held master swing at trim code 0, within 10 % of the 0.30 V design swing | ss_cold: ss, 0.665 V, −40 °C | 270 to 330 mV (project's) | 281.8 mV | met | schematic | CI run of commit 51454db |
+| latch_swing | held master swing at trim code 0, within 10 % of the 0.30 V design swing | ff_cold: ff, 0.735 V, −40 °C | 270 to 330 mV (project's) | 308.1 mV | met | schematic | CI run of commit 51454db |
+| latch_race_fast_passives | decisions changed after the falling clock crossing in both 600 mVppd race sweeps, with resistors and capacitors 15 % low on ss_hot transistors | ss_hot: ss, 0.665 V, 125 °C, cap_scale 0.85, res_scale 0.85 | at most 0 decisions (project's) | not run in this run | pending | schematic | CI run of commit 51454db |
+| latch_swing_fast_hot_low | held master swing at trim code 0 on ff_cold transistors at 125 C and 0.665 V | ff_cold: ff, 0.665 V, 125 °C | 270 to 330 mV (project's) | 271.4 mV | met | schematic | CI run of commit 51454db |
+| offset_untrimmed | worst sampler offset before trim over the fixed-seed run | tt: tt, 0.7 V, 25 °C | none | 11.8 mV | reported | schematic | CI run of commit 51454db |
+| offset_untrimmed | worst sampler offset before trim over the fixed-seed run | ss_hot: ss, 0.665 V, 125 °C | none | 10.85 mV | reported | schematic | CI run of commit 51454db |
+| offset_untrimmed | worst sampler offset before trim over the fixed-seed run | ss_cold: ss, 0.665 V, −40 °C | none | 10.86 mV | reported | schematic | CI run of commit 51454db |
+| offset_untrimmed | worst sampler offset before trim over the fixed-seed run | ff_cold: ff, 0.735 V, −40 °C | none | 11.98 mV | reported | schematic | CI run of commit 51454db |
+| ambiguity | decision ambiguity width from the DC offset sweep at 100 mVppd | tt: tt, 0.7 V, 25 °C | none | 5.5 mV | reported | schematic | CI run of commit 51454db |
+| ambiguity | decision ambiguity width from the DC offset sweep at 100 mVppd | ss_hot: ss, 0.665 V, 125 °C | none | 7.5 mV | reported | schematic | CI run of commit 51454db |
+| ambiguity | decision ambiguity width from the DC offset sweep at 100 mVppd | ss_cold: ss, 0.665 V, −40 °C | none | 3.5 mV | reported | schematic | CI run of commit 51454db |
+| ambiguity | decision ambiguity width from the DC offset sweep at 100 mVppd | ff_cold: ff, 0.735 V, −40 °C | none | 8.5 mV | reported | schematic | CI run of commit 51454db |
+| phase_margin | phase margin 360 deg (1 - 2 delta f delta t) from the beat run | tt: tt, 0.7 V, 25 °C | none | 358.6 deg | reported | schematic | CI run of commit 51454db |
+| phase_margin | phase margin 360 deg (1 - 2 delta f delta t) from the beat run | ss_hot: ss, 0.665 V, 125 °C | none | 358.6 deg | reported | schematic | CI run of commit 51454db |
+| phase_margin | phase margin 360 deg (1 - 2 delta f delta t) from the beat run | ss_cold: ss, 0.665 V, −40 °C | none | 360 deg | reported | schematic | CI run of commit 51454db |
+| phase_margin | phase margin 360 deg (1 - 2 delta f delta t) from the beat run | ff_cold: ff, 0.735 V, −40 °C | none | 360 deg | reported | schematic | CI run of commit 51454db |
+
+<!-- end: generated by tools/datasheet.py (characteristics) -->
+
+### Reported figures
+
+Three figures are reported without a limit. The offset before trim is the worst of the offset bench's 16 seeded slices before the logic's search trims them. The ambiguity width is the input range over which the sampler's decision is uncertain in the sampler bench's DC sweep at 100 mVppd. The phase margin is 360° (1 − 2Δf·Δt) from the same beat run that gives the setup plus hold, with Δf = 4 MHz. The sampler bench's noiseless run resolves the aperture in steps of 1 ps, so its setup plus hold is the deterministic part of the aperture only.
+
+The agreement rows (model_eye_height and model_eye_width) compare the model's noiseless, untracked eye with the transistor lane's eye over the same bits and codes, so their source is both the model and the schematic.
+
+### Bench cost
+
+<!-- begin: generated by tools/datasheet.py (bench cost); do not edit -->
+
+CPU time that each bench point printed in one run (CI run of commit 51454db), 196 CPU minutes in all.
+
+| bench | points | CPU of a point | CPU in all |
+|---|---|---|---|
+| channel | 1 | 5 s | 5 s |
+| lane | 6 | 769 to 939 s | 5110 s |
+| sampler | 8 | 138 to 198 s (1 printed none) | 1196 s |
+| offset | 4 | 374 to 597 s | 1785 s |
+| ring | 5 | 146 to 200 s | 864 s |
+| model | 8 | 165 to 213 s | 1481 s |
+| logic | 1 | 47 s | 47 s |
+| backend | 5 | 242 to 259 s | 1259 s |
+
+<!-- end: generated by tools/datasheet.py (bench cost) -->
+
+A point's CPU time moves with the load on the machine, by up to a factor of two.
+
+## Open items
+
+Every line of the project's pending list is given here with its reason. A row that is listed is still run and printed, and no release is cut while one stands.
+
+<!-- begin: generated by tools/datasheet.py (open items); do not edit -->
+
+| item | group | reason |
+|---|---|---|
+| `revolvingphase:spec:flow_setup_slack` | rows whose bench is not built yet | the OpenROAD flow script for the logic is not built yet |
+| `revolvingphase:spec:flow_hold_slack` | rows whose bench is not built yet | the OpenROAD flow script for the logic is not built yet |
+| `revolvingphase:spec:flow_violations` | rows whose bench is not built yet | the OpenROAD flow script for the logic is not built yet |
+| `revolvingphase:spec:flow_derate` | rows whose bench is not built yet | the OpenROAD flow script for the logic is not built yet |
+| `revolvingphase:spec:flow_period_bit` | rows whose bench is not built yet | the OpenROAD flow script for the logic is not built yet |
+| `revolvingphase:spec:flow_period_word` | rows whose bench is not built yet | the OpenROAD flow script for the logic is not built yet |
+| `revolvingphase:spec:latch_race_fast_passives` | a crossed corner that is not met | with resistors and capacitors 15 % low on ss_hot transistors the sampler loses 2 decisions in its race sweeps at 600 mVppd, so its bench stops there; hold skews of 0.142 and 0.177 vdd and an rvt hold switch lost 2, and 0.2 vdd lost none but widened the threshold's hysteresis to 26 mV and failed offset_temperature at ff_cold (12.01 mV), so the latch keeps 0.142 vdd |
+| `flow` | parts of the specification not built yet | the OpenROAD flow script for the logic on asap7 is not built; it must time clk_1g at 628.9 ps and clk_word at 1257.8 ps from the logic's constraints |
+| `lane17` | parts of the specification not built yet | the lane bench through the 17 dB channel is not built; the 17 dB channel deck exists |
+| `fault_ctle_degeneration` | parts of the specification not built yet | the planted CTLE degeneration capacitor off by ten, which must move the model's timing margin, is not planted yet |
+| `fault_trim_swapped` | parts of the specification not built yet | the planted trim DAC with swapped outputs, which must fail the trimmed offset, is not planted yet |
+| `fault_logic` | parts of the specification not built yet | the planted fault in the logic is not planted yet |
+| `fault_flow` | parts of the specification not built yet | the planted fault in the logic's layout flow waits for the flow |
+| `datasheet` | parts of the specification not built yet | the datasheet holds only its section on the layout estimate; the user guide, block diagram, ports, registers, start-up sequence and the table of electrical characteristics are not written yet |
+| `latch_swing_fast_passives` | rules of the plan not met yet | on ss_hot transistors with resistors and capacitors 15 % low the sampler bench stops on the race before it reads the swing; with the 0.2 vdd hold skew it read 259.4 mV against 270 mV, the latch tail in triode at 0.14 V of drain |
+| `bench_point_cost` | rules of the plan not met yet | in the last CI run (commit 51454db, 8 cores, 26 min) these points went over the CI budget's target CPU: offset 374 to 597 s against 200 s (each remaining cut drops a figure: 16 seeds, two edges, the logic's search, the frozen-code case), the model at ss_cold (210 s) and ff_cold (213 s) against 200 s, and the lane at tt (939 s) and ff_cold (926 s) against 900 s; the backend bench, which the budget does not size, took 242 to 259 s. In the run of e926d50 on the same circuits the lane kept within 900 s (715 to 881 s) and the sampler with doubled loads at ss_cold went over (207 s), so a point's CPU moves with the machine's load |
+| `offset_residual_target` | rules of the plan not met yet | the trimmed offset at ff_cold is 4.79 mV against the 4 mV design target, from the latch's 7 mV hysteresis there |
+| `trim_dac_current` | rules of the plan not met yet | the trim DAC draws about 0.2 mA against the plan's 0.1 mA |
+| `backend_wired_slack` | rules of the plan not met yet | with doubled wire loads at ss_hot the phase detector keeps 6.7 ps of setup slack (backend bench outside CI), under the 20 ps that the plan asks of every retiming edge; CI judges the back end at wire_scale 1 |
+
+<!-- end: generated by tools/datasheet.py (open items) -->
+
+## Plots
+
+Every plot is drawn by a tool in `tools/` from one signoff run folder, whose label the plot's title gives, and `make datasheet` draws them again with the tables. The block diagram is drawn by `tools/plot_block_diagram.py` alone.
+
+### Eye at the sampler inputs
+
+Each eye is the differential CTLE output of the seeded transistor lane at one corner, folded at the transmitter's UI over the PRBS7 period (`tools/plot_eye.py`, lane bench, schematic).
+
+![Eye at tt, lane bench, schematic](plots/eye_tt.png)
+![Eye at ss_hot, lane bench, schematic](plots/eye_ss_hot.png)
+![Eye at ss_cold, lane bench, schematic](plots/eye_ss_cold.png)
+![Eye at ff_cold, lane bench, schematic](plots/eye_ff_cold.png)
+
+### Bathtub
+
+The bathtub is the model's estimated bit error rate against the sampling offset from the tracked phase, at tt with the model bench's parameter set of the run (`tools/plot_bathtub.py`, model). The loop runs locked at +300 and −300 ppm with its proportional path over 100,000 decisions, and each decision carries the 0.5 ps rms random jitter and the front-end noise as Gaussian tails. The curve is the mean error probability over all decisions. The timing margin row is stricter, because it asks every decision to hold 7.03 sigma, so its eye is narrower than the span of this curve under 1e-12.
+
+![Bathtub at tt, model](plots/bathtub_tt.png)
+
+### Training trace
+
+The trace shows band, DAC code and sequencer state during one acquisition (case acquire_band0_plus300, from band 0 at +300 ppm), RTL in Icarus around the model with the tt parameter set of the run (`tools/plot_training.py`). The time spent in each state is printed beside it, and the dashed line marks lock.
+
+![Training trace, RTL around the model at tt](plots/training.png)
+
+### Ring bands
+
+Each bar is one band's reach from DAC code 0 to 1023 in the ring bench, with the ring loaded by its four clock buffers and their samplers (`tools/plot_bands.py`, schematic). The ring bench reads mid code (512) for band 4 only, in its data-activity run, so the mid code of every band is also shown from the lane bench's reduced lane, which carries the lane's mismatch seed. The dashed line is the 4 GHz target.
+
+![Ring bands at each corner, ring and lane benches, schematic](plots/ring_bands.png)
+
+### Routed logic
+
+The logic placed and routed on the asap7 platform of OpenROAD-flow-scripts by the flow script (`tools/plot_routed.py`, layout).
+
+![Routed logic, flow, layout](plots/logic_routed.png)
 
 ## Layout estimate
 
@@ -33,7 +418,7 @@ The table gives every figure of the rows held with doubled wire loads, at each c
 
 <!-- begin: generated by tools/layout_shifts.py; do not edit -->
 
-Figures from the CI run of commit ed0bdef on a clean clone (`.ci/run`; each bench's printed log).
+Figures from the CI run of commit 51454db (each bench's printed log).
 
 | figure | bench, source | corner | wire_scale 1 | wire_scale 2 | shift |
 |---|---|---|---|---|---|
@@ -58,4 +443,4 @@ Doubled loads cost the eye less than a millivolt; the CTLE's output already carr
 
 The eye below is the slowest corner with doubled loads, over the PRBS7 period of the same run.
 
-![Eye at the sampler inputs at ss_hot with doubled wire loads, lane bench, CI run of commit ed0bdef](plots/eye_ss_hot_wired.png)
+![Eye at the sampler inputs at ss_hot with doubled wire loads, lane bench, schematic](plots/eye_ss_hot_wired.png)
