@@ -53,6 +53,24 @@ build/crossed/%.log:
 	  $(crossing_$(lastword $(subst __, ,$*))) --out build/crossed/$* -j 1 2>&1 | tee $@.part
 	mv $@.part $@
 
+# datasheet and README tables, and the datasheet's plots, from one signoff run folder
+RUN ?= build/signoff/revolvingphase
+EYE_POINTS = tt:0.7 ss_hot:0.665 ss_cold:0.665 ff_cold:0.735
+.PHONY: datasheet
+datasheet:
+	@test -n "$(LABEL)" || { echo "give LABEL, the words naming the run, such as LABEL='CI run of commit 51454db'"; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN) --label "$(LABEL)"
+	$(PYTHON) tools/layout_shifts.py $(RUN) --run "the $(LABEL) (each bench's printed log)"
+	$(PYTHON) tools/plot_block_diagram.py --out doc/plots/block_diagram.png
+	for point in $(EYE_POINTS); do corner=$${point%%:*}; \
+	  $(PYTHON) tools/plot_eye.py $(RUN)/spec/lane/$$corner/lane --vdd $${point##*:} \
+	    --run "lane bench at $$corner, schematic, $(LABEL)" --out doc/plots/eye_$$corner.png || exit 1; done
+	$(PYTHON) tools/plot_eye.py $(RUN)/spec/lane/ss_hot_wire_scale_2/lane --vdd 0.665 \
+	  --run "lane bench at ss_hot, wire_scale 2, schematic, $(LABEL)" --out doc/plots/eye_ss_hot_wired.png
+	$(PYTHON) tools/plot_bathtub.py $(RUN) --label "model bench parameters at tt, $(LABEL)" --out doc/plots/bathtub_tt.png
+	$(PYTHON) tools/plot_training.py $(RUN) --label "tt parameter set of the $(LABEL)" --out doc/plots/training.png
+	$(PYTHON) tools/plot_bands.py $(RUN) --label "ring and lane benches, schematic, $(LABEL)" --out doc/plots/ring_bands.png
+
 unit:
 	$(PYTHON) -m pytest -v tests
 
