@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Whole transistor lane"""
+import argparse
 import importlib.util
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -27,7 +29,10 @@ PREAMBLE_UI = 32
 PLAN_PREAMBLE_UI = 160
 FLUSH_BITS = 32
 TAIL = 0.8e-9
-PEAK_CODE = (0, 1)
+CHANNELS = ("channel14", "channel17")
+# CTLE peaking code (peak1 peak0) that the user sets for each channel. Through channel17 the model's eye at tt
+# opens from 194 mV, 0.856 UI at code 2 to 215 mV, 0.868 UI at code 3, the strongest, so that lane runs at 3.
+PEAK_CODES = {"channel14": 2, "channel17": 3}
 DIVIDER_RESET = 1e-9
 STEP = "1p"
 MAX_STEP = "2.5p"
@@ -80,6 +85,32 @@ PLACE_AT = 1.35e-9
 
 def log(message):
     print(message, flush=True)
+
+
+def channel_argument(arguments):
+    """Return the channel named by --channel, after checking that its deck defines it."""
+    parser = argparse.ArgumentParser(prog="lane.py", description="Whole transistor lane behind a channel deck.")
+    parser.add_argument("--channel", default=CHANNELS[0], help=f"channel deck, one of {', '.join(CHANNELS)}")
+    channel = parser.parse_args(arguments).channel
+    if channel not in CHANNELS:
+        raise spice.SimulationError(f"--channel {channel}: the lane runs through {' or '.join(CHANNELS)} only")
+    deck = ROOT / "spice" / f"{channel}.sp"
+    if not deck.exists():
+        raise spice.SimulationError(f"--channel {channel}: no channel deck at {deck}")
+    if not re.search(rf"^\.subckt\s+{channel}\s", deck.read_text(errors="replace"), re.MULTILINE | re.IGNORECASE):
+        raise spice.SimulationError(f"--channel {channel}: {deck} defines no subcircuit {channel}")
+    return channel
+
+
+def peak_code(channel):
+    if channel not in PEAK_CODES:
+        raise spice.SimulationError(f"no peaking code for channel {channel}")
+    return PEAK_CODES[channel]
+
+
+def peak_levels(channel):
+    code = peak_code(channel)
+    return {"peak0": "supply" if code & 1 else "0", "peak1": "supply" if code >> 1 & 1 else "0"}
 
 
 class Clock:
@@ -174,11 +205,10 @@ def reduced_text():
     return lanes.reduced_lane((ROOT / "spice" / "rx_lane.sp").read_text())
 
 
-def reduced_deck(title, connections, stimulus, stop, control, saves):
+def reduced_deck(title, connections, stimulus, stop, control, saves, channel):
     """Return a deck of the reduced lane with its inputs tied as connections say and stimulus driving the rest."""
     subcircuit, ports = reduced_text()
-    connections = {"vdd_lane": "supply", "vss_lane": "0", "peak0": "supply" if PEAK_CODE[0] else "0",
-                   "peak1": "supply" if PEAK_CODE[1] else "0", **connections}
+    connections = {"vdd_lane": "supply", "vss_lane": "0", **peak_levels(channel), **connections}
     includes = "\n".join([spice.corner_includes()] + [spice.level(name) for name in REDUCED_LEVELS])
     return f"""* revolvingphase lane, {title}
 {includes}
@@ -245,7 +275,7 @@ def search_saves():
 
 # ring table and sampler searches
 
-def search_run(corner, draw, folder):
+def search_run(corner, draw, folder, channel):
     """Run the reduced lane through every band at mid code and the proportional units while the samplers are searched."""
     vdd, bits_wide = corner["vdd"], ring.dac_bits()
     middle = 2 ** (bits_wide - 1)
@@ -264,7 +294,7 @@ def search_run(corner, draw, folder):
         + [f"Vtrim_{name}_{bit} trim_{name}_{bit} 0 dc 0" for name in SAMPLERS for bit in range(7)])
     connections = {**rails(middle, bits_wide, "dac")}
     text = reduced_deck(f"ring table at DAC {middle} and trim code searches", connections, stimulus, SEARCH_LIMIT,
-                        "\n".join(control), " ".join(names))
+                        "\n".join(control), " ".join(names), channel)
     log(f"lane: reduced lane: bands 0 to {BANDS - 1} at DAC {middle}, then {UNITS} up and {UNITS} down units at band "
         f"{PROP_BAND}, {SEGMENT_MEASURE * 1e9:.1f} ns each; meanwhile every sampler's trim code is searched, both edges "
         f"on the idle line for {SEARCH_CYCLES} cycles, then the rising edge for {SECOND_CYCLES} cycles after a "
@@ -304,7 +334,7 @@ def search_results(table, vdd):
     return figures
 
 
-def static_run(corner, draw, folder, bands, code, start):
+def static_run(corner, draw, folder, bands, code, start, channel):
     """Return the frequency of each of bands at one code, read in segments from start."""
     bits_wide = ring.dac_bits()
     plan = [(band, 0, 0) for band in bands]
@@ -314,7 +344,7 @@ def static_run(corner, draw, folder, bands, code, start):
     connections = {**rails(code, bits_wide, "dac"), **trim_rails([0] * len(SAMPLERS))}
     control = f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata ends.txt v(xlane.ph0) v(xlane.ph4)"
     text = reduced_deck(f"bands {', '.join(map(str, bands))} at DAC {code}", connections, stimulus, stop, control,
-                        "v(xlane.ph0) v(xlane.ph4)")
+                        "v(xlane.ph0) v(xlane.ph4)", channel)
     simulate(seeded(text, f"code {code}", draw), folder, "ends")
     table = spice.read_table(Path(folder) / "ends.txt", ["ph0", "ph4"], stop=stop)
     found = {}
@@ -327,18 +357,19 @@ def static_run(corner, draw, folder, bands, code, start):
 
 # model parameters
 
-def model_blocks(folder):
+def model_blocks(folder, channel):
     """Return the model's own front-end and sampler figures, from the model bench's functions at the corner."""
     model_bench = load_bench("model")
     from model import measure
     folder = Path(folder)
-    log("lane: model blocks: the model bench's own decks of transmitter, channel14, front end and samplers, and its "
-        "sampler beats; these are the model's nominal block figures and carry no mismatch")
-    frequency, transfer, middle, common, noise = model_bench.measure_front_end(folder / "front")
+    log(f"lane: model blocks: the model bench's own decks of transmitter, {channel}, front end at peaking code "
+        f"{peak_code(channel)} and samplers, and its sampler beats; these are the model's nominal block figures and "
+        "carry no mismatch")
+    frequency, transfer, middle, common, noise = model_bench.measure_front_end(folder / "front", channel)
     start, pulse = measure.pulse_response(frequency, transfer, UI)
     middle_start, middle_pulse = measure.pulse_response(frequency, middle, UI)
     kernel_start, kernel = measure.impulse_response(frequency, transfer / middle)
-    first_curve, second_curve = model_bench.measure_compression(folder / "front")
+    first_curve, second_curve = model_bench.measure_compression(folder / "front", channel)
     error = measure.chain_error(start, pulse, middle_start, middle_pulse, kernel_start, kernel)
     if error > model_bench.CHAIN_TOLERANCE:
         raise measure.MeasurementError(f"the front end split at stage 1 misses the whole pulse by {error:.1%}")
@@ -353,7 +384,7 @@ def model_blocks(folder):
             "second_stage_response": [float(value) for value in kernel]}
 
 
-def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figures):
+def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figures, channel):
     from model.parameters import LaneParameters
     steps = [item.step for item in figures]
     step = float(np.median(steps))
@@ -363,11 +394,12 @@ def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figure
                      "other bands take that band's fractional reach at each end",
              "offsets": f"each sampler's middle code on the idle line times {step * 1e3:.3f} mV, the median of the "
                         "eight measured trim steps, so the model's search ends where the sampler's own does",
-             "front end": "the model bench's nominal front end, channel and sampler measurements",
+             "front end": f"the model bench's nominal front end, channel and sampler measurements, through {channel} "
+                          f"at peaking code {peak_code(channel)}",
              "latency": "proportional latency of 2.5 cycles from the plan, not measured"}
     return LaneParameters(
         generated=f"measured by benches/lane.py at {corner['name']}, wire_scale {corner['wire_scale']:g}, mismatch "
-                  f"seed {draw['seed']}", corner=corner["name"], wire_scale=corner["wire_scale"],
+                  f"seed {draw['seed']}, through {channel}", corner=corner["name"], wire_scale=corner["wire_scale"],
         dac_bits=ring.dac_bits(), band_codes=[0, 2 ** (ring.dac_bits() - 1), top], band_table=table,
         prop_step=prop_step, prop_latency_cycles=2.5, phase_errors=phase_errors, activity_shift=0.0, ui=UI,
         offsets=lanes.model_offsets(figures, step), trim_step=step, notes=notes, **blocks)
@@ -398,7 +430,7 @@ def burst(vdd):
     return transmitter.transmit(0.7 * vdd, ppm=ppm, preamble_ui=BURST_BITS, flush_bits=0, start=BURST_START)
 
 
-def precheck(corner, draw, codes, folder):
+def precheck(corner, draw, codes, folder, channel):
     """Run the reduced lane at the codes and return its table: phases, clocks, outputs and the sampler inputs."""
     bits_wide = ring.dac_bits()
     sent = burst(corner["vdd"])
@@ -410,7 +442,7 @@ def precheck(corner, draw, codes, folder):
     stimulus = f"* a one, then the burst\nVtxp txp 0 {sent.positive}\nVtxn txn 0 {sent.negative}"
     control = f"tran {STEP} {PRECHECK_STOP:.6e} 0 {MAX_STEP}\nwrdata precheck.txt {' '.join(names)}"
     text = reduced_deck(f"pre-check at band {codes['band']} DAC {codes['dac']}", connections, stimulus,
-                        PRECHECK_STOP, control, " ".join(names))
+                        PRECHECK_STOP, control, " ".join(names), channel)
     simulate(seeded(text, "pre-check", draw), folder, "precheck")
     return spice.read_table(Path(folder) / "precheck.txt", columns, stop=PRECHECK_STOP), sent
 
@@ -471,17 +503,17 @@ def back_end_state():
                      for index in range(0, len(nets), 16)), len(nets)
 
 
-def lane_deck(corner, codes, sent, stop, saves):
+def lane_deck(corner, codes, sent, stop, saves, channel):
     """Return the whole lane deck: transmitter, channel, lane at the codes, and the outputs to write."""
     includes = "\n".join([spice.corner_includes()] + [spice.level(name) for name in LEVELS]
-                         + [spice.level("channel14.sp")])
-    levels = {"peak0": "supply" if PEAK_CODE[0] else "0", "peak1": "supply" if PEAK_CODE[1] else "0",
-              "prop_en": "supply", "vdd_lane": "supply", "vss_lane": "0", **rails(codes["dac"], ring.dac_bits(), "dac"),
-              **rails(codes["band"], 3, "band"), **trim_rails(codes["trims"])}
+                         + [spice.level(f"{channel}.sp")])
+    levels = {**peak_levels(channel), "prop_en": "supply", "vdd_lane": "supply", "vss_lane": "0",
+              **rails(codes["dac"], ring.dac_bits(), "dac"), **rails(codes["band"], 3, "band"),
+              **trim_rails(codes["trims"])}
     loads = "\n".join(f"Cload_{name} {name} 0 1f" for name in COLUMNS[3:3 + 33])
     held, _ = back_end_state()
     ports = lanes.subcircuit_ports((ROOT / "spice" / "rx_lane.sp").read_text(), "rx_lane")
-    return f"""revolvingphase lane at {corner['name']}
+    return f"""revolvingphase lane at {corner['name']} through {channel}
 {includes}
 
 * supply, reference and transmitter
@@ -493,7 +525,7 @@ Vtxp txp_open 0 {sent.positive}
 Vtxn txn_open 0 {sent.negative}
 Rtxp txp_open txp 50
 Rtxn txn_open txn 50
-Xchannel txp txn rxp rxn channel14
+Xchannel txp txn rxp rxn {channel}
 
 * lane, with its codes tied to the rails
 {lanes.instance("Xlane", "rx_lane", ports, levels)}
@@ -537,8 +569,9 @@ def phase_check(table, sent, offset, label):
             f"ps, {np.min(errors) * 1e12:+.1f} to {np.max(errors) * 1e12:+.1f} ps")
 
 
-def main():
+def main(arguments):
     clock = Clock()
+    channel = channel_argument(arguments)
     corner = spice.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")) / "lane"
     try:
@@ -549,15 +582,16 @@ def main():
                                     "through signoff") from None
     vdd = corner["vdd"]
     log(f"lane: corner {corner['name']}, {corner['process']} {vdd} V {corner['temp']} C, wire_scale "
-        f"{corner['wire_scale']:g}; mismatch seed {draw['seed']}, {draw['sigma'] * 1e3:.1f} mV for one fin")
+        f"{corner['wire_scale']:g}; mismatch seed {draw['seed']}, {draw['sigma'] * 1e3:.1f} mV for one fin; channel "
+        f"{channel}, CTLE peaking code {peak_code(channel)}")
     log("lane: every block of the data path is transistors (rx_lane.sp); every deck of the lane below, reduced or "
         "whole, draws its mismatch on the whole lane's instance paths, so a device keeps its threshold offset from "
         "deck to deck; the model bench's block decks stay nominal, as the model bench runs them")
 
     # Measure the lane's own ring and samplers, then the model's blocks
-    table, plan = search_run(corner, draw, folder / "search")
+    table, plan = search_run(corner, draw, folder / "search", channel)
     clock.step("ring table and sampler searches")
-    blocks = model_blocks(folder / "model")
+    blocks = model_blocks(folder / "model", channel)
     clock.step("model blocks")
 
     # Ring table from the search run
@@ -584,8 +618,9 @@ def main():
     ends = {nearest[0]: {}}
     for code in (0, top):
         ends[nearest[0]].update(static_run(corner, draw, folder / f"ends{code}", nearest[:1], code,
-                                           ENDS_START)[nearest[0]])
-    settled = static_run(corner, draw, folder / f"middle{middle}", nearest[:1], middle, RING_START)[nearest[0]][middle]
+                                           ENDS_START, channel)[nearest[0]])
+    settled = static_run(corner, draw, folder / f"middle{middle}", nearest[:1], middle, RING_START,
+                         channel)[nearest[0]][middle]
     log(f"lane: band {nearest[0]} at mid code with the samplers at rest: {settled / 1e9:.5f} GHz, "
         f"{(settled / middles[nearest[0]] - 1) * 100:+.3f} % from the search run's reading")
     middles[nearest[0]] = settled
@@ -593,7 +628,7 @@ def main():
     clock.step(f"ring at static codes, band {nearest[0]}")
 
     # Train the logic on this lane's model
-    parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, spacing, figures)
+    parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, spacing, figures, channel)
     codes = train(parameters, folder)
     log(f"lane: codes from the logic on the model: band {codes['band']} DAC {codes['dac']} trims "
         + " ".join(f"{name}:{code:+d}" for name, code in zip(SAMPLERS, codes["trims"])))
@@ -602,7 +637,7 @@ def main():
     clock.step("logic on the model")
 
     # Pre-check the ring at the codes, and find where the samplers sample
-    pre, burst = precheck(corner, draw, codes, folder / "precheck")
+    pre, burst = precheck(corner, draw, codes, folder / "precheck", channel)
     frequency = lanes.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], SETTLED_FROM, PRECHECK_STOP)
     error = frequency / TARGET_HZ - 1
     log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz from "
@@ -631,17 +666,19 @@ def main():
                      + [f"v(edge{index})" for index in range(16)] + [f"v(xlane.{name})" for name in CLOCKS])
     _, held = back_end_state()
     log(f"lane: whole lane to {stop * 1e9:.2f} ns, {len(sent.sent)} bits sent: {PREAMBLE_UI} UI of 1010 preamble, "
-        f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm, with the logic's codes; {held} nodes of "
-        "the CMOS back end start at 0 V")
-    simulate(seeded(lane_deck(corner, codes, sent, stop, saves), "whole lane", draw), folder / "long", "lane")
+        f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm through {channel}, with the logic's codes; "
+        f"{held} nodes of the CMOS back end start at 0 V")
+    simulate(seeded(lane_deck(corner, codes, sent, stop, saves, channel), "whole lane", draw), folder / "long", "lane")
     (folder / "long" / "transmitter.json").write_text(json.dumps(
-        {"start": start, "preamble_ui": PREAMBLE_UI, "flush_bits": FLUSH_BITS, "ppm": PPM, "stop": stop}) + "\n")
+        {"start": start, "preamble_ui": PREAMBLE_UI, "flush_bits": FLUSH_BITS, "ppm": PPM, "stop": stop,
+         "channel": channel, "peak_code": peak_code(channel)}) + "\n")
     long = spice.read_table(folder / "long" / "lane.data", COLUMNS, stop=stop)
     clock.step("whole lane")
 
     # Compare the bits
     alignment = bits.compare(long, vdd, sent.bits, sent.prbs_first)
-    log(f"lane: aligned at offset {alignment.offset}, {alignment.bits} PRBS bits compared, {alignment.errors} errors")
+    log(f"lane: aligned at offset {alignment.offset}, {alignment.bits} PRBS bits compared through {channel}, "
+        f"{alignment.errors} errors")
     phase_check(long, sent, offset, "whole lane")
 
     # Measure eye and energy over the PRBS period
@@ -673,7 +710,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (spice.SimulationError, ring.RingError, mismatch.MismatchError, trim_codes.OffsetError, ValueError,
             RuntimeError) as failure:
         print(f"lane: FAILED: {failure}", file=sys.stderr, flush=True)

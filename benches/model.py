@@ -83,13 +83,13 @@ def samplers():
     return "\n".join(lines)
 
 
-def front_end_deck(control, options=".options klu"):
+def front_end_deck(control, options=".options klu", channel="channel14"):
     """Return the deck of transmitter, channel, front end and eight samplers, with a control block."""
-    peak = lane_bench.PEAK_CODE
-    return f"""* transmitter, channel14 and front end with its eight samplers
+    peak = lane_bench.peak_code(channel)
+    return f"""* transmitter, {channel} and front end with its eight samplers
 {options}
 {spice.corner_includes()}
-{spice.level("channel14.sp")}
+{spice.level(f"{channel}.sp")}
 {spice.level("front_end.sp")}
 {spice.level("sampler.sp")}
 
@@ -104,11 +104,11 @@ Vtxp txp_open 0 dc {{{TX_COMMON}*vdd}} ac 0.5
 Vtxn txn_open 0 dc {{{TX_COMMON}*vdd}} ac 0.5 180
 Rtxp txp_open txp 50
 Rtxn txn_open txn 50
-Xchannel txp txn rxp rxn channel14
+Xchannel txp txn rxp rxn {channel}
 
 * front end at the lane's peaking code
-Vpeak0 peak0 0 {{{peak[0]}*vdd}}
-Vpeak1 peak1 0 {{{peak[1]}*vdd}}
+Vpeak0 peak0 0 {{{peak & 1}*vdd}}
+Vpeak1 peak1 0 {{{peak >> 1 & 1}*vdd}}
 Xfront rxp rxn sp sn vb_ctle peak0 peak1 vdd 0 front_end
 
 * samplers on a snapshot of the ring's phases
@@ -122,10 +122,10 @@ Xfront rxp rxn sp sn vb_ctle peak0 peak1 vdd 0 front_end
 """
 
 
-def measure_front_end(folder):
+def measure_front_end(folder, channel="channel14"):
     """Return the transfer from the open transmitter to the sampler inputs, their common mode and noise."""
     points = int(round(SWEEP_STOP / SWEEP_STEP)) + 1
-    log(f"front end: .ac of transmitter, channel14, front end and eight samplers, {points} points")
+    log(f"front end: .ac of transmitter, {channel}, front end and eight samplers, {points} points")
     spice.run(front_end_deck("\n".join([
         "op",
         "print v(sp) v(sn)",
@@ -135,7 +135,7 @@ def measure_front_end(folder):
         "let transfer = (v(sp) - v(sn)) / source",
         "let middle = (v(xfront.middle_p) - v(xfront.middle_n)) / source",
         "wrdata front_ac.txt re(transfer) im(transfer) re(middle) im(middle)",
-    ])), folder, "front_ac")
+    ]), channel=channel), folder, "front_ac")
     table = spice.read_table(Path(folder) / "front_ac.txt", ["re", "im", "middle_re", "middle_im"], stop=SWEEP_STOP)
     text = (Path(folder) / "front_ac.log").read_text()
     common = spice.measures(text, ["v(sp)", "v(sn)"])
@@ -150,7 +150,7 @@ def measure_front_end(folder):
         f"noise v(sp,sn) vtxp dec {NOISE_POINTS_PER_DECADE} {NOISE_START} {NOISE_SWEEP_STOP}",
         "setplot noise1",
         "wrdata front_noise.txt onoise_spectrum",
-    ]), options=spice.nodeset(nodes)), folder, "front_noise")
+    ]), options=spice.nodeset(nodes), channel=channel), folder, "front_noise")
     noise = spice.read_table(Path(folder) / "front_noise.txt", ["density"], stop=0.99 * NOISE_SWEEP_STOP)
     rms = measure.integrated_noise(noise["time"], noise["density"], NOISE_STOP)
     log(f"front end: noise {rms * 1e3:.3f} mV rms")
@@ -159,16 +159,16 @@ def measure_front_end(folder):
     return table["time"], transfer, middle, (common["v(sp)"] + common["v(sn)"]) / 2, rms
 
 
-def measure_compression(folder):
+def measure_compression(folder, channel="channel14"):
     """Return the DC curves of both CTLE stages from a sweep of the transmitter's open differential."""
-    log(f"front end: DC sweep of the transmitter's differential over +-{DC_SWEEP:.1f} V")
+    log(f"front end: DC sweep of the transmitter's differential over +-{DC_SWEEP:.1f} V through {channel}")
     old = f"Vtxp txp_open 0 dc {{{TX_COMMON}*vdd}} ac 0.5\nVtxn txn_open 0 dc {{{TX_COMMON}*vdd}} ac 0.5 180"
     new = (f"Vdifference difference 0 0\nBtxp txp_open 0 v = {TX_COMMON}*vdd + v(difference) / 2\n"
            f"Btxn txn_open 0 v = {TX_COMMON}*vdd - v(difference) / 2")
     deck = front_end_deck("\n".join([
         f"dc Vdifference {-DC_SWEEP} {DC_SWEEP} {DC_STEP}",
         "wrdata front_dc.txt v(xfront.middle_p)-v(xfront.middle_n) v(sp)-v(sn)",
-    ]))
+    ]), channel=channel)
     if old not in deck:
         raise spice.SimulationError("the front-end deck's transmitter lines changed; the DC sweep cannot replace them")
     spice.run(deck.replace(old, new), folder, "front_dc")
