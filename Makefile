@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
 
-.PHONY: all netlists lane model-cases ring-seeds crossed-corners floorplan test unit signoff pending clean
+.PHONY: all netlists lane lane17 model-cases ring-seeds crossed-corners floorplan test unit signoff pending clean
 
 all: netlists
 
@@ -15,6 +15,10 @@ netlists:
 # whole transistor lane at the typical corner
 lane: netlists
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt --at wire_scale=1
+
+# whole transistor lane through the 17 dB channel at the typical corner
+lane17: netlists
+	$(SIGNOFF) sim $(CONFIG) lane17 --corner tt --at wire_scale=1
 
 # model parameter sets of the four corners for the logic bench, from the model bench's block runs
 model-cases: netlists

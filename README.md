@@ -137,6 +137,7 @@ command that judges the project against its locked limits. Only a last line of `
 |---|---|
 | `make netlists` | netlists every xschem leaf cell into `build/netlist/`, adding the local wire loads |
 | `make lane` | runs the seeded lane bench at the typical corner through `signoff sim` |
+| `make lane17` | runs the seeded lane bench through the 17 dB channel (channel17, peaking code 3) at the typical corner |
 | `signoff sim signoff/revolvingphase.toml lane --corner ss_hot --at wire_scale=2 --out build/lane -j 1` | runs one lane point (here ss_hot with doubled wire loads): block measurements, training on the model, pre-check and the whole lane, within about 900 CPU seconds |
 | `make unit` | runs the unit tests (pytest, with the cocotb tests of the logic's parts in Icarus) |
 | `make model-cases` | remakes the model parameter sets of the four corners in `tests/cases/` from the model bench's block runs |
