@@ -1,10 +1,10 @@
 # Receiver logic constraints
 
 # Periods, in ps
-# The ring bench (schematic) gives 5.908 GHz at the fastest code at ss_cold, and the ring's 16-seed
-# mismatch run at tt gives 2.531 % at 3 sigma. clk_1g is that clock divided by four, raised by the spread
-# and by 5 %: 4000 / (5.908 x 1.02531 x 1.05) = 628.9 ps.
-set ring_fastest_ghz 5.908
+# The ring bench (schematic, CI run of commit 51454db) gives 5.9232 GHz at the fastest code at ss_cold,
+# and the ring's 16-seed mismatch run at tt gives 2.531 % at 3 sigma. clk_1g is that clock divided by four,
+# raised by the spread and by 5 %: 4000 / (5.9232 x 1.02531 x 1.05) = 627.3 ps.
+set ring_fastest_ghz 5.9232
 set ring_spread_3sigma 0.02531
 set ring_margin 0.05
 set clk_1g_period [expr {4000.0 / ($ring_fastest_ghz * (1.0 + $ring_spread_3sigma) * (1.0 + $ring_margin))}]
@@ -66,10 +66,11 @@ set_false_path -from [get_ports rst_n]
 # is timed as a synchronous path and shows as a failure.
 
 # Bound the Gray count to one clk_1g period, so that its bits reach clk_ref less than one count apart
-set gray_count [get_cells {counter.gray_1g*}]
+# The bound starts from the clock, not from the Gray registers, because synthesis may merge a Gray bit
+# into the binary count (gray_1g[0] always equals binary_1g[1]), and the capture flops take nothing else.
 set gray_capture [get_cells {counter.gray_meta*}]
-set_max_delay -ignore_clock_latency $clk_1g_period -from $gray_count -to $gray_capture
-set_false_path -hold -from $gray_count -to $gray_capture
+set_max_delay -ignore_clock_latency $clk_1g_period -from [get_clocks clk_1g] -to $gray_capture
+set_false_path -hold -from [get_clocks clk_1g] -to $gray_capture
 
 # Bound the first flop of each level synchroniser to one clk_word period, in both directions
 set sync_stages [get_cells {*_sync.stage*}]

@@ -156,7 +156,7 @@ def test_unreadable_checks_fail(checks):
 
 def test_period_from_the_sdc():
     period = logic_timing.sdc_period(logic_timing.SDC.read_text())
-    assert period == pytest.approx(4000.0 / (5.908 * 1.02531 * 1.05), abs=0.01)
+    assert period == pytest.approx(4000.0 / (5.9232 * 1.02531 * 1.05), abs=0.01)
     assert logic_timing.sdc_period("set a 2\nset clk_1g_period [expr {$a * 100.0 / (1 + 3)}]\n") == 50.0
 
 
