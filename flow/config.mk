@@ -48,7 +48,9 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP = 1
 
 # Run time
-export NUM_CORES = 1
+# The detailed router takes most of the run, about 15 CPU minutes in its first pass alone, so one thread
+# would run past the bench's 30-minute time-out. Four threads keep the run well within it.
+export NUM_CORES = 4
 
 # Skip the drop analysis, which is not judged here
 export PWR_NETS_VOLTAGES =
