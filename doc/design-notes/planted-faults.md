@@ -1,0 +1,111 @@
+# Planted faults
+
+Each planted fault is a slip that could reach a schematic or the RTL, kept as a patch in `tests/faults/`.
+Sign-off applies the patch to a copy of the project, runs its build command there, and reruns the row
+that it aims at, at every corner where the row is held. The row must then fail with a figure printed by
+a bench that ran to its end, while it passes on the clean design. A crash does not count as a catch.
+
+| patch | build | row that must fail | held at |
+|---|---|---|---|
+| `tests/faults/trim_swapped_outputs.patch` | `python3 tools/netlist.py trim_dac` | offset_trimmed | tt, ss_hot, ss_cold, ff_cold |
+| `tests/faults/logic_farther_band.patch` | none, the bench compiles the RTL | logic_bench | tt |
+
+The CTLE degeneration capacitor off by a factor of ten is not planted, because no such slip fails
+timing_margin (see the last section).
+
+To check a patch by hand, make a copy of the repository at its committed HEAD (for example with
+`git worktree add --detach`), apply the patch there with `patch -p1`, run the build command, and run the
+bench with `signoff sim` at each corner of the row, with an `--out` folder of your own.
+
+## Trim DAC with swapped outputs
+
+The two clock devices that carry the trim DAC's set and clear lines into the master have their drain
+labels exchanged, so the set line reaches outn and the clear line outp. Such a swap is easy to make on a
+differential cell, where both devices are drawn alike and only the labels tell them apart, and the
+netlist stays legal. Every code then moves the sampler's threshold the other way from the one that the
+trim search expects. The search runs each of the 16 seeds to an end code (+63 or −64), and the offset
+grows instead of shrinking.
+
+The figures are from the offset bench on the schematics, in copies made from commit 3b0519a. The
+residual search spans 50 mV at the stage input, and every trimmed figure below is a lower bound, since
+the bench reports an edge beyond the search. The clean figures are from the CI run of commit 51454db.
+
+| corner | offset before trim | offset after trim, clean | offset after trim, planted | CPU of the rerun |
+|---|---|---|---|---|
+| tt | 11.14 mV | 2.36 mV | at least 30.03 mV | 464 s |
+| ss_hot | 11.36 mV | 2.79 mV | at least 29.08 mV | 370 s |
+| ss_cold | 10.86 mV | 2.23 mV | at least 31.68 mV | 364 s |
+| ff_cold | 11.39 mV | 4.79 mV | at least 30.85 mV | 575 s |
+
+The row offset_temperature fails in the same runs (31.07, 31.68, 31.68 and 30.83 mV), but the fault
+is aimed at offset_trimmed alone. Each rerun is over the CI budget's 200 s a point, as the clean offset
+bench already is (374 to 597 s in the CI run of 51454db). The four reruns took 1773 CPU seconds against
+800 s.
+
+At ff_cold the offset bench as committed stops in its first search deck at −40 °C. The transient's
+operating point fails in gmin and source stepping, although a plain `op` of the same deck converges in
+source stepping. From that operating point as a `.nodeset` the transient starts, but it then stops at
+9.9 ns (during the code −64 search) with a time step of 5e-24 s. The ff_cold figure above comes from a
+copy whose offset bench retries a deck once after either failure, from the `op` node voltages and at a
+2 ps maximum step. Only the first deck needed the retry, which cost 34 s for the `op` and 297 s for the
+transient. The retry is not in the repository yet, so with the committed bench the fault stops at
+ff_cold instead of printing a figure there. A clean run does not take the retry, since its decks run
+through without it (CI run of commit 51454db, on the same circuits and offset bench).
+
+## Band search keeping the farther band
+
+The band search measures the two bands that bracket the target and must keep the one whose count lies
+nearer to it. The planted slip writes the comparison with its operands swapped
+(`near_distance >= distance` in place of `distance >= near_distance`), so the search keeps the farther
+band. It compiles, and 27 of the logic bench's 32 cases still pass, because the DAC's span covers more
+than a band step and the lane locks in the farther band too.
+
+The logic bench names the cases that fail. With the target 0.8 of a band step from band 3's middle,
+every corner's ring table locked in band 3 instead of band 4 (cases nearer_band_tt, nearer_band_ss_hot,
+nearer_band_ss_cold and nearer_band_ff_cold). The DAC boundary cases place the target half a code above
+band 3's mid code. With the slip they lock in band 4 at code 643, within their error limit, so they
+pass, but the carry case that follows starts at code 646 and never crosses from 511 to 512
+(dac_carry). The bench reported 5 failures in 32 cases and no unknown bit after reset, against 0
+failures in the CI run of commit 51454db.
+
+| copy made from | failures | cases | CPU of the rerun | wall time |
+|---|---|---|---|---|
+| 3b0519a | 5 | 32 | 55.2 s | 56 s |
+| c1ddc06 | 5 | 32 | 46.7 s | 48 s |
+
+(logic bench, RTL around the model, no corners.) The rerun keeps within the 120 s that the CI budget
+gives it.
+
+## CTLE degeneration capacitor off by ten
+
+Each CTLE stage holds a fixed source capacitor on each half (Cfixed_p and Cfixed_n, 150 fF in stage 1
+and 250 fF in stage 2) beside the switched peak capacitors. The slip that was tried is a value typed with
+one zero too many or too few on both halves of one stage. The lane's peaking code switches in the larger
+peak capacitor of each stage (110 fF and 184 fF), and every slip leaves it in place.
+
+Each variant ran the model bench with wire_scale 1, in a copy made from commit 3b0519a. The clean row
+comes from the same copy without the slip.
+
+| stage and value | corner | boost at 8 GHz over DC | untracked eye width | tracked eye width | margin | CPU |
+|---|---|---|---|---|---|---|
+| clean | tt | 12.99 dB | 0.896 UI | 0.744 UI | 0.728 UI | 156 s |
+| stage 1, 1500 fF | tt | 18.34 dB | 0.712 UI | 0.568 UI | 0.552 UI | 133 s |
+| stage 1, 15 fF | tt | 10.00 dB | 0.868 UI | 0.732 UI | 0.716 UI | 197 s |
+| stage 2, 2500 fF | tt | 17.22 dB | 0.772 UI | 0.604 UI | 0.588 UI | 187 s |
+| stage 2, 25 fF | tt | 9.99 dB | 0.880 UI | 0.744 UI | 0.728 UI | 214 s |
+| stage 1, 1500 fF | ss_hot | 16.09 dB | 0.736 UI | 0.604 UI | 0.588 UI | 149 s |
+| stage 1, 1500 fF | ss_cold | 19.21 dB | 0.664 UI | 0.536 UI | 0.536 UI | 150 s |
+| stage 1, 1500 fF | ff_cold | 19.22 dB | 0.760 UI | 0.596 UI | 0.596 UI | 162 s |
+
+A capacitor ten times too large moves the stage's zero from near 2.4 GHz to near 0.4 GHz (half the
+degeneration resistor against the fixed and switched capacitors of one side). The front end then lifts
+everything above that, over-equalizes the 14 dB channel, and the margin falls by 0.14 to 0.18 UI at tt.
+The larger of the two, stage 1 at 1500 fF, was also run at the other three corners, where it takes 0.15
+to 0.22 UI from the clean margins of the CI run of commit 51454db (0.748, 0.756 and 0.748 UI). A
+capacitor ten times too small leaves mostly the switched peak capacitor at the source. The boost falls
+by about 3 dB and the eye grows wider, because the clean front end already equalizes more than the
+channel needs for width.
+
+The smallest margin, 0.536 UI at ss_cold, is still more than five times the 0.10 UI of timing_margin,
+so no factor of ten on one stage's fixed capacitor fails the row. The fault is not planted, and it stays
+in `signoff/pending`.
