@@ -13,7 +13,7 @@ a bench that ran to its end, while it passes on the clean design. A crash does n
 The CTLE degeneration capacitor off by a factor of ten is not planted, because no such slip fails
 timing_margin (see the last section).
 
-To check a patch by hand, make a copy of the repository at its committed HEAD (for example with
+To check a patch outside sign-off, make a copy of the repository at its committed HEAD (for example with
 `git worktree add --detach`), apply the patch there with `patch -p1`, run the build command, and run the
 bench with `signoff sim` at each corner of the row, with an `--out` folder of your own.
 
