@@ -40,6 +40,9 @@ export PLACE_DENSITY = 0.60
 # Keep one site between cells so that the router's pin access sees no abutting groups
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Routing
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
 # Timing repair
 export HOLD_SLACK_MARGIN = 10
 export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
