@@ -51,8 +51,8 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP = 1
 
 # Run time
-# The detailed router takes most of the run, about 15 CPU minutes in its first pass alone, so one thread
-# would run past the bench's 30-minute time-out. Four threads keep the run well within it.
+# The detailed router takes about 25 of the run's 35 CPU minutes, so one thread would run past the
+# bench's 30-minute time-out. Four threads keep the run within 15 minutes.
 export NUM_CORES = 4
 
 # Skip the drop analysis, which is not judged here
