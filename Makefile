@@ -20,6 +20,12 @@ lane: netlists
 lane17: netlists
 	$(SIGNOFF) sim $(CONFIG) lane17 --corner tt --at wire_scale=1
 
+# logic through the stock flow on asap7 into build/flow, and its routed plot, outside CI
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow
+	$(PYTHON) tools/plot_routed.py --work build/flow
+
 # model parameter sets of the four corners for the logic bench, from the model bench's block runs
 model-cases: netlists
 	$(PYTHON) tools/model_cases.py

@@ -144,6 +144,7 @@ command that judges the project against its locked limits. Only a last line of `
 | `make ring-seeds` | runs the ring over 16 fixed mismatch seeds at tt and prints the spread, phase spacing and largest DAC step |
 | `make crossed-corners` | runs the ring, backend, sampler, trim and model benches at the five crossed corners into `build/crossed/` |
 | `make floorplan` | places the slice on paper, costs every global route at the kit's wire capacitance, and writes the page "Global wire estimate" and its plot into `doc/` |
+| `make flow` | runs the logic through the stock OpenROAD flow on asap7 into `build/flow`, times it at the slow and fast corners with a 5 % derate, and redraws `doc/plots/logic_routed.png`; about 2,000 CPU seconds on four threads |
 | `make logic-timing` | maps the logic onto the ASAP7 cells with Yosys and times it with OpenSTA against its constraints, an estimate before the flow |
 | `signoff sim signoff/revolvingphase.toml BENCH --corner CORNER --out DIR -j 1` | runs one bench (channel, sampler, trim, offset, ring, model, backend, logic or lane) at one corner |
 | `make datasheet RUN=DIR LABEL='CI run of commit X'` | writes the datasheet's tables, its open items and this file's results table from one signoff run folder (default `build/signoff/revolvingphase`), and draws the datasheet's plots from it |
@@ -163,6 +164,7 @@ benches at a time, needs over 90 minutes. Start it in the background.
 | `benches/` | testbenches, one script a bench |
 | `revolvingphase/` | measurement code shared by the benches |
 | `model/` | the bit-by-bit lane model and its measurements |
+| `flow/` | the logic's OpenROAD flow: configuration, constraints, hooks, run script and report reader |
 | `rtl/` | the SystemVerilog logic and its timing constraints |
 | `tb/` | the cocotb testbenches of the logic, around the model |
 | `tools/` | netlister, channel generator, model parameter sets, logic timing estimate, paper floorplan, table of the layout estimate's shifts, datasheet tables, plots of the block diagram, eye, bathtub, training trace and ring bands |

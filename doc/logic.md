@@ -31,8 +31,8 @@ time-out and the registers run on clk_ref, because clk_word comes from the ring.
 
 | clock | source | period | from |
 |---|---|---|---|
-| clk_1g | port clk_1g, the lane's divider | 628.9 ps (1.590 GHz) | the ring's fastest code, 5.908 GHz at ss_cold (ring bench, schematic), raised by the 2.531 % 3σ spread of the ring's 16-seed run at tt and by 5 %, divided by four |
-| clk_word | clk_1g divided by two in word_stage | 1257.8 ps (795 MHz) | twice clk_1g |
+| clk_1g | port clk_1g, the lane's divider | 627.3 ps (1.594 GHz) | the ring's fastest code, 5.9232 GHz at ss_cold (ring bench, schematic, CI run of commit 51454db), raised by the 2.531 % 3σ spread of the ring's 16-seed run at tt and by 5 %, divided by four |
+| clk_word | clk_1g divided by two in word_stage | 1254.6 ps (797 MHz) | twice clk_1g |
 | clk_ref | port clk_ref | 8 ns (125 MHz) | the specification's reference |
 
 `rtl/rx_logic.sdc` sets these periods and bounds each crossing between clk_ref and the ring's clocks.

@@ -6,6 +6,11 @@ and the 16-seed run at tt gives 2.531 % at 3σ, so clk_1g is timed at 628.9 ps (
 at 1257.8 ps. `rtl/rx_logic.sdc` holds these periods and the crossings between clk_ref and the ring's
 clocks.
 
+The figures below were made at 628.9 ps. The ring bench of the CI run of commit 51454db gives 5.9232 GHz at
+ss_cold, so the constraints now time clk_1g at 627.3 ps and clk_word at 1254.6 ps. At that period the
+estimate's worst clk_1g slack is 139.26 ps (`tools/logic_timing.py`, 38.5 CPU s). The routed logic is
+timed by the flow (design note "Logic through the stock flow").
+
 `make logic-timing` gives an estimate of that timing before the flow. It synthesises rx_logic with Yosys
 and ABC onto the ASAP7 RVT cells of the flow's platform at the slow corner, with the flow's own ABC
 script and adder map and with the clk_1g period as ABC's delay target, and then times the netlist with

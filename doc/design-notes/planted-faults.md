@@ -9,6 +9,7 @@ a bench that ran to its end, while it passes on the clean design. A crash does n
 |---|---|---|---|
 | `tests/faults/trim_swapped_outputs.patch` | `python3 tools/netlist.py trim_dac` | offset_trimmed | tt, ss_hot, ss_cold, ff_cold |
 | `tests/faults/logic_farther_band.patch` | none, the bench compiles the RTL | logic_bench | tt |
+| `tests/faults/flow_word_clock_divide.patch` | none, the bench runs the flow | flow_period_word | tt |
 
 The CTLE degeneration capacitor off by a factor of ten is not planted, because no such slip fails
 timing_margin (see the last section).
