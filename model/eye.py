@@ -117,6 +117,28 @@ def tracked_positions(parameters, ppm, codes, bits=TRACKED_BITS, seed=1):
     return positions, first, lane
 
 
+class TrackedDecisions:
+    """The tracked data samplers' decisions of one run, each at its clean position and bit."""
+
+    def __init__(self, parameters, ppm, codes, bits=TRACKED_BITS, seed=1):
+        self.positions, self.first, lane = tracked_positions(parameters, ppm, codes, bits, seed)
+        self.ui = lane.ui
+        self.noise_rms = parameters.noise_rms
+        self.table = PulseTable(*parameters.pulse(), self.ui)
+        self.steady = steady_waveform(parameters, self.table, "prbs7")
+        self.period = PERIODS["prbs7"]
+        self.threshold = np.asarray(lane.thresholds[:4])[None, :]
+        nearest = np.round(self.positions)
+        self.expected = prbs_levels((nearest - self.first).astype(np.int64) % self.period)
+
+    def at(self, offset, jitter):
+        """Return each decision's level against its threshold and its sigma, sampled offset seconds late."""
+        bit, phase = self.table.split(self.positions + offset / self.ui)
+        both = self.steady[(bit - self.first) % self.period, phase]
+        sigma = np.sqrt(self.noise_rms ** 2 + (both[..., 1] * jitter) ** 2)
+        return both[..., 0] + self.threshold, sigma
+
+
 def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=RANDOM_JITTER, q=Q_1E12):
     """Return the eye of the tracked data samplers at an estimated 1e-12.
 
@@ -126,23 +148,14 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     the longest such run of offsets within one UI of zero, and height the inner opening at the best
     offset with the same tails."""
     codes = codes or locking_codes(parameters, ppm)
-    positions, first, lane = tracked_positions(parameters, ppm, codes, bits, seed)
-    ui = lane.ui
-    table = PulseTable(*parameters.pulse(), ui)
-    steady = steady_waveform(parameters, table, "prbs7")
-    period = PERIODS["prbs7"]
-    threshold = np.asarray(lane.thresholds[:4])[None, :]
-    nearest = np.round(positions)
-    expected = prbs_levels((nearest - first).astype(np.int64) % period)
+    decisions = TrackedDecisions(parameters, ppm, codes, bits, seed)
+    positions, expected, ui = decisions.positions, decisions.expected, decisions.ui
 
     # Scan the offsets
     offsets = np.arange(-ui, ui + OFFSET_STEP / 2, OFFSET_STEP)
     margins, openings = [], []
     for offset in offsets:
-        bit, phase = table.split(positions + offset / ui)
-        both = steady[(bit - first) % period, phase]
-        value = both[..., 0] + threshold
-        sigma = np.sqrt(parameters.noise_rms ** 2 + (both[..., 1] * jitter) ** 2)
+        value, sigma = decisions.at(offset, jitter)
         margins.append(np.min(expected * value - q * sigma))
         ones = expected > 0
         openings.append(np.min((value - q * sigma)[ones]) - np.max((value + q * sigma)[~ones]))
@@ -162,7 +175,7 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     width = (high - low) * OFFSET_STEP
     left = -offsets[low] if high > low else 0.0
     right = offsets[high - 1] if high > low else 0.0
-    phase = (positions[:, 0] - nearest[:, 0]) * ui
+    phase = (positions[:, 0] - np.round(positions[:, 0])) * ui
     return TrackedEye(width_ui=width / ui, height=float(np.max(openings)), left_ui=left / ui,
                       right_ui=right / ui, dither_pp=float(np.ptp(phase)), bits=int(positions.size),
                       codes=codes)

@@ -20,15 +20,12 @@ X2 inn outn {name}_trace
 
 
 def load(name):
-    """Import a bench by path under its own name, as the lane bench does."""
-    module_name = f"{name}_bench"
-    if module_name in sys.modules:
-        return sys.modules[module_name]
-    found = importlib.util.spec_from_file_location(module_name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(found)
-    sys.modules[module_name] = module
-    found.loader.exec_module(module)
-    return module
+    """Import a bench by path through the lane bench's own loader."""
+    if "lane_bench" not in sys.modules:
+        found = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
+        sys.modules["lane_bench"] = importlib.util.module_from_spec(found)
+        found.loader.exec_module(sys.modules["lane_bench"])
+    return sys.modules["lane_bench"].load_bench(name)
 
 
 @pytest.fixture

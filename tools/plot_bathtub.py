@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import eye as model_eye  # noqa: E402
 from model.parameters import load as load_parameters  # noqa: E402
-from model.waveform import PERIODS, PulseTable, steady_waveform  # noqa: E402
 
 FLOOR = 1e-18
 TAIL = np.frompyfunc(lambda x: 0.5 * math.erfc(x / math.sqrt(2.0)), 1, 1)
@@ -49,25 +48,16 @@ def bathtub(parameters, ppm, bits=model_eye.TRACKED_BITS, seed=1, jitter=model_e
     The loop runs as the model bench's margin runs it: locked at the codes where the integral path would
     settle, with its proportional path, and the random jitter and noise added as Gaussian tails."""
     codes = model_eye.locking_codes(parameters, ppm)
-    positions, first, lane = model_eye.tracked_positions(parameters, ppm, codes, bits, seed)
-    ui = lane.ui
-    table = PulseTable(*parameters.pulse(), ui)
-    steady = steady_waveform(parameters, table, "prbs7")
-    period = PERIODS["prbs7"]
-    threshold = np.asarray(lane.thresholds[:4])[None, :]
-    nearest = np.round(positions)
-    expected = model_eye.prbs_levels((nearest - first).astype(np.int64) % period)
+    decisions = model_eye.TrackedDecisions(parameters, ppm, codes, bits, seed)
+    ui = decisions.ui
 
     # Scan the offsets within one UI of the sampling phase
     offsets = np.arange(-0.5 * ui, 0.5 * ui + model_eye.OFFSET_STEP / 2, model_eye.OFFSET_STEP)
     rates = []
     for offset in offsets:
-        bit, phase = table.split(positions + offset / ui)
-        both = steady[(bit - first) % period, phase]
-        margins = expected * (both[..., 0] + threshold)
-        sigmas = np.sqrt(parameters.noise_rms ** 2 + (both[..., 1] * jitter) ** 2)
-        rates.append(bit_error_rate(margins, sigmas))
-    return offsets / ui, np.array(rates), codes, int(positions.size)
+        value, sigmas = decisions.at(offset, jitter)
+        rates.append(bit_error_rate(decisions.expected * value, sigmas))
+    return offsets / ui, np.array(rates), codes, int(decisions.positions.size)
 
 
 def main():
