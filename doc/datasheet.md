@@ -1,6 +1,6 @@
 # revolvingphase datasheet
 
-revolvingphase is a 16 Gb/s NRZ receiver slice for the host link between a processor and an accelerator card. It is a pre-layout design on the ASAP7 FinFET predictive models and runs from 0.7 V ±5 % between −40 and 125 °C. You give it the differential line from the channel, a 50 µA reference current and a 125 MHz reference clock. It gives you 16 data bits and 16 edge bits on each edge of its 1 GHz word clock, and its logic trains the lane by itself after you set one register bit.
+revolvingphase is a 16 Gb/s NRZ receiver slice for the host link between a processor and an accelerator card. It is a pre-layout design on the ASAP7 FinFET predictive models and runs from 0.7 V ±5 % between −40 and 125 °C. You give it the differential line from the channel, a 50 µA reference current and a 125 MHz reference clock. It gives you 16 data bits and 16 edge bits with each rising edge of its 1 GHz word clock, and its logic trains the lane by itself after you set one register bit.
 
 A two-stage CML CTLE feeds eight CML master-slave samplers at quarter rate, four for data and four for edges. A four-stage differential ring gives the eight 4 GHz sampling phases through four CML clock buffers. An Alexander phase detector steers the ring's proportional path, and the logic closes the integral path through the ring's 10-bit current DAC. The same ring, moved a few DAC codes away from the data rate, lets the logic measure any of its own samplers by the beat-frequency method, so you can read a sampler's setup plus hold in the system.
 
