@@ -66,6 +66,8 @@ TOLERANCE = 0.5e-3
 SWEEP = (-0.8, 0.8, 0.01)
 # Hold the step at 4 ps: at 5 ps sixteen latches regenerating together stop the run at -40 C
 MAX_STEP = "4p"
+RETRY_STEP = "2p"
+STOPPED = ("transient op failed", "timestep too small")
 INITIAL_STATE = 0
 
 
@@ -360,7 +362,7 @@ def simulate(corner, temperature, segments, folder, name, stage):
     """Run one search deck and return the edges of every segment and the codes applied."""
     text, stop = search_deck(corner, temperature, segments)
     note = f"{len(segments)} searches in {schedule(segments)} cycles"
-    report = spice.run(seeded(text, name, temperature, note), folder, name)
+    report = run_deck(seeded(text, name, temperature, note), folder, name)
     counts = re.findall(r"Transient (iterations|timepoints) = (\d+)", report)
     if len(counts) == 2:
         log(f"{name}: {counts[0][1]} Newton iterations over {counts[1][1]} time points")
@@ -395,6 +397,38 @@ def simulate(corner, temperature, segments, folder, name, stage):
             codes[seed].append(code)
 
     return Run(temperature, segments, stage, edges, codes, records, late)
+
+
+def run_deck(deck, folder, name):
+    """Run a search deck, and once more from op's node voltages at a shorter step if its transient stops."""
+    try:
+        return spice.run(deck, folder, name)
+    except spice.SimulationError as failure:
+        if not any(reason in str(failure).lower() for reason in STOPPED):
+            raise
+
+    # Retry from a plain operating point at half the step. Where the transient's own operating point
+    # fails in source stepping at -40 C op still converges, and a latch driven hard by the input and
+    # the trim together can stop a 4 ps transient.
+    log(f"{name}: the transient stopped; retrying from op's node voltages at a {RETRY_STEP} maximum step")
+    retry = with_nodeset(deck, folder, f"{name}_op")
+    shorter = retry.replace(f" 0 {MAX_STEP}\n", f" 0 {RETRY_STEP}\n")
+    if shorter == retry:
+        raise spice.SimulationError(f"{name}: no transient at a {MAX_STEP} maximum step to shorten")
+    return spice.run(shorter, folder, name)
+
+
+def with_nodeset(deck, folder, name):
+    """Return the deck with a .nodeset of the node voltages that op finds for its circuit alone."""
+    if deck.count(".control") != 1 or deck.count(".endc") != 1:
+        raise spice.SimulationError(f"{name}: the deck has no single control block")
+    head, rest = deck.split(".control", 1)
+    tail = rest.split(".endc", 1)[1]
+    plain = "\n".join(line for line in head.splitlines() if not line.startswith(".save "))
+    report = spice.run(plain + "\n.control\nop\nprint all\n.endc" + tail, folder, name)
+    nodes = spice.operating_point(report)
+    log(f"{name}: op holds {len(nodes)} nodes")
+    return head + spice.nodeset(nodes) + "\n.control" + rest
 
 
 def referred(run, seed, index):
