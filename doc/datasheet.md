@@ -334,11 +334,11 @@ Each planted fault is a slip kept as a patch in `tests/faults/`. Sign-off applie
 
 | fault | row that fails | figure with the fault, run outside CI | clean figure |
 |---|---|---|---|
-| trim DAC clock devices with their outputs swapped | offset_trimmed | at least 29.08 to 31.68 mV at tt, ss_hot and ss_cold (offset bench, schematic) | 2.23 to 4.79 mV |
+| trim DAC clock devices with their outputs swapped | offset_trimmed | at least 29.08 to 31.68 mV at the four corners (offset bench, schematic) | 2.23 to 4.79 mV |
 | band search keeping the farther of the two bracketing bands | logic_bench | 5 failed cases (logic bench, RTL) | 0 |
 | clk_word generated as clk_1g divided by four | flow_period_word | 2.5091 ns (flow bench, layout) | 1.2546 ns |
 
-With the swapped trim DAC the offset bench stops in ngspice at ff_cold, in the transient's operating point of its first deck at −40 °C, so that corner gives no figure. A CTLE degeneration capacitor off by a factor of ten is not planted, because it does not fail timing_margin. The worst of four such slips, stage 1's fixed capacitor at 1500 fF, keeps 0.536 UI at ss_cold (model bench), against the row's 0.10 UI.
+With the swapped trim DAC the first search deck at ff_cold and −40 °C stops in ngspice, and the offset bench then runs it again from a plain operating point at half the time step. A CTLE degeneration capacitor off by a factor of ten is not planted, because it does not fail timing_margin. The worst of four such slips, stage 1's fixed capacitor at 1500 fF, keeps 0.536 UI at ss_cold (model bench), against the row's 0.10 UI.
 
 ## Open items
 

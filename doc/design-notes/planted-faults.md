@@ -43,15 +43,16 @@ is aimed at offset_trimmed alone. Each rerun is over the CI budget's 200 s a poi
 bench already is (374 to 597 s in the CI run of 51454db). The four reruns took 1773 CPU seconds against
 800 s.
 
-At ff_cold the offset bench as committed stops in its first search deck at −40 °C. The transient's
+At ff_cold the offset bench without a retry stopped in its first search deck at −40 °C. The transient's
 operating point fails in gmin and source stepping, although a plain `op` of the same deck converges in
 source stepping. From that operating point as a `.nodeset` the transient starts, but it then stops at
-9.9 ns (during the code −64 search) with a time step of 5e-24 s. The ff_cold figure above comes from a
-copy whose offset bench retries a deck once after either failure, from the `op` node voltages and at a
-2 ps maximum step. Only the first deck needed the retry, which cost 34 s for the `op` and 297 s for the
-transient. The retry is not in the repository yet, so with the committed bench the fault stops at
-ff_cold instead of printing a figure there. A clean run does not take the retry, since its decks run
-through without it (CI run of commit 51454db, on the same circuits and offset bench).
+9.9 ns (during the code −64 search) with a time step of 5e-24 s. In the CI run of commit 433fd77 the
+stop at ff_cold voided the row's rerun, and sign-off did not count the fault as caught although the
+other three corners missed. The offset bench now retries a search deck once after either failure, from
+the `op` node voltages and at a 2 ps maximum step. With the retry (commit 1ce358e, offset bench at
+ff_cold in a copy with the patch, schematic) only the first deck needed it, and the row missed with at
+least 30.85 mV in 351 CPU s. A clean run does not take the retry, since its decks run through without it
+(no retry in the offset points of the CI run of commit 433fd77).
 
 ## Band search keeping the farther band
 
