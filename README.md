@@ -146,7 +146,7 @@ command that judges the project against its locked limits. Only a last line of `
 | `make floorplan` | places the slice on paper, costs every global route at the kit's wire capacitance, and writes the page "Global wire estimate" and its plot into `doc/` |
 | `make flow` | runs the logic through the stock OpenROAD flow on asap7 into `build/flow`, times it at the slow and fast corners with a 5 % derate, and redraws `doc/plots/logic_routed.png`; about 2,000 CPU seconds on four threads |
 | `make logic-timing` | maps the logic onto the ASAP7 cells with Yosys and times it with OpenSTA against its constraints, an estimate before the flow |
-| `signoff sim signoff/revolvingphase.toml BENCH --corner CORNER --out DIR -j 1` | runs one bench (channel, sampler, trim, offset, ring, model, backend, logic or lane) at one corner |
+| `signoff sim signoff/revolvingphase.toml BENCH --corner CORNER --out DIR -j 1` | runs one bench (channel, sampler, trim, offset, ring, model, backend, logic, lane, lane17 or flow) at one corner; channel, logic and flow take no corner |
 | `make datasheet RUN=DIR LABEL='CI run of commit X'` | writes the datasheet's tables, its open items and this file's results table from one signoff run folder (default `build/signoff/revolvingphase`), and draws the datasheet's plots from it |
 | `make test` | netlists, runs pytest, runs `signoff run signoff/revolvingphase.toml` whole, then prints `signoff/pending` |
 
@@ -171,4 +171,4 @@ needs about two hours. Start it in the background.
 | `tools/` | netlister, channel generator, model parameter sets, logic timing estimate, paper floorplan, table of the layout estimate's shifts, datasheet tables, plots of the block diagram, eye, bathtub, training trace and ring bands |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | datasheet (a user guide with ports, registers, start-up, electrical characteristics, open items, plots and the layout estimate), receiver logic, global wire estimate, design review, design notes and plots |
-| `tests/` | unit tests of the measurement code, with `cases/`, `fixtures/` and `faults/` |
+| `tests/` | unit tests of the measurement code, with `cases/` (inputs the project writes) and `faults/` (the planted faults, each a patch that signoff applies to a copy) |
