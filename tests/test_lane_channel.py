@@ -96,12 +96,17 @@ def test_peak_levels_follow_the_code_bits(lane, monkeypatch):
         lane.peak_levels("nokit")
 
 
+def model_bench(folder, monkeypatch):
+    """Return the model bench with empty header and netlist files in folder."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (folder / key).write_text("* empty\n")
+        monkeypatch.setenv(key, str(folder / key))
+    return load("model")
+
+
 def test_model_front_end_deck_follows_the_channel(tmp_path, monkeypatch):
     print("model bench front-end deck, default and channel17", flush=True)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / key).write_text("* empty\n")
-        monkeypatch.setenv(key, str(tmp_path / key))
-    model = load("model")
+    model = model_bench(tmp_path, monkeypatch)
     monkeypatch.setattr(model.lane_bench, "PEAK_CODES", {"channel14": 2, "channel17": 1})
 
     default = model.front_end_deck("op")
@@ -119,10 +124,7 @@ def test_model_front_end_deck_follows_the_channel(tmp_path, monkeypatch):
 
 def test_model_front_end_deck_fails_on_an_unknown_channel(tmp_path, monkeypatch):
     print("model bench front-end deck through nokit", flush=True)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / key).write_text("* empty\n")
-        monkeypatch.setenv(key, str(tmp_path / key))
-    model = load("model")
+    model = model_bench(tmp_path, monkeypatch)
     with pytest.raises(spice.SimulationError):
         model.front_end_deck("op", channel="nokit")
 
