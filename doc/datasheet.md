@@ -21,7 +21,7 @@ These are the ports of the `rx_lane` subcircuit (`spice/rx_lane.sp`). Every cont
 | port | direction | width | domain | meaning |
 |---|---|---|---|---|
 | rxp, rxn | in | 2 | analog, 16 Gb/s | line from the channel, terminated by 50 Ω on each side to 0.7 of the supply |
-| iref | in | 1 | DC | reference current of the bias cell, 50 µA into the pin |
+| iref | in | 1 | DC | reference current of the bias cell, 50 µA ±5 % into the pin |
 | peak0, peak1 | in | 2 | static | CTLE peaking code, peak0 switching 55 fF and peak1 110 fF of degeneration a side in each stage; code 2 (peak1 high) for the 14 dB channel and code 3 for the 17 dB channel |
 | band0 to band2 | in | 3 | static | ring band, binary, a higher code is slower |
 | dac0 to dac9 | in | 10 | static | ring DAC code, binary, a higher code is faster |
@@ -32,6 +32,8 @@ These are the ports of the `rx_lane` subcircuit (`spice/rx_lane.sp`). Every cont
 | edge0 to edge15 | out | 16 | clk1g | bit 4j + k is Ek of cycle j, between data bit 4j + k and the next |
 | clk1g | out | 1 | 1 GHz at lock | word clock, the ring's frequency divided by four |
 | vdd_lane, vss_lane | supply | 2 | | 0.7 V ±5 % |
+
+The ring's frequency at fixed codes follows iref about one for one, so the reference must hold ±5 %. The benches run iref at 50 µA only, and the ring's measured drift and the DAC's span do not include the ±5 % yet (see the open items).
 
 The slice launches data and edge on the rising edge of clk1g. Capture them on the falling edge, which leaves half a clk1g period of setup and of hold. Word alignment after reset is arbitrary, because the PRBS checker and the phase detector need none.
 
@@ -110,7 +112,7 @@ setup plus hold = 62.5 ps × Δt / T,
 
 which needs neither the reference nor the data rate, so a data rate 300 ppm off the reference does not enter the result. The scan then searches the trim of the sampler under test for the codes at which it still resolves the pattern (SCAN_TRIM_LOW and SCAN_TRIM_HIGH). The sequencer restores the DAC code, prop_en and the integral path and returns to TRACK.
 
-Choose the offset so that the ring moves by about 0.12 % (15 codes at tt). The beat is then about 210 cycles, and an aperture of 1 ps spans about three cycles. The scan cannot resolve less than one cycle of slip, and random jitter and noise widen the window beyond the sampler's own aperture.
+The default offset is four codes, the least that the sequencer accepts. The DAC's step is 0.042 % at tt (row ring_dac_lsb, schematic, CI run of commit 2d7a616), so four codes move the ring by about 0.17 %. The beat is then about 150 cycles (37 ns), and an aperture of 1 ps spans about 2.4 cycles. The scan cannot resolve less than one cycle of slip, and random jitter and noise widen the window beyond the sampler's own aperture.
 
 ## Registers
 
