@@ -4,7 +4,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from revolvingphase.prbs import prbs7  # noqa: E402
@@ -77,3 +77,44 @@ async def alternating_data_never_locks(dut):
         await RisingEdge(dut.clk)
     assert dut.locked.value == 0
     assert dut.error_count.value.to_unsigned() > 1000
+
+
+@cocotb.test()
+async def bit_count_steps_by_one_word_across_carries(dut):
+    await start(dut)
+    await feed(dut, 0, 20)
+    dut.count_enable.value = 1
+    await feed(dut, 20, 2)
+    previous = dut.bit_count.value.to_unsigned()
+    for index in range(22, 1222):
+        await feed(dut, index, 1)
+        bits = dut.bit_count.value.to_unsigned()
+        assert bits == previous + 32, f"word {index}: {previous} then {bits}"
+        previous = bits
+    assert previous > 1024 * 32
+
+
+@cocotb.test()
+async def bit_count_saturates_and_clears(dut):
+    await start(dut)
+    dut.count_enable.value = 1
+    await feed(dut, 0, 4)
+
+    # Load the count five words below its top, and read it between edges
+    top = (1 << 27) - 1
+    await FallingEdge(dut.clk)
+    dut.word_count.value = top - 5
+    dut.word_count_full.value = 0b110
+    counts = []
+    for _ in range(8):
+        await FallingEdge(dut.clk)
+        counts.append(dut.bit_count.value.to_unsigned() >> 5)
+    assert counts == [top - 4, top - 3, top - 2, top - 1, top, top, top, top]
+    assert dut.bit_count.value.to_unsigned() == 0xFFFF_FFE0
+
+    dut.clear.value = 1
+    await FallingEdge(dut.clk)
+    assert dut.bit_count.value.to_unsigned() == 0
+    dut.clear.value = 0
+    await FallingEdge(dut.clk)
+    assert dut.bit_count.value.to_unsigned() == 32

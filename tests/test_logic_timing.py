@@ -156,7 +156,7 @@ def test_unreadable_checks_fail(checks):
 
 def test_period_from_the_sdc():
     period = logic_timing.sdc_period(logic_timing.SDC.read_text())
-    assert period == pytest.approx(4000.0 / (5.9232 * 1.02531 * 1.05), abs=0.01)
+    assert period == pytest.approx(4000.0 / (6.4225 * 1.02531 * 1.05), abs=0.01)
     assert logic_timing.sdc_period("set a 2\nset clk_1g_period [expr {$a * 100.0 / (1 + 3)}]\n") == 50.0
 
 
@@ -198,3 +198,40 @@ def test_early_carry_is_caught(tmp_path):
     counter.write_text(source.replace("8'hfe", "8'hfd"))
     _, mismatches = count_cycles(counter, tmp_path)
     assert mismatches > 0
+
+
+def compare_checkers(checker, tmp_path):
+    """Run the PRBS checker beside the plain bit count and return the printed counts."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog is not on the path")
+    program = tmp_path / "prbs.vvp"
+    cases = ROOT / "tests" / "cases"
+    build = subprocess.run([iverilog, "-g2012", "-o", str(program), str(cases / "prbs_checker_tb.sv"),
+                            str(checker), str(cases / "prbs_checker_plain.sv")],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^cycles=(\d+) mismatches=(\d+) saturated=(\d+) wraps=(\d+)$", result.stdout, re.M)
+    assert match, result.stdout
+    return dict(zip(("cycles", "mismatches", "saturated", "wraps"), (int(value) for value in match.groups())))
+
+
+def test_split_bit_count_counts_like_the_plain_count(tmp_path):
+    print("running the PRBS checker beside the plain bit count", flush=True)
+    counts = compare_checkers(ROOT / "rtl" / "prbs_checker.sv", tmp_path)
+    assert counts["cycles"] > 7000
+    assert counts["saturated"] > 100 and counts["wraps"] >= 3
+    assert counts["mismatches"] == 0
+
+
+@pytest.mark.parametrize("slip", [("9'h1fe", "9'h1fd"),
+                                  ("{&word_count_full[1:0], word_count_full[0], 1'b1}",
+                                   "{word_count_full[1], word_count_full[0], 1'b1}")])
+def test_bit_count_slips_are_caught(slip, tmp_path):
+    checker = tmp_path / "prbs_checker.sv"
+    source = (ROOT / "rtl" / "prbs_checker.sv").read_text()
+    assert slip[0] in source
+    checker.write_text(source.replace(slip[0], slip[1]))
+    assert compare_checkers(checker, tmp_path)["mismatches"] > 0
