@@ -1,10 +1,12 @@
 # Receiver logic constraints
 
 # Periods, in ps
-# The ring bench (schematic, CI run of commit 51454db) gives 5.9232 GHz at the fastest code at ss_cold,
-# and the ring's 16-seed mismatch run at tt gives 2.531 % at 3 sigma. clk_1g is that clock divided by four,
-# raised by the spread and by 5 %: 4000 / (5.9232 x 1.02531 x 1.05) = 627.3 ps.
-set ring_fastest_ghz 5.9232
+# clk_1g is the ring's fastest code divided by four, raised by the ring's 3 sigma mismatch spread and by
+# 5 %. The fastest code of any corner or crossing is 6.4225 GHz, from the ring bench on ss_cold transistors
+# with resistors and capacitors 15 % low (--corner ss_cold --at res_scale=0.85 --at cap_scale=0.85,
+# schematic, commit a6760b5). The locked corners reach at most 5.9232 GHz (ss_cold, CI run of commit
+# 51454db). The spread of 2.531 % is from make ring-seeds (16 seeds, tt, schematic).
+set ring_fastest_ghz 6.4225
 set ring_spread_3sigma 0.02531
 set ring_margin 0.05
 set clk_1g_period [expr {4000.0 / ($ring_fastest_ghz * (1.0 + $ring_spread_3sigma) * (1.0 + $ring_margin))}]
