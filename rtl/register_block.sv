@@ -12,6 +12,7 @@ module register_block
 
   output logic                train,
   output logic                restart,
+  output logic                retrim,
   output logic                scan_start,
   output logic                clear_toggle,
   output logic [2:0]          start_band,
@@ -75,6 +76,7 @@ module register_block
     if (!rst_n) begin
       train        <= 1'b0;
       restart      <= 1'b0;
+      retrim       <= 1'b0;
       scan_start   <= 1'b0;
       clear_toggle <= 1'b0;
       start_band   <= '0;
@@ -82,6 +84,7 @@ module register_block
       scan_offset  <= 8'd4;
     end else begin
       restart    <= 1'b0;
+      retrim     <= 1'b0;
       scan_start <= 1'b0;
       if (reg_write) begin
         case (reg_addr)
@@ -89,6 +92,7 @@ module register_block
             train      <= reg_wdata[0];
             restart    <= reg_wdata[1];
             scan_start <= reg_wdata[2];
+            retrim     <= reg_wdata[4];
             if (reg_wdata[3]) clear_toggle <= ~clear_toggle;
           end
           START_BAND: start_band <= reg_wdata[2:0];

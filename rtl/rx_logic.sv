@@ -26,13 +26,13 @@ module rx_logic
   output logic                div_rst
 );
 
-  localparam int STATUS_BITS = DAC_BITS + 5 + 56 + 3 + 32 + 32 + 16 + 14 + 32 + 32;
+  localparam int STATUS_BITS = DAC_BITS + 6 + 56 + 3 + 32 + 32 + 16 + 14 + 32 + 32;
 
   logic                rst_1g_n, rst_word_n, rst_ref_n;
   logic                clk_word;
   logic [31:0]         data_word, edge_word;
 
-  logic                train, restart, scan_start, clear_toggle;
+  logic                train, restart, retrim, scan_start, clear_toggle;
   logic [2:0]          start_band, scan_sampler;
   logic [7:0]          scan_offset;
 
@@ -48,7 +48,7 @@ module rx_logic
   logic                dac_toggle_word, dac_toggle_last, clear_word, clear_last;
   logic                trim_run_last;
   logic [55:0]         trim_codes;
-  logic                trim_busy, trim_done;
+  logic                trim_busy, trim_done, trim_refused;
   logic                locked, drift;
   logic [31:0]         error_count, bit_count;
   logic [6:0]          scan_trim;
@@ -61,7 +61,7 @@ module rx_logic
   logic [STATUS_BITS-1:0] status_word, status_ref;
 
   logic [DAC_BITS-1:0] dac_ref;
-  logic                drift_ref, locked_ref, trim_busy_ref, trim_done_ref;
+  logic                drift_ref, locked_ref, trim_busy_ref, trim_done_ref, trim_refused_ref;
   logic [55:0]         trims_ref;
   logic                scan_busy_ref, scan_done_ref, scan_valid_ref;
   logic [31:0]         window_sum_ref, period_sum_ref;
@@ -102,6 +102,7 @@ module rx_logic
     .reg_rdata          (reg_rdata),
     .train              (train),
     .restart            (restart),
+    .retrim             (retrim),
     .scan_start         (scan_start),
     .clear_toggle       (clear_toggle),
     .start_band         (start_band),
@@ -135,6 +136,7 @@ module rx_logic
     .rst_ref_n          (rst_ref_n),
     .train              (train),
     .restart            (restart),
+    .retrim             (retrim),
     .scan_start         (scan_start),
     .start_band         (start_band),
     .scan_offset        (scan_offset),
@@ -142,6 +144,7 @@ module rx_logic
     .dac_now            (dac_ref),
     .trim_busy          (trim_busy_ref),
     .trim_done          (trim_done_ref),
+    .trim_refused       (trim_refused_ref),
     .locked             (locked_ref),
     .scan_busy          (scan_busy_ref),
     .scan_done          (scan_done_ref),
@@ -184,15 +187,18 @@ module rx_logic
     end
   end
 
+  // Stop the search and restore the last good trims when the sequencer drops trim_run
   trim_search trim (
     .clk       (clk_word),
     .rst_n     (rst_word_n),
     .start     (trim_run_word && !trim_run_last),
+    .abort     (!trim_run_word),
     .data_word (data_word),
     .edge_word (edge_word),
     .codes     (trim_codes),
     .busy      (trim_busy),
-    .done      (trim_done)
+    .done      (trim_done),
+    .refused   (trim_refused)
   );
 
   integral_path integral (
@@ -251,7 +257,7 @@ module rx_logic
   assign {trim_e3, trim_e2, trim_e1, trim_e0, trim_d3, trim_d2, trim_d1, trim_d0} = trims;
 
   // Send the clk_word status to clk_ref as one coherent snapshot
-  assign status_word = {dac, drift, locked, trim_busy, trim_done, scan_busy, trim_codes,
+  assign status_word = {dac, drift, locked, trim_busy, trim_done, trim_refused, scan_busy, trim_codes,
                         scan_done, scan_valid, window_sum, period_sum, scan_errors,
                         scan_low, scan_high, error_count, bit_count};
 
@@ -264,7 +270,7 @@ module rx_logic
     .target       (status_ref)
   );
 
-  assign {dac_ref, drift_ref, locked_ref, trim_busy_ref, trim_done_ref, scan_busy_ref, trims_ref,
+  assign {dac_ref, drift_ref, locked_ref, trim_busy_ref, trim_done_ref, trim_refused_ref, scan_busy_ref, trims_ref,
           scan_done_ref, scan_valid_ref, window_sum_ref, period_sum_ref, scan_errors_ref,
           scan_low_ref, scan_high_ref, error_count_ref, bit_count_ref} = status_ref;
 

@@ -8,6 +8,7 @@ module sequencer
 
   input  logic                train,
   input  logic                restart,
+  input  logic                retrim,
   input  logic                scan_start,
   input  logic [2:0]          start_band,
   input  logic [7:0]          scan_offset,
@@ -16,6 +17,7 @@ module sequencer
   input  logic [DAC_BITS-1:0] dac_now,
   input  logic                trim_busy,
   input  logic                trim_done,
+  input  logic                trim_refused,
   input  logic                locked,
   input  logic                scan_busy,
   input  logic                scan_done,
@@ -47,14 +49,18 @@ module sequencer
   localparam int BAND_WINDOW      = 32;
   localparam int DAC_WINDOW       = 128;
   localparam int DAC_FINAL_WINDOW = 512;
-  localparam int BAND_RETRIES     = 2;
+  localparam int BAND_RETRIES     = 1;
 
   // Time-outs in reference cycles
-  localparam logic [13:0] TRIM_TIMEOUT = 14'd1024;
-  localparam logic [13:0] BAND_TIMEOUT = 14'd512;
-  localparam logic [13:0] DAC_TIMEOUT  = 14'd8191;
-  localparam logic [13:0] LOCK_TIMEOUT = 14'd2048;
-  localparam logic [13:0] SCAN_TIMEOUT = 14'd16383;
+  // A DAC search takes 2188 cycles, so the DAC time-out covers one band step. The training
+  // limit, counted from the end of RESET, ends every path of searches and time-outs before
+  // 40 us from the release of reset.
+  localparam logic [13:0] TRIM_TIMEOUT   = 14'd1024;
+  localparam logic [13:0] BAND_TIMEOUT   = 14'd512;
+  localparam logic [13:0] DAC_TIMEOUT    = 14'd4608;
+  localparam logic [13:0] LOCK_TIMEOUT   = 14'd2048;
+  localparam logic [13:0] SCAN_TIMEOUT   = 14'd16383;
+  localparam logic [12:0] TRAINING_LIMIT = 13'd4960;
 
   // Failure causes
   localparam logic [2:0] CAUSE_NONE         = 3'd0;
@@ -63,6 +69,7 @@ module sequencer
   localparam logic [2:0] CAUSE_DAC_TIMEOUT  = 3'd3;
   localparam logic [2:0] CAUSE_NO_BAND      = 3'd4;
   localparam logic [2:0] CAUSE_LOCK_TIMEOUT = 3'd5;
+  localparam logic [2:0] CAUSE_LINE_DATA    = 3'd6;
 
   typedef enum logic [2:0] {
     RESET = 3'd0, TRIM = 3'd1, BAND = 3'd2, DAC = 3'd3,
@@ -80,6 +87,9 @@ module sequencer
   logic [3:0]            step;
   logic [1:0]            retries;
   logic                  seen_busy;
+  logic [12:0]           training_cycles;
+  logic                  trims_found;
+  logic                  trim_wanted;
 
   logic [15:0]           count_start;
   logic [15:0]           measured;
@@ -96,6 +106,7 @@ module sequencer
   logic [15:0]           distance;
   logic [13:0]           timeout_limit;
   logic                  timing_out;
+  logic                  training;
   logic                  faster;
   logic [2:0]            kept;
   logic [DAC_BITS-1:0]   dac_next;
@@ -133,7 +144,9 @@ module sequencer
     endcase
   end
 
-  assign timing_out = (timeout_limit != '0) && (timeout == timeout_limit);
+  assign training   = (state == TRIM) || (state == BAND) || (state == DAC) || (state == LOCK);
+  assign timing_out = ((timeout_limit != '0) && (timeout == timeout_limit))
+                    || (training && training_cycles == TRAINING_LIMIT);
 
   // Offset the DAC by at least four codes for the eye scan
   always_comb begin
@@ -159,6 +172,9 @@ module sequencer
       step               <= '0;
       retries            <= '0;
       seen_busy          <= 1'b0;
+      training_cycles    <= '0;
+      trims_found        <= 1'b0;
+      trim_wanted        <= 1'b0;
       count_start        <= '0;
       measured           <= '0;
       band_kept          <= '0;
@@ -186,9 +202,12 @@ module sequencer
       timeout <= timeout + 1'b1;
       if (state < TRACK && acquisition_cycles != 16'hffff)
         acquisition_cycles <= acquisition_cycles + 1'b1;
+      if (training)
+        training_cycles <= training_cycles + 1'b1;
 
-      // Abandon training on request
-      if (restart || (!train && state != RESET)) begin
+      // Abandon training on request, and trim again on the next start when asked
+      if (restart || retrim || (!train && state != RESET)) begin
+        if (retrim) trim_wanted <= 1'b1;
         state              <= RESET;
         timer              <= '0;
         timeout            <= '0;
@@ -233,19 +252,39 @@ module sequencer
               div_rst <= 1'b0;
               timer   <= timer;
             end
+            // Keep the trims of an earlier search unless a new one is asked for
             if (!div_rst && train) begin
-              state     <= TRIM;
-              timeout   <= '0;
-              trim_run  <= 1'b1;
-              seen_busy <= 1'b0;
+              training_cycles <= '0;
+              timeout         <= '0;
+              if (trims_found && !trim_wanted) begin
+                state       <= BAND;
+                phase       <= SETTLE;
+                timer       <= '0;
+                step        <= '0;
+                band_kept   <= '0;
+                band_trial  <= 3'd4;
+                band        <= 3'd4;
+                dac_request <= DAC_MID;
+                dac_toggle  <= ~dac_toggle;
+              end else begin
+                state       <= TRIM;
+                trim_run    <= 1'b1;
+                trim_wanted <= 1'b0;
+                seen_busy   <= 1'b0;
+              end
             end
           end
 
-          // Trim on the idle line
+          // Trim on the idle line, or refuse a line that carries data
           TRIM: begin
             if (trim_busy) seen_busy <= 1'b1;
-            if (seen_busy && trim_done && !trim_busy) begin
+            if (seen_busy && trim_refused && !trim_busy) begin
+              trim_run   <= 1'b0;
+              state      <= FAIL;
+              fail_cause <= CAUSE_LINE_DATA;
+            end else if (seen_busy && trim_done && !trim_busy) begin
               trim_run    <= 1'b0;
+              trims_found <= 1'b1;
               state       <= BAND;
               phase       <= SETTLE;
               timer       <= '0;
