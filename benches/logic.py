@@ -43,21 +43,48 @@ def main():
         print(f"logic: miss {result['name']}: {result['detail']}")
     reset = [result for result in results if result["name"] == "reset"]
     unknown = reset[0]["figures"].get("reset_unknown_bits") if reset else None
-    times = [result["figures"]["acquisition_us"] for result in results
-             if result["name"].startswith("acquire_") and "acquisition_us" in result["figures"]]
+
+    # Print how each case's training ended, in lock or in FAIL
+    for result in results:
+        print(f"logic: acquisition {result['name']}: {describe(training_end(result['figures']))}")
+    worst = slowest(results)
 
     print(f"failures = {len(failures)}")
     print(f"cases = {len(results)}")
     if unknown is not None:
         print(f"reset_unknown_bits = {unknown}")
-    if times:
-        print(f"acquisition_worst_us = {max(times):.3f}")
+    if worst is not None:
+        print(f"logic: slowest end of training {worst[1]:.3f} us in {worst[0]}")
+        print(f"acquisition_worst_us = {worst[1]:.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"logic: wall {time.time() - started:.1f} s", flush=True)
-    if crashed or unknown is None or not times:
+    if crashed or unknown is None or worst is None:
         print(f"logic: cases that did not finish: {crashed}", file=sys.stderr)
         return 1
     return 0
+
+
+def training_end(figures):
+    """Return ("lock", us) or ("FAIL (cause)", us) for a case's training, or None if it gave neither."""
+    if isinstance(figures.get("acquisition_us"), (int, float)):
+        return "lock", float(figures["acquisition_us"])
+    if isinstance(figures.get("fail_us"), (int, float)):
+        return f"FAIL ({figures.get('cause', 'no cause read')})", float(figures["fail_us"])
+    return None
+
+
+def slowest(results):
+    """Return (name, us) of the case whose training ended last, or None if none ended."""
+    ends = [(training_end(result["figures"]), result["name"]) for result in results]
+    ends = [(end[1], name) for end, name in ends if end is not None]
+    if not ends:
+        return None
+    worst = max(ends)
+    return worst[1], worst[0]
+
+
+def describe(end):
+    return "no end of training recorded" if end is None else f"{end[0]} at {end[1]:.3f} us"
 
 
 if __name__ == "__main__":

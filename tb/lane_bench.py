@@ -19,10 +19,11 @@ if str(ROOT) not in sys.path:
 from model.lane import CYCLES_PER_WORD, LaneModel  # noqa: E402
 from model.parameters import load as load_parameters  # noqa: E402
 from tb.registers import (  # noqa: E402
-    ACQUISITION, BAND, BITS_HIGH, BITS_LOW, CAUSE_NO_BAND, CAUSES, CONTROL, DAC, ERRORS_HIGH,
-    ERRORS_LOW, PERIOD_HIGH, PERIOD_LOW, SCAN_CONFIG, SCAN_ERRORS, SCAN_TRIM_HIGH, SCAN_TRIM_LOW,
-    SETUP_HOLD, START_BAND, STATES, STATUS, TRIM_FIRST, WINDOW_HIGH, WINDOW_LOW, dac_bits, signed,
-    status_fields)
+    ACQUISITION, BAND, BITS_HIGH, BITS_LOW, CAUSE_LINE_DATA, CAUSE_LOCK_TIMEOUT, CAUSE_NO_BAND, CAUSES,
+    CONTROL, DAC, ERRORS_HIGH, ERRORS_LOW, PERIOD_HIGH, PERIOD_LOW, RESTART, RETRIM, SCAN_CONFIG,
+    SCAN_ERRORS, SCAN_TRIM_HIGH, SCAN_TRIM_LOW, SETUP_HOLD, START_BAND, STATES, STATUS, TRAIN, TRIM_FIRST,
+    WINDOW_HIGH, WINDOW_LOW, dac_bits, signed, status_fields)
+from tb.run import RETRAIN_CORNERS  # noqa: E402
 
 BATCH = 8
 FILLER_SEED = 5
@@ -34,6 +35,11 @@ MODEL_SEED = 11
 SCAN_SHIFT = 0.0012
 SCAN_BEATS = 256
 DRIFT_CODES_PER_US = 20
+END_WAIT_US = 60.0
+BALANCE_OFFSET = 0.0005
+RETRAIN_SEED = 31
+RETRAIN_OFFSET = 0.012
+RETRY_SPAN = 0.01
 
 
 class Bench:
@@ -59,6 +65,9 @@ class Bench:
         self.clock = None
         self.release_ns = 0.0
         self.tag = None
+        self.ending = {}
+        self.trim_line = "idle"
+        self.data_line = "prbs7"
         self.trace = [] if os.environ.get("LOGIC_TRACE") else None
 
     # clocks, reset and the model's cycles
@@ -156,10 +165,10 @@ class Bench:
         """Keep the line idle until trim is done, then send PRBS7, or the clock pattern during a scan."""
         name = STATES[state]
         if name in ("RESET", "TRIM"):
-            return "idle"
+            return self.trim_line
         if name == "SCAN":
             return self.scan_pattern
-        return "prbs7"
+        return self.data_line
 
     # registers
 
@@ -199,10 +208,17 @@ class Bench:
 
     def entered(self, name):
         """Return the time in ns after reset release at which the sequencer first entered a state."""
+        return self.entered_after(name, self.release_ns)
+
+    def entered_after(self, name, since_ns):
+        """Return the time in ns after since_ns at which the sequencer first entered a state after it."""
         for moment, state in self.transitions:
-            if state == name:
-                return moment - self.release_ns
+            if state == name and moment >= since_ns:
+                return moment - since_ns
         return None
+
+    async def trims(self):
+        return [signed(await self.read(TRIM_FIRST + index)) for index in range(8)]
 
     async def train(self, start_band):
         await self.write(START_BAND, start_band)
@@ -236,6 +252,9 @@ class Session:
         return bench
 
     def record(self, name, passed, detail, figures, started):
+        # Give a case that continues an earlier lock the end of that training
+        if self.last is not None and not any(key in figures for key in ("acquisition_us", "fail_us")):
+            figures.update(self.last.ending)
         result = {"name": name, "passed": bool(passed), "detail": detail, "figures": figures,
                   "cpu_s": round(time.process_time() - started, 2)}
         self.results.append(result)
@@ -257,30 +276,56 @@ class Session:
 # acquisition
 
 
-async def acquire(session, start_band, ppm, parameters=None, tag=None, limit_us=60.0):
+async def ending(bench, since_ns, expect="TRACK", limit_us=END_WAIT_US):
+    """Wait for TRACK or FAIL after since_ns; return (figures, failures) with the time it took.
+
+    Every training must end, in lock or in FAIL, within the acquisition limit of its start."""
+    deadline = since_ns + limit_us * 1000
+    found = None
+    while found is None and get_sim_time("ns") < deadline:
+        moments = [(bench.entered_after(name, since_ns), name) for name in ("TRACK", "FAIL")]
+        moments = [(moment, name) for moment, name in moments if moment is not None]
+        if moments:
+            found = min(moments)
+        else:
+            await Timer(64, unit="ns")
+    figures = {}
+    if found is None:
+        return figures, [f"still in {STATES[bench.state]} {limit_us} us after the start"]
+    moment, state = found
+    end_us = moment / 1000
+    failures = []
+    if state == "TRACK":
+        figures["acquisition_us"] = round(end_us, 3)
+        cycles = await bench.read(ACQUISITION)
+        figures["acquisition_register_us"] = cycles * REFERENCE_PERIOD_NS / 1000
+        if abs(figures["acquisition_register_us"] - end_us) > 0.2:
+            failures.append(f"acquisition register reads {figures['acquisition_register_us']} us against "
+                            f"{end_us:.3f} us")
+    else:
+        status = status_fields(await bench.read(STATUS))
+        figures.update(fail_us=round(end_us, 3), cause=CAUSES[status["cause"]])
+    if end_us > ACQUISITION_LIMIT_US:
+        failures.append(f"{state} at {end_us:.2f} us, beyond {ACQUISITION_LIMIT_US} us")
+    if state != expect:
+        cause = f" ({figures['cause']})" if state == "FAIL" else ""
+        failures.append(f"ended in {state}{cause} at {end_us:.2f} us")
+    bench.ending = {key: figures[key] for key in ("acquisition_us", "fail_us", "cause") if key in figures}
+    return figures, failures
+
+
+async def acquire(session, start_band, ppm, parameters=None, tag=None, limit_us=END_WAIT_US):
     """Train from a start band and return (bench, figures, failures)."""
     bench = await session.fresh(parameters, ppm)
     await bench.train(start_band)
-    final = await bench.wait_for(("TRACK", "FAIL"), limit_us)
     figures = {"start_band": start_band, "ppm": ppm}
-    failures = []
-    if final != "TRACK":
-        status = status_fields(await bench.read(STATUS))
-        failures.append(f"ended in {final} (cause {CAUSES[status['cause']]}) after {limit_us} us")
+    found, failures = await ending(bench, bench.release_ns, limit_us=limit_us)
+    figures.update(found)
+    if failures:
         return bench, figures, failures
-
-    # Measure from reset release to lock
-    lock_us = bench.entered("TRACK") / 1000
-    cycles = await bench.read(ACQUISITION)
-    figures["acquisition_us"] = round(lock_us, 3)
-    figures["acquisition_register_us"] = cycles * REFERENCE_PERIOD_NS / 1000
-    if lock_us > ACQUISITION_LIMIT_US:
-        failures.append(f"lock after {lock_us:.2f} us, beyond {ACQUISITION_LIMIT_US} us")
-    if abs(figures["acquisition_register_us"] - lock_us) > 0.2:
-        failures.append(f"acquisition register reads {figures['acquisition_register_us']} us against {lock_us:.3f} us")
     figures["band"] = await bench.read(BAND)
     figures["dac"] = await bench.read(DAC)
-    figures["trims"] = [signed(await bench.read(TRIM_FIRST + index)) for index in range(8)]
+    figures["trims"] = await bench.trims()
     bench.tag = tag
     return bench, figures, failures
 
@@ -314,20 +359,10 @@ async def case_no_lock(session, name, direction):
     parameters = session.parameters.with_ring_scale(factor)
     bench = await session.fresh(parameters, 300)
     await bench.train(3)
-    limit_us = 100.0
-    final = await bench.wait_for(("TRACK", "FAIL"), limit_us)
-    status = status_fields(await bench.read(STATUS))
-    figures = {"ring_scale": round(factor, 4), "state": final, "cause": CAUSES[status["cause"]]}
-    failures = []
-    if final != "FAIL":
-        failures.append(f"ended in {final} after {limit_us} us")
-    elif status["cause"] != CAUSE_NO_BAND:
-        failures.append(f"failed with cause {CAUSES[status['cause']]}")
-    else:
-        figures["fail_us"] = round(bench.entered("FAIL") / 1000, 3)
-        dac_start = bench.entered("DAC")
-        if dac_start is None or bench.entered("FAIL") - dac_start > 8191 * REFERENCE_PERIOD_NS:
-            failures.append("FAIL came later than the DAC time-out")
+    found, failures = await ending(bench, bench.release_ns, expect="FAIL")
+    figures = {"ring_scale": round(factor, 4), **found}
+    if not failures and figures["cause"] != CAUSES[CAUSE_NO_BAND]:
+        failures.append(f"failed with cause {figures['cause']}")
     detail = "; ".join(failures) or f"FAIL ({figures['cause']}) at {figures['fail_us']} us"
     return session.record(name, not failures, detail, figures, started)
 
@@ -368,6 +403,9 @@ async def case_dac_boundary(session, name, reference_phase_ns):
         figures.update(band=bench.band, dac=bench.dac, error_pct=round(100 * error, 4))
         if abs(error) > 0.0015:
             failures.append(f"final error {100 * error:.3f} %")
+        found, missed = await ending(bench, bench.release_ns)
+        figures.update(found)
+        failures += missed
     bench.tag = "boundary"
     detail = "; ".join(failures) or f"band {figures['band']}, DAC {figures['dac']}, error {figures['error_pct']} %"
     return session.record(name, not failures, detail, figures, started)
@@ -399,8 +437,190 @@ async def case_trim(session, name):
         figures["worst_residual_mv"] = round(worst * 1000, 3)
         if worst > step:
             failures.append(f"residual {worst * 1000:.2f} mV beyond one step of {step * 1000:.2f} mV")
+        found, missed = await ending(bench, bench.release_ns)
+        figures.update(found)
+        failures += missed
     detail = "; ".join(failures) or (f"worst residual {figures['worst_residual_mv']} mV, "
                                      f"step {figures['trim_step_mv']} mV, done at {figures['trim_us']} us")
+    return session.record(name, not failures, detail, figures, started)
+
+
+# retraining
+
+
+def retrain_parameters(parameters):
+    """Draw offsets within the untrimmed spread and put sampler d1 at 0.5 mV, near its balance."""
+    offsets = np.random.default_rng(RETRAIN_SEED).uniform(-RETRAIN_OFFSET, RETRAIN_OFFSET, 8)
+    offsets[1] = BALANCE_OFFSET
+    return _replace(parameters, offsets=offsets.tolist())
+
+
+async def retrain_bench(session, name, corner, parameters):
+    """Return the lock that the case before left on this corner, or train a new one."""
+    bench = session.reuse(f"retrain_{corner}")
+    if bench is not None:
+        return bench, []
+    bench, figures, failures = await acquire(session, 2, 300, retrain_parameters(parameters),
+                                             tag=f"retrain_{corner}")
+    return bench, failures
+
+
+def trims_moved(before, after):
+    return max(abs(a - b) for a, b in zip(before, after))
+
+
+async def case_trim_near_balance(session, name, corner, parameters):
+    """Train on an idle line, with the model's noise, where sampler d1 sits 0.5 mV from balance."""
+    started = time.process_time()
+    parameters = retrain_parameters(parameters)
+    bench, figures, failures = await acquire(session, 2, 300, parameters, tag=f"retrain_{corner}")
+    if not failures:
+        step = parameters.trim_step
+        residual = np.asarray(parameters.offsets) - np.asarray(figures["trims"]) * step
+        figures["worst_residual_mv"] = round(float(np.max(np.abs(residual))) * 1000, 3)
+        if figures["worst_residual_mv"] > step * 1000:
+            failures.append(f"residual {figures['worst_residual_mv']} mV beyond one step")
+    detail = "; ".join(failures) or (f"lock at {figures['acquisition_us']:.2f} us, trims {figures['trims']}, "
+                                     f"worst residual {figures['worst_residual_mv']} mV")
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_retrim(session, name, corner, parameters):
+    """Ask for a new trim over kept trims on the idle line; no trim may move by more than one code."""
+    started = time.process_time()
+    bench, failures = await retrain_bench(session, name, corner, parameters)
+    figures = {}
+    if not failures:
+        before = await bench.trims()
+        since = get_sim_time("ns")
+        await bench.write(CONTROL, TRAIN | RETRIM)
+        found, failures = await ending(bench, since)
+        figures.update(found, before=before)
+        if bench.entered_after("TRIM", since) is None:
+            failures.append("no trim after the request")
+        if not failures:
+            figures["after"] = await bench.trims()
+            figures["largest_move"] = trims_moved(before, figures["after"])
+            if figures["largest_move"] > 1:
+                failures.append(f"trims moved from {before} to {figures['after']}")
+    bench.tag = f"retrain_{corner}"
+    detail = "; ".join(failures) or (f"lock at {figures['acquisition_us']:.2f} us after the request, trims "
+                                     f"{figures['before']} to {figures['after']}")
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_restart_on_prbs(session, name, corner, parameters):
+    """Restart from TRACK with PRBS7 on the line: training skips TRIM and keeps every trim."""
+    started = time.process_time()
+    bench, failures = await retrain_bench(session, name, corner, parameters)
+    figures = {}
+    if not failures:
+        before = await bench.trims()
+        bench.trim_line = "prbs7"
+        since = get_sim_time("ns")
+        await bench.write(CONTROL, TRAIN | RESTART)
+        found, failures = await ending(bench, since)
+        figures.update(found, trims=before)
+        if bench.entered_after("RESET", since) is None or bench.entered_after("BAND", since) is None:
+            failures.append("the restart did not pass through RESET and BAND")
+        if bench.entered_after("TRIM", since) is not None:
+            failures.append("the restart ran TRIM")
+        after = await bench.trims()
+        if after != before or bench.model.trims != before:
+            failures.append(f"trims {before} became {after}, lane {bench.model.trims}")
+        if not failures:
+            errors, bits = await hold_lock(bench, 1.0)
+            figures.update(errors=errors, bits=bits)
+            if errors or bits == 0:
+                failures.append(f"{errors} PRBS errors in {bits} bits after lock")
+    bench.tag = f"retrain_{corner}"
+    detail = "; ".join(failures) or (f"lock at {figures['acquisition_us']:.2f} us after the restart, trims "
+                                     f"kept at {figures['trims']}, {figures['errors']} errors in {figures['bits']} bits")
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_trim_on_prbs(session, name, corner, parameters):
+    """Ask for a new trim with PRBS7 on the line: FAIL with its own cause and the trims kept."""
+    started = time.process_time()
+    bench, failures = await retrain_bench(session, name, corner, parameters)
+    figures = {}
+    if not failures:
+        before = await bench.trims()
+        bench.trim_line = "prbs7"
+        since = get_sim_time("ns")
+        await bench.write(CONTROL, TRAIN | RETRIM)
+        found, failures = await ending(bench, since, expect="FAIL")
+        figures.update(found, trims=before)
+        if not failures and found["cause"] != CAUSES[CAUSE_LINE_DATA]:
+            failures.append(f"failed with cause {found['cause']}")
+        if not failures:
+            await Timer(200, unit="ns")
+            after = await bench.trims()
+            if after != before or bench.model.trims != before:
+                failures.append(f"trims {before} became {after}, lane {bench.model.trims}")
+    bench.tag = None
+    detail = "; ".join(failures) or (f"FAIL ({figures['cause']}) at {figures['fail_us']:.2f} us after the request, "
+                                     f"trims kept at {figures['trims']}")
+    return session.record(name, not failures, detail, figures, started)
+
+
+# band retries
+
+
+def retry_parameters(parameters, next_reaches=True):
+    """Put the target 0.3 of a band step below band 3's middle and narrow band 3's DAC span to 1 %.
+
+    The band search keeps band 3, whose DAC cannot reach the target, so the DAC search ends at
+    code 0 and steps to band 4. Unless next_reaches, band 4 is narrowed as well, and its search
+    ends at the top code."""
+    centres = parameters.band_centres()
+    scaled = parameters.with_ring_scale(TARGET_HZ / (centres[3] - 0.3 * (centres[3] - centres[4])))
+    table = [list(row) for row in scaled.band_table]
+    top, mid = scaled.top_code, scaled.mid_code
+    for band in (3,) if next_reaches else (3, 4):
+        middle = scaled.frequency(band, mid)
+        table[band] = [middle * (1 + RETRY_SPAN * (code - mid) / top) for code in scaled.band_codes]
+    return _replace(scaled, band_table=table)
+
+
+async def case_band_retry(session, name, parameters):
+    """Lock after one band step within the acquisition limit."""
+    started = time.process_time()
+    bench, figures, failures = await acquire(session, 0, 300, retry_parameters(parameters))
+    if not failures and figures["band"] != 4:
+        failures.append(f"locked in band {figures['band']}, not band 4 after one step")
+    detail = "; ".join(failures) or (f"lock at {figures['acquisition_us']:.2f} us in band {figures['band']}, "
+                                     f"DAC {figures['dac']}")
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_band_retry_fail(session, name):
+    """Neither the kept band nor the next reaches the target: FAIL with cause 4 within the limit."""
+    started = time.process_time()
+    bench = await session.fresh(retry_parameters(session.parameters, next_reaches=False), 300)
+    await bench.train(0)
+    figures, failures = await ending(bench, bench.release_ns, expect="FAIL")
+    if not failures and figures["cause"] != CAUSES[CAUSE_NO_BAND]:
+        failures.append(f"failed with cause {figures['cause']}")
+    detail = "; ".join(failures) or f"FAIL ({figures['cause']}) at {figures['fail_us']:.2f} us"
+    return session.record(name, not failures, detail, figures, started)
+
+
+async def case_band_retry_no_lock(session, name):
+    """After one band step the line stays idle, so no lock comes: FAIL within the limit."""
+    started = time.process_time()
+    bench = await session.fresh(retry_parameters(session.parameters), 300)
+    bench.data_line = "idle"
+    await bench.train(0)
+    figures, failures = await ending(bench, bench.release_ns, expect="FAIL")
+    if not failures and figures["cause"] != CAUSES[CAUSE_LOCK_TIMEOUT]:
+        failures.append(f"failed with cause {figures['cause']}")
+    lock_start = bench.entered("LOCK")
+    figures["lock_entered_us"] = None if lock_start is None else round(lock_start / 1000, 3)
+    if not failures and (lock_start is None or lock_start < 30000):
+        failures.append(f"LOCK entered at {figures['lock_entered_us']} us, not after a band step")
+    detail = "; ".join(failures) or (f"FAIL ({figures['cause']}) at {figures['fail_us']:.2f} us, "
+                                     f"LOCK entered at {figures['lock_entered_us']} us")
     return session.record(name, not failures, detail, figures, started)
 
 
@@ -629,10 +849,14 @@ async def case_reset(session, name):
         await Timer(250, unit="ns")
         check_outputs()
     figures = {"reset_unknown_bits": len(unknown), "checks": checks[0]}
+    found, failures = await ending(bench, bench.release_ns)
+    figures.update(found)
     detail = f"{len(unknown)} output bits unknown in {checks[0]} checks"
     if unknown:
         detail += f", first {sorted(unknown)[:4]}"
-    return session.record(name, not unknown, detail, figures, started)
+    if failures:
+        detail += "; " + "; ".join(failures)
+    return session.record(name, not unknown and not failures, detail, figures, started)
 
 
 # case table
@@ -655,6 +879,17 @@ def case_table(parameters_by_corner):
     for index, phase in enumerate((0.0, 2.7, 5.3)):
         name = f"dac_boundary_phase{index}"
         table[name] = (lambda session, name=name, phase=phase: case_dac_boundary(session, name, phase))
+    for corner in RETRAIN_CORNERS:
+        parameters = parameters_by_corner.get(corner)
+        for prefix, case in (("trim_near_balance", case_trim_near_balance), ("retrim", case_retrim),
+                             ("restart_on_prbs", case_restart_on_prbs), ("trim_on_prbs", case_trim_on_prbs)):
+            name = f"{prefix}_{corner}"
+            table[name] = (lambda session, name=name, corner=corner, parameters=parameters, case=case:
+                           case(session, name, corner, parameters))
+        table[f"band_retry_{corner}"] = (lambda session, name=f"band_retry_{corner}", parameters=parameters:
+                                         case_band_retry(session, name, parameters))
+    table["band_retry_fail"] = lambda session: case_band_retry_fail(session, "band_retry_fail")
+    table["band_retry_no_lock"] = lambda session: case_band_retry_no_lock(session, "band_retry_no_lock")
     table["dac_carry"] = lambda session: case_carry(session, "dac_carry")
     table["trim"] = lambda session: case_trim(session, "trim")
     table["drift_ramp"] = lambda session: case_drift_ramp(session, "drift_ramp")

@@ -26,10 +26,19 @@ SETUP_HOLD = 0x19
 SCAN_TRIM_LOW = 0x1A
 SCAN_TRIM_HIGH = 0x1B
 
+# CONTROL bits
+TRAIN = 1
+RESTART = 2
+SCAN = 4
+CLEAR = 8
+RETRIM = 16
+
 STATES = ("RESET", "TRIM", "BAND", "DAC", "LOCK", "TRACK", "SCAN", "FAIL")
 CAUSES = ("none", "trim time-out", "band time-out", "DAC time-out", "no band reaches the target",
-          "lock time-out", "unused 6", "unused 7")
+          "lock time-out", "data on the line", "unused 7")
 CAUSE_NO_BAND = 4
+CAUSE_LOCK_TIMEOUT = 5
+CAUSE_LINE_DATA = 6
 
 
 def dac_bits(path=PACKAGE):

@@ -12,6 +12,9 @@ TB = ROOT / "tb"
 CASES_DIR = ROOT / "tests" / "cases"
 DEFAULT_BUILD = ROOT / "build" / "logic"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+RETRAIN_CORNERS = ("tt", "ss_hot")
+RETRAIN_CASES = [f"{prefix}_{corner}" for corner in RETRAIN_CORNERS
+                 for prefix in ("trim_near_balance", "retrim", "restart_on_prbs", "trim_on_prbs", "band_retry")]
 
 ACQUISITION_CASES = [f"acquire_band{band}_{sign}300" for sign in ("plus", "minus") for band in range(8)]
 CASES = (["reset"]
@@ -19,7 +22,8 @@ CASES = (["reset"]
          + ACQUISITION_CASES[8:13] + ["eye_scan_minus300"] + ACQUISITION_CASES[13:]
          + ["drift_ramp", "dac_saturation", "no_lock_slow", "no_lock_fast"]
          + [f"nearer_band_{corner}" for corner in CORNERS]
-         + ["dac_boundary_phase1", "dac_boundary_phase2", "dac_boundary_phase0", "dac_carry", "trim"])
+         + ["dac_boundary_phase1", "dac_boundary_phase2", "dac_boundary_phase0", "dac_carry", "trim"]
+         + RETRAIN_CASES + ["band_retry_fail", "band_retry_no_lock"])
 
 
 class RunError(RuntimeError):
@@ -33,6 +37,14 @@ def sources():
         raise RunError(f"no package {package}")
     modules = sorted(path for path in RTL.glob("*.sv") if path != package)
     return [package] + modules + [TB / "lane_harness.sv"]
+
+
+def case_corner(name):
+    """Return the corner whose parameter file a case needs, or None."""
+    for corner in CORNERS:
+        if name.endswith(f"_{corner}") and (name.startswith("nearer_band_") or name in RETRAIN_CASES):
+            return corner
+    return None
 
 
 def corner_files():
@@ -70,8 +82,9 @@ def run(cases, parameters=None, build=DEFAULT_BUILD, corners=None):
         raise RunError(f"no parameter file {parameters}")
     corners = corner_files() if corners is None else {key: str(Path(value).resolve()) for key, value in corners.items()}
     names = order(list(cases))
-    if any(name.startswith("nearer_band_") and name[len("nearer_band_"):] not in corners for name in names):
-        raise RunError(f"a nearer-band case needs its corner's parameter file; have {sorted(corners)}")
+    needed = sorted({case_corner(name) for name in names} - {None} - set(corners))
+    if needed:
+        raise RunError(f"cases need the parameter files of {needed}; have {sorted(corners)}")
 
     results_path = build / "results.json"
     if results_path.exists():

@@ -81,3 +81,60 @@ def test_bench_fails_without_corner_files(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "CASES_DIR", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert bench.main() == 2
+
+
+def test_retraining_cases_follow_their_lock():
+    for corner in run.RETRAIN_CORNERS:
+        names = [f"trim_near_balance_{corner}", f"retrim_{corner}", f"restart_on_prbs_{corner}",
+                 f"trim_on_prbs_{corner}"]
+        places = [run.CASES.index(name) for name in names]
+        assert places == list(range(places[0], places[0] + 4))
+        assert f"band_retry_{corner}" in run.CASES
+        assert all(run.case_corner(name) == corner for name in names)
+    assert run.case_corner("nearer_band_ff_cold") == "ff_cold"
+    assert run.case_corner("band_retry_fail") is None and run.case_corner("acquire_band7_minus300") is None
+
+
+def test_retraining_case_needs_its_corner(tmp_path):
+    parameters = tmp_path / "p.json"
+    parameters.write_text("{}")
+    with pytest.raises(run.RunError, match="ss_hot"):
+        run.run(["retrim_ss_hot"], parameters, tmp_path / "build", corners={"tt": str(parameters)})
+
+
+def test_new_fail_cause_and_control_bits():
+    assert registers.CAUSES[registers.CAUSE_LINE_DATA] == "data on the line"
+    assert registers.CAUSES[registers.CAUSE_NO_BAND] == "no band reaches the target"
+    fields = registers.status_fields(7 | (6 << 3))
+    assert fields["state"] == "FAIL" and fields["cause"] == registers.CAUSE_LINE_DATA
+    bits = [registers.TRAIN, registers.RESTART, registers.SCAN, registers.CLEAR, registers.RETRIM]
+    assert bits == [1, 2, 4, 8, 16]
+
+
+def logic_bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import logic
+    return logic
+
+
+def test_training_end_reads_lock_and_fail():
+    bench = logic_bench()
+    assert bench.training_end({"acquisition_us": 20.9}) == ("lock", 20.9)
+    assert bench.training_end({"fail_us": 38.1, "cause": "no band reaches the target"}) == \
+        ("FAIL (no band reaches the target)", 38.1)
+    assert bench.training_end({}) is None
+    assert bench.training_end({"acquisition_us": "20.9"}) is None
+    assert bench.describe(None) == "no end of training recorded"
+
+
+def test_slowest_end_in_both_orders():
+    bench = logic_bench()
+    first = {"name": "a", "figures": {"acquisition_us": 38.7}}
+    second = {"name": "b", "figures": {"fail_us": 39.8, "cause": "lock time-out"}}
+    third = {"name": "c", "figures": {}}
+    assert bench.slowest([first, second, third]) == ("b", 39.8)
+    assert bench.slowest([third, second, first]) == ("b", 39.8)
+    second["figures"]["fail_us"] = 12.0
+    assert bench.slowest([first, second]) == ("a", 38.7)
+    assert bench.slowest([second, first]) == ("a", 38.7)
+    assert bench.slowest([third]) is None
