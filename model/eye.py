@@ -145,8 +145,10 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     Every decision n is taken at its own clean position u_n; the eye at offset tau holds where, for
     every n, a_n (v(u_n + tau) + threshold) >= q sqrt(noise^2 + (v'(u_n + tau) jitter)^2), a_n being
     the sign of the bit the decision belongs to (the nearest cursor) and q = 7.03 at 1e-12. Width is
-    the longest such run of offsets within one UI of zero, and height the inner opening at the best
-    offset with the same tails."""
+    the run of such offsets that holds the sampling phase itself (the offset nearest zero), and height
+    the inner opening at the best offset of that run with the same tails. A loop that holds its data
+    samplers on the crossings has no open run there, and its eye has no width, however wide the
+    opening half a UI away."""
     codes = codes or locking_codes(parameters, ppm)
     decisions = TrackedDecisions(parameters, ppm, codes, bits, seed)
     positions, expected, ui = decisions.positions, decisions.expected, decisions.ui
@@ -162,21 +164,20 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     margins = np.array(margins)
     openings = np.array(openings)
 
-    # Take the longest open run and where zero offset lies in it
-    best_run, start = (0, 0), None
-    for index, is_open in enumerate(np.append(margins > 0, False)):
-        if is_open and start is None:
-            start = index
-        elif not is_open and start is not None:
-            if index - start > best_run[1] - best_run[0]:
-                best_run = (start, index)
-            start = None
-    low, high = best_run
+    # Take the open run around the sampling phase
+    zero = int(np.argmin(np.abs(offsets)))
+    low = high = zero
+    if margins[zero] > 0:
+        while low > 0 and margins[low - 1] > 0:
+            low -= 1
+        while high < offsets.size and margins[high] > 0:
+            high += 1
     width = (high - low) * OFFSET_STEP
     left = -offsets[low] if high > low else 0.0
     right = offsets[high - 1] if high > low else 0.0
+    height = float(np.max(openings[low:high])) if high > low else float(openings[zero])
     phase = (positions[:, 0] - np.round(positions[:, 0])) * ui
-    return TrackedEye(width_ui=width / ui, height=float(np.max(openings)), left_ui=left / ui,
+    return TrackedEye(width_ui=width / ui, height=height, left_ui=left / ui,
                       right_ui=right / ui, dither_pp=float(np.ptp(phase)), bits=int(positions.size),
                       codes=codes)
 

@@ -70,6 +70,23 @@ def test_tracked_eye_loses_the_noise_tails():
     assert noisy.height == pytest.approx(0.4 - 2 * 7.03 * 5e-3, abs=0.004)
 
 
+def test_samplers_held_on_the_crossings_have_no_eye():
+    print("a proportional step of the wrong sign holds the data samplers on the crossings", flush=True)
+    codes = eye.locking_codes(clean(), 300)
+    phases = []
+    for step in (0.001, -0.001):
+        positions = eye.tracked_positions(clean(prop_step=step), 300, codes, bits=2000)[0][:, 0]
+        phases.append(float(np.mean(positions - np.round(positions))))
+    apart = abs((phases[1] - phases[0] + 0.5) % 1.0 - 0.5)
+    reversed_loop = eye.tracked_eye(clean(prop_step=-0.001), 300, bits=20000, jitter=0.0)
+    print(f"D0 at {phases[0]:+.3f} UI healthy and {phases[1]:+.3f} UI reversed; width {reversed_loop.width_ui:.3f} UI",
+          flush=True)
+    assert apart == pytest.approx(0.5, abs=0.1)
+    assert reversed_loop.width_ui == 0.0
+    assert reversed_loop.left_ui == 0.0 and reversed_loop.right_ui == 0.0
+    assert reversed_loop.height < 0
+
+
 def test_worst_of_two_eyes_in_either_order():
     print("worst width, height and dither of two eyes, both orders", flush=True)
     wide = eye.TrackedEye(width_ui=0.8, height=0.2, left_ui=0.4, right_ui=0.4, dither_pp=3e-12, bits=1, codes={})
