@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 from model import eye as model_eye  # noqa: E402
 from model import measure  # noqa: E402
+from model import pullin  # noqa: E402
 from model.parameters import LaneParameters  # noqa: E402
 from revolvingphase import beat, channel, ring, spice  # noqa: E402
 
@@ -370,10 +371,14 @@ def measure_ring(folder, bits):
 
     # Take the step from up against down, and the spacing at the proportional band
     up, down = frequencies[BANDS], frequencies[BANDS + 1]
-    step = (up - down) / (2 * UNITS * (up + down) / 2)
+    step = measure.proportional_step(up, down, UNITS)
     errors = measure.phase_errors(table["time"], [table[phase] for phase in ring_bench.PHASES],
                                   *ring_bench.window(PROP_BAND), frequencies[PROP_BAND])
-    log(f"ring: proportional step {step * 100:.4f} % a vote, phase errors "
+    log(f"ring: {up / 1e9:.4f} GHz with every up unit on, {down / 1e9:.4f} GHz with every dn unit on, "
+        f"proportional step {step * 100:+.4f} % a vote")
+    if not step > 0:
+        log("ring: the up units do not speed the ring up, so the proportional path's feedback is not negative")
+    log("ring: phase errors "
         + " ".join(f"{error * 1e12:+.2f}" for error in errors) + " ps")
 
     # Scale the ring's own codes onto the package's width where they differ
@@ -466,9 +471,27 @@ def model_figures(parameters):
     print(f"eye_height_mv = {worst['height'] * 1e3:.2f}")
     print(f"dither_pp_ps = {worst['dither_pp'] * 1e12:.2f}")
     print(f"aperture_ps = {parameters.aperture * 1e12:.2f}")
+    print(f"prop_step_pct = {parameters.prop_step * 100:.4f}")
     margin = worst["width_ui"] - parameters.aperture / UI
     print(f"margin_ui = {margin:.4f}", flush=True)
     return margin
+
+
+def pull_in_figures(parameters):
+    """Print the pull-in from a quarter UI off with the ring 0.1 % against it, on 1010 and on PRBS7."""
+    log(f"model: pull-in from {pullin.START_UI:.2f} UI late and early, the ring {pullin.RING_OFFSET:.1%} slow and "
+        f"fast against it, at +{pullin.PPM:.0f} ppm on the locking codes")
+    results = pullin.cases(parameters)
+    for result in results:
+        state = "locked" if result.locked else "NOT LOCKED"
+        log(f"model: pull-in on {result.pattern} from {result.start_ui:+.2f} UI, ring {result.ring_offset:+.1%}: "
+            f"{state} after {result.pull_in_ui:.0f} UI ({result.pull_in_ns:.1f} ns), D0 at "
+            f"{result.final_phase_ui:+.3f} UI against {result.reference_phase_ui:+.3f} UI, span "
+            f"{result.hold_span_ui:.3f} UI, {result.errors} errors in {result.bits} bits")
+    worst = pullin.slowest(results)
+    print(f"pull_in_ui = {worst.pull_in_ui:.1f}")
+    print(f"pull_in_ns = {worst.pull_in_ns:.2f}")
+    print(f"pull_in_unlocked = {sum(not result.locked for result in results)}", flush=True)
 
 
 def main():
@@ -487,20 +510,25 @@ def main():
         return 0
 
     model_figures(parameters)
+    pull_in_figures(parameters)
 
     # Close the logic's loops around the model from every start band
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    slowest = acquisition(folder / "parameters.json", folder / "logic")
+    name, slowest, missed = acquisition(folder / "parameters.json", folder / "logic")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"model: logic cases took {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU")
-    log(f"model: slowest acquisition {slowest[1]:.2f} us in {slowest[0]}")
-    print(f"acquisition_us = {slowest[1]:.3f}")
+    if missed:
+        log(f"model: {len(missed)} acquisition cases missed; a case that never locked counts at its time-out")
+    log(f"model: slowest acquisition {slowest:.2f} us in {name}")
+    print(f"acquisition_us = {slowest:.3f}")
+    print(f"acquisition_missed = {len(missed)}")
     report_cpu(started)
     return 0
 
 
 def acquisition(parameters_path, build):
-    """Run the logic's acquisition cases, every start band at +300 and -300 ppm, and return the slowest."""
+    """Run the logic's acquisition cases, every start band at +300 and -300 ppm, and return the slowest
+    case's name and time, and the names of the cases that missed."""
     if not (ROOT / "tb" / "run.py").exists():
         raise spice.SimulationError("tb/run.py, the logic's cocotb runner, is not there, so no acquisition is run")
     from tb import run as logic
@@ -509,7 +537,7 @@ def acquisition(parameters_path, build):
     results = logic.run(names, parameters_path, build=build)
     for result in results:
         log(f"model: {result['name']}: {'pass' if result['passed'] else 'MISS'}, {result['detail']}")
-    return measure.worst_acquisition(results, names)
+    return measure.worst_acquisition(results, names, measure.case_time_out)
 
 
 def report_cpu(started):

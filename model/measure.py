@@ -1,4 +1,6 @@
 """Model figures from block simulations"""
+import ast
+import math
 import re
 from pathlib import Path
 
@@ -13,6 +15,8 @@ TAIL_UI = 48
 PULSE_STEP = 0.5e-12
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "revolvingphase_pkg.sv"
 DAC_BITS = re.compile(r"^\s*localparam\s+int\s+DAC_BITS\s*=\s*(\d+)\s*;", re.MULTILINE)
+LOGIC_BENCH = Path(__file__).resolve().parent.parent / "tb" / "lane_bench.py"
+UNLOCKED = re.compile(r"\b(ended|still) in (RESET|TRIM|BAND|DAC|LOCK|FAIL)\b")
 
 
 class MeasurementError(ValueError):
@@ -218,23 +222,86 @@ def phase_errors(time, phases, begin, end, frequency):
     return [error - float(np.mean(errors)) for error in errors]
 
 
-def worst_acquisition(results, names):
-    """Return (name, microseconds) of the slowest of the named acquisition cases.
+def proportional_step(faster, slower, units):
+    """Return the signed fractional change of ring frequency for one net vote.
 
-    Every named case must be present, passed and timed; anything else fails."""
+    faster is the ring's frequency with every up unit on and slower with every dn unit on, so the
+    two settings lie 2 x units votes apart. A ring whose up units slow it gives a negative step."""
+    values = np.array([faster, slower], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise MeasurementError(f"proportional step: frequencies {faster!r} and {slower!r} are not positive")
+    if isinstance(units, bool) or not isinstance(units, (int, np.integer)) or units < 1:
+        raise MeasurementError(f"proportional step: {units!r} units is not a positive count")
+    return float((faster - slower) / (2 * units * (faster + slower) / 2))
+
+
+def case_time_out(path=LOGIC_BENCH, function="acquire", argument="limit_us"):
+    """Return the microseconds an acquisition case waits for its training to end.
+
+    That is the default of the limit argument of the logic bench's acquire, a number or the name of
+    a number assigned once at the top of the file."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"no logic bench {path}")
+    try:
+        tree = ast.parse(path.read_text(), filename=str(path))
+    except SyntaxError as failure:
+        raise MeasurementError(f"{path.name}: {failure}") from None
+    found = [node for node in ast.walk(tree)
+             if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)) and node.name == function]
+    if len(found) != 1:
+        raise MeasurementError(f"{path.name} defines {function} {len(found)} times, not once")
+
+    # Find the argument's default
+    arguments = found[0].args
+    positional = arguments.posonlyargs + arguments.args
+    defaults = dict(zip([item.arg for item in positional[len(positional) - len(arguments.defaults):]],
+                        arguments.defaults))
+    defaults.update({item.arg: value for item, value in zip(arguments.kwonlyargs, arguments.kw_defaults)
+                     if value is not None})
+    value = defaults.get(argument)
+
+    # Follow a name to its one assignment at the top of the file
+    if isinstance(value, ast.Name):
+        assigned = [node.value for node in tree.body if isinstance(node, ast.Assign)
+                    and any(isinstance(target, ast.Name) and target.id == value.id for target in node.targets)]
+        if len(assigned) != 1:
+            raise MeasurementError(f"{path.name} assigns {value.id} {len(assigned)} times at its top, not once")
+        value = assigned[0]
+    if not isinstance(value, ast.Constant) or isinstance(value.value, bool) \
+            or not isinstance(value.value, (int, float)) or not math.isfinite(value.value) or value.value <= 0:
+        raise MeasurementError(f"{path.name}: {function} gives {argument} no positive number as its default")
+    return float(value.value)
+
+
+def worst_acquisition(results, names, time_out):
+    """Return (name, microseconds, missed names) of the slowest of the named acquisition cases.
+
+    A case whose training ended in FAIL, or had not ended when the case stopped waiting, counts at
+    the case's time-out, which time_out() returns, so a loop that cannot lock misses with a figure. A case that locked and missed a later check counts
+    at its lock time, and is named among the missed. A case that left no result or stopped before
+    its end is a broken run and fails."""
     if not names:
         raise MeasurementError("no acquisition case named")
     found = {result.get("name"): result for result in results}
-    slowest = None
+    slowest, missed = None, []
     for name in names:
         result = found.get(name)
         if result is None:
             raise MeasurementError(f"acquisition case {name} left no result")
+        detail = str(result.get("detail"))
+        figures = result.get("figures")
+        if not isinstance(figures, dict):
+            raise MeasurementError(f"acquisition case {name} holds no table of figures")
+        value = figures.get("acquisition_us")
         if not result.get("passed"):
-            raise MeasurementError(f"acquisition case {name} failed: {result.get('detail')}")
-        value = result.get("figures", {}).get("acquisition_us")
-        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            missed.append(name)
+            if value is None and ("fail_us" in figures or UNLOCKED.search(detail)):
+                value = time_out()
+            elif value is None:
+                raise MeasurementError(f"acquisition case {name} failed: {detail}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MeasurementError(f"acquisition case {name} gives no acquisition time")
         if slowest is None or value > slowest[1]:
             slowest = (name, float(value))
-    return slowest
+    return slowest[0], slowest[1], missed

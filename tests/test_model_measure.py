@@ -135,28 +135,142 @@ def test_phase_errors_of_a_ring_with_one_late_phase():
 
 # acquisition cases
 
-def result(name, microseconds, passed=True):
-    return {"name": name, "passed": passed, "detail": "", "figures": {"acquisition_us": microseconds}}
+def result(name, microseconds, passed=True, detail=""):
+    return {"name": name, "passed": passed, "detail": detail, "figures": {"acquisition_us": microseconds}}
+
+
+def unlocked(name, state="FAIL"):
+    if state == "FAIL":
+        return {"name": name, "passed": False, "detail": "ended in FAIL (lock time-out) at 31.50 us",
+                "figures": {"start_band": 0, "ppm": 300, "fail_us": 31.5, "cause": "lock time-out"}}
+    return {"name": name, "passed": False, "detail": f"still in {state} 60.0 us after the start",
+            "figures": {"start_band": 0, "ppm": 300}}
+
+
+def time_out():
+    return 60.0
+
+
+def no_time_out():
+    raise AssertionError("the time-out was read although every case locked")
 
 
 @pytest.mark.parametrize("first, second", [(20.5, 31.25), (31.25, 20.5)])
 def test_slowest_acquisition_in_either_order(first, second):
     print(f"acquisitions of {first} and {second} us", flush=True)
     results = [result("a", first), result("b", second)]
-    assert measure.worst_acquisition(results, ["a", "b"])[1] == 31.25
-    assert measure.worst_acquisition(results, ["a", "b"])[0] == ("b" if second > first else "a")
+    name, slowest, missed = measure.worst_acquisition(results, ["a", "b"], no_time_out)
+    assert slowest == 31.25
+    assert name == ("b" if second > first else "a")
+    assert missed == []
 
 
-def test_acquisition_fails_on_a_miss_or_a_missing_case():
-    print("a failed case, a missing case and a case without its time", flush=True)
-    with pytest.raises(measure.MeasurementError, match="failed"):
-        measure.worst_acquisition([result("a", 20.0), result("b", 20.0, passed=False)], ["a", "b"])
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_a_case_that_never_locks_counts_at_its_time_out(order):
+    print(f"a lock at 20.9 us and a FAIL, cases in the order {order}", flush=True)
+    results = {"a": result("a", 20.9), "b": unlocked("b")}
+    name, slowest, missed = measure.worst_acquisition([results[key] for key in order], list(order), time_out)
+    assert (name, slowest, missed) == ("b", 60.0, ["b"])
+
+
+def test_a_case_still_searching_at_its_time_out_counts_there():
+    print("a case still in LOCK when its wait ended", flush=True)
+    assert measure.worst_acquisition([unlocked("a", "LOCK")], ["a"], lambda: 45.0) == ("a", 45.0, ["a"])
+
+
+def test_a_case_that_locked_and_missed_later_keeps_its_lock_time():
+    print("a lock at 21.3 us followed by PRBS errors", flush=True)
+    results = [result("a", 20.9), result("b", 21.3, passed=False, detail="3 PRBS errors in 4000 bits after lock")]
+    assert measure.worst_acquisition(results, ["a", "b"], no_time_out) == ("b", 21.3, ["b"])
+
+
+def test_acquisition_fails_on_a_broken_run():
+    print("a crashed case, a missing case, a case without its time and a garbled failure", flush=True)
+    crashed = {"name": "b", "passed": False, "detail": "did not run to its end", "figures": {}}
+    with pytest.raises(measure.MeasurementError, match="did not run to its end"):
+        measure.worst_acquisition([result("a", 20.0), crashed], ["a", "b"], time_out)
     with pytest.raises(measure.MeasurementError, match="no result"):
-        measure.worst_acquisition([result("a", 20.0)], ["a", "b"])
+        measure.worst_acquisition([result("a", 20.0)], ["a", "b"], time_out)
     with pytest.raises(measure.MeasurementError, match="no acquisition time"):
-        measure.worst_acquisition([{"name": "a", "passed": True, "detail": "", "figures": {}}], ["a"])
+        measure.worst_acquisition([{"name": "a", "passed": True, "detail": "", "figures": {}}], ["a"], time_out)
+    with pytest.raises(measure.MeasurementError, match="no acquisition time"):
+        measure.worst_acquisition([result("a", float("nan"))], ["a"], time_out)
+    with pytest.raises(measure.MeasurementError, match="no table"):
+        measure.worst_acquisition([{"name": "a", "passed": True, "detail": "", "figures": None}], ["a"], time_out)
+    with pytest.raises(measure.MeasurementError, match="failed"):
+        measure.worst_acquisition([unlocked("a", "SOMEWHERE")], ["a"], time_out)
+    with pytest.raises(measure.MeasurementError, match="failed"):
+        measure.worst_acquisition([{"name": "a", "passed": False, "detail": "unparsed", "figures": {}}], ["a"],
+                                  time_out)
     with pytest.raises(measure.MeasurementError):
-        measure.worst_acquisition([], [])
+        measure.worst_acquisition([], [], time_out)
+
+
+def test_a_time_out_that_cannot_be_read_fails():
+    print("a FAIL case whose time-out reader fails", flush=True)
+
+    def broken():
+        raise measure.MeasurementError("no logic bench")
+
+    with pytest.raises(measure.MeasurementError, match="no logic bench"):
+        measure.worst_acquisition([unlocked("a")], ["a"], broken)
+
+
+# case time-out from the logic bench
+
+BENCH = """END_WAIT_US = 75.0
+BATCH = 8
+
+
+async def acquire(session, start_band, ppm, parameters=None, tag=None, limit_us={value}):
+    return None
+"""
+
+
+@pytest.mark.parametrize("value, expected", [("60.0", 60.0), ("45", 45.0), ("END_WAIT_US", 75.0)])
+def test_case_time_out_read_from_the_default(tmp_path, value, expected):
+    print(f"acquire with limit_us={value}", flush=True)
+    path = tmp_path / "lane_bench.py"
+    path.write_text(BENCH.format(value=value))
+    assert measure.case_time_out(path) == expected
+
+
+def test_case_time_out_of_the_project_logic_bench():
+    print("the logic bench's own acquire", flush=True)
+    value = measure.case_time_out()
+    print(f"acquisition cases wait {value} us", flush=True)
+    assert 40.0 < value <= 1000.0
+
+
+@pytest.mark.parametrize("text", ["", "def acquire(session, limit_us):\n    pass\n",
+                                  BENCH.format(value="'sixty'"), BENCH.format(value="-5.0"),
+                                  BENCH.format(value="60.0") + BENCH.format(value="60.0"),
+                                  BENCH.format(value="BATCH_US"), BENCH.format(value="END_WAIT_US") + "END_WAIT_US = 1\n",
+                                  "async def acquire(session, limit_us=60.0:\n"])
+def test_case_time_out_fails_on_a_garbled_bench(tmp_path, text):
+    print(f"a bench reading {text[:40]!r}", flush=True)
+    path = tmp_path / "lane_bench.py"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.case_time_out(path)
+    with pytest.raises(measure.MeasurementError, match="no logic bench"):
+        measure.case_time_out(tmp_path / "missing.py")
+
+
+# proportional step
+
+@pytest.mark.parametrize("faster, slower, expected", [(4.004e9, 3.996e9, 0.00025), (3.996e9, 4.004e9, -0.00025)])
+def test_proportional_step_keeps_its_sign(faster, slower, expected):
+    print(f"{faster / 1e9} GHz with every up unit on, {slower / 1e9} GHz with every dn unit on", flush=True)
+    assert measure.proportional_step(faster, slower, 4) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("faster, slower, units", [(float("nan"), 4e9, 4), (4e9, 0.0, 4), (4e9, 4e9, 0),
+                                                   (4e9, 4e9, 2.5), (4e9, None, 4)])
+def test_proportional_step_fails_on_garbled_input(faster, slower, units):
+    print(f"frequencies {faster} and {slower}, {units} units", flush=True)
+    with pytest.raises(measure.MeasurementError):
+        measure.proportional_step(faster, slower, units)
 
 
 # front end split at stage 1
