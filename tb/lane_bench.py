@@ -9,7 +9,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer, ValueChange
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,6 +40,7 @@ BALANCE_OFFSET = 0.0005
 RETRAIN_SEED = 31
 RETRAIN_OFFSET = 0.012
 RETRY_SPAN = 0.01
+RETRY_START_BAND = 7
 
 
 class Bench:
@@ -87,6 +88,10 @@ class Bench:
         await Timer(100, unit="ns")
         dut.rst_n.value = 1
         self.release_ns = get_sim_time("ns")
+
+        # Let the reset leave the register block's synchroniser before the first write
+        for _ in range(3):
+            await RisingEdge(dut.clk_ref)
 
     def stop(self):
         if self.player is not None:
@@ -222,6 +227,8 @@ class Bench:
 
     async def train(self, start_band):
         await self.write(START_BAND, start_band)
+        if await self.read(START_BAND) != start_band:
+            raise AssertionError(f"START_BAND did not take {start_band}")
         await self.write(CONTROL, 1)
 
 
@@ -584,9 +591,9 @@ def retry_parameters(parameters, next_reaches=True):
 
 
 async def case_band_retry(session, name, parameters):
-    """Lock after one band step within the acquisition limit."""
+    """Lock after one band step within the acquisition limit, from the slowest start band's trim."""
     started = time.process_time()
-    bench, figures, failures = await acquire(session, 0, 300, retry_parameters(parameters))
+    bench, figures, failures = await acquire(session, RETRY_START_BAND, 300, retry_parameters(parameters))
     if not failures and figures["band"] != 4:
         failures.append(f"locked in band {figures['band']}, not band 4 after one step")
     detail = "; ".join(failures) or (f"lock at {figures['acquisition_us']:.2f} us in band {figures['band']}, "
@@ -598,7 +605,7 @@ async def case_band_retry_fail(session, name):
     """Neither the kept band nor the next reaches the target: FAIL with cause 4 within the limit."""
     started = time.process_time()
     bench = await session.fresh(retry_parameters(session.parameters, next_reaches=False), 300)
-    await bench.train(0)
+    await bench.train(RETRY_START_BAND)
     figures, failures = await ending(bench, bench.release_ns, expect="FAIL")
     if not failures and figures["cause"] != CAUSES[CAUSE_NO_BAND]:
         failures.append(f"failed with cause {figures['cause']}")
@@ -611,7 +618,7 @@ async def case_band_retry_no_lock(session, name):
     started = time.process_time()
     bench = await session.fresh(retry_parameters(session.parameters), 300)
     bench.data_line = "idle"
-    await bench.train(0)
+    await bench.train(RETRY_START_BAND)
     figures, failures = await ending(bench, bench.release_ns, expect="FAIL")
     if not failures and figures["cause"] != CAUSES[CAUSE_LOCK_TIMEOUT]:
         failures.append(f"failed with cause {figures['cause']}")
