@@ -496,6 +496,29 @@ def band_table(middles, ends, top):
             else [middle * reach[0], middle, middle * reach[top]] for band, middle in enumerate(middles)]
 
 
+def phase_spacing(time, clocks, begin, end, frequency):
+    """Return each phase's departure (s) from k T/8, less their mean, between begin and end.
+
+    Phase k is the differential crossing of clocks[k] - clocks[k + 4], as the samplers see it.
+    Single-ended crossings against a common level move with each buffer's own common mode, which
+    mismatch spreads by tens of millivolts, and read tens of picoseconds where there are none."""
+    if len(clocks) != 8:
+        raise LaneError(f"{len(clocks)} clocks, expected 8")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise LaneError(f"ring frequency {frequency} is not positive")
+    time = np.asarray(time, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    period = 1.0 / frequency
+    edges = [crossings(time[inside], np.asarray(clocks[k])[inside], np.asarray(clocks[(k + 4) % 8])[inside])
+             for k in range(8)]
+    if any(found.size < 1 for found in edges):
+        raise LaneError(f"a clock pair never rises between {begin * 1e9:.3f} and {end * 1e9:.3f} ns")
+    reference = edges[0][0]
+    errors = [float(np.mean((found - reference - k * period / 8 + period / 2) % period - period / 2))
+              for k, found in enumerate(edges)]
+    return [error - float(np.mean(errors)) for error in errors]
+
+
 # placement of the data
 
 def sampling_offset(decisions_by_sampler, time, level, limit=62.5e-12, step=0.25e-12, margin=0.01, spare=0.05):
@@ -583,3 +606,112 @@ def error_pct(model, transistors):
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:
         raise LaneError(f"cannot compare {model} with {transistors}")
     return 100.0 * abs(model - transistors) / transistors
+
+
+# edge samplers against the data crossings
+
+def wrapped(values, ui):
+    """Return values folded into [-ui/2, ui/2)."""
+    values = np.asarray(values, dtype=float)
+    return values - ui * np.floor(values / ui + 0.5)
+
+
+def _series(name, values, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least or not np.all(np.isfinite(values)):
+        raise LaneError(f"{name} must be a finite series of at least {least} values")
+    return values
+
+
+def _unit(ui):
+    if not (isinstance(ui, (int, float, np.floating)) and math.isfinite(ui) and ui > 0):
+        raise LaneError(f"unit interval {ui!r} is not a positive time")
+    return float(ui)
+
+
+def edge_errors(crossings_found, instants, ui):
+    """Return each data crossing's error: the nearest edge sampling instant less the crossing.
+
+    A positive error means that the edge samplers decide after the crossing. The errors are folded
+    into half a UI either side, since a sampler one UI away meets the next crossing. A crossing with
+    no instant within one UI means that the instants miss part of the record, and fails."""
+    ui = _unit(ui)
+    crossings_found = _series("the data crossings", crossings_found)
+    instants = np.sort(_series("the sampling instants", instants))
+    index = np.searchsorted(instants, crossings_found)
+    before = instants[np.clip(index - 1, 0, instants.size - 1)]
+    after = instants[np.clip(index, 0, instants.size - 1)]
+    nearest = np.where(np.abs(after - crossings_found) < np.abs(crossings_found - before), after, before)
+    errors = nearest - crossings_found
+    far = np.nonzero(np.abs(errors) > ui)[0]
+    if far.size:
+        raise LaneError(f"no edge sampling instant within one UI of the crossing at {crossings_found[far[0]] * 1e9:.4f} ns")
+    return wrapped(errors, ui)
+
+
+@dataclass(frozen=True)
+class EdgeError:
+    """Mean error of the edge samplers over some crossings, with its extremes, in seconds."""
+    mean: float
+    low: float
+    high: float
+    count: int
+
+
+def mean_edge_error(errors, ui):
+    """Return the mean of errors on a circle of one UI, and their extremes around it.
+
+    Half a UI from the crossings the errors lie near both ends of the fold, where a plain mean
+    would read zero, so the mean is taken on the circle."""
+    ui = _unit(ui)
+    errors = _series("the edge errors", errors)
+    mean = float(wrapped(ui * np.angle(np.mean(np.exp(2j * np.pi * errors / ui))) / (2 * np.pi), ui))
+    spread = wrapped(errors - mean, ui)
+    return EdgeError(mean, mean + float(spread.min()), mean + float(spread.max()), int(errors.size))
+
+
+def crossing_indices(crossings_found, first_crossing, ui, first_boundary=1):
+    """Return the bit boundary of each crossing, counted from the first bit sent.
+
+    The first crossing belongs to boundary first_boundary, and every later one lies a whole number
+    of UI after it."""
+    ui = _unit(ui)
+    crossings_found = _series("the data crossings", crossings_found)
+    if not math.isfinite(first_crossing):
+        raise LaneError(f"first crossing {first_crossing!r} is no time")
+    return first_boundary + (crossings_found - first_crossing) / ui
+
+
+@dataclass(frozen=True)
+class PullIn:
+    """Where the edge samplers came within tolerance of their settled error for good.
+
+    at is in UI since the first bit sent, or None when the last entries have not settled."""
+    at: float
+    reference: float
+
+
+def pull_in(indices, errors, ui, tolerance=0.1, settled=8, reference=None):
+    """Return the UI from which every error lies within tolerance UI of the reference.
+
+    Without a reference, the mean of the last settled entries stands for it, which serves a run
+    long enough to have locked. Where any of the last settled entries lies beyond tolerance, the
+    loop has not settled, and at is None."""
+    ui = _unit(ui)
+    indices = _series("the crossing indices", indices, settled + 1)
+    errors = _series("the edge errors", errors, settled + 1)
+    if indices.size != errors.size:
+        raise LaneError(f"{indices.size} indices against {errors.size} errors")
+    if np.any(np.diff(indices) < 0):
+        raise LaneError("the crossing indices must not decrease")
+    if not 0 < tolerance < 0.5:
+        raise LaneError(f"tolerance {tolerance} UI must lie between 0 and half a UI")
+    if reference is None:
+        reference = mean_edge_error(errors[-settled:], ui).mean
+    elif not math.isfinite(reference):
+        raise LaneError(f"reference {reference!r} is no time")
+    outside = np.abs(wrapped(errors - reference, ui)) > tolerance * ui
+    if np.any(outside[-settled:]):
+        return PullIn(None, float(reference))
+    late = np.nonzero(outside)[0]
+    return PullIn(float(indices[late[-1] + 1] if late.size else indices[0]), float(reference))
