@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/revolvingphase.toml
 
-.PHONY: all netlists lane lane17 model-cases ring-seeds crossed-corners floorplan test unit signoff pending clean
+.PHONY: all netlists lane lane17 lane-open-loop model-cases ring-seeds crossed-corners floorplan test unit signoff pending clean
 
 all: netlists
 
@@ -19,6 +19,19 @@ lane: netlists
 # whole transistor lane through the 17 dB channel at the typical corner
 lane17: netlists
 	$(SIGNOFF) sim $(CONFIG) lane17 --corner tt --at wire_scale=1
+
+# the same lane deck at the typical corner with prop_en tied low, outside CI; it must make errors
+OPEN_LOOP_OUT ?= build/lane-open-loop
+lane-open-loop: netlists
+	LANE_PROP_EN=0 $(SIGNOFF) sim $(CONFIG) lane --corner tt --at wire_scale=1 --out $(OPEN_LOOP_OUT) -j 1 \
+	  | tee $(OPEN_LOOP_OUT).log; \
+	log=$$(ls $(OPEN_LOOP_OUT)/spec/lane/tt*/command.log 2>/dev/null | head -1); \
+	errors=$$(sed -n 's/^errors = \([0-9][0-9]*\)$$/\1/p' "$$log" 2>/dev/null); \
+	bits=$$(sed -n 's/^bits = \([0-9][0-9]*\)$$/\1/p' "$$log" 2>/dev/null); \
+	test -n "$$errors" -a -n "$$bits" || { echo "lane-open-loop: no errors and bits in the bench's log"; exit 1; }; \
+	grep -q "prop_en is tied low" "$$log" || { echo "lane-open-loop: the run did not tie prop_en low"; exit 1; }; \
+	echo "lane-open-loop: $$errors errors in $$bits bits with prop_en low ($$log)"; \
+	test "$$errors" -gt 0 || { echo "lane-open-loop: the open loop made no errors"; exit 1; }
 
 # logic through the stock flow on asap7 into build/flow, and its routed plot, outside CI
 .PHONY: flow

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Whole transistor lane"""
 import argparse
+import dataclasses
 import importlib.util
 import json
+import math
 import os
 import re
 import resource
@@ -21,12 +23,24 @@ from revolvingphase import offset as trim_codes  # noqa: E402
 
 PPM = 300.0
 TARGET_HZ = 4e9 * (1 + PPM * 1e-6)
-TOLERANCE = 0.002
+TOLERANCE = 0.001
 UI = 62.5e-12
-# A 160 UI preamble pulls in from any phase but costs 10 ns of transient, so the lane runs 32 UI and
-# starts its data at the sampling phase that the pre-check measured
+# Every corner but tt places its data on the sampling phase that the pre-check measured and runs 32 UI
+# of preamble. At tt the transmitter starts half a UI off, and the preamble is the model's pull-in from
+# there plus 16 UI, so the proportional path must pull in on the transistors before the PRBS period.
 PREAMBLE_UI = 32
-PLAN_PREAMBLE_UI = 160
+UNPLACED_CORNERS = ("tt",)
+UNPLACED_CHANNEL = "channel14"
+PULL_IN_SPARE_UI = 16
+PULL_IN_RUN_UI = 1600
+PULL_IN_TOLERANCE = 0.1
+# Starts around half a UI, since exactly there the drift and the noise pick the direction of the pull-in,
+# and the placement that the half UI is added to is known to a few picoseconds
+PULL_IN_STARTS = (-0.05, -0.025, 0.0, 0.025, 0.05)
+PULL_IN_SETTLED = 32
+EDGE_WINDOW_UI = 8
+VOTES_PRBS = 2
+VOTES_1010 = 4
 FLUSH_BITS = 32
 TAIL = 0.8e-9
 CHANNELS = ("channel14", "channel17")
@@ -480,13 +494,95 @@ def crossing_delay(parameters):
     return lanes.boundary_delay(time_axis, level, boundaries, sent.ui)
 
 
+# pull-in from half a UI
+
+def unplaced(corner, channel):
+    """Return whether the transmitter starts half a UI off at this corner and channel."""
+    return corner["name"] in UNPLACED_CORNERS and channel == UNPLACED_CHANNEL
+
+
+def model_edge_positions(parameters, codes, anchor, length, ppm=PPM, seed=LANE_SEED):
+    """Run the model lane on a 1010 from line position anchor, and return the edge samplers' positions.
+
+    Positions are in UI since the first preamble bit, one row of e0..e3 a ring cycle."""
+    from model.lane import LaneModel
+    lane = LaneModel(parameters, seed)
+    lane.set_controls(codes["band"], codes["dac"], codes["trims"], True)
+
+    # Place the line; the model draws its own start phase, which this run replaces
+    lane.anchor_position = anchor
+    lane.set_line("1010", ppm)
+    first = lane.line.segments[-1][0]
+    lane.trace = []
+    for _ in range(int(math.ceil(length / 16))):
+        lane.next_cycle()
+    return np.array(lane.trace)[:, 4:] - first
+
+
+def model_pull_in(parameters, codes, frequency, ppm=PPM, length=PULL_IN_RUN_UI, starts=PULL_IN_STARTS):
+    """Return the model lane's pull-in (UI) from half a UI off its lock, the worst of starts, and each start's.
+
+    The model runs on the lane's own parameter set at the logic's codes, with its ring scaled to the
+    pre-check's frequency. A first run from any phase gives the edge samplers' settled phase, and
+    each start then puts them half a UI plus a small step from it. The pull-in ends where their
+    error stays within PULL_IN_TOLERANCE UI of the settled phase."""
+    ui = transmitter.unit_interval(ppm)
+    scale = frequency / parameters.frequency(codes["band"], codes["dac"])
+    ring_table = [[value * scale for value in row] for row in parameters.band_table]
+    scaled = dataclasses.replace(parameters, band_table=ring_table)
+
+    # Find the settled phase from any start
+    positions = model_edge_positions(scaled, codes, 0.0, length, ppm)
+    phases = (positions - np.round(positions)).reshape(-1) * ui
+    settled = lanes.mean_edge_error(phases[-PULL_IN_SETTLED:], ui).mean / ui
+    first = positions[0, 0]
+
+    # Start half a UI from it on either side
+    found = []
+    for step in starts:
+        anchor = (settled + 0.5 + step - (first - round(first))) % 1.0
+        positions = model_edge_positions(scaled, codes, anchor, length, ppm).reshape(-1)
+        result = lanes.pull_in(positions, (positions - np.round(positions)) * ui, ui, PULL_IN_TOLERANCE,
+                               PULL_IN_SETTLED)
+        if result.at is None:
+            raise lanes.LaneError(f"the model lane did not settle within {length} UI from half a UI off")
+        found.append(result.at)
+    return max(found), found
+
+
+def estimated_pull_in(prop_step, error, frequency, ppm=PPM):
+    """Return the pull-in (UI) from half a UI at four votes a cycle against the ring's frequency error."""
+    ui = transmitter.unit_interval(ppm)
+    period = 1.0 / frequency
+    slew = (VOTES_1010 * prop_step - abs(error)) * period
+    if slew <= 0:
+        return math.inf
+    cycles = ui / 2 / slew
+    return cycles * period / ui
+
+
+def preamble_length(pull_in_ui, spare=PULL_IN_SPARE_UI):
+    """Return the preamble: the pull-in plus spare UI, rounded up to an even count of UI."""
+    if not (math.isfinite(pull_in_ui) and pull_in_ui >= 0):
+        raise lanes.LaneError(f"pull-in {pull_in_ui!r} UI is no length")
+    length = int(math.ceil(pull_in_ui + spare))
+    return length + length % 2
+
+
+def prop_level():
+    """Return the level that ties prop_en: the supply, or ground where LANE_PROP_EN=0 asks for the open loop."""
+    value = os.environ.get("LANE_PROP_EN", "1").strip()
+    if value not in ("0", "1"):
+        raise spice.SimulationError(f"LANE_PROP_EN={value!r}: give 1 (the product's setting) or 0 (open loop)")
+    return "supply" if value == "1" else "0"
+
+
 # whole lane
 
 def clock_spacing(table, band, frequency):
     """Return the eight buffered clocks' departures from k T / 8 in a band's segment of the search run."""
-    from model import measure
     begin, end = segment_window(band)
-    return measure.phase_errors(table["time"], [table[clock] for clock in CLOCKS], begin, end, frequency)
+    return lanes.phase_spacing(table["time"], [table[clock] for clock in CLOCKS], begin, end, frequency)
 
 
 def back_end_state():
@@ -503,11 +599,11 @@ def back_end_state():
                      for index in range(0, len(nets), 16)), len(nets)
 
 
-def lane_deck(corner, codes, sent, stop, saves, channel):
+def lane_deck(corner, codes, sent, stop, saves, channel, prop_en="supply"):
     """Return the whole lane deck: transmitter, channel, lane at the codes, and the outputs to write."""
     includes = "\n".join([spice.corner_includes()] + [spice.level(name) for name in LEVELS]
                          + [spice.level(f"{channel}.sp")])
-    levels = {**peak_levels(channel), "prop_en": "supply", "vdd_lane": "supply", "vss_lane": "0",
+    levels = {**peak_levels(channel), "prop_en": prop_en, "vdd_lane": "supply", "vss_lane": "0",
               **rails(codes["dac"], ring.dac_bits(), "dac"), **rails(codes["band"], 3, "band"),
               **trim_rails(codes["trims"])}
     loads = "\n".join(f"Cload_{name} {name} 0 1f" for name in COLUMNS[3:3 + 33])
@@ -551,22 +647,52 @@ wrdata lane.data {saves}
 """
 
 
-def phase_check(table, sent, offset, label):
-    """Log how far the edge samplers sit from the data's zero crossings over the preamble and the PRBS period."""
+def edge_report(table, sent, offset, preamble):
+    """Log the edge samplers' error against the data crossings at the preamble's start and end and over the
+    PRBS period, and return those errors and the pull-in measured on the transistors.
+
+    The line holds its first bit before the preamble, so the first crossing at the sampler inputs is
+    that of bit boundary 1, and every later crossing is numbered from it."""
     level = table["outp"] - table["outn"]
-    crossings_found = np.sort(np.concatenate([
-        lanes.crossings(table["time"], level, np.zeros_like(level), True),
-        lanes.crossings(table["time"], level, np.zeros_like(level), False)]))
+    found = np.sort(np.concatenate([lanes.crossings(table["time"], level, np.zeros_like(level), rising)
+                                    for rising in (True, False)]))
+    found = found[found > sent.starts[1]]
+    if found.size == 0:
+        raise lanes.LaneError("the data never cross zero at the sampler inputs")
+    indices = lanes.crossing_indices(found, found[0], sent.ui)
     instants = sampling_instants(table, ["e0", "e1", "e2", "e3"], offset, table["time"][0], table["time"][-1])
-    for name, first, last in (("preamble, first 8 UI", 0, 8), ("preamble, last 8 UI", PREAMBLE_UI - 8, PREAMBLE_UI),
-                              ("PRBS period", PREAMBLE_UI, PREAMBLE_UI + 127)):
-        begin, end = sent.starts[first] + 0.5e-9, sent.starts[last] + 0.9e-9
-        inside = crossings_found[(crossings_found > begin) & (crossings_found < end)]
-        if inside.size == 0 or instants.size == 0:
-            continue
-        errors = [instants[np.argmin(np.abs(instants - moment))] - moment for moment in inside]
-        log(f"lane: {label}: edge samplers against the data crossings over the {name}: mean {np.mean(errors) * 1e12:+.1f} "
-            f"ps, {np.min(errors) * 1e12:+.1f} to {np.max(errors) * 1e12:+.1f} ps")
+    inside = (found > instants[0]) & (found < instants[-1])
+    found, indices = found[inside], indices[inside]
+    errors = lanes.edge_errors(found, instants, sent.ui)
+
+    # Report each window
+    windows = {"start": (1, 1 + EDGE_WINDOW_UI), "end": (preamble - EDGE_WINDOW_UI, preamble),
+               "prbs": (preamble, preamble + sent.prbs_count)}
+    names = {"start": f"the preamble's first {EDGE_WINDOW_UI} UI", "end": f"the preamble's last {EDGE_WINDOW_UI} UI",
+             "prbs": "the PRBS period"}
+    results = {}
+    for key, (first, last) in windows.items():
+        chosen = (indices > first - 0.5) & (indices < last - 0.5)
+        if not np.any(chosen):
+            raise lanes.LaneError(f"no data crossing over {names[key]}")
+        item = lanes.mean_edge_error(errors[chosen], sent.ui)
+        results[key] = item
+        log(f"lane: edge samplers against the data crossings over {names[key]}: mean {item.mean * 1e12:+.1f} ps "
+            f"({item.mean / sent.ui:+.3f} UI), {item.low * 1e12:+.1f} to {item.high * 1e12:+.1f} ps over "
+            f"{item.count} crossings")
+
+    # Measure the pull-in on the transistors, settled on the crossings by the preamble's end
+    chosen = indices < preamble - 0.5
+    measured = lanes.pull_in(indices[chosen], errors[chosen], sent.ui, PULL_IN_TOLERANCE, EDGE_WINDOW_UI)
+    if measured.at is not None and abs(measured.reference) > PULL_IN_TOLERANCE * sent.ui:
+        measured = lanes.PullIn(None, measured.reference)
+    if measured.at is None:
+        log(f"lane: the edge samplers had not settled within {PULL_IN_TOLERANCE} UI of the data crossings by the "
+            f"preamble's end")
+    else:
+        log(f"lane: pull-in on the transistors: the edge samplers stay within {PULL_IN_TOLERANCE} UI of their "
+            f"settled error ({measured.reference * 1e12:+.1f} ps) from UI {measured.at:.0f} of the preamble")
+    return results, measured
 
 
 def main(arguments):
@@ -636,42 +762,72 @@ def main(arguments):
         log(f"lane: {name}: offset {item.offset * 1e3:+.2f} mV, after trim code {code:+d} {(item.middle - code) * item.step * 1e3:+.2f} mV")
     clock.step("logic on the model")
 
-    # Pre-check the ring at the codes, and find where the samplers sample
+    # Pre-check the ring at the codes against the proportional reach
     pre, burst = precheck(corner, draw, codes, folder / "precheck", channel)
     frequency = lanes.segment_frequency(pre["time"], pre["ph0"], pre["ph4"], SETTLED_FROM, PRECHECK_STOP)
     error = frequency / TARGET_HZ - 1
+    reach_prbs, reach_1010 = VOTES_PRBS * prop_step, VOTES_1010 * prop_step
     log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz from "
-        f"{SETTLED_FROM * 1e9:.1f} to {PRECHECK_STOP * 1e9:.1f} ns, {error * 100:+.3f} % from {TARGET_HZ / 1e9:.6f} GHz")
+        f"{SETTLED_FROM * 1e9:.1f} to {PRECHECK_STOP * 1e9:.1f} ns, {error * 100:+.3f} % from {TARGET_HZ / 1e9:.6f} GHz "
+        f"(limit +-{TOLERANCE * 100:.1f} %); proportional reach {reach_prbs * 100:.3f} % on PRBS ({VOTES_PRBS} votes "
+        f"a cycle) and {reach_1010 * 100:.3f} % on a 1010 ({VOTES_1010} votes) at {prop_step * 100:.4f} % a vote")
     if abs(error) > TOLERANCE:
         raise lanes.LaneError(f"the ring at the logic's codes runs {error * 100:+.3f} % from the data rate, outside "
                               f"{TOLERANCE * 100:.1f} %")
+
+    # Find where the samplers sample
     offset, low, high = measured_offset(pre, burst, vdd)
     delay = crossing_delay(parameters)
+    ui = transmitter.unit_interval(PPM)
     instants = sampling_instants(pre, ["e0", "e1", "e2", "e3"], offset, PRECHECK_FROM, PRECHECK_STOP)
-    start = lanes.first_start(instants, PLACE_AT, transmitter.unit_interval(PPM), delay)
+    placed = lanes.first_start(instants, PLACE_AT, ui, delay)
     log(f"lane: samplers decide {offset * 1e12:+.1f} ps from their clock crossings ({low * 1e12:+.1f} to "
         f"{high * 1e12:+.1f} ps explain the most decisions of the burst); the model puts the data crossings "
-        f"{delay * 1e12:.1f} ps after the bit boundaries, modulo one UI")
-    log(f"lane: the preamble is {PREAMBLE_UI} UI, not the {PLAN_PREAMBLE_UI} UI of pull-in from any phase, so the "
-        f"transmitter starts at {start * 1e9:.4f} ns to put the preamble's crossings on the edge samplers' instants "
-        f"that this pre-check measured on the same seeded ring from the same start state (the instant at "
-        f"{(start + transmitter.unit_interval(PPM) + delay) * 1e9:.4f} ns and every UI after it); the model covers "
-        "pull-in from any phase")
-    clock.step("pre-check")
+        f"{delay * 1e12:.1f} ps after the bit boundaries, modulo one UI; a transmitter start at {placed * 1e9:.4f} ns "
+        "puts the preamble's crossings on the edge samplers' instants of this pre-check, which ran the same seeded "
+        "ring from the same start state")
+
+    # Place the data, or start half a UI off with the model's pull-in as preamble
+    if unplaced(corner, channel):
+        modelled, starts = model_pull_in(parameters, codes, frequency)
+        estimate = estimated_pull_in(prop_step, error, frequency)
+        pull = max(modelled, estimate)
+        preamble = preamble_length(pull)
+        start = placed + ui / 2
+        log(f"lane: pull-in from half a UI on the model lane with this lane's parameter set, the logic's codes and "
+            f"the ring at the pre-check's {frequency / 1e9:.6f} GHz: "
+            + ", ".join(f"{value:.0f}" for value in starts)
+            + f" UI from starts {', '.join(f'{0.5 + step:.3f}' for step in PULL_IN_STARTS)} UI off the settled phase, "
+            f"until the edge samplers stay within {PULL_IN_TOLERANCE} UI of it; from the lane's own figures, "
+            f"{VOTES_1010} votes a cycle of {prop_step * 100:.4f} % less the pre-check's {abs(error) * 100:.3f} % close "
+            f"half a UI in {estimate:.0f} UI")
+        log(f"lane: the transmitter starts half a UI off, at {start * 1e9:.4f} ns, with {preamble} UI of preamble, the "
+            f"larger pull-in ({pull:.0f} UI) plus {PULL_IN_SPARE_UI} UI")
+    else:
+        pull, preamble, start = None, PREAMBLE_UI, placed
+        log(f"lane: the transmitter starts at {start * 1e9:.4f} ns with {preamble} UI of preamble, on the edge "
+            "samplers' instants")
+    clock.step("pre-check and pull-in")
 
     # Run the whole lane
-    sent = transmitter.transmit(0.7 * vdd, ppm=PPM, preamble_ui=PREAMBLE_UI, flush_bits=FLUSH_BITS, start=start)
+    prop_en = prop_level()
+    if prop_en == "0":
+        log("lane: prop_en is tied low (LANE_PROP_EN=0), so the proportional path is open; this is the open-loop "
+            "run, which must make errors, and no sign-off point")
+    sent = transmitter.transmit(0.7 * vdd, ppm=PPM, preamble_ui=preamble, flush_bits=FLUSH_BITS, start=start)
     stop = sent.stop + TAIL
     saves = " ".join(["v(xlane.sp)", "v(xlane.sn)", "i(vvdd)", "v(clk1g)"] + [f"v(data{index})" for index in range(16)]
                      + [f"v(edge{index})" for index in range(16)] + [f"v(xlane.{name})" for name in CLOCKS])
     _, held = back_end_state()
-    log(f"lane: whole lane to {stop * 1e9:.2f} ns, {len(sent.sent)} bits sent: {PREAMBLE_UI} UI of 1010 preamble, "
-        f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm through {channel}, with the logic's codes; "
-        f"{held} nodes of the CMOS back end start at 0 V")
-    simulate(seeded(lane_deck(corner, codes, sent, stop, saves, channel), "whole lane", draw), folder / "long", "lane")
+    log(f"lane: whole lane to {stop * 1e9:.2f} ns, {len(sent.sent)} bits sent: {preamble} UI of 1010 preamble, "
+        f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm through {channel}, with the logic's codes "
+        f"and prop_en {'high' if prop_en == 'supply' else 'low'}; {held} nodes of the CMOS back end start at 0 V")
+    simulate(seeded(lane_deck(corner, codes, sent, stop, saves, channel, prop_en), "whole lane", draw),
+             folder / "long", "lane")
     (folder / "long" / "transmitter.json").write_text(json.dumps(
-        {"start": start, "preamble_ui": PREAMBLE_UI, "flush_bits": FLUSH_BITS, "ppm": PPM, "stop": stop,
-         "channel": channel, "peak_code": peak_code(channel)}) + "\n")
+        {"start": start, "placed_start": placed, "preamble_ui": preamble, "flush_bits": FLUSH_BITS, "ppm": PPM,
+         "stop": stop, "channel": channel, "peak_code": peak_code(channel), "prop_en": int(prop_en == "supply")})
+        + "\n")
     long = spice.read_table(folder / "long" / "lane.data", COLUMNS, stop=stop)
     clock.step("whole lane")
 
@@ -679,7 +835,7 @@ def main(arguments):
     alignment = bits.compare(long, vdd, sent.bits, sent.prbs_first)
     log(f"lane: aligned at offset {alignment.offset}, {alignment.bits} PRBS bits compared through {channel}, "
         f"{alignment.errors} errors")
-    phase_check(long, sent, offset, "whole lane")
+    edges, measured = edge_report(long, sent, offset, preamble)
 
     # Measure eye and energy over the PRBS period
     prbs_bits = sent.bits[sent.prbs_first:sent.prbs_first + sent.prbs_count]
@@ -690,7 +846,7 @@ def main(arguments):
 
     # Compare the model's noiseless eye over the same bits
     from model import eye as model_eye
-    model = model_eye.untracked_eye(parameters, codes, ppm=PPM, preamble_ui=PREAMBLE_UI, flush_bits=FLUSH_BITS)
+    model = model_eye.untracked_eye(parameters, codes, ppm=PPM, preamble_ui=preamble, flush_bits=FLUSH_BITS)
     log(f"lane: eye at the sampler inputs: transistors {opening.height * 1e3:.1f} mV, {opening.width_ui:.3f} UI; "
         f"model {model.height * 1e3:.1f} mV, {model.width_ui:.3f} UI (noiseless, untracked, same bits and codes)")
     height_error = lanes.error_pct(model.height, opening.height)
@@ -705,6 +861,17 @@ def main(arguments):
     print(f"eye_height_error_pct = {height_error:.2f}")
     print(f"eye_width_error_pct = {width_error:.2f}")
     print(f"precheck_error_pct = {error * 100:.4f}")
+    print(f"reach_prbs_pct = {reach_prbs * 100:.4f}")
+    print(f"reach_1010_pct = {reach_1010 * 100:.4f}")
+    print(f"preamble_ui = {preamble}")
+    if pull is not None:
+        print(f"pull_in_ui = {pull:.0f}")
+        print(f"pull_in_model_ui = {modelled:.0f}")
+    if measured.at is not None:
+        print(f"pull_in_lane_ui = {measured.at:.0f}")
+    for key in ("start", "end"):
+        print(f"edge_error_{key}_ps = {edges[key].mean * 1e12:.2f}")
+        print(f"edge_error_{key}_ui = {edges[key].mean / sent.ui:.4f}")
     print(f"cpu_s = {clock.total():.0f}", flush=True)
 
 
