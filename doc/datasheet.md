@@ -66,20 +66,22 @@ After reset the logic holds div_rst for 16 reference cycles and then releases it
 3. Write 1 to CONTROL.train.
 4. Switch the line to PRBS7 data once STATUS.trim done is set, and wait for STATUS.state to read TRACK (5), with STATUS.locked set.
 
-The sequencer then steps through these states, which STATUS.state reports. Each time-out counts reference cycles from the entry into its state.
+The sequencer then steps through these states, which STATUS.state reports. Each time-out counts reference cycles from the entry into its state, and the training limit below can end a state sooner.
 
 | state | code | what happens | line | time-out | when the time-out fires |
 |---|---|---|---|---|---|
 | RESET | 0 | divider reset for 16 cycles, then wait for CONTROL.train | any | none | |
-| TRIM | 1 | binary search of each sampler's trim for a ones density of one half, in windows of 64 words | idle | 1024 (8.2 µs) | FAIL, cause 1 |
+| TRIM | 1 | one window of 64 words with every trim at +40 codes and one at −40 codes, then a binary search of each sampler's trim for a ones density of one half, in windows of 64 words | idle | 1024 (8.2 µs) | FAIL, cause 1 |
 | BAND | 2 | binary band search at mid DAC in windows of 32 cycles, then one more window to keep the nearer of the two bands that bracket the target | any | 512 (4.1 µs) | FAIL, cause 2 |
-| DAC | 3 | binary DAC search in windows of 128 cycles, the last two of 512 | any | 8191 (65.5 µs) | FAIL, cause 3 |
+| DAC | 3 | binary DAC search in windows of 128 cycles, the last two of 512, and at most one more after a band step | any | 4608 (36.9 µs) | FAIL, cause 3 |
 | LOCK | 4 | prop_en and the integral path on, wait for 256 error-free PRBS words | PRBS7 | 2048 (16.4 µs) | FAIL, cause 5 |
 | TRACK | 5 | the integral path follows the ring, ERRORS and BITS count | PRBS7 | none | |
 | SCAN | 6 | beat scan of one sampler, then back to TRACK | 1010 | 16383 (131 µs) | back to TRACK with STATUS.scan timed out set |
 | FAIL | 7 | codes held, prop_en low | | none | |
 
-The target is eight clk_1g cycles per reference cycle, so a window of W reference cycles counts 8W clk_1g cycles when the ring runs at 4 GHz. Every change of band or DAC code is followed by 13 reference cycles (104 ns) of settling. A DAC search that ends at code 0 steps to the next slower band and searches again, and one that ends at the top code steps to the next faster band. If a search ends at either end again after two such steps, or ends at code 0 in band 7 or at the top code in band 0, the sequencer fails with cause 4. The DAC time-out runs on across these steps.
+The target is eight clk_1g cycles per reference cycle, so a window of W reference cycles counts 8W clk_1g cycles when the ring runs at 4 GHz. Every change of band or DAC code is followed by 13 reference cycles (104 ns) of settling. A DAC search that ends at code 0 steps to the next slower band and searches again, and one that ends at the top code steps to the next faster band. If the search after that step ends at either end again, or a search ends at code 0 in band 7 or at the top code in band 0, the sequencer fails with cause 4. The DAC time-out runs on across the step.
+
+Training ends, locked or in FAIL, within 40 µs of the release of reset on every path. One DAC search takes 2188 reference cycles (17.5 µs), so a path with a band step locks after about 39 µs and the sequencer makes one step only. The sequencer also counts reference cycles from the end of RESET through TRIM, BAND, DAC and LOCK, and at 4960 cycles (39.68 µs) it fails with the time-out cause of the state it is in. In the logic bench (RTL around the model, typical parameter set, commit c82a21b) lock came 21.17 to 21.60 µs after the release of reset from the eight start bands, 39.10 µs after a band step, and the slowest FAIL, at the training limit, at 39.85 µs.
 
 | cause | name | meaning |
 |---|---|---|
@@ -87,14 +89,25 @@ The target is eight clk_1g cycles per reference cycle, so a window of W referenc
 | 1 | trim time-out | the trim search did not finish, for example because clk_1g stopped |
 | 2 | band time-out | the band search did not finish |
 | 3 | DAC time-out | the DAC searches did not finish |
-| 4 | no band reaches the target | a DAC search ended at code 0 in band 7, at the top code in band 0, or at an end after two band steps |
+| 4 | no band reaches the target | a DAC search ended at code 0 in band 7, at the top code in band 0, or at an end after a band step |
 | 5 | lock time-out | no 256 error-free PRBS words within the LOCK time-out |
+| 6 | data on the line | a sampler's decisions changed with every trim at +40 codes and again at −40 codes, so the trim search did not run and the trims were kept |
 
-FAIL holds the codes. To leave it, write CONTROL.restart, or clear CONTROL.train, and the sequencer returns to RESET. The training trace among the plots shows one acquisition on the model, with the time that each state takes.
+Causes 1, 2, 3 and 5 are also given when the training limit runs out in TRIM, BAND, DAC or LOCK. FAIL holds the codes. To leave it, write CONTROL.restart, or clear CONTROL.train, and the sequencer returns to RESET. The training trace among the plots shows one acquisition on the model, with the time that each state takes.
 
 ### Tracking
 
 In TRACK the integral path sums the Alexander votes of every word (UPk = Dk ⊕ Ek, DNk = Ek ⊕ Dk+1) and moves the DAC one code up when the sum reaches +128 and one code down at −128. The proportional path adds about 0.1 % of frequency a net vote through prop_en. The DAC code saturates at 0 and at the top code, and STATUS.drift is set while the code sits at either end with the integral path on. A drift flag means that the ring has drifted beyond the DAC's reach in its band, and you must train the lane again (CONTROL.restart). The sequencer never returns from TRACK to BAND by itself.
+
+### Retraining
+
+The trims are found once after reset, on the idle line. A restart (CONTROL written with bits 0 and 1) from TRACK or FAIL keeps them: the sequencer passes through RESET for 16 cycles of divider reset and goes straight to BAND, so the link partner may go on sending data. In the logic bench a restart with PRBS7 on the line locked 19.7 µs later with every trim unchanged. To trim again, keep the line idle and write CONTROL with bits 0 and 4. The trim search first holds every trim at +40 codes and then at −40 codes, about ±52 mV at tt, and if some sampler's decisions change at both, the line carries data. The sequencer then fails with cause 6 about 0.5 µs after the request and keeps the last good trims. A trim search that times out or that a restart abandons also keeps them. Until one trim search has finished after reset, every start of training runs TRIM.
+
+| request | line | result |
+|---|---|---|
+| CONTROL bits 0 and 1 | any | RESET, BAND, DAC, LOCK, TRACK, trims kept |
+| CONTROL bits 0 and 4 | idle | RESET, TRIM, BAND, DAC, LOCK, TRACK, new trims (at most one code from the kept ones in the logic bench) |
+| CONTROL bits 0 and 4 | data | RESET, TRIM, FAIL with cause 6, trims kept |
 
 The PRBS checker is self-synchronising (x^7 + x^6 + 1). ERRORS counts the checker's flags, so a single wrong bit counts three. ERRORS and BITS start from zero when TRACK is entered, and writing CONTROL bit 3 clears them.
 
@@ -120,10 +133,10 @@ Every register is 16 bits and is read one clk_ref cycle after its address. Comma
 
 | address | name | fields | access | reset | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 train, 1 restart, 2 start the eye scan, 3 clear ERRORS and BITS | rw (bits 1 to 3 are commands) | 0x0000 | training runs while train is 1; restart returns the sequencer to RESET |
+| 0x00 | CONTROL | 0 train, 1 restart, 2 start the eye scan, 3 clear ERRORS and BITS, 4 restart with a new trim | rw (bits 1 to 4 are commands) | 0x0000 | training runs while train is 1; restart returns the sequencer to RESET and then to BAND with the trims kept; bit 4 returns it to RESET and then to TRIM |
 | 0x01 | START_BAND | [2:0] band | rw | 0x0000 | band driven before training |
 | 0x02 | SCAN_CONFIG | [2:0] sampler (0 to 7: d0 d1 d2 d3 e0 e1 e2 e3), [15:8] DAC offset in codes, signed | rw | 0x0400 | sampler and DAC offset of the eye scan |
-| 0x03 | STATUS | [2:0] state, [5:3] FAIL cause, 6 locked, 7 drift, 8 trim done, 9 scan busy, 10 scan done, 11 scan valid, 12 scan timed out, 13 setup plus hold being computed | r | 0x0000 | sequencer and loop status |
+| 0x03 | STATUS | [2:0] state, [5:3] FAIL cause, 6 locked, 7 drift, 8 trim done (cleared when a trim search starts), 9 scan busy, 10 scan done, 11 scan valid, 12 scan timed out, 13 setup plus hold being computed | r | 0x0000 | sequencer and loop status |
 | 0x04 | BAND | [2:0] band | r | 0x0000 | band driven now |
 | 0x05 | DAC | [N−1:0] code | r | 0x0000, then 0x0200 | DAC code driven now |
 | 0x06 | ACQUISITION | [15:0] | r | 0x0000 | reference cycles from the release of reset (or a restart) to lock, saturating at 0xFFFF |

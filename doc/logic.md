@@ -49,9 +49,9 @@ STATUS.state reports:
 | state | code | what happens | line | time-out (reference cycles) |
 |---|---|---|---|---|
 | RESET | 0 | divider reset, wait for CONTROL.train | any | none |
-| TRIM | 1 | binary search of each sampler's trim for a ones density of one half, 8 windows of 64 words | idle | 1024 (8.2 µs) |
+| TRIM | 1 | one window with every trim at +40 codes and one at −40 codes, then a binary search of each sampler's trim for a ones density of one half, 8 windows of 64 words | idle | 1024 (8.2 µs) |
 | BAND | 2 | binary band search at mid DAC in windows of 32 cycles, then one more window to keep the nearer of the two bands that bracket the target | any | 512 (4.1 µs) |
-| DAC | 3 | binary DAC search in windows of 128 cycles, the last two of 512 | any | 8191 (65.5 µs) |
+| DAC | 3 | binary DAC search in windows of 128 cycles, the last two of 512, and at most one more search after a band step | any | 4608 (36.9 µs) |
 | LOCK | 4 | prop_en and the integral path on, wait for 256 error-free PRBS words | PRBS7 | 2048 (16.4 µs) |
 | TRACK | 5 | integral path follows the ring, PRBS counters run | PRBS7 | none |
 | SCAN | 6 | beat scan, then back to TRACK | 1010 | 16383 (131 µs) |
@@ -60,22 +60,72 @@ STATUS.state reports:
 The target is eight clk_1g cycles per reference cycle, so a window of W reference cycles counts 8W
 clk_1g cycles when the ring runs at 4 GHz. Every change of band or DAC code is followed by 13 reference
 cycles (104 ns) of settling. A DAC search that ends at code 0 steps to the next slower band and searches
-again, one that ends at 2^N − 1 steps to the next faster band, and after two such steps the sequencer
-fails. The sequencer never returns from TRACK to BAND.
+again, and one that ends at 2^N − 1 steps to the next faster band. A search after that step which ends at
+either end again fails with cause 4. The sequencer never returns from TRACK to BAND by itself.
 
-In the logic bench on the model with the typical corner's parameter set, lock is declared 20.8 µs after
-the release of reset from every start band at +300 and −300 ppm. Of that, trim takes 1.2 µs, the band
-search 1.8 µs, the DAC search 17.4 µs with its settling, and lock 0.5 µs.
+### Acquisition time
+
+Training must end, locked or in FAIL, within 40 µs of the release of reset. One DAC search takes 2188
+reference cycles (17.5 µs): eight windows of 128 cycles and two of 512, each with 13 cycles of settling
+and one to decide. The band search takes 184 cycles (1.5 µs), and trim takes 10 windows of 80 words on
+clk_word, which is 1.5 µs from start band 0 and 1.9 µs from the slower band 7 at tt. A path with one band
+step therefore locks after about 39 µs, and a second step would need a third DAC search and end after
+about 56 µs, so the sequencer makes one band step only.
+
+The time-outs of the states alone would still let a path run past 40 µs. The sequencer therefore also
+counts reference cycles from the end of RESET through TRIM, BAND, DAC and LOCK, and at 4960 cycles
+(39.68 µs) it fails with the time-out cause of the state it is in. With the 16 cycles of divider reset,
+training that starts right after reset ends before 39.9 µs on every path.
+
+These are the ends of training in the logic bench (`signoff sim signoff/revolvingphase.toml logic`, RTL
+in Icarus around the model with the typical corner's parameter set, commit c82a21b), from the release of
+reset or from the host's request:
+
+| path | end | time |
+|---|---|---|
+| start bands 0 to 7, +300 and −300 ppm | lock | 21.17 to 21.60 µs |
+| restart from TRACK, trims kept | lock | 19.73 µs after the restart |
+| one band step, from start band 7 | lock | 39.10 µs (39.12 µs on ss_hot's set) |
+| one band step, and the next band cannot reach the target either | FAIL, cause 4 | 38.52 µs |
+| one band step, then no PRBS on the line | FAIL, cause 5, at the training limit | 39.85 µs |
+| a ring 5 % too slow or too fast in every band | FAIL, cause 4 | 21.43 and 19.91 µs |
+| a trim request with PRBS on the line | FAIL, cause 6 | 0.52 µs after the request |
+
+On the normal path from start band 0, trim takes 1.48 µs, the band search 1.47 µs, the DAC search
+17.50 µs with its settling, and lock 0.56 µs.
 
 In TRACK the integral path sums the Alexander votes of every word (UPk = Dk ⊕ Ek, DNk = Ek ⊕ Dk+1) and
 moves the DAC one code up when the sum reaches +128 and one code down at −128. The code saturates at 0
 and 2^N − 1, and STATUS.drift is set while the code sits at either end with the integral path on. A
 drift flag means that the ring has drifted beyond the DAC's reach in its band, and the lane must be
-trained again.
+trained again with CONTROL.restart, which keeps the trims (see Retraining).
 
 The PRBS checker is self-synchronising (x^7 + x^6 + 1). ERRORS counts the checker's flags, so a single
 wrong bit counts three. ERRORS and BITS start from zero when TRACK is entered, and writing CONTROL bit 3
 clears them.
+
+## Retraining
+
+The trims are found on an idle line, once after reset. A restart (CONTROL written with bits 0 and 1) from
+TRACK or FAIL, for example after STATUS.drift, passes through RESET for the 16 cycles of divider reset
+and goes straight to BAND with the trims kept, so the link partner may go on sending data. To trim
+again, write CONTROL with bits 0 and 4 while the line is idle, and the sequencer restarts through TRIM.
+Until one trim search has finished after reset, every start of training runs TRIM.
+
+Before it searches, the trim search holds every trim at +40 codes for one window of 64 words and then at
+−40 codes for another, about ±52 mV at tt's trim step of 1.31 mV. If any sampler's decisions change in
+both windows, the line carries data, and a search on it would drive every trim towards a code limit.
+The search then stops with the last good codes restored, and the sequencer fails with cause 6. An idle
+line's noise changes a sampler's decisions only near that sampler's own balance, which can lie near one
+probe code at most, so a sampler with a large offset cannot refuse an idle line. A trim search that the
+sequencer abandons (a time-out, a restart or a cleared CONTROL.train) also restores the last good codes.
+After reset the last good codes are 0.
+
+| request | line | result |
+|---|---|---|
+| CONTROL bits 0 and 1 | any | RESET, BAND, DAC, LOCK, TRACK, trims kept |
+| CONTROL bits 0 and 4 | idle | RESET, TRIM, BAND, DAC, LOCK, TRACK, new trims |
+| CONTROL bits 0 and 4 | data | RESET, TRIM, FAIL with cause 6 after about 0.5 µs, trims kept |
 
 ## Registers
 
@@ -84,10 +134,10 @@ high register.
 
 | address | name | access | contents |
 |---|---|---|---|
-| 0x00 | CONTROL | rw | bit 0 train (reset 0), bit 1 restart training, bit 2 start the eye scan, bit 3 clear ERRORS and BITS |
+| 0x00 | CONTROL | rw | bit 0 train (reset 0), bit 1 restart training with the trims kept, bit 2 start the eye scan, bit 3 clear ERRORS and BITS, bit 4 restart training with a new trim |
 | 0x01 | START_BAND | rw | [2:0] band held before training (reset 0) |
 | 0x02 | SCAN_CONFIG | rw | [2:0] sampler under test (0 to 7: d0 d1 d2 d3 e0 e1 e2 e3), [15:8] DAC offset in codes, signed (reset +4) |
-| 0x03 | STATUS | r | [2:0] state, [5:3] FAIL cause, 6 locked, 7 drift, 8 trim done, 9 scan busy, 10 scan done, 11 scan valid, 12 scan timed out, 13 setup plus hold being computed |
+| 0x03 | STATUS | r | [2:0] state, [5:3] FAIL cause, 6 locked, 7 drift, 8 trim done (the last trim search finished, cleared when one starts), 9 scan busy, 10 scan done, 11 scan valid, 12 scan timed out, 13 setup plus hold being computed |
 | 0x04 | BAND | r | [2:0] band |
 | 0x05 | DAC | r | DAC code |
 | 0x06 | ACQUISITION | r | reference cycles from the release of reset (or a restart) to lock, saturating |
@@ -149,51 +199,75 @@ runs its transistors without noise.
 | 1 | trim time-out | the trim search did not finish, for example because clk_1g stopped |
 | 2 | band time-out | the band search did not finish |
 | 3 | DAC time-out | the DAC searches did not finish |
-| 4 | no band reaches the target | a DAC search ended at code 0 in band 7, at 2^N − 1 in band 0, or at an end after two band steps |
+| 4 | no band reaches the target | a DAC search ended at code 0 in band 7, at 2^N − 1 in band 0, or at an end after a band step |
 | 5 | lock time-out | no 256 error-free PRBS words within the LOCK time-out |
+| 6 | data on the line | a sampler's decisions changed with every trim at +40 codes and again at −40 codes, so the trim search did not run |
 
-FAIL holds the codes. Writing CONTROL.restart, or clearing CONTROL.train, returns the sequencer to RESET.
+Causes 1, 2, 3 and 5 are also given when the training limit of 4960 reference cycles runs out in TRIM,
+BAND, DAC or LOCK. FAIL holds the codes. Writing CONTROL.restart, or clearing CONTROL.train, returns the sequencer to RESET.
 A scan that times out returns to TRACK and sets STATUS.scan timed out instead.
 
 ## Verification
 
 The testbench in `tb/` closes the loops around the bit-by-bit model (`model/lane.py`) in Icarus under
 cocotb. `tb/run.py` builds the logic and runs named cases, and `benches/logic.py` runs them all and
-prints `failures`, `cases`, `reset_unknown_bits` and the worst acquisition time. The model runs one
-batch of eight clk_1g cycles ahead of the logic, so a control change reaches the ring 8 to 16 ns late.
-While the sequencer searches band and DAC, the proportional path is off and the logic reads no data,
-so the testbench takes the clk_1g period from the model's ring frequency and feeds random words.
+prints `failures`, `cases`, `reset_unknown_bits`, a line with the end of each case's training (lock or
+FAIL, with its cause) and the slowest of them. A case that misses is listed with its cause. The model
+runs one batch of eight clk_1g cycles ahead of the logic, so a control change reaches the ring 8 to 16 ns
+late. While the sequencer searches band and DAC, the proportional path is off and the logic reads no
+data, so the testbench takes the clk_1g period from the model's ring frequency and feeds random words.
+The model's noise and random jitter are on in every case except the eye scans.
+
+Every case checks that its training ends, locked or in FAIL, within 40 µs of its start. A case that
+continues the lock of the case before it gives that lock's time.
 
 | case | checks |
 |---|---|
 | reset | no output bit is x or z during reset, after it, or in any register |
-| acquire_band{0..7}_{plus,minus}300 | lock within 40 µs from each start band at ±300 ppm, then 1 µs without PRBS errors |
+| acquire_band{0..7}_{plus,minus}300 | lock from each start band at ±300 ppm, START_BAND read back, then 1 µs without PRBS errors |
 | eye_scan_{plus,minus}300 | setup plus hold of d1 within 15 % of the model's aperture |
 | drift_ramp | the DAC follows a ring that slows by 20 codes a µs, one code at a time and without errors, up to the drift flag |
 | dac_saturation | past the top code the DAC stays at 2^N − 1 with the drift flag set |
-| no_lock_slow, no_lock_fast | a ring 5 % too slow or too fast in every band ends in FAIL with cause 4 within the DAC time-out |
+| no_lock_slow, no_lock_fast | a ring 5 % too slow or too fast in every band ends in FAIL with cause 4 |
 | nearer_band_{corner} | a target 0.8 of a band step from band 3's middle, on each corner's parameter set, keeps band 4 |
 | dac_boundary_phase{0,1,2} | a target beside the DAC's top-bit boundary, at three reference phases, ends within 0.15 % |
 | dac_carry | the DAC crosses from 2^(N−1) − 1 to 2^(N−1) in lock without errors |
 | trim | offsets drawn within ±60 mV from seed 2024 leave every residual within one trim step |
+| trim_near_balance_{tt,ss_hot} | offsets drawn within ±12 mV from seed 31, with d1 at 0.5 mV, on an idle line: training locks with every residual within one trim step |
+| retrim_{tt,ss_hot} | CONTROL bits 0 and 4 over those kept trims on an idle line: TRIM runs again, lock, and no trim moves by more than one code |
+| restart_on_prbs_{tt,ss_hot} | CONTROL bits 0 and 1 in TRACK with PRBS7 on the line: no TRIM, lock, every trim unchanged, 1 µs without PRBS errors |
+| trim_on_prbs_{tt,ss_hot} | CONTROL bits 0 and 4 with PRBS7 on the line: FAIL with cause 6 and every trim unchanged, in the registers and at the samplers |
+| band_retry_{tt,ss_hot} | band 3's DAC span narrowed to 1 % with the target 0.3 of a band step below its middle, from start band 7: one band step and lock in band 4 |
+| band_retry_fail | bands 3 and 4 narrowed so that neither reaches the target: FAIL with cause 4 |
+| band_retry_no_lock | as band_retry, with the line idle after trim: FAIL with cause 5 at the training limit |
 
 `tests/test_logic_synth.py` synthesises `rx_logic` with Yosys (`read_slang`, `synth`) and fails on any
-error or latch. `tests/test_logic_parts.py` runs the cocotb unit tests of the trim search, the integral
-path, the PRBS checker and the divider.
+error or latch. `tests/test_logic_parts.py` runs the cocotb unit tests of the trim search (residuals,
+data refused with the codes restored, an abandoned search restored), the integral path, the PRBS checker
+and the divider.
 
-These are the results of the logic bench (`signoff sim signoff/revolvingphase.toml logic --corner tt`),
-RTL in Icarus around the model with the typical corner's parameter set, and each corner's set for the
-nearer-band cases, after the parameter sets were regenerated from the present circuits. The bench used
-51 CPU seconds.
+These are the results of the logic bench (`signoff sim signoff/revolvingphase.toml logic`, commit
+c82a21b), RTL in Icarus around the model with the typical corner's parameter set, and each corner's set
+for the cases named by corner. The bench used 45.9 CPU seconds.
 
 | case | result |
 |---|---|
-| reset | 0 unknown output bits |
-| acquire_band{0..7}_{plus,minus}300 | all 16 locked, 20.88 to 20.91 µs, band 3, DAC 478 to 480, no PRBS errors in the µs after lock |
-| eye_scan_plus300, eye_scan_minus300 | 1.05 and 1.00 ps against an aperture of 1.0 ps, beats of 192 and 161 cycles, trim span −64 to 63 |
-| drift_ramp, dac_saturation | DAC 479 to 1023 without errors in 372,704 bits, then held at 1023 with the drift flag |
-| no_lock_slow, no_lock_fast | FAIL with cause 4 at 20.8 and 19.6 µs |
-| nearer_band (four corners) | band 4 kept at every corner, lock at 20.84 to 20.89 µs |
+| reset | 0 unknown output bits, lock at 21.2 µs |
+| acquire_band{0..7}_{plus,minus}300 | all 16 locked, 21.17 to 21.60 µs (the later from the slower start bands), band 3, DAC 478 to 480, no PRBS errors in the µs after lock |
+| eye_scan_plus300, eye_scan_minus300 | 1.02 and 0.96 ps against an aperture of 1.0 ps, beats of 192 and 161 cycles, trim span −64 to 63 |
+| drift_ramp, dac_saturation | DAC 478 to 1023 without errors in 372,608 bits, then held at 1023 with the drift flag |
+| no_lock_slow, no_lock_fast | FAIL with cause 4 at 21.43 and 19.91 µs |
+| nearer_band (four corners) | band 4 kept at every corner, lock at 21.10 to 21.15 µs |
 | dac_boundary_phase{0,1,2} | final error −0.026 % at each phase |
 | dac_carry | DAC 513 to 506 across the carry without errors |
 | trim | worst residual 0.64 mV with a step of 1.31 mV |
+| trim_near_balance | lock at 21.29 µs (tt) and 21.34 µs (ss_hot), trims 7 0 3 0 3 −9 −8 −6, worst residual 0.76 mV |
+| retrim | trims 7 0 3 −1 3 −8 −8 −6 after the retrim on both sets, lock 21.29 and 21.33 µs after the request |
+| restart_on_prbs | no TRIM, trims unchanged, lock 19.73 and 19.72 µs after the restart, no PRBS errors |
+| trim_on_prbs | FAIL with cause 6 0.52 µs after the request on both sets, trims unchanged |
+| band_retry | lock in band 4 at 39.10 µs (tt) and 39.12 µs (ss_hot) |
+| band_retry_fail, band_retry_no_lock | FAIL with cause 4 at 38.52 µs and with cause 5 at 39.85 µs, the slowest end of any case |
+
+The 16 acquisition cases, which the model and lane benches run to train the lane on the model, were also
+run alone on each corner's parameter set in `tests/cases/` through `tb/run.py` at commit c82a21b (73 CPU
+seconds for the four sets). All 64 locked, in band 3 (band 4 on ss_cold's set), at 21.10 to 21.65 µs.
