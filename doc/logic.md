@@ -31,13 +31,16 @@ time-out and the registers run on clk_ref, because clk_word comes from the ring.
 
 | clock | source | period | from |
 |---|---|---|---|
-| clk_1g | port clk_1g, the lane's divider | 627.3 ps (1.594 GHz) | the ring's fastest code, 5.9232 GHz at ss_cold (ring bench, schematic, CI run of commit 51454db), raised by the 2.531 % 3σ spread of the ring's 16-seed run at tt and by 5 %, divided by four |
-| clk_word | clk_1g divided by two in word_stage | 1254.6 ps (797 MHz) | twice clk_1g |
+| clk_1g | port clk_1g, the lane's divider | 578.5 ps (1.729 GHz) | the ring's fastest code of any corner or crossing, 6.4225 GHz on ss_cold transistors with resistors and capacitors 15 % low (ring bench, schematic, commit a6760b5), raised by the 2.531 % 3σ spread of the ring's 16-seed run at tt and by 5 %, divided by four |
+| clk_word | clk_1g divided by two in word_stage | 1157.0 ps (864 MHz) | twice clk_1g |
 | clk_ref | port clk_ref | 8 ns (125 MHz) | the specification's reference |
 
 `rtl/rx_logic.sdc` sets these periods and bounds each crossing between clk_ref and the ring's clocks.
 `make logic-timing` estimates the logic's slack against it before the flow, as the design note on logic
-paths at the ring's top frequency describes.
+paths at the ring's top frequency describes. At commit b7dc150 the estimate (slow corner, no wires or
+derate) left 127.1 ps of setup slack on clk_1g, 160.1 ps on clk_word and 8.75 ps of hold slack on
+clk_ref. The trim search's worst setup slack is 205.2 ps on clk_word, and the sequencer's, training
+limit included, is 7010 ps on clk_ref.
 
 ## Normal operation
 
