@@ -241,3 +241,84 @@ def test_phase_spacing_fails_on_missing_clocks():
     clocks[6] = np.full_like(time, 0.56)
     with pytest.raises(lane.LaneError):
         lane.phase_spacing(time, clocks, 0.2e-9, 1.1e-9, 4e9)
+
+
+# the bench's pull-in and preamble
+
+@pytest.fixture(scope="module")
+def typical():
+    from model.eye import locking_codes
+    from model.parameters import load
+    parameters = load(ROOT / "tests" / "cases" / "model_tt.json")
+    return parameters, locking_codes(parameters, 300)
+
+
+def test_estimated_pull_in_from_step_and_error():
+    print("half a UI at four votes of 0.1 %, with and without 0.1 % against it", flush=True)
+    frequency = 4e9 * 1.0003
+    alone = bench().estimated_pull_in(0.001, 0.0, frequency)
+
+    # half a UI at 0.4 % of a ring cycle of four UI a cycle
+    assert alone == pytest.approx(125, rel=1e-9)
+    assert bench().estimated_pull_in(0.001, 0.001, frequency) == pytest.approx(alone * 4 / 3, rel=1e-9)
+    assert bench().estimated_pull_in(0.001, -0.001, frequency) == pytest.approx(alone * 4 / 3, rel=1e-9)
+    assert bench().estimated_pull_in(0.001, 0.005, frequency) == float("inf")
+
+
+def test_model_pull_in_against_the_estimate(typical):
+    print("model lane from half a UI on the typical set, with the ring on the data and 0.1 % off", flush=True)
+    parameters, codes = typical
+    lanes = bench()
+    rate = 4e9 * 1.0003
+    step = parameters.prop_step
+
+    # The model's 0.1 UI band leaves 0.4 UI to close, the estimate the whole half UI
+    on_rate, starts = lanes.model_pull_in(parameters, codes, rate)
+    assert on_rate == max(starts) and len(starts) == len(lanes.PULL_IN_STARTS)
+    assert on_rate == pytest.approx(0.8 * lanes.estimated_pull_in(step, 0.0, rate), rel=0.25)
+    fast, _ = lanes.model_pull_in(parameters, codes, rate * 1.001)
+    slow, _ = lanes.model_pull_in(parameters, codes, rate * 0.999)
+    for off in (fast, slow):
+        assert off == pytest.approx(0.8 * lanes.estimated_pull_in(step, 0.001, rate), rel=0.25)
+        assert off > on_rate
+
+
+def test_model_pull_in_fails_when_the_loop_cannot_follow(typical):
+    print("ring 2 % off, past the reach on a 1010", flush=True)
+    parameters, codes = typical
+    with pytest.raises(lane.LaneError, match="did not settle"):
+        bench().model_pull_in(parameters, codes, 4e9 * 1.0003 * 1.02, length=400)
+
+
+def test_preamble_length_adds_the_spare_and_stays_even():
+    print("preamble from the pull-in", flush=True)
+    lanes = bench()
+    assert lanes.preamble_length(129.0) == 146
+    assert lanes.preamble_length(128.2) == 146
+    assert lanes.preamble_length(0.0) == 16
+    for bad in (float("nan"), float("inf"), -1.0):
+        with pytest.raises(lane.LaneError):
+            lanes.preamble_length(bad)
+
+
+def test_only_tt_through_the_14_db_channel_starts_unplaced():
+    print("start by corner and channel", flush=True)
+    lanes = bench()
+    assert lanes.unplaced({"name": "tt"}, "channel14")
+    assert not lanes.unplaced({"name": "tt"}, "channel17")
+    assert not lanes.unplaced({"name": "ss_hot"}, "channel14")
+
+
+def test_prop_en_from_the_environment(monkeypatch):
+    print("LANE_PROP_EN unset, 1, 0 and garbled", flush=True)
+    lanes = bench()
+    monkeypatch.delenv("LANE_PROP_EN", raising=False)
+    assert lanes.prop_level() == "supply"
+    monkeypatch.setenv("LANE_PROP_EN", "1")
+    assert lanes.prop_level() == "supply"
+    monkeypatch.setenv("LANE_PROP_EN", "0")
+    assert lanes.prop_level() == "0"
+    for bad in ("low", "", "2"):
+        monkeypatch.setenv("LANE_PROP_EN", bad)
+        with pytest.raises(Exception, match="LANE_PROP_EN"):
+            lanes.prop_level()
