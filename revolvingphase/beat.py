@@ -174,3 +174,30 @@ def ambiguity_width(offsets, correct, swing):
     if low == 0 or high == offsets.size - 1:
         raise MeasurementError("the passing span reaches the end of the sweep")
     return swing - (offsets[high] - offsets[low])
+
+
+def clock_offset(time, positive, negative, edges, period):
+    """Return the mean delay of the rising crossings of positive - negative after the given edges, and its spread.
+
+    Every edge must be followed, within half a period before the next edge, by exactly one
+    rising crossing. The delay of each is taken modulo the period, so a clock path longer than
+    a cycle gives its delay less whole periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasurementError("need two edges or more")
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasurementError("period must be a positive number")
+    if not np.allclose(np.diff(edges), period, rtol=1e-6, atol=0):
+        raise MeasurementError("edges must lie one period apart")
+    difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    crossings = crossing_times(time, difference, 0.0, rising=True)
+    if edges[0] - period / 2 < time[0] or edges[-1] + period > time[-1]:
+        raise MeasurementError("an edge lies too close to an end of the record")
+    lags = []
+    for edge in edges:
+        found = crossings[(crossings >= edge - period / 2) & (crossings < edge + period / 2)]
+        if found.size != 1:
+            raise MeasurementError(f"{found.size} rising crossings within half a period of the edge at {edge:.4g} s")
+        lags.append(found[0] - edge)
+    lags = np.array(lags)
+    return float(np.mean(lags)) % period, float(np.ptp(lags))

@@ -249,3 +249,73 @@ def test_short_record_with_wide_window():
         beat.beat_windows(bits[centre - 46:centre + 10], 56, 1, guard=6, widest=24)
     with pytest.raises(beat.MeasurementError):
         beat.beat_windows(record, 56, 1, guard=20, widest=24)
+
+
+PERIOD = 1 / FCK
+
+
+def buffered_clock(lag, cycles=8, jitter=None):
+    """Return a clock pair whose rising crossings come lag after each multiple of the period."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 500 + 1)
+    cycle = np.minimum((time // PERIOD).astype(int), cycles - 1)
+    shift = np.zeros_like(time) if jitter is None else np.asarray(jitter)[cycle]
+    phase = 2 * np.pi * FCK * (time - lag - shift)
+    difference = 0.2 * np.sin(phase) + 0.02 * np.sin(3 * phase)
+    return time, 0.55 + difference / 2, 0.55 - difference / 2
+
+
+def test_clock_offset_known_delay():
+    print("buffered clock 37 ps behind its edges", flush=True)
+    time, positive, negative = buffered_clock(37e-12)
+    edges = [k * PERIOD for k in range(2, 6)]
+    lag, spread = beat.clock_offset(time, positive, negative, edges, PERIOD)
+    assert lag == pytest.approx(37e-12, abs=0.05e-12)
+    assert spread < 0.05e-12
+
+
+def test_clock_offset_swapped_pair_is_half_a_period_later():
+    print("the same clock with its pair swapped crosses upwards half a period later", flush=True)
+    time, positive, negative = buffered_clock(37e-12)
+    edges = [k * PERIOD for k in range(2, 6)]
+    lag, _ = beat.clock_offset(time, negative, positive, edges, PERIOD)
+    assert lag == pytest.approx(37e-12 + PERIOD / 2, abs=0.05e-12)
+
+
+def test_clock_offset_longer_than_half_a_period():
+    print("a clock path of 200 ps reads 200 ps, not 200 ps less a period", flush=True)
+    time, positive, negative = buffered_clock(200e-12)
+    lag, _ = beat.clock_offset(time, positive, negative, [k * PERIOD for k in range(2, 6)], PERIOD)
+    assert lag == pytest.approx(200e-12, abs=0.05e-12)
+
+
+def test_clock_offset_spread():
+    print("crossings that wander by 3 ps give a spread of 3 ps", flush=True)
+    jitter = np.zeros(9)
+    jitter[3], jitter[4] = 1e-12, -2e-12
+    time, positive, negative = buffered_clock(37e-12, jitter=jitter)
+    lag, spread = beat.clock_offset(time, positive, negative, [k * PERIOD for k in range(2, 6)], PERIOD)
+    assert spread == pytest.approx(3e-12, abs=0.1e-12)
+    assert lag == pytest.approx(36.75e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("case", ["flat", "uneven edges", "one edge", "outside", "not finite", "double"])
+def test_bad_clocks_fail(case):
+    print(f"clock offset: {case}", flush=True)
+    time, positive, negative = buffered_clock(37e-12)
+    edges = [k * PERIOD for k in range(2, 6)]
+    if case == "flat":
+        positive = negative.copy()
+    elif case == "uneven edges":
+        edges[2] += 10e-12
+    elif case == "one edge":
+        edges = edges[:1]
+    elif case == "outside":
+        edges = [k * PERIOD for k in range(5, 9)]
+    elif case == "not finite":
+        positive[100] = np.nan
+    elif case == "double":
+        time, positive, negative = buffered_clock(37e-12)
+        faster = 0.55 + 0.1 * np.sin(4 * np.pi * FCK * time)
+        positive, negative = faster, np.full_like(time, 0.55)
+    with pytest.raises(beat.MeasurementError):
+        beat.clock_offset(time, positive, negative, edges, PERIOD)
