@@ -64,6 +64,12 @@ COLUMNS = (["outp", "outn", "supply", "clk1g"] + [f"data{index}" for index in ra
 BANDS = 8
 PROP_BAND = 4
 UNITS = 4
+# The units are also held on for four segments each way, and read over the last two. On the tt lane's
+# 1010 pull-in the ring ran only 0.23 % fast with every vote up, against 0.41 % from the units read
+# 0.1 ns after they switched, because the ring's own bias takes back part of a step over about a
+# nanosecond. The pull-in is reckoned from the held step.
+HELD_SEGMENTS = 4
+HELD_READ = 2
 
 # Ring table and sampler searches in one run of the reduced lane: every band at mid code, then four up
 # and four down units, while the samplers' trim codes are searched on the idle line and after a step.
@@ -275,7 +281,8 @@ def band_sources(plan, start=RING_START):
 
 
 def main_plan():
-    return [(band, 0, 0) for band in range(BANDS)] + [(PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS), (PROP_BAND, 0, 0)]
+    return ([(band, 0, 0) for band in range(BANDS)] + [(PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS)]
+            + [(PROP_BAND, UNITS, 0)] * HELD_SEGMENTS + [(PROP_BAND, 0, UNITS)] * HELD_SEGMENTS + [(PROP_BAND, 0, 0)])
 
 
 def search_saves():
@@ -310,7 +317,8 @@ def search_run(corner, draw, folder, channel):
     text = reduced_deck(f"ring table at DAC {middle} and trim code searches", connections, stimulus, SEARCH_LIMIT,
                         "\n".join(control), " ".join(names), channel)
     log(f"lane: reduced lane: bands 0 to {BANDS - 1} at DAC {middle}, then {UNITS} up and {UNITS} down units at band "
-        f"{PROP_BAND}, {SEGMENT_MEASURE * 1e9:.1f} ns each; meanwhile every sampler's trim code is searched, both edges "
+        f"{PROP_BAND}, {SEGMENT_MEASURE * 1e9:.1f} ns each, then the same units held for "
+        f"{HELD_SEGMENTS * (SEGMENT_SETTLE + SEGMENT_MEASURE) * 1e9:.1f} ns each way; meanwhile every sampler's trim code is searched, both edges "
         f"on the idle line for {SEARCH_CYCLES} cycles, then the rising edge for {SECOND_CYCLES} cycles after a "
         f"{LINE_STEP * 1e3:.0f} mV step of the transmitter")
     simulate(seeded(text, "search", draw), folder, "search")
@@ -319,13 +327,26 @@ def search_run(corner, draw, folder, channel):
 
 
 def ring_table(table, plan):
-    """Return the frequency of every segment of the plan."""
+    """Return the frequency of every band at mid code and of the up and down units, one segment each."""
     frequencies = []
-    for index, (band, up, dn) in enumerate(plan[:-1]):
+    for index, (band, up, dn) in enumerate(plan[:BANDS + 2]):
         begin, end = segment_window(index)
         frequencies.append(lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end))
         log(f"lane: band {band}, {up} up, {dn} down units at mid code: {frequencies[-1] / 1e9:.5f} GHz")
     return frequencies
+
+
+def held_step(table):
+    """Return the proportional step with the units held on, from the last segments of each hold."""
+    found = []
+    for first in (BANDS + 2, BANDS + 2 + HELD_SEGMENTS):
+        begin = segment_window(first + HELD_SEGMENTS - HELD_READ)[0]
+        end = segment_window(first + HELD_SEGMENTS - 1)[1]
+        found.append(lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], begin, end))
+    up, down = found
+    log(f"lane: band {PROP_BAND}, {UNITS} up and {UNITS} down units held: {up / 1e9:.5f} and {down / 1e9:.5f} GHz, "
+        f"read over the last {HELD_READ} of {HELD_SEGMENTS} segments")
+    return lanes.unit_step(up, down, UNITS)
 
 
 def search_results(table, vdd):
@@ -723,11 +744,12 @@ def main(arguments):
     # Ring table from the search run
     frequencies = ring_table(table, plan)
     middles = frequencies[:BANDS]
-    up, down = frequencies[BANDS], frequencies[BANDS + 1]
-    prop_step = (up - down) / (2 * UNITS * (up + down) / 2)
+    prop_step = lanes.unit_step(frequencies[BANDS], frequencies[BANDS + 1], UNITS)
+    held = held_step(table)
     nearest = sorted(range(BANDS), key=lambda band: abs(middles[band] - TARGET_HZ))[:2]
     spacing = clock_spacing(table, nearest[0], frequencies[nearest[0]])
-    log(f"lane: proportional step {prop_step * 100:.4f} % a vote; clock spacing errors at band {nearest[0]}: "
+    log(f"lane: proportional step {prop_step * 100:.4f} % a vote as the units switch, {held * 100:.4f} % held "
+        f"({held / prop_step:.2f} of it); clock spacing errors at band {nearest[0]}: "
         + " ".join(f"{value * 1e12:+.2f}" for value in spacing) + " ps")
 
     # Sampler offsets and trim steps
@@ -770,7 +792,8 @@ def main(arguments):
     log(f"lane: pre-check at band {codes['band']} DAC {codes['dac']}: {frequency / 1e9:.6f} GHz from "
         f"{SETTLED_FROM * 1e9:.1f} to {PRECHECK_STOP * 1e9:.1f} ns, {error * 100:+.3f} % from {TARGET_HZ / 1e9:.6f} GHz "
         f"(limit +-{TOLERANCE * 100:.1f} %); proportional reach {reach_prbs * 100:.3f} % on PRBS ({VOTES_PRBS} votes "
-        f"a cycle) and {reach_1010 * 100:.3f} % on a 1010 ({VOTES_1010} votes) at {prop_step * 100:.4f} % a vote")
+        f"a cycle) and {reach_1010 * 100:.3f} % on a 1010 ({VOTES_1010} votes) at {prop_step * 100:.4f} % a vote, "
+        f"{VOTES_PRBS * held * 100:.3f} and {VOTES_1010 * held * 100:.3f} % with the units held")
     if abs(error) > TOLERANCE:
         raise lanes.LaneError(f"the ring at the logic's codes runs {error * 100:+.3f} % from the data rate, outside "
                               f"{TOLERANCE * 100:.1f} %")
@@ -789,17 +812,17 @@ def main(arguments):
 
     # Place the data, or start half a UI off with the model's pull-in as preamble
     if unplaced(corner, channel):
-        modelled, starts = model_pull_in(parameters, codes, frequency)
-        estimate = estimated_pull_in(prop_step, error, frequency)
+        modelled, starts = model_pull_in(dataclasses.replace(parameters, prop_step=held), codes, frequency)
+        estimate = estimated_pull_in(held, error, frequency)
         pull = max(modelled, estimate)
         preamble = preamble_length(pull)
         start = placed + ui / 2
         log(f"lane: pull-in from half a UI on the model lane with this lane's parameter set, the logic's codes and "
-            f"the ring at the pre-check's {frequency / 1e9:.6f} GHz: "
+            f"the ring at the pre-check's {frequency / 1e9:.6f} GHz, with the held step of {held * 100:.4f} % a vote: "
             + ", ".join(f"{value:.0f}" for value in starts)
             + f" UI from starts {', '.join(f'{0.5 + step:.3f}' for step in PULL_IN_STARTS)} UI off the settled phase, "
             f"until the edge samplers stay within {PULL_IN_TOLERANCE} UI of it; from the lane's own figures, "
-            f"{VOTES_1010} votes a cycle of {prop_step * 100:.4f} % less the pre-check's {abs(error) * 100:.3f} % close "
+            f"{VOTES_1010} held votes a cycle of {held * 100:.4f} % less the pre-check's {abs(error) * 100:.3f} % close "
             f"half a UI in {estimate:.0f} UI")
         log(f"lane: the transmitter starts half a UI off, at {start * 1e9:.4f} ns, with {preamble} UI of preamble, the "
             f"larger pull-in ({pull:.0f} UI) plus {PULL_IN_SPARE_UI} UI")
@@ -863,6 +886,8 @@ def main(arguments):
     print(f"precheck_error_pct = {error * 100:.4f}")
     print(f"reach_prbs_pct = {reach_prbs * 100:.4f}")
     print(f"reach_1010_pct = {reach_1010 * 100:.4f}")
+    print(f"reach_held_prbs_pct = {VOTES_PRBS * held * 100:.4f}")
+    print(f"reach_held_1010_pct = {VOTES_1010 * held * 100:.4f}")
     print(f"preamble_ui = {preamble}")
     if pull is not None:
         print(f"pull_in_ui = {pull:.0f}")

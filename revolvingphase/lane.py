@@ -476,6 +476,15 @@ def model_offsets(figures, step):
 
 # ring
 
+def unit_step(faster, slower, units):
+    """Return the fractional frequency change of one vote from the ring with every up unit on and with every
+    down unit on, 2 x units votes apart."""
+    values = np.array([faster, slower], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)) or units < 1:
+        raise LaneError(f"cannot take a step from {faster} and {slower} Hz over {units} units")
+    return float((faster - slower) / (2 * units * (faster + slower) / 2))
+
+
 def band_table(middles, ends, top):
     """Return the band table [[f(0), f(mid), f(top)] for each band].
 

@@ -322,3 +322,40 @@ def test_prop_en_from_the_environment(monkeypatch):
         monkeypatch.setenv("LANE_PROP_EN", bad)
         with pytest.raises(Exception, match="LANE_PROP_EN"):
             lanes.prop_level()
+
+
+def test_unit_step_from_up_and_down():
+    print("four up and four down units 0.8 % apart", flush=True)
+    assert lane.unit_step(4.016e9, 3.984e9, 4) == pytest.approx(0.001, rel=1e-9)
+    assert lane.unit_step(3.984e9, 4.016e9, 4) == pytest.approx(-0.001, rel=1e-9)
+    assert lane.unit_step(4.016e9, 3.984e9, 2) == pytest.approx(0.002, rel=1e-9)
+    for bad in ((0.0, 4e9, 4), (4e9, float("nan"), 4), (4e9, 4e9, 0)):
+        with pytest.raises(lane.LaneError):
+            lane.unit_step(*bad)
+
+
+def test_held_step_reads_the_end_of_each_hold():
+    print("units that give 0.1 % a vote as they switch and 0.06 % once held", flush=True)
+    lanes = bench()
+    plan = lanes.main_plan()
+    time = np.arange(0.0, lanes.segment_window(len(plan) - 1)[1], 0.5e-12)
+    frequency = np.full(time.size, 4e9)
+    holds = lanes.BANDS + 2
+    for index, (_, up, dn) in enumerate(plan):
+        begin = lanes.segment_window(index)[0] - lanes.SEGMENT_SETTLE
+        inside = time >= begin
+        votes = up - dn
+        if index >= holds and index < holds + 2 * lanes.HELD_SEGMENTS:
+            # the step falls from 0.1 % to 0.06 % a vote over the first half of each hold
+            first = holds if index < holds + lanes.HELD_SEGMENTS else holds + lanes.HELD_SEGMENTS
+            age = time - (lanes.segment_window(first)[0] - lanes.SEGMENT_SETTLE)
+            step = 0.0006 + 0.0004 * np.clip(1 - age / 1.2e-9, 0.0, 1.0)
+            frequency[inside] = 4e9 * (1 + step[inside] * votes)
+        else:
+            frequency[inside] = 4e9 * (1 + 0.001 * votes)
+    phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+    table = {"time": time, "ph0": np.sin(phase), "ph4": -np.sin(phase)}
+    switched = lanes.ring_table(table, plan)
+    assert lanes.lanes.unit_step(switched[lanes.BANDS], switched[lanes.BANDS + 1], lanes.UNITS) == pytest.approx(
+        0.001, rel=0.01)
+    assert lanes.held_step(table) == pytest.approx(0.0006, rel=0.01)
