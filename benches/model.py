@@ -450,7 +450,9 @@ def measure_blocks(corner, folder):
 # model runs
 
 def model_figures(parameters):
-    """Print the noiseless eye, and the tracked eye at 1e-12 at +300 and -300 ppm, and return the margin."""
+    """Print the noiseless eye, and the tracked eye at 1e-12 at +300 and -300 ppm, and return the margin.
+
+    Where no band reaches the data rate the lane cannot track, so the tracked eye has no width."""
     agreement = model_eye.untracked_eye(parameters, ppm=PPM)
     log(f"model: noiseless untracked eye at +{PPM:.0f} ppm, one PRBS7 period: {agreement.height * 1e3:.1f} mV, "
         f"{agreement.width_ui:.3f} UI")
@@ -459,7 +461,14 @@ def model_figures(parameters):
         f"at 1e-12, over {model_eye.TRACKED_BITS} tracked bits at each of +-{PPM:.0f} ppm")
     eyes = []
     for ppm in (PPM, -PPM):
-        tracked = model_eye.tracked_eye(parameters, ppm)
+        try:
+            tracked = model_eye.tracked_eye(parameters, ppm)
+        except model_eye.NoLockingCodes as failure:
+            log(f"model: {ppm:+.0f} ppm: {failure}, so the lane cannot track and its eye has no width")
+            tracked = model_eye.TrackedEye(width_ui=0.0, height=0.0, left_ui=0.0, right_ui=0.0, dither_pp=0.0,
+                                           bits=0, codes={})
+            eyes.append(tracked)
+            continue
         log(f"model: {ppm:+.0f} ppm at band {tracked.codes['band']} DAC {tracked.codes['dac']}: "
             f"{tracked.width_ui:.3f} UI ({tracked.left_ui:.3f} left, {tracked.right_ui:.3f} right of the sampling "
             f"phase), {tracked.height * 1e3:.1f} mV, dither {tracked.dither_pp * 1e12:.2f} ps peak to peak")
@@ -481,7 +490,11 @@ def pull_in_figures(parameters):
     """Print the pull-in from a quarter UI off with the ring 0.1 % against it, on 1010 and on PRBS7."""
     log(f"model: pull-in from {pullin.START_UI:.2f} UI late and early, the ring {pullin.RING_OFFSET:.1%} slow and "
         f"fast against it, at +{pullin.PPM:.0f} ppm on the locking codes")
-    results = pullin.cases(parameters)
+    try:
+        results = pullin.cases(parameters)
+    except model_eye.NoLockingCodes as failure:
+        log(f"model: {failure}, so no pull-in is run")
+        results = [pullin.unlocked()]
     for result in results:
         state = "locked" if result.locked else "NOT LOCKED"
         log(f"model: pull-in on {result.pattern} from {result.start_ui:+.2f} UI, ring {result.ring_offset:+.1%}: "

@@ -17,6 +17,10 @@ SETTLE_BITS = 4000
 OFFSET_STEP = 0.25e-12
 
 
+class NoLockingCodes(ValueError):
+    """No band of the ring reaches the data rate."""
+
+
 # noiseless eye for the agreement rows
 
 def waveform(parameters, bits, starts, step=eye.FINEST_STEP):
@@ -90,7 +94,7 @@ def locking_codes(parameters, ppm):
         if best is None or key < best[0]:
             best = (key, band, dac)
     if best is None:
-        raise ValueError(f"no band reaches {target / 1e9:.5f} GHz")
+        raise NoLockingCodes(f"no band reaches {target / 1e9:.5f} GHz")
     trims = [int(np.clip(round(offset / parameters.trim_step), -64, 63)) for offset in parameters.offsets]
     return {"band": best[1], "dac": best[2], "trims": trims}
 

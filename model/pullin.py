@@ -113,6 +113,13 @@ def pull_in(parameters, pattern="prbs7", direction=1, start_ui=START_UI, ring_of
                   reference_phase_ui=reference, hold_span_ui=span, errors=errors, bits=int(expected.size))
 
 
+def unlocked(pattern="prbs7", cycles=LIMIT_CYCLES):
+    """Return the result of a lane that cannot run at all, counted as never locking."""
+    return PullIn(pattern=pattern, start_ui=START_UI, ring_offset=-RING_OFFSET, locked=False,
+                  pull_in_ui=4.0 * cycles, pull_in_ns=cycles * 0.25, final_phase_ui=float("nan"),
+                  reference_phase_ui=float("nan"), hold_span_ui=float("nan"), errors=0, bits=0)
+
+
 def cases(parameters, patterns=PATTERNS, **options):
     """Return the pull-in from a late and from an early start on each pattern."""
     return [pull_in(parameters, pattern, direction, **options) for pattern in patterns for direction in (1, -1)]

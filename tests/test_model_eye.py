@@ -106,7 +106,7 @@ def test_codes_that_reach_the_rate():
     assert codes["dac"] == pytest.approx(512 + 1.2e6 / (0.01 * 4e9 / 511), abs=1)
     assert codes["trims"][:2] == [2, -2]
     assert codes["trims"][7] == 63
-    with pytest.raises(ValueError):
+    with pytest.raises(eye.NoLockingCodes):
         eye.locking_codes(parameters.with_ring_scale(2.0), 300)
 
 

@@ -89,6 +89,16 @@ def test_slowest_in_either_order(order):
     assert pullin.slowest(pair + [unlocked]) is unlocked
 
 
+def test_a_lane_that_cannot_run_counts_as_never_locking():
+    print("no band reaches the rate", flush=True)
+    with pytest.raises(ValueError):
+        pullin.cases(make().with_ring_scale(2.0))
+    result = pullin.unlocked()
+    assert not result.locked
+    assert result.pull_in_ui == 4 * pullin.LIMIT_CYCLES
+    assert pullin.slowest([result]) is result
+
+
 def test_settle_index():
     print("a phase that enters its band at index 3 and stays", flush=True)
     assert pullin.settle_index([0.5, 0.3, 0.2, 0.05, 0.02, -0.03, 0.01], 0.0, 0.06) == 3
