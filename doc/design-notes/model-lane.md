@@ -46,7 +46,7 @@ holding Dk or Ek of ring cycle j, j = 0 the oldest.
 | field | unit | taken from |
 |---|---|---|
 | band_codes, band_table | code, Hz | the ring bench's deck: all bands at mid code, codes 0 and 2^N − 1 at band 4, the other bands' ends at band 4's fractional reach |
-| prop_step | fraction a vote | the same run, four up units against four down units at band 4 |
+| prop_step | fraction a vote | the same run, four up units against four down units at band 4, with its sign (negative where the up units slow the ring) |
 | prop_latency_cycles | cycles | 2.5, from the plan, not measured |
 | phase_errors | s | the same run, band 4, each phase's rising crossings against k T/8 |
 | activity_shift | fraction | 0, not measured yet |
@@ -76,8 +76,10 @@ proportional path, with the DAC at the code nearest the data rate (where the int
 trims that cancel the offsets, through 160 UI of 1010, 4000 settling bits and 100,000 tracked bits of
 PRBS7. Each data decision n is taken at its clean sampling phase un, and the eye is open at an offset τ
 where every decision keeps an (v(un + τ) + threshold) ≥ 7.03 √(σn² + (v′ σj)²). The random jitter σj is
-0.5 ps rms and σn the front end's noise, so 7.03 σ stands for 1e-12. The width is the longest such run of
-offsets, and the dither is the peak-to-peak wander of D0's phase.
+0.5 ps rms and σn the front end's noise, so 7.03 σ stands for 1e-12. The width is the run of such offsets
+that holds the sampling phase itself (the offset nearest zero), and the dither is the peak-to-peak wander
+of D0's phase. A loop that holds its data samplers on the crossings therefore has no width, even where an
+open run lies half a UI away.
 
 ## Model bench
 
@@ -88,12 +90,16 @@ model and the logic's sixteen acquisition cases (every start band at +300 and �
 
 | figure | meaning |
 |---|---|
-| acquisition_us | slowest acquisition of the sixteen cases, from reset release to lock |
+| acquisition_us | slowest acquisition of the sixteen cases, from reset release to lock; a case whose training ends in FAIL, or has not ended when the case stops waiting, counts at that wait (60 us) |
+| acquisition_missed | cases of the sixteen that missed |
 | margin_ui | narrower tracked eye width at 1e-12 of +300 and −300 ppm, less the aperture |
 | eye_width_ui, eye_height_mv | that tracked eye's width and its inner height at 1e-12 |
 | dither_pp_ps | peak-to-peak phase wander of the locked sampler |
 | untracked_eye_height_mv, untracked_eye_width_ui | the noiseless eye of the agreement rows, at +300 ppm |
 | aperture_ps | the sampler's setup plus hold from the short beats |
+| prop_step_pct | the proportional step of one vote, with its sign |
+| pull_in_ui, pull_in_ns | slowest pull-in from a quarter UI with the ring 0.1 % against it (design note "Pull-in from a quarter UI") |
+| pull_in_unlocked | pull-in cases of the four that did not lock |
 | cpu_s | CPU time of the bench, ngspice and Icarus included |
 
 ## Results

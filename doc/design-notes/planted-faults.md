@@ -10,9 +10,10 @@ a bench that ran to its end, while it passes on the clean design. A crash does n
 | `tests/faults/trim_swapped_outputs.patch` | `python3 tools/netlist.py trim_dac` | offset_trimmed | tt, ss_hot, ss_cold, ff_cold |
 | `tests/faults/logic_farther_band.patch` | none, the bench compiles the RTL | logic_bench | tt |
 | `tests/faults/flow_word_clock_divide.patch` | none, the bench runs the flow | flow_period_word | tt |
+| `tests/faults/ring_prop_swapped.patch` | `python3 tools/netlist.py ring_replica` | timing_margin | tt, ss_hot, ss_cold, ff_cold |
 
-The CTLE degeneration capacitor off by a factor of ten is not planted, because no such slip fails
-timing_margin (see the last section).
+A CTLE degeneration capacitor off by a factor of ten was tried first as the second circuit slip. It is
+not planted, because no such slip fails timing_margin (see the last section).
 
 To check a patch outside sign-off, make a copy of the repository at its committed HEAD (for example with
 `git worktree add --detach`), apply the patch there with `patch -p1`, run the build command, and run the
@@ -78,6 +79,65 @@ failures in the CI run of commit 51454db.
 (logic bench, RTL around the model, no corners.) The rerun keeps within the 120 s that the CI budget
 gives it.
 
+## Ring proportional units with up and dn exchanged
+
+The ring replica holds four up units, each a 1.65 MΩ resistor from the load gate bias through a switch to
+ground, and four dn units, each a resistor from vdd through a switch into the load gate bias. The planted
+slip exchanges the gate labels of the eight switches, so each up switch is driven by its dn line and each
+dn switch by its up line. The netlist stays legal and every unit keeps its size, as a slip on a
+differential control pair does. A net up vote of the Alexander detector then slows the ring, and the
+proportional path's feedback turns positive.
+
+The model bench takes the proportional step with its sign from its own ring run (four up lines high
+against four dn lines high at band 4), so the model carries the slip. With the slip the step is negative
+at every corner, and the model's loop can no longer hold the data samplers in the eye. It either holds
+them on the data crossings, where the reversed detector balances, or slips through every phase when the
+step is large (ss_hot and ss_cold with doubled wire loads, 62 ps of dither). Every acquisition case of the
+logic ends in FAIL on its lock time-out at 36.9 to 37.1 µs, because lock needs 256 error-free PRBS
+words, which samplers on the crossings never give.
+
+The figures are from the model bench through `signoff sim` on the schematics, in copies made from commit
+21b7224 with the model's code of commit ded3aac, the fault's entry and the patch applied, then the build
+command. The clean figures are from the same code without the patch.
+
+| corner | wire_scale | step, clean | step, planted | margin, clean | margin, planted | acquisition, planted | CPU of the rerun |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | +0.0877 % | −0.0611 % | 0.7282 UI | −0.016 UI | 60 µs (time-out) | 130 s |
+| tt | 2 | +0.0727 % | −0.0786 % | 0.7638 UI | 0 UI | 60 µs (time-out) | 122 s |
+| ss_hot | 1 | +0.0667 % | −0.0357 % | 0.7478 UI | −0.016 UI | 60 µs (time-out) | 133 s |
+| ss_hot | 2 | +0.0633 % | −0.0525 % | 0.7238 UI | −0.032 UI | 60 µs (time-out) | 125 s |
+| ss_cold | 1 | | −0.0996 % | 0.7558 UI | 0 UI | 60 µs (time-out) | 142 s |
+| ss_cold | 2 | | −0.1122 % | 0.7482 UI | 0 UI | 60 µs (time-out) | 130 s |
+| ff_cold | 1 | | −0.0516 % | 0.7482 UI | 0 UI | 60 µs (time-out) | 154 s |
+| ff_cold | 2 | | −0.0482 % | 0.7558 UI | 0 UI | 60 µs (time-out) | 139 s |
+
+The clean margins at ss_cold and ff_cold are those of the CI run of commit 2d7a616, since no clean run was
+made there. A planted margin of 0 UI is an eye of no width at a corner whose aperture read 0 ps. The
+clean runs at tt and ss_hot gave the same margins as that CI run. Their acquisition read 21.20 µs at
+wire_scale 1 against 20.91 µs in the CI run, because the logic's training changed between the two commits
+(a clean run at ss_hot from commit e038d39 still gave 20.91 µs). The rerun of the four corners that
+sign-off makes costs about 560 CPU seconds. A planted point takes 25 to 30 s more than the clean points
+of tt and ss_hot, because every acquisition case runs to its lock time-out.
+
+The magnitude of the planted step is not the clean one. The bench measures the two settings one after the
+other, each after 0.1 ns of settling. With the slip at ss_hot, the setting with the up lines high ran
+0.28 % slow against the middle band, and the one with the dn lines high, measured next, only 0.01 % fast.
+In the clean run the up lines high ran 0.21 % fast, and the dn lines high, measured next, 0.33 % slow. The
+up units' effect measured right after the dn units' therefore reads smaller, and the step depends on the
+order of the two settings. The sign, which the fault relies on, does not.
+
+Two problems had to be mended before the slip could fail its row.
+
+- The model bench stopped with an error when an acquisition case failed, so the rerun gave no figure and
+  voided the fault. An acquisition case whose training ends in FAIL, or has not ended when the case stops
+  waiting, now counts at the case's wait (60 µs), and the bench goes on to print every figure.
+- The tracked eye took the longest open run of offsets within a UI of the sampling phase, wherever it
+  lay. With the slip at ss_hot the data samplers sat on the crossings, and the bench still printed a
+  margin of 0.7638 UI, from an open run 0.10 to 0.89 UI after the sampling phase (copy of commit e038d39
+  with the acquisition change only). The same eye code on the planted parameter sets of tt and ff_cold
+  gave 0.748 and 0.768 UI. The width is now that of the open run that holds the sampling phase, which
+  leaves the clean margins unchanged (0.7522 UI on the saved clean set of ss_hot with either code).
+
 ## CTLE degeneration capacitor off by ten
 
 Each CTLE stage holds a fixed source capacitor on each half (Cfixed_p and Cfixed_n, 150 fF in stage 1
@@ -109,5 +169,5 @@ by about 3 dB and the eye grows wider, because the clean front end already equal
 channel needs for width.
 
 The smallest margin, 0.536 UI at ss_cold, is still more than five times the 0.10 UI of timing_margin,
-so no factor of ten on one stage's fixed capacitor fails the row. The fault is not planted, and it stays
-in `signoff/pending`.
+so no factor of ten on one stage's fixed capacitor fails the row. The slip is not planted, and the ring's
+proportional units with up and dn exchanged take its place.
