@@ -1,15 +1,16 @@
 # Logic paths at the ring's top frequency
 
 The logic must close timing with clk_1g at the ring's fastest code divided by four, raised by the ring's
-3σ mismatch spread and by 5 %. The fastest code reaches 5.908 GHz at ss_cold (ring bench, schematic)
-and the 16-seed run at tt gives 2.531 % at 3σ, so clk_1g is timed at 628.9 ps (1.590 GHz) and clk_word
-at 1257.8 ps. `rtl/rx_logic.sdc` holds these periods and the crossings between clk_ref and the ring's
-clocks.
+3σ mismatch spread and by 5 %. The fastest code of any corner or crossing is 6.4225 GHz, on ss_cold
+transistors with resistors and capacitors 15 % low (ring bench with `--corner ss_cold --at res_scale=0.85
+--at cap_scale=0.85`, schematic, commit a6760b5, 94 CPU s). `make crossed-corners` had given 6.4036 GHz
+there, and the locked corners reach at most 5.9232 GHz (ss_cold, CI run of commit 51454db). With the
+16-seed run's 2.531 % at 3σ, clk_1g is timed at 578.5 ps (1.729 GHz) and clk_word at 1157.0 ps.
+`rtl/rx_logic.sdc` holds these periods and the crossings between clk_ref and the ring's clocks.
 
-The figures below were made at 628.9 ps. The ring bench of the CI run of commit 51454db gives 5.9232 GHz at
-ss_cold, so the constraints now time clk_1g at 627.3 ps and clk_word at 1254.6 ps. At that period the
-estimate's worst clk_1g slack is 139.26 ps (`tools/logic_timing.py`, 38.5 CPU s). The routed logic is
-timed by the flow (design note "Logic through the stock flow").
+Earlier versions of this page timed clk_1g at 628.9 ps (5.908 GHz) and then at 627.3 ps (5.9232 GHz).
+The section on the frequency counter below was made at 628.9 ps. The routed logic is timed by the flow
+(design note "Logic through the stock flow").
 
 `make logic-timing` gives an estimate of that timing before the flow. It synthesises rx_logic with Yosys
 and ABC onto the ASAP7 RVT cells of the flow's platform at the slow corner, with the flow's own ABC
@@ -28,34 +29,54 @@ by 228 ps. The count sequence is unchanged. An Icarus run of the new counter bes
 the count in clk_ref, while a copy with the flag at 0xfd differed in 574 cycles. `tests/test_logic_timing.py`
 repeats the comparison against a plain binary count, for the counter and for that faulty copy.
 
+## PRBS bit counter
+
+With clk_1g at 580.2 ps (the crossing's 6.4036 GHz of `make crossed-corners`), the routed layout of
+commit dda4ce5, timed again at the slow corner, missed clk_word by 20.2 ps at the PRBS checker's bit count
+(prbs.bit_count[23]). The count adds 32 to a 32-bit register, so its top 27 bits form an incrementer,
+which ABC mapped as a chain of 13 OR gates. In the estimate its top bit settled 940 ps after the clock
+edge. The count is now kept as 27 bits of words in three 9-bit segments.
+Each segment has a flag, registered beside it, that says it reads all ones. A segment counts when the
+flags of every segment below it are set, and the count saturates when all three are set. No adder spans
+more than nine bits, and the bit count that the checker gives, its reset, clear and saturation at
+0xffffffe0 are unchanged cycle by cycle. In the estimate the bit count's worst slack went from 141.2 to
+631.2 ps.
+
+`tests/test_logic_timing.py` runs the checker in Icarus beside a copy of the previous one
+(`tests/cases/prbs_checker_plain.sv`) with random words, clears and counting runs, and loads both counts
+below the middle segment's carry and below saturation. It found no difference in the bit count, the error
+count or the lock in 7,202 cycles. Copies with a segment's flag set at 0x1fd, or with the top segment's
+carry taken from the middle flag alone, differ in 603 and 1,062 cycles. The checker's own cocotb tests
+also step the count across two carries and into saturation.
+
 ## Results
 
-The worst setup slack of each block comes from `tools/logic_timing.py` on the present RTL (estimate,
-slow corner, 11,452 cells, 37 CPU s). The previous counter is in the last column, from the same script on
-the RTL before the change.
+The worst setup slack of each block comes from `tools/logic_timing.py` on the RTL of commit 9517df5
+(estimate, slow corner, clk_1g at 578.5 ps, 12,085 cells, 27.5 CPU s). The last column is the same script
+on the same RTL with the previous PRBS checker.
 
-| block | clock | worst setup slack | worst endpoint | previous counter |
+| block | clock | worst setup slack | worst endpoint | previous bit count |
 |---|---|---|---|---|
-| word_stage | clk_1g | 139.7 ps | data_newer, from the lane's words | 139.7 ps |
-| frequency_counter | clk_1g | 228.0 ps | binary_1g | 14.6 ps |
-| eye_scan | clk_word | 218.4 ps | changes | 347.6 ps |
-| integral_path | clk_word | 263.4 ps | up_count | 414.6 ps |
-| prbs_checker | clk_word | 264.9 ps | flag_count | 327.8 ps |
-| trim_search | clk_word | 281.9 ps | kept | 388.2 ps |
-| snapshot_sync | clk_word | 378.0 ps | held | 470.7 ps |
-| register_block | clk_ref | 3560.4 ps | reg_rdata | 3553.3 ps |
-| sequencer | clk_ref | 7015.7 ps | band | 7090.7 ps |
+| word_stage | clk_1g | 127.1 ps | data_newer, from the lane's words | 127.1 ps |
+| frequency_counter | clk_1g | 163.1 ps | binary_1g | 160.7 ps |
+| eye_scan | clk_word | 164.4 ps | beats | 228.0 ps |
+| trim_search | clk_word | 205.2 ps | trial | 287.9 ps |
+| integral_path | clk_word | 222.8 ps | up_count | 284.0 ps |
+| prbs_checker | clk_word | 261.0 ps | flag_count | 141.2 ps (bit_count) |
+| snapshot_sync | clk_word | 299.8 ps | held | 377.2 ps |
+| register_block | clk_ref | 3591.3 ps | reg_rdata | 3588.6 ps |
+| sequencer | clk_ref | 7010.3 ps | dac_kept | 7087.7 ps |
 
-The clk_word blocks moved by 60 to 150 ps between the two runs although their RTL did not change,
+The other clk_word blocks moved by 61 to 83 ps between the two runs although their RTL is the same,
 because ABC maps the whole design against one delay target, so a change anywhere can move them.
 
 | figure | value |
 |---|---|
-| worst setup slack, clk_1g | 139.7 ps (data_1g into data_newer) |
-| worst setup slack, clk_word | 185.3 ps (data_newer into data_word, half a clk_1g period) |
-| worst setup slack, clk_ref | 3560.4 ps |
-| worst bounded crossing | 454.6 ps (the Gray count into clk_ref) |
-| worst hold slack | 7.0 ps (reg_wdata into the register block, at the SDC's minimum input delay of 0) |
+| worst setup slack, clk_1g | 127.1 ps (data_1g into data_newer) |
+| worst setup slack, clk_word | 160.1 ps (data_newer into data_word, half a clk_1g period) |
+| worst setup slack, clk_ref | 3591.3 ps |
+| worst bounded crossing | 405.5 ps (the Gray count into clk_ref) |
+| worst hold slack | 8.8 ps (reg_wdata into the register block, at the SDC's minimum input delay of 0) |
 | unconstrained endpoints | 0 |
 
 The worst clk_1g path is the lane's words into the falling-edge capture, and its slack follows only from
@@ -63,8 +84,8 @@ the SDC's input delay of a quarter of clk_1g and the capture flop's setup.
 
 ## Reset recovery
 
-The recovery checks fail by 4.4 ns in the estimate, because each reset synchroniser drives its whole
-domain (908 pins for clk_word) through one inverter. Synthesis has no buffering for a net that runs from
+The recovery checks fail by 4.9 ns in the estimate, because each reset synchroniser drives its whole
+domain (978 pins for clk_word) through one inverter. Synthesis has no buffering for a net that runs from
 a register to register pins, and the flow's repair of maximum fanout and slew builds that tree. The
 script prints the recovery and removal slacks on their own lines and leaves them out of the worst setup
 and hold slacks.
