@@ -91,8 +91,8 @@ proportional path's feedback turns positive.
 The model bench takes the proportional step with its sign from its own ring run (four up lines high
 against four dn lines high at band 4), so the model carries the slip. With the slip the step is negative
 at every corner, and the model's loop can no longer hold the data samplers in the eye. It either holds
-them on the data crossings, where the reversed detector balances, or slips through every phase when the
-step is large (ss_hot and ss_cold with doubled wire loads, 62 ps of dither). Every acquisition case of the
+them on the data crossings, where the reversed detector balances, or slips through every phase (ss_hot
+and ss_cold with doubled wire loads in the runs below, 62 ps of dither). Every acquisition case of the
 logic ends in FAIL on its lock time-out at 36.9 to 37.1 µs, because lock needs 256 error-free PRBS
 words, which samplers on the crossings never give.
 
@@ -112,7 +112,9 @@ command. The clean figures are from the same code without the patch.
 | ff_cold | 2 | | −0.0482 % | 0.7558 UI | 0 UI | 60 µs (time-out) | 139 s |
 
 The clean margins at ss_cold and ff_cold are those of the CI run of commit 2d7a616, since no clean run was
-made there. A planted margin of 0 UI is an eye of no width at a corner whose aperture read 0 ps. The
+made there. A later copy of commit 2c42332 with the patch gave −0.016 UI at ss_hot with both wire scales
+(148 and 156 CPU s), its wired point holding the samplers on the crossings (2.34 ps of dither) instead of
+slipping. A planted margin of 0 UI is an eye of no width at a corner whose aperture read 0 ps. The
 clean runs at tt and ss_hot gave the same margins as that CI run. Their acquisition read 21.20 µs at
 wire_scale 1 against 20.91 µs in the CI run, because the logic's training changed between the two commits
 (a clean run at ss_hot from commit e038d39 still gave 20.91 µs). The rerun of the four corners that
