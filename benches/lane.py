@@ -60,14 +60,13 @@ REDUCED_LEVELS = LEVELS[:5]
 SAMPLERS = lanes.SAMPLERS
 CLOCKS = [f"ck{k}" for k in range(8)]
 COLUMNS = (["outp", "outn", "supply", "clk1g"] + [f"data{index}" for index in range(16)]
-           + [f"edge{index}" for index in range(16)] + CLOCKS)
+           + [f"edge{index}" for index in range(16)] + CLOCKS + lanes.VOTES)
 BANDS = 8
 PROP_BAND = 4
 UNITS = 4
 # The units are also held on for four segments each way, and read over the last two. On the tt lane's
-# 1010 pull-in the ring ran only 0.23 % fast with every vote up, against 0.41 % from the units read
-# 0.1 ns after they switched, because the ring's own bias takes back part of a step over about a
-# nanosecond. The pull-in is reckoned from the held step.
+# 1010 pull-in the ring ran only 0.23 % fast with every vote up, against 0.41 % from the units read as
+# they switch and 0.31 % with them held for 2.4 ns, so the pull-in is reckoned from the held step.
 HELD_SEGMENTS = 4
 HELD_READ = 2
 
@@ -668,7 +667,7 @@ wrdata lane.data {saves}
 """
 
 
-def edge_report(table, sent, offset, preamble):
+def edge_report(table, sent, offset, preamble, vdd):
     """Log the edge samplers' error against the data crossings at the preamble's start and end and over the
     PRBS period, and return those errors and the pull-in measured on the transistors.
 
@@ -701,6 +700,12 @@ def edge_report(table, sent, offset, preamble):
         log(f"lane: edge samplers against the data crossings over {names[key]}: mean {item.mean * 1e12:+.1f} ps "
             f"({item.mean / sent.ui:+.3f} UI), {item.low * 1e12:+.1f} to {item.high * 1e12:+.1f} ps over "
             f"{item.count} crossings")
+
+    # Measure how long the votes stay on over the preamble's first half, after the loop's latency
+    begin, end = sent.starts[16], sent.starts[max(17, preamble // 2)]
+    shares = [lanes.occupancy(table["time"], table[vote], begin, end, vdd / 2) for vote in lanes.VOTES]
+    log(f"lane: votes on from UI 16 to {max(17, preamble // 2)} of the preamble (share of the time): "
+        + " ".join(f"{vote} {share:.2f}" for vote, share in zip(lanes.VOTES, shares)))
 
     # Measure the pull-in on the transistors, settled on the crossings by the preamble's end
     chosen = indices < preamble - 0.5
@@ -745,11 +750,11 @@ def main(arguments):
     frequencies = ring_table(table, plan)
     middles = frequencies[:BANDS]
     prop_step = lanes.unit_step(frequencies[BANDS], frequencies[BANDS + 1], UNITS)
-    held = held_step(table)
+    held_prop_step = held_step(table)
     nearest = sorted(range(BANDS), key=lambda band: abs(middles[band] - TARGET_HZ))[:2]
     spacing = clock_spacing(table, nearest[0], frequencies[nearest[0]])
-    log(f"lane: proportional step {prop_step * 100:.4f} % a vote as the units switch, {held * 100:.4f} % held "
-        f"({held / prop_step:.2f} of it); clock spacing errors at band {nearest[0]}: "
+    log(f"lane: proportional step {prop_step * 100:.4f} % a vote as the units switch, {held_prop_step * 100:.4f} % held "
+        f"({held_prop_step / prop_step:.2f} of it); clock spacing errors at band {nearest[0]}: "
         + " ".join(f"{value * 1e12:+.2f}" for value in spacing) + " ps")
 
     # Sampler offsets and trim steps
@@ -793,7 +798,7 @@ def main(arguments):
         f"{SETTLED_FROM * 1e9:.1f} to {PRECHECK_STOP * 1e9:.1f} ns, {error * 100:+.3f} % from {TARGET_HZ / 1e9:.6f} GHz "
         f"(limit +-{TOLERANCE * 100:.1f} %); proportional reach {reach_prbs * 100:.3f} % on PRBS ({VOTES_PRBS} votes "
         f"a cycle) and {reach_1010 * 100:.3f} % on a 1010 ({VOTES_1010} votes) at {prop_step * 100:.4f} % a vote, "
-        f"{VOTES_PRBS * held * 100:.3f} and {VOTES_1010 * held * 100:.3f} % with the units held")
+        f"{VOTES_PRBS * held_prop_step * 100:.3f} and {VOTES_1010 * held_prop_step * 100:.3f} % with the units held")
     if abs(error) > TOLERANCE:
         raise lanes.LaneError(f"the ring at the logic's codes runs {error * 100:+.3f} % from the data rate, outside "
                               f"{TOLERANCE * 100:.1f} %")
@@ -812,18 +817,19 @@ def main(arguments):
 
     # Place the data, or start half a UI off with the model's pull-in as preamble
     if unplaced(corner, channel):
-        modelled, starts = model_pull_in(dataclasses.replace(parameters, prop_step=held), codes, frequency)
-        estimate = estimated_pull_in(held, error, frequency)
+        modelled, starts = model_pull_in(dataclasses.replace(parameters, prop_step=held_prop_step), codes, frequency)
+        estimate = estimated_pull_in(held_prop_step, error, frequency)
         pull = max(modelled, estimate)
         preamble = preamble_length(pull)
         start = placed + ui / 2
         log(f"lane: pull-in from half a UI on the model lane with this lane's parameter set, the logic's codes and "
-            f"the ring at the pre-check's {frequency / 1e9:.6f} GHz, with the held step of {held * 100:.4f} % a vote: "
+            f"the ring at the pre-check's {frequency / 1e9:.6f} GHz, with the held step of "
+            f"{held_prop_step * 100:.4f} % a vote: "
             + ", ".join(f"{value:.0f}" for value in starts)
             + f" UI from starts {', '.join(f'{0.5 + step:.3f}' for step in PULL_IN_STARTS)} UI off the settled phase, "
             f"until the edge samplers stay within {PULL_IN_TOLERANCE} UI of it; from the lane's own figures, "
-            f"{VOTES_1010} held votes a cycle of {held * 100:.4f} % less the pre-check's {abs(error) * 100:.3f} % close "
-            f"half a UI in {estimate:.0f} UI")
+            f"{VOTES_1010} held votes a cycle of {held_prop_step * 100:.4f} % less the pre-check's "
+            f"{abs(error) * 100:.3f} % close half a UI in {estimate:.0f} UI")
         log(f"lane: the transmitter starts half a UI off, at {start * 1e9:.4f} ns, with {preamble} UI of preamble, the "
             f"larger pull-in ({pull:.0f} UI) plus {PULL_IN_SPARE_UI} UI")
     else:
@@ -840,7 +846,8 @@ def main(arguments):
     sent = transmitter.transmit(0.7 * vdd, ppm=PPM, preamble_ui=preamble, flush_bits=FLUSH_BITS, start=start)
     stop = sent.stop + TAIL
     saves = " ".join(["v(xlane.sp)", "v(xlane.sn)", "i(vvdd)", "v(clk1g)"] + [f"v(data{index})" for index in range(16)]
-                     + [f"v(edge{index})" for index in range(16)] + [f"v(xlane.{name})" for name in CLOCKS])
+                     + [f"v(edge{index})" for index in range(16)] + [f"v(xlane.{name})" for name in CLOCKS]
+                     + [f"v(xlane.{vote})" for vote in lanes.VOTES])
     _, held = back_end_state()
     log(f"lane: whole lane to {stop * 1e9:.2f} ns, {len(sent.sent)} bits sent: {preamble} UI of 1010 preamble, "
         f"one PRBS7 period and {FLUSH_BITS} bits of flush at +{PPM:.0f} ppm through {channel}, with the logic's codes "
@@ -858,7 +865,7 @@ def main(arguments):
     alignment = bits.compare(long, vdd, sent.bits, sent.prbs_first)
     log(f"lane: aligned at offset {alignment.offset}, {alignment.bits} PRBS bits compared through {channel}, "
         f"{alignment.errors} errors")
-    edges, measured = edge_report(long, sent, offset, preamble)
+    edges, measured = edge_report(long, sent, offset, preamble, vdd)
 
     # Measure eye and energy over the PRBS period
     prbs_bits = sent.bits[sent.prbs_first:sent.prbs_first + sent.prbs_count]
@@ -886,8 +893,8 @@ def main(arguments):
     print(f"precheck_error_pct = {error * 100:.4f}")
     print(f"reach_prbs_pct = {reach_prbs * 100:.4f}")
     print(f"reach_1010_pct = {reach_1010 * 100:.4f}")
-    print(f"reach_held_prbs_pct = {VOTES_PRBS * held * 100:.4f}")
-    print(f"reach_held_1010_pct = {VOTES_1010 * held * 100:.4f}")
+    print(f"reach_held_prbs_pct = {VOTES_PRBS * held_prop_step * 100:.4f}")
+    print(f"reach_held_1010_pct = {VOTES_1010 * held_prop_step * 100:.4f}")
     print(f"preamble_ui = {preamble}")
     if pull is not None:
         print(f"pull_in_ui = {pull:.0f}")

@@ -691,6 +691,18 @@ def crossing_indices(crossings_found, first_crossing, ui, first_boundary=1):
     return first_boundary + (crossings_found - first_crossing) / ui
 
 
+def occupancy(time, level, begin, end, threshold):
+    """Return the share of the time from begin to end that level spends above threshold."""
+    time = _series("the time", time, 2)
+    level = _series("the level", level, 2)
+    if time.size != level.size or np.any(np.diff(time) <= 0):
+        raise LaneError("time and level must be equal series with time rising")
+    if not time[0] <= begin < end <= time[-1]:
+        raise LaneError(f"window {begin:.4g} to {end:.4g} s lies outside the record")
+    grid = np.linspace(begin, end, max(2, int(np.ceil((end - begin) / 0.1e-12)) + 1))
+    return float(np.mean(np.interp(grid, time, level) > threshold))
+
+
 @dataclass(frozen=True)
 class PullIn:
     """Where the edge samplers came within tolerance of their settled error for good.

@@ -165,6 +165,8 @@ def recorded_lane(preamble, late, pull_ui=None, delay=830e-12, offset=3e-12):
         boundary = (time - starts[0] - delay) / sent.ui
         shift = sent.ui / 2 * np.clip(1 - boundary / pull_ui, 0.0, 1.0)
     table = {"time": time, "outp": level / 2, "outn": -level / 2}
+    for vote in lane.VOTES:
+        table[vote] = np.where(vote.startswith("up"), 0.7, 0.0) * np.ones_like(time)
     for phase in range(8):
         table[f"ck{phase}"] = np.sin(2 * np.pi * (time - first - shift - phase * period / 8) / period)
     return table, sent, offset
@@ -174,7 +176,7 @@ def recorded_lane(preamble, late, pull_ui=None, delay=830e-12, offset=3e-12):
 def test_edge_report_on_a_placed_lane(late, settled):
     print(f"placed lane whose edge samplers decide {late * 1e12:+.0f} ps after the crossings", flush=True)
     table, sent, offset = recorded_lane(32, late)
-    found, measured = bench().edge_report(table, sent, offset, 32)
+    found, measured = bench().edge_report(table, sent, offset, 32, 0.7)
     for key in ("start", "end", "prbs"):
         assert found[key].mean == pytest.approx(late, abs=0.2e-12)
 
@@ -188,7 +190,7 @@ def test_edge_report_on_a_placed_lane(late, settled):
 def test_edge_report_on_a_lane_that_pulls_in():
     print("lane starting half a UI late and closing over 100 UI", flush=True)
     table, sent, offset = recorded_lane(140, 0.0, pull_ui=100)
-    found, measured = bench().edge_report(table, sent, offset, 140)
+    found, measured = bench().edge_report(table, sent, offset, 140, 0.7)
     assert abs(found["start"].mean) == pytest.approx(sent.ui / 2 - 5 * sent.ui / 200, abs=1.5e-12)
     assert found["end"].mean == pytest.approx(0.0, abs=0.2e-12)
 
@@ -202,7 +204,7 @@ def test_edge_report_fails_without_crossings():
     table["outp"] = np.full_like(table["time"], 0.05)
     table["outn"] = -table["outp"]
     with pytest.raises(lane.LaneError):
-        bench().edge_report(table, sent, offset, 32)
+        bench().edge_report(table, sent, offset, 32, 0.7)
 
 
 # clock spacing
@@ -359,3 +361,17 @@ def test_held_step_reads_the_end_of_each_hold():
     assert lanes.lanes.unit_step(switched[lanes.BANDS], switched[lanes.BANDS + 1], lanes.UNITS) == pytest.approx(
         0.001, rel=0.01)
     assert lanes.held_step(table) == pytest.approx(0.0006, rel=0.01)
+
+
+def test_occupancy_of_a_pulse_train():
+    print("pulses on for 100 of every 250 ps", flush=True)
+    time = np.arange(0.0, 2e-9, 1e-12)
+    level = np.where((time % 250e-12) < 100e-12, 0.7, 0.0)
+    assert lane.occupancy(time, level, 0.25e-9, 1.75e-9, 0.35) == pytest.approx(0.4, abs=0.01)
+    assert lane.occupancy(time, 0.7 - level, 0.25e-9, 1.75e-9, 0.35) == pytest.approx(0.6, abs=0.01)
+    with pytest.raises(lane.LaneError):
+        lane.occupancy(time, level, 1.0e-9, 3e-9, 0.35)
+    with pytest.raises(lane.LaneError):
+        lane.occupancy(time, level[:-1], 0.25e-9, 1.75e-9, 0.35)
+    with pytest.raises(lane.LaneError):
+        lane.occupancy(time[::-1], level, 0.25e-9, 1.75e-9, 0.35)
