@@ -51,7 +51,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_LAST_GASP = 1
 
 # Run time
-# The detailed router takes about 25 of the run's 35 CPU minutes, so one thread would run past the
+# The detailed router takes about 24 of the run's 33 CPU minutes, so one thread would run past the
 # bench's 30-minute time-out. Four threads keep the run within 15 minutes.
 export NUM_CORES = 4
 
