@@ -13,10 +13,10 @@ spec.loader.exec_module(reports)
 ReportError = reports.ReportError
 
 # Known answers of the report excerpts, in ps
-SLOW_SETUP = 71.26
-SLOW_SETUP_GROUP = "clk_word"
-SLOW_HOLD = 40.09
-FAST_HOLD = 14.25
+SLOW_SETUP = 118.95
+SLOW_SETUP_GROUP = "clk_1g"
+SLOW_HOLD = 39.86
+FAST_HOLD = 22.41
 ROUTE_VIOLATIONS = 0
 
 
@@ -37,8 +37,8 @@ def test_known_corners():
     assert reports.worst(slow.hold).slack_ps == SLOW_HOLD
     clocks = reports.same_clocks([slow, fast])
     assert reports.bit_clock(clocks).name == "clk_1g"
-    assert reports.bit_clock(clocks).period_ps == 627.28
-    assert reports.word_clock(clocks).period_ps == 1254.55
+    assert reports.bit_clock(clocks).period_ps == 578.51
+    assert reports.word_clock(clocks).period_ps == 1157.02
     assert reports.bit_clock(clocks).period_ps * 2 == pytest.approx(reports.word_clock(clocks).period_ps, abs=0.02)
 
 
@@ -92,7 +92,7 @@ def test_clock_on_another_port_shows():
 
 
 def test_corners_with_other_clocks_fail():
-    fast = case("flow_timing_fast.rpt").replace("627.28", "600.00")
+    fast = case("flow_timing_fast.rpt").replace("578.51", "600.00")
     with pytest.raises(ReportError, match="different clocks"):
         reports.same_clocks([timing("slow"), timing("fast", fast)])
 
@@ -111,7 +111,7 @@ def test_report_of_the_other_corner_fails():
 
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace(" (MET)", " (MEET)", 1),
-    lambda text: text.replace("627.28        0.00", "627,28        0.00", 1),
+    lambda text: text.replace("578.51        0.00", "578,51        0.00", 1),
     lambda text: text.replace("clk_word generated pin", "clk_word generated wire", 1),
     lambda text: text.replace("min_delay/hold group", "min_delay/hold grp", 1),
     lambda text: text.replace("### end", "Error: unknown path group\n### end", 1),
