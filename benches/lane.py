@@ -96,7 +96,10 @@ ENDS_START = 1.0e-9
 PRECHECK_STOP = 3.6e-9
 PRECHECK_FROM = 1.2e-9
 SETTLED_FROM = 3.0e-9
-BURST_START = 1.25e-9
+# The burst runs through the channel, whose delay is about 0.83 ns, so that its crossings at the sampler
+# inputs give the delay from bit boundary to data crossing on the transistors
+BURST_START = 0.42e-9
+BURST_SKIP = 8
 BURST_BITS = 20
 BURST_RATE = 1.05
 PLACE_AT = 1.35e-9
@@ -224,19 +227,26 @@ def reduced_text():
     return lanes.reduced_lane((ROOT / "spice" / "rx_lane.sp").read_text())
 
 
-def reduced_deck(title, connections, stimulus, stop, control, saves, channel):
-    """Return a deck of the reduced lane with its inputs tied as connections say and stimulus driving the rest."""
+def reduced_deck(title, connections, stimulus, stop, control, saves, channel, through_channel=False):
+    """Return a deck of the reduced lane with its inputs tied as connections say and stimulus driving the rest.
+
+    The transmitter drives the lane's inputs through its 50 ohm, and through the channel where
+    through_channel is set."""
     subcircuit, ports = reduced_text()
     connections = {"vdd_lane": "supply", "vss_lane": "0", **peak_levels(channel), **connections}
-    includes = "\n".join([spice.corner_includes()] + [spice.level(name) for name in REDUCED_LEVELS])
+    levels = [spice.level(name) for name in REDUCED_LEVELS] + ([spice.level(f"{channel}.sp")] if through_channel else [])
+    includes = "\n".join([spice.corner_includes()] + levels)
+    if through_channel:
+        line = f"Rtxp txp line_p 50\nRtxn txn line_n 50\nXchannel line_p line_n rxp rxn {channel}"
+    else:
+        line = "Rtxp txp rxp 50\nRtxn txn rxn 50"
     return f"""* revolvingphase lane, {title}
 {includes}
 {subcircuit}
 * supply, reference and line
 Vvdd supply 0 {{vdd}}
 Iref 0 iref 50u
-Rtxp txp rxp 50
-Rtxn txn rxn 50
+{line}
 {stimulus}
 
 * the lane without its CMOS back end
@@ -476,7 +486,7 @@ def precheck(corner, draw, codes, folder, channel):
     stimulus = f"* a one, then the burst\nVtxp txp 0 {sent.positive}\nVtxn txn 0 {sent.negative}"
     control = f"tran {STEP} {PRECHECK_STOP:.6e} 0 {MAX_STEP}\nwrdata precheck.txt {' '.join(names)}"
     text = reduced_deck(f"pre-check at band {codes['band']} DAC {codes['dac']}", connections, stimulus,
-                        PRECHECK_STOP, control, " ".join(names), channel)
+                        PRECHECK_STOP, control, " ".join(names), channel, through_channel=True)
     simulate(seeded(text, "pre-check", draw), folder, "precheck")
     return spice.read_table(Path(folder) / "precheck.txt", columns, stop=PRECHECK_STOP), sent
 
@@ -491,9 +501,9 @@ def sampling_instants(table, names, offset, begin, end):
     return np.sort(np.array(found))
 
 
-def measured_offset(table, sent, vdd):
+def measured_offset(table, sent, vdd, delay):
     """Return the samplers' sampling offset against their clock crossings, from the pre-check's burst."""
-    first = sent.starts[1] - UI
+    first = sent.starts[1] + delay - UI
     last = table["time"][-1] - 150e-12
     decided = []
     for name in SAMPLERS:
@@ -503,6 +513,15 @@ def measured_offset(table, sent, vdd):
         inside = (moments >= first) & (moments <= last)
         decided.append(list(zip(moments[inside], trim_codes.decisions(outputs[inside], vdd))))
     return lanes.sampling_offset(decided, table["time"], table["sp"] - table["sn"])
+
+
+def burst_delay(table, sent):
+    """Return the delay from a bit boundary of the burst's 1010 to its zero crossing at the sampler inputs, and
+    the spread of the crossings, on the transistors of the pre-check."""
+    level = table["sp"] - table["sn"]
+    found = np.concatenate([lanes.crossings(table["time"], level, np.zeros_like(level), rising)
+                            for rising in (True, False)])
+    return lanes.settled_delay(found, sent.starts, skip=BURST_SKIP, last=BURST_BITS)
 
 
 def crossing_delay(parameters):
@@ -803,17 +822,20 @@ def main(arguments):
         raise lanes.LaneError(f"the ring at the logic's codes runs {error * 100:+.3f} % from the data rate, outside "
                               f"{TOLERANCE * 100:.1f} %")
 
-    # Find where the samplers sample
-    offset, low, high = measured_offset(pre, burst, vdd)
-    delay = crossing_delay(parameters)
+    # Find where the samplers sample and where the data cross
     ui = transmitter.unit_interval(PPM)
+    measured_delay, spread = burst_delay(pre, burst)
+    model_delay = crossing_delay(parameters)
+    delay = measured_delay % ui
+    offset, low, high = measured_offset(pre, burst, vdd, measured_delay)
     instants = sampling_instants(pre, ["e0", "e1", "e2", "e3"], offset, PRECHECK_FROM, PRECHECK_STOP)
     placed = lanes.first_start(instants, PLACE_AT, ui, delay)
     log(f"lane: samplers decide {offset * 1e12:+.1f} ps from their clock crossings ({low * 1e12:+.1f} to "
-        f"{high * 1e12:+.1f} ps explain the most decisions of the burst); the model puts the data crossings "
-        f"{delay * 1e12:.1f} ps after the bit boundaries, modulo one UI; a transmitter start at {placed * 1e9:.4f} ns "
-        "puts the preamble's crossings on the edge samplers' instants of this pre-check, which ran the same seeded "
-        "ring from the same start state")
+        f"{high * 1e12:+.1f} ps explain the most decisions of the burst); the burst's 1010 crosses zero at the "
+        f"sampler inputs {measured_delay * 1e12:.1f} ps after its bit boundaries (spread {spread * 1e12:.1f} ps over "
+        f"boundaries {BURST_SKIP} to {BURST_BITS - 1}), {delay * 1e12:.1f} ps modulo one UI, where the model puts "
+        f"{model_delay * 1e12:.1f} ps; a transmitter start at {placed * 1e9:.4f} ns puts the preamble's crossings on "
+        "the edge samplers' instants of this pre-check, which ran the same seeded ring from the same start state")
 
     # Place the data, or start half a UI off with the model's pull-in as preamble
     if unplaced(corner, channel):

@@ -610,6 +610,33 @@ def boundary_delay(time, level, boundaries, ui):
     return float((mean / (2 * np.pi)) % 1.0 * ui)
 
 
+def settled_delay(crossings_found, starts, first_boundary=1, skip=8, last=None):
+    """Return the mean delay from the bit boundaries at starts to their zero crossings, and its spread.
+
+    The first crossing after starts[first_boundary] belongs to that boundary, and every later one to
+    the boundary a whole number of UI on. The first crossings after an idle line come late while the
+    channel leaves its long run, so only boundaries skip to last - 1 are averaged."""
+    starts = _series("the bit starts", starts, 2)
+    crossings_found = np.sort(_series("the data crossings", crossings_found))
+    ui = float(np.mean(np.diff(starts)))
+    if not ui > 0:
+        raise LaneError("the bit starts must rise")
+    last = starts.size if last is None else last
+    later = crossings_found[crossings_found > starts[first_boundary]]
+    if later.size == 0:
+        raise LaneError("no data crossing after the first bit boundary")
+    first_delay = later[0] - starts[first_boundary]
+    index = np.rint((later - first_delay - starts[0]) / ui).astype(int)
+    chosen = (index >= skip) & (index < min(last, starts.size))
+    if np.count_nonzero(chosen) < 4:
+        raise LaneError(f"{np.count_nonzero(chosen)} data crossings of boundaries {skip} to {last - 1}, too few")
+    delays = later[chosen] - starts[index[chosen]]
+    if np.ptp(delays) > ui / 2:
+        raise LaneError(f"the crossings follow their boundaries by {np.min(delays) * 1e12:.1f} to "
+                        f"{np.max(delays) * 1e12:.1f} ps, not by one delay")
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
 def error_pct(model, transistors):
     """Return |model - transistors| / transistors in %."""
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:

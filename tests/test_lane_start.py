@@ -375,3 +375,32 @@ def test_occupancy_of_a_pulse_train():
         lane.occupancy(time, level[:-1], 0.25e-9, 1.75e-9, 0.35)
     with pytest.raises(lane.LaneError):
         lane.occupancy(time[::-1], level, 0.25e-9, 1.75e-9, 0.35)
+
+
+# delay from bit boundary to data crossing
+
+def test_settled_delay_skips_the_first_crossings():
+    print("crossings 885 ps after their boundaries, the first three 8 ps later still", flush=True)
+    starts = 0.4e-9 + 59.5e-12 * np.arange(30)
+    crossings = starts[1:20] + 885e-12 + np.where(np.arange(1, 20) % 2, 2.5e-12, -2.5e-12)
+    crossings[:3] += 8e-12
+    delay, spread = lane.settled_delay(crossings, starts, skip=8, last=20)
+    assert delay == pytest.approx(885e-12, abs=0.05e-12)
+    assert spread == pytest.approx(5e-12, abs=0.05e-12)
+    early, _ = lane.settled_delay(crossings - 20e-12, starts, skip=8, last=20)
+    assert early == pytest.approx(delay - 20e-12, abs=0.05e-12)
+
+
+def test_settled_delay_fails_on_missing_or_garbled_crossings():
+    print("too few crossings, none after the boundary, and crossings at no one delay", flush=True)
+    starts = 0.4e-9 + 59.5e-12 * np.arange(30)
+    crossings = starts[1:20] + 885e-12
+    with pytest.raises(lane.LaneError, match="too few"):
+        lane.settled_delay(crossings[:9], starts, skip=8, last=20)
+    with pytest.raises(lane.LaneError):
+        lane.settled_delay([0.1e-9], starts)
+    with pytest.raises(lane.LaneError):
+        lane.settled_delay([], starts)
+    scattered = crossings + np.array([0.0, 16e-12, -16e-12] * 7)[:19]
+    with pytest.raises(lane.LaneError, match="not by one delay"):
+        lane.settled_delay(scattered, starts, skip=8, last=20)
