@@ -343,7 +343,7 @@ A point's CPU time moves with the load on the machine, by up to a factor of two.
 
 The logic is placed and routed by the stock OpenROAD-flow-scripts on its asap7 platform (`make flow`, design note "Logic through the stock flow"). Synthesis maps against the slow Liberty, and the flow repairs and times both the slow and the fast corner with an on-chip derate of 0.95 early and 1.05 late on every delay. Each corner of the routed layout is then timed on its own, with its own Liberty, the extracted parasitics and propagated clocks, and the flow bench reports the worse of the two.
 
-clk_1g is timed at 627.3 ps. That is the ring's fastest code, 5.9232 GHz at ss_cold (ring bench, schematic, CI run of commit 51454db), divided by four and raised by the ring's 3σ mismatch spread of 2.531 % and by 5 %. clk_word is timed at twice that and clk_ref at 8 ns. The table above gives the flow's figures. Outside CI, the ring reaches 6.4036 GHz on ss_cold transistors with resistors and capacitors 15 % low, and with the same spread and margin that asks for 580.2 ps. The routed logic timed again at that clock misses on clk_word by 20.2 ps (flow bench layout of commit dda4ce5, slow corner), so that crossing is among the open items.
+clk_1g is timed at 578.5 ps. That is the ring's fastest code of any corner or crossing, 6.4225 GHz on ss_cold transistors with resistors and capacitors 15 % low (ring bench, schematic, commit a6760b5), divided by four and raised by the ring's 3σ mismatch spread of 2.531 % and by 5 %. The locked corners reach at most 5.9232 GHz. clk_word is timed at twice that and clk_ref at 8 ns. The routed logic meets every row at that clock (flow bench outside CI, RTL of commit 9517df5: 119.0 ps of setup and 22.4 ps of hold slack, no router violation), and the table above gives the figures of the CI run. The PRBS checker's bit count, which missed clk_word at this clock, counts in three 9-bit segments with registered carries.
 
 ## Planted faults
 
@@ -352,10 +352,11 @@ Each planted fault is a slip kept as a patch in `tests/faults/`. Sign-off applie
 | fault | row that fails | figure with the fault, run outside CI | clean figure |
 |---|---|---|---|
 | trim DAC clock devices with their outputs swapped | offset_trimmed | at least 29.08 to 31.68 mV at the four corners (offset bench, schematic) | 2.23 to 4.79 mV |
-| band search keeping the farther of the two bracketing bands | logic_bench | 5 failed cases (logic bench, RTL) | 0 |
-| clk_word generated as clk_1g divided by four | flow_period_word | 2.5091 ns (flow bench, layout) | 1.2546 ns |
+| band search keeping the farther of the two bracketing bands | logic_bench | 6 failed cases of 44 (logic bench, RTL, commit b7dc150) | 0 |
+| clk_word generated as clk_1g divided by four | flow_period_word | 2.314 ns (the patched constraints read on the routed layout of commit 9517df5, layout) | 1.157 ns |
+| the ring replica's proportional up and dn switches with their gates exchanged | timing_margin | −0.032 to 0 UI at the four corners and both wire scales, every acquisition case ending in FAIL (model bench, schematic blocks) | 0.7238 to 0.7638 UI |
 
-With the swapped trim DAC the first search deck at ff_cold and −40 °C stops in ngspice, and the offset bench then runs it again from a plain operating point at half the time step. A CTLE degeneration capacitor off by a factor of ten is not planted, because it does not fail timing_margin. The worst of four such slips, stage 1's fixed capacitor at 1500 fF, keeps 0.536 UI at ss_cold (model bench), against the row's 0.10 UI.
+With the swapped trim DAC the first search deck at ff_cold and −40 °C stops in ngspice, and the offset bench then runs it again from a plain operating point at half the time step. A CTLE degeneration capacitor off by a factor of ten was tried first and is not planted, because it does not fail timing_margin. The worst of four such slips, stage 1's fixed capacitor at 1500 fF, keeps 0.536 UI at ss_cold (model bench), against the row's 0.10 UI.
 
 ## Open items
 
