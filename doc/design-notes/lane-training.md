@@ -26,16 +26,16 @@ clock buffers, its eight samplers and their converters, as in the whole lane.
 
 | step | deck | result | CPU at tt |
 |---|---|---|---|
-| ring table and offsets | reduced lane, about 10 ns | every band at mid code, the proportional step, the clock spacing, each sampler's offset and trim step | 149 s |
+| ring table and offsets | reduced lane, 13.8 ns | every band at mid code, the proportional step as the units switch and held, the clock spacing, each sampler's offset and trim step | 149 s |
 | model blocks | the model bench's front end and sampler decks, no mismatch | pulse response, stage curves, noise, aperture, clock to output | 44 s |
 | static codes | reduced lane, three runs at codes 0, 512 and 1023 | the band nearest the target with the samplers at rest | 111 s |
 | training | the logic in Icarus around the model (case `acquire_band0_plus300`) | band, DAC and the eight trims | 4 s |
 | pre-check | reduced lane at the codes, 3.6 ns | ring frequency, sampling instants | 60 s |
-| whole lane | `rx_lane` behind channel14, 14 ns | errors, bits, eye, energy | 362 s |
+| whole lane | `rx_lane` behind channel14, 14 ns (27 ns at tt) | errors, bits, eye, energy, edge error, votes | 362 s |
 | model eye | the model's noiseless, untracked eye | agreement in height and width | under 1 s |
 
 The CPU times are from the tt run before the final one (730 s in all, against 513 s for the final run on a
-quieter machine). The logic's band search keeps the band
+quieter machine), before the held units and the half-UI start were added. The logic's band search keeps the band
 nearest the target at mid code, so only that band is measured again at static codes, and the other bands
 take its fractional reach.
 
@@ -73,29 +73,30 @@ offset of its middle code at that step, so the logic on the model ends on each s
 ## Pre-check
 
 Before the long run, the reduced lane runs 3.6 ns at the logic's band, DAC and trims, with the votes
-held at zero. Between 3 and 3.6 ns the ring must run within ±0.2 % of 4 GHz × (1 + 300 ppm), 4.0012 GHz, or the
-point fails.
+held at zero. Between 3 and 3.6 ns the ring must run within ±0.1 % of 4 GHz × (1 + 300 ppm), 4.0012 GHz, or the
+point fails. The log prints the proportional path's reach beside that error: the step of one vote times
+two votes a cycle on PRBS and four on a 1010, both with the units read as they switch and with them held
+for 2.4 ns (see the design note "The lane's start half a UI off").
 
-## Short preamble
+## Start and preamble
 
-A preamble of 160 UI of 1010 pulls the recovered clock in from any phase, but costs 10 ns of transient,
-about 400 CPU seconds. At about 1 ps a ring cycle on 1010, 32 UI pull the clock in by only about 8 ps, so
-the bench sends 32 UI and starts the data near the sampling phase instead. The
-pre-check starts the same seeded ring from the same start state at the same codes, so its clock crossings
-predict those of the whole lane. In its second half the pre-check sends a burst of 1010 and PRBS7 at 1.05
-times the data rate, whose edges sweep across every sampling instant. The delay from clock crossing to
-sampling instant that explains the most decisions of the burst gives the samplers' instants (up to 5 %
-of the decisions may disagree, because the samplers' own delays differ by about a picosecond). The
-model's pulse response gives the delay from a bit boundary to the data crossing at the sampler inputs,
-modulo one UI. The transmitter then starts so that the preamble's crossings fall on the edge samplers'
-instants. The model's acquisition cases cover pull-in from any phase.
+The pre-check starts the same seeded ring from the same start state at the same codes, so its clock
+crossings predict those of the whole lane. It sends a burst of 1010 and PRBS7 at 1.05 times the data rate
+through the channel, whose edges reach the samplers in its second half and sweep across every sampling
+instant. The delay from clock crossing to sampling instant that explains the most decisions of the burst
+gives the samplers' instants (up to 5 % of the decisions may disagree, because the samplers' own delays
+differ by about a picosecond). The burst's 1010 gives the delay from a bit boundary to the data crossing
+at the sampler inputs. From these the bench finds the transmitter start that puts the preamble's
+crossings on the edge samplers' instants.
 
-The log prints how far the edge samplers sit from the data crossings over the first and last 8 UI of the
-preamble and over the PRBS period. At tt these were −4.2, −1.0 and +2.5 ps on average.
+At every corner but tt the transmitter starts there and sends 32 UI of 1010. At tt through channel14 it
+starts half a UI later, and the preamble is the pull-in from half a UI plus 16 UI, so the proportional path
+must pull in on the transistors before the PRBS period. The design note "The lane's start half a UI off"
+gives the pull-in, the edge samplers' error at the preamble's start and end, and the open-loop run.
 
 ## Model eye
 
-The model's eye is its noiseless, untracked eye over the same bits, the same 32 UI preamble and flush,
+The model's eye is its noiseless, untracked eye over the same bits, the same preamble and flush,
 the same codes and +300 ppm, folded at the transmitter's UI as the transistor eye is. The bench prints
 |model − transistors| / transistors for height and width.
 
@@ -104,7 +105,9 @@ the same codes and +300 ppm, folded at the transmitter's UI as the transistor ey
 Each figure comes from `signoff sim signoff/revolvingphase.toml lane --corner CORNER --at wire_scale=W`,
 on the schematics, seed 1. The ss_cold point with doubled wire loads was run on the bench before its
 pre-check was cut from 4 to 3.6 ns, and was not run again. Bits are the PRBS7 bits compared after the preamble. A run of this length proves no low
-error rate, and ngspice adds no noise.
+error rate, and ngspice adds no noise. These runs placed the data at every corner with 32 UI of preamble
+and held the ring to ±0.2 %; the design note "The lane's start half a UI off" gives the tt and ss_hot
+points of the present bench.
 
 | corner | wire_scale | pre-check | band, DAC | errors in bits | eye | energy | model error, height and width | CPU | bench |
 |---|---|---|---|---|---|---|---|---|---|
