@@ -9,8 +9,8 @@ The spacing was read from each clock's own rising crossings of one level, the me
 Mismatch spreads the buffers' output common modes over about 40 mV (0.555 to 0.595 V at tt in the
 pre-check), and a crossing against a level that lies off a clock's own middle moves by far more than a
 picosecond on a 0.24 V swing at 4 GHz. The samplers see each clock pair differentially. Read from the
-differential crossings of ck3 and ck7 in the same run, phase 3 lay +2.0 ps from 3 T/8, and all eight within
-2.7 ps.
+differential crossings of ck3 and ck7 in the same run, phase 3 lay about 2 ps from 3 T/8, and in the
+pre-check of that run all eight pairs lay within 2.7 ps of each other.
 
 The bench now reads phase k from the differential crossings of ck(k) and ck(k + 4), with a test that
 moves one pair's common mode by 40 mV and leaves its phase where it was. The same seeded lane then read
