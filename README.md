@@ -7,8 +7,10 @@ for data and four for edges. A four-stage differential ring gives the eight 4 GH
 Alexander phase detector steers the ring's proportional path. Four CML clock buffers carry the phases to
 the samplers, so the ring sees no data-dependent load. The SystemVerilog logic trains the lane: it trims
 each sampler's offset on an idle line, finds the ring's band and 10-bit DAC code against the 125 MHz
-reference, and closes the CDR's integral path through the DAC. The same ring, run a few LSB away from
-the data rate, lets the logic measure its own samplers by the beat-frequency method.
+reference, and closes the CDR's integral path through the DAC. A restart keeps the trims, the trim
+search refuses a line that carries data, and every training ends, locked or in FAIL, within 40 µs. The
+same ring, run a few LSB away from the data rate, lets the logic measure its own samplers by the
+beat-frequency method.
 
 ```
  bench TX 800 mVppd, 50 ohm, 20 ps --> channel (RLGC ladder, 14 dB at 8 GHz, 150 fF pad each end)
@@ -102,11 +104,16 @@ The transistor lane runs as the chip is brought up, with one fixed mismatch seed
 fin) drawn on every FinFET of every deck by its instance path. It measures its own ring table and its
 eight samplers' offsets and trim steps on its seeded instances, builds a model parameter set from them
 and from the model bench's front-end and sampler figures, and lets the logic acquire and trim on that
-model in Icarus. At the logic's band, DAC and trims the seeded ring must run within ±0.2 % of 4 GHz ×
-(1 + 300 ppm), or the run fails before the long transient. The whole lane then carries 32 UI of 1010
-preamble, one 127-bit PRBS7 period and a flush at +300 ppm through channel14. ngspice adds no noise, so
-a run of that length proves no low error rate, and its bit count is given with each result. The design
-note "Training the seeded lane" gives the steps and their CPU time.
+model in Icarus. At the logic's band, DAC and trims the seeded ring must run within ±0.1 % of 4 GHz ×
+(1 + 300 ppm), or the run fails before the long transient, and the log prints the proportional path's
+reach beside that error. The whole lane then carries a 1010 preamble, one 127-bit PRBS7 period and a
+flush at +300 ppm through channel14. At tt the transmitter starts half a UI from the edge samplers'
+instants, so the proportional path must pull the clock in, and the preamble is the reckoned pull-in plus
+16 UI (192 UI). The other corners place the data on the sampling phase and send 32 UI. The log prints
+the edge samplers' error against the data crossings at the preamble's start and end. ngspice adds no
+noise, so a run of that length proves no low error rate, and its bit count is given with each result.
+The design notes "Training the seeded lane" and "The lane's start half a UI off" give the steps, the
+figures and their CPU time.
 
 The lane's eye is measured on the differential CTLE output, folded at the transmitter's UI over the PRBS
 period. The model bench measures the channel, front end, sampler and ring at its corner, runs the logic
@@ -138,6 +145,7 @@ command that judges the project against its locked limits. Only a last line of `
 | `make netlists` | netlists every xschem leaf cell into `build/netlist/`, adding the local wire loads |
 | `make lane` | runs the seeded lane bench at the typical corner through `signoff sim` |
 | `make lane17` | runs the seeded lane bench through the 17 dB channel (channel17, peaking code 3) at the typical corner |
+| `make lane-open-loop` | runs the tt lane point with prop_en tied low into `build/lane-open-loop`, outside CI; it fails unless the lane makes errors |
 | `signoff sim signoff/revolvingphase.toml lane --corner ss_hot --at wire_scale=2 --out build/lane -j 1` | runs one lane point (here ss_hot with doubled wire loads): block measurements, training on the model, pre-check and the whole lane, within about 900 CPU seconds |
 | `make unit` | runs the unit tests (pytest, with the cocotb tests of the logic's parts in Icarus) |
 | `make model-cases` | remakes the model parameter sets of the four corners in `tests/cases/` from the model bench's block runs |
