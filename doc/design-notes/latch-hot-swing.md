@@ -124,3 +124,22 @@ The hold skew later went back from 0.2 to 0.142 vdd, with this replica kept (see
 race). The held swing is then 295.3, 283.3, 281.8 and 308.1 mV at tt, ss_hot, ss_cold and ff_cold, and
 271.4 mV on ff transistors at 125 C and 0.665 V (sampler bench, signoff sim, schematic). On ss_hot
 transistors with fast passives the bench stops on the race before it reads the swing.
+
+With the sampler clocked through a clock buffer as in the lane (see the note on the sampler bench's
+clock) the bench goes on past a lost race, so it reads the swing at this crossing again: 252.9 mV
+(signoff sim, commit 321a375, schematic), against 287.9 mV at ss_hot and 277.4 mV on ff transistors at
+125 C and 0.665 V. The latch tail's shortfall at 0.14 V of drain is the cause found above. Two more
+attempts raised the centre of the clock-gate divider, which lifts both switch gates and so the tail's
+drain, read from the positive offset-ramp deck outside CI:
+
+| attempt | ss_hot, fast passives |
+|---|---|
+| as built, centre 10/13 vdd | 252.9 mV |
+| centre 0.80 vdd | 255.1 mV |
+| centre 0.83 vdd | 255.4 mV |
+
+The centre moves the swing by about 2 mV, because the track gate rises with the hold gate and the
+track path's loss at 125 C grows with it. The swing at this crossing stays short, and the replica in
+the bias cell, which copies the tail's drain at the corners but not at this crossing, is where it would
+have to be mended.
+

@@ -107,7 +107,102 @@ latch's hot swing) kept. The sampler bench through signoff sim, on the schematic
 | ff_cold transistors, 125 C, 0.665 V | 0 | 1 ps | 271.4 mV | 15.9 ps | 7.5 mV | 108 s |
 | ss_hot, resistors and capacitors 0.85 | 2 | | | | | |
 
-The race at ss_hot with fast passives stays listed as unmet (row latch_race_fast_passives), with the four
-skews tried above as its attempts.
+The race at ss_hot with fast passives stayed unmet at this point (row latch_race_fast_passives), with
+the four skews tried above as its attempts.
+
+## What the slave takes
+
+With the sampler clocked through a clock buffer as in the lane (see the note on the sampler bench's
+clock), the crossing still lost one decision in each race sweep, in the cycle whose data edge has its
+middle 9.4 ps before the falling clock crossing (sampler bench through signoff sim at commit 321a375,
+ss_hot, resistors and capacitors 0.85). A rerun of the rising sweep's deck with the clock switches'
+currents and the slave's outputs written (outside CI) shows the sequence. Voltages are differential:
+
+| after the falling crossing | 0 ps | 5 ps | 10 ps | 15 ps | 25 ps | 40 ps |
+|---|---|---|---|---|---|---|
+| clock | 5 mV | -26 mV | -52 mV | -75 mV | -110 mV | -143 mV |
+| master output | 109 mV | -29 mV | -191 mV | -253 mV | -272 mV | -267 mV |
+| slave output | 275 mV | 235 mV | 161 mV | 107 mV | 27 mV | -238 mV |
+| slave's track switch | 133 uA | | 108 uA | | | |
+| slave's hold switch | 330 uA | | 358 uA | | | |
+
+The master's outputs, which are the slave's data inputs, are the node that moves. The master starts to
+track about 10 ps before the crossing and swings through its full 270 mV within 15 ps after it. The
+slave's track switch still carries 29 % of its tail at the crossing and 23 % 10 ps later, because the
+buffered clock moves each switch gate by only 5 mV/ps and the hold gate sits 0.142 vdd above the track
+gate. The master's full swing steers all of that current through the slave's data pair against the held
+output, while the slave's cross pair, at the highest current density of any corner and so at its lowest
+gm/Id, regenerates slowly. The slave's output falls below the point where the cross pair balances the
+data pair, and 30 ps after the crossing it follows the master. In the cycle before, the master crossed
+zero 3.3 ps later, the slave's track current had fallen further when the master reached full swing, and
+the slave's output dipped from -285 mV to -95 mV and came back.
+
+## Slave with its own hold skew
+
+The master's hold skew sets the threshold's hysteresis, since its hold side keeps part of the tail while
+it tracks, but it is the slave's skew that decides this race. For the attempts below the divider that
+biases the clock gates took its middle resistor from a parameter, hold_skew, with its 26 kohm and its
+centre at 10/13 vdd kept, so that the sampler level could give the slave a skew of its own while the
+master kept 0.142 vdd.
+
+Race sweeps of the bench's decks at the crossing, with the slave's skew alone changed through that
+parameter and the master at 0.142 vdd (clock to q from the positive offset-ramp deck):
+
+| attempt | decisions lost at 600 mVppd | clock to q | run |
+|---|---|---|---|
+| slave at 0.142 vdd, as built | 2 | 13.8 ps | sampler bench, signoff sim, commit 321a375 |
+| slave at 0.2 vdd | 2 | 20.8 ps | race sweeps outside CI |
+| slave at 0.22 vdd | 0 | 23.2 ps | race sweeps outside CI |
+| slave at 0.24 vdd | 0 (0 with doubled wires, 0 in a sweep of 1.25 ps steps) | 25.6 ps (34.2 ps) | sampler bench, signoff sim, commit 913631a; the fine sweep outside CI |
+| slave at 0.25 vdd | 0 (0 with doubled wires) | 26.8 ps (35.5 ps) | sampler bench, signoff sim, commit 6d5c0d3 |
+| slave at 0.3 vdd | 0 | 32.9 ps | race sweeps outside CI |
+
+A slave at 0.24 vdd clears the race with 0.02 vdd to spare, leaves the master, the aperture, the ambiguity
+width and the hysteresis as they were, and costs about 10 ps of clock to q at every corner. With it the
+sampler bench met its rows at every corner and at both crossings, the offset bench read the same figures as
+before at ff_cold, ss_hot and ss_cold (4.79, 2.79 and 2.23 mV after trim, 5.70, 3.85 and 3.85 mV with
+frozen codes), and the model bench at ss_hot read a margin of 0.7478 UI (all through signoff sim at
+commit 913631a, schematic).
+
+It was not kept, because the offset bench at tt then found no operating point for its sixteen slices
+at -40 C (gmin and source stepping failed, and so did its retry from the operating point's node
+voltages). At 0.25 vdd the same happened at ff_cold and 125 C. The first 3 ps of the failing decks, rerun
+outside CI with the slave's skew changed, show the trend:
+
+| slave's hold skew | tt, -40 C | ff_cold, 125 C |
+|---|---|---|
+| 0.142 vdd | converges in dynamic gmin stepping | converges in dynamic gmin stepping |
+| 0.2 vdd | converges only in source stepping | converges in dynamic gmin stepping |
+| 0.22 vdd | converges only in source stepping | converges in dynamic gmin stepping |
+| 0.24 vdd | fails | converges in dynamic gmin stepping |
+| 0.25 vdd | | fails |
+
+The operating point is solved with the clock at its crossing, which is exactly where the race is
+decided. A slave that holds firmly enough there to ignore the master's swing also ignores its input at
+DC, so each slave has several operating points, and sixteen of them defeat the stepping. The difficulty
+lies in the benches' operating point rather than in the circuit's operation, since a running clock never
+rests at its crossing. A slave with its own skew can return once every bench that holds several samplers solves its operating point with the clock
+away from its crossing, or sets each slave's outputs from its master's.
+
+The sampler's slave is back at 0.142 vdd, and the divider has fixed values again, as before these
+attempts. The race at ss_hot with fast passives stays unmet (row latch_race_fast_passives), with the
+attempts above and those of the earlier sections on record.
+
+## Result on the buffered clock
+
+The sampler bench through signoff sim with the buffered clock and the latch as built (commits 321a375
+and c8ba1ef hold the same circuit), on the schematics:
+
+| point | decisions lost | setup plus hold | latch swing | clock to q (doubled wires) | ambiguity | CPU | commit |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 ps | 298.6 mV | 26.1 ps | 3.5 mV | 159 s | c8ba1ef |
+| ss_hot | 0 (0) | 1 ps (1 ps) | 287.9 mV | 28.0 ps (39.4 ps) | 7.5 mV | 158 s (158 s) | 321a375 |
+| ss_cold | 0 (0) | 0 ps (0 ps) | 284.5 mV | 31.0 ps (41.9 ps) | 3.5 mV | 157 s (160 s) | 321a375 |
+| ff_cold | 0 | 0 ps | 310.7 mV | 21.3 ps | 1.5 mV | 183 s | c8ba1ef |
+| ff_cold transistors, 125 C, 0.665 V | 0 | 1 ps | 277.4 mV | 18.0 ps | 5.5 mV | 212 s | c8ba1ef |
+| ss_hot, resistors and capacitors 0.85 | 2 | 3 ps | 252.9 mV | 13.8 ps | 4.5 mV | 170 s | 321a375 |
+
+The bench no longer stops on a lost race, so the last row has its figures. Its swing is short of 270 mV,
+as the note on the latch's hot swing describes.
 
 Every figure in this note comes from ngspice on the schematics, since no layout exists yet.
