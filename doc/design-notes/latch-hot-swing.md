@@ -128,18 +128,23 @@ transistors with fast passives the bench stops on the race before it reads the s
 With the sampler clocked through a clock buffer as in the lane (see the note on the sampler bench's
 clock) the bench goes on past a lost race, so it reads the swing at this crossing again: 252.9 mV
 (signoff sim, commit 321a375, schematic), against 287.9 mV at ss_hot and 277.4 mV on ff transistors at
-125 C and 0.665 V. The latch tail's shortfall at 0.14 V of drain is the cause found above. Two more
-attempts raised the centre of the clock-gate divider, which lifts both switch gates and so the tail's
-drain, read from the positive offset-ramp deck outside CI:
+125 C and 0.665 V. Current probes in the bench's positive offset-ramp deck there (outside CI) find the
+cause found above: 0.4 of a cycle into the hold the latch tail sits at 139 mV of drain against the
+replica's 169 mV and carries 463 uA against five times the replica's 520 uA, and the hold gate is at
+615 mV while the replica's copy of the hold switch has its gate at vdd, 665 mV. Further
+attempts raised the tail's drain, through the centre of the clock-gate divider, which lifts both switch
+gates, or through wider clock switches, read from the positive offset-ramp deck outside CI:
 
 | attempt | ss_hot, fast passives |
 |---|---|
 | as built, centre 10/13 vdd | 252.9 mV |
 | centre 0.80 vdd | 255.1 mV |
 | centre 0.83 vdd | 255.4 mV |
+| hold switch 56 fins, centre 10/13 vdd | 273.2 mV |
+| both switches 56 fins | 270.0 mV |
 
 The centre moves the swing by about 2 mV, because the track gate rises with the hold gate and the
-track path's loss at 125 C grows with it. The swing at this crossing stays short, and the replica in
-the bias cell, which copies the tail's drain at the corners but not at this crossing, is where it would
-have to be mended.
+track path's loss at 125 C grows with it. A wider hold switch raises the tail's drain in hold alone and
+reaches 273.2 mV, but the offset bench then found no operating point at tt and -40 C (see the note on
+the latch race), so it was not adopted. The swing at this crossing stays short.
 

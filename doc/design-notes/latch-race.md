@@ -156,6 +156,8 @@ parameter and the master at 0.142 vdd (clock to q from the positive offset-ramp 
 | slave at 0.24 vdd | 0 (0 with doubled wires, 0 in a sweep of 1.25 ps steps) | 25.6 ps (34.2 ps) | sampler bench, signoff sim, commit 913631a; the fine sweep outside CI |
 | slave at 0.25 vdd | 0 (0 with doubled wires) | 26.8 ps (35.5 ps) | sampler bench, signoff sim, commit 6d5c0d3 |
 | slave at 0.3 vdd | 0 | 32.9 ps | race sweeps outside CI |
+| both latches' hold switch 56 fins, skew 0.142 vdd | 0 | 20.9 ps | race sweeps outside CI |
+| both switches of both latches 56 fins | 2 | 15.1 ps | race sweeps outside CI |
 
 A slave at 0.24 vdd clears the race with 0.02 vdd to spare, leaves the master, the aperture, the ambiguity
 width and the hysteresis as they were, and costs about 10 ps of clock to q at every corner. With it the
@@ -176,6 +178,12 @@ outside CI with the slave's skew changed, show the trend:
 | 0.22 vdd | converges only in source stepping | converges in dynamic gmin stepping |
 | 0.24 vdd | fails | converges in dynamic gmin stepping |
 | 0.25 vdd | | fails |
+
+A hold switch of 56 fins against a track switch of 40 shifts the tail towards hold in the same way,
+through the switches' conductance rather than their gates, in both latches. It cleared the race and
+raised the held swing at the crossing to 273.2 mV (313.9 mV at ff_cold), but the offset bench's deck at
+tt and -40 C again found no operating point, while the same deck at ff_cold and 125 C converged (first
+3 ps outside CI). More gmin and source steps (100 each) did not help either deck.
 
 The operating point is solved with the clock at its crossing, which is exactly where the race is
 decided. A slave that holds firmly enough there to ignore the master's swing also ignores its input at
