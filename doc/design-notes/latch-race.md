@@ -185,6 +185,12 @@ raised the held swing at the crossing to 273.2 mV (313.9 mV at ff_cold), but the
 tt and -40 C again found no operating point, while the same deck at ff_cold and 125 C converged (first
 3 ps outside CI). More gmin and source steps (100 each) did not help either deck.
 
+A start with every latch set to state 0 was tried on the slave at 0.24 vdd. A .nodeset of each master's
+and slave's outputs let the tt deck's own transient operating point converge in dynamic gmin stepping
+(first 3 ps, outside CI), but the offset bench's retry, whose plain op was given the same .nodeset,
+still failed at tt and -40 C after 259 s (offset bench run outside CI on the schematics, with the retry
+changed on a copy), so neither the retry nor the slave was changed.
+
 The operating point is solved with the clock at its crossing, which is exactly where the race is
 decided. A slave that holds firmly enough there to ignore the master's swing also ignores its input at
 DC, so each slave has several operating points, and sixteen of them defeat the stepping. The difficulty
