@@ -271,3 +271,137 @@ raised estimates were doubled.
      - Each aligned stream is driven by two inverters in parallel.
      - The backend bench at ss_hot with doubled loads, outside CI: 6.7 ps of setup slack and no wrong vote,
        still under the plan's 20 ps, so that rule stays in ``signoff/pending``.
+
+The whole specification was then built, and the trained lane was read as a designer reads it at a review:
+netlists, benches, model, logic and their logs, with a clean-clone CI run. D1 to D9 come from the built
+design, M1 to M5 from the plan's sections on supply, retraining, jitter and the clocking modes. D1, D4, D5,
+M2 and M4 are not closed yet: their fixes are the next parts of the design (a ring that ignores the supply,
+the ring's own jitter, the margin on the seeded set and the spread-spectrum modes), and each stands in
+``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The ring's swing target is 3/7 vdd and its current comes from the reference, so a 5 mV step on vdd
+       moves the ring about 0.65 %, three times the proportional path's reach, and the phase slips a UI in
+       about 15 ns. Every bench has an ideal supply.
+     - serious
+     - Pushing of at most 0.01 %/mV to 10 MHz and 0.03 %/mV at 100 MHz, by a regulator or a swing taken
+       from the reference; 10 mVpp of supply noise stated.
+     - Open: not built yet (``ring_supply_pushing`` in ``signoff/pending``).
+   * - D2
+     - After a drift flag a restart went through TRIM while the partner sent data, so the trims moved
+       towards the code limits (up to 27 codes in the logic bench on the logic of commit 40abd9b).
+     - serious
+     - A restart keeps the trims and goes to BAND, CONTROL bit 4 asks for a new trim, and the trim search
+       refuses a line with data with FAIL cause 6.
+     - The logic bench's restart_on_prbs and trim_on_prbs cases on tt's and ss_hot's parameter sets:
+       trims unchanged, FAIL with cause 6 at 0.52 us (RTL around the model, commit c82a21b).
+   * - D3
+     - The lane placed the transmitter on the edge samplers' instants, so with prop_en low it still gave
+       0 errors in 141 bits at tt, and the PRBS rows could not see a dead proportional path.
+     - serious
+     - At tt the lane starts half a UI off with a preamble of the reckoned pull-in plus 16 UI, and prints
+       the edge samplers' error at the preamble's start and end; an open-loop run must make errors.
+     - The lane bench at tt (row prbs_typical): started −0.483 UI off, 192 UI of preamble, +0.158 UI at
+       its end, 0 errors in 139 bits. ``make lane-open-loop``: 1 error in 139 bits. Both schematic,
+       commit 24073f6, design note "The lane's start half a UI off". The thin margins of both stand in
+       ``signoff/pending``.
+   * - D4
+     - No bench or model carries the ring's own phase noise, which may cost about 0.1 UI of margin.
+     - serious
+     - The model bench measures the ring's random walk from seeded noise sized by .noise, and the model
+       carries it.
+     - Open: not built yet (``ring_own_jitter`` in ``signoff/pending``).
+   * - D5
+     - The margin row is built from nominal blocks: one offset for all samplers, no latch hysteresis, an
+       assumed latency and equal up and down steps.
+     - moderate
+     - The seeded lane prints the margin on its own set; the model carries hysteresis and both steps; the
+       latency is measured on transistors.
+     - Open: not built yet (``margin_seeded_set`` in ``signoff/pending``). The lane bench already prints
+       the step as switched and held apart (held 0.75 of the switched step at tt, 0.95 at ss_hot, commit
+       24073f6).
+   * - D6
+     - The sampler bench clocked the latch from a 50 ohm sine, ten times stiffer than the clock_buffer
+       that clocks it in the lane, so its aperture was optimistic.
+     - moderate
+     - The sampler bench clocks the sampler through a clock_buffer driven as a ring stage drives it, with
+       the buffer's other loads.
+     - Rows setup_hold and setup_hold_wired: 1 and 0 ps at ss_hot and ss_cold, 1 and 0 ps with doubled
+       wire loads, against 1, 0, 2 and 0 ps from the sine (sampler bench, schematic, commit 321a375;
+       design note "Sampler bench clocked through a clock buffer").
+   * - D7
+     - The fourth planted fault was missing, and a CTLE capacitor off by ten left 0.536 UI of margin.
+     - serious
+     - The ring's proportional up and dn units exchanged; the model takes the signed step from its ring
+       measurement and runs to its end when its loop fails.
+     - Fault ring_prop_swapped: the model bench missed timing_margin at the four corners with both wire
+       scales (−0.032 to 0 UI, every acquisition case ending in FAIL) and ran to its end (model bench,
+       schematic blocks, design note "Planted faults").
+   * - D8
+     - With resistors and capacitors 15 % low on ss_hot transistors the sampler lost two decisions in its
+       race sweeps, and at the crossed corner's fastest ring code the routed logic missed clk_word by
+       20.2 ps.
+     - serious
+     - Mend the race at its cause; clk_1g is timed at the highest ring code of any corner or crossing.
+     - The race is not mended: on the lane's own clock the sampler still loses 2 decisions at
+       600 mVppd (row latch_race_fast_passives, sampler bench, schematic, commit 321a375). A slave skew of
+       0.22 to 0.3 vdd or a 56-fin hold switch clears it, but the offset bench's sixteen slices then find
+       no operating point, so the row stands in ``signoff/pending`` with seven recorded attempts (design
+       note "Master and slave latch open together on the ring's clock"). clk_1g is constrained at 578.5 ps, from the ring's 6.4225 GHz at ss_cold with resistors and
+       capacitors 15 % low (ring bench, commit a6760b5), raised by 2.531 % and 5 %; the PRBS bit count
+       counts in three segments and keeps 555.0 ps, and the flow rows are met (flow bench, RTL of commit
+       9517df5).
+   * - D9
+     - The datasheet gave the scan's DAC offset as 0.12 % (15 codes at tt), while the step is 0.042 %
+       there; the reference current's tolerance was stated nowhere.
+     - minor
+     - The datasheet gives four codes (about 0.17 % at tt) and iref at 50 uA ±5 %.
+     - The datasheet's sections on the eye scan and the ports. The ring's drift at iref ±5 % is not yet
+       run (``ring_drift_iref`` in ``signoff/pending``).
+   * - M1
+     - A data test on decisions near balance refused every retrim and most first trims, because noise
+       flips a trimmed sampler's decisions.
+     - serious
+     - The test is made only with every trim at +40 and at −40 codes, and refuses when a sampler changes
+       at both; a refused or abandoned search restores the last good codes.
+     - The logic bench's trim_near_balance, retrim and trim_on_prbs cases on tt's and ss_hot's sets with
+       the model's noise on: lock, at most one code moved, FAIL with cause 6 and trims kept (RTL around
+       the model, commit c82a21b), and the trim search's unit tests.
+   * - M2
+     - The in-lane beat scan parks the ring four codes from the data, so a 5,000 ppm spread moves Δf
+       through zero within a scan.
+     - serious
+     - In the spread modes the scan parks at least 0.7 % from the data's mean and times each beat.
+     - Open: not built yet (``clocking_modes`` in ``signoff/pending``).
+   * - M3
+     - The proportional reach is 0.067 to 0.104 % a vote, below the first pre-check's ±0.2 %; from a
+       quarter UI at ss_hot with 0.2 % against it the pull-in takes about 375 UI.
+     - serious
+     - Pre-check ±0.1 %, the reach printed per corner, and a model pull-in case on ss_hot's set.
+     - The lane bench's pre-check (+0.020 % at tt, +0.041 % at ss_hot) and its reach (tt 0.204 % on PRBS,
+       0.408 % on a 1010; ss_hot 0.137 % and 0.273 %), schematic, commit 24073f6. The model's pull-in
+       case on ss_hot's set from a quarter UI with the ring 0.1 % against it locks within 140 UI on a
+       1010 and 744 UI on PRBS7 (model, design note "Pull-in from a quarter UI").
+   * - M4
+     - The CI table booked the flow at 600 s against its measured 2,083 s and assumed perfect packing.
+     - moderate
+     - The table gives measured costs and targets, and names the flow as the first cut.
+     - Open: the flow took 1968 CPU s at clk_1g 578.5 ps against its 900 s target (flow bench, commit
+       9517df5, two attempts in the design note "Logic through the stock flow"), and each CI run's cost
+       per point stands under ``bench_point_cost`` in ``signoff/pending``.
+   * - M5
+     - Under the spread the DAC code moves near the 511/512 carry; the mode, ripple and retraining cases
+       ran only on tt's set.
+     - minor
+     - A step's phase kick across the carry printed by the ring bench; the cases run on tt and ss_hot.
+     - The retraining cases run on tt's and ss_hot's sets (logic bench, commit c82a21b). The carry's
+       phase kick is not built yet (``ring_carry_kick`` in ``signoff/pending``).

@@ -119,8 +119,9 @@ The lane's eye is measured on the differential CTLE output, folded at the transm
 period. The model bench measures the channel, front end, sampler and ring at its corner, runs the logic
 in Icarus around the bit-by-bit model for acquisition, and gives the tracked eye at an estimated 1e-12
 with ±300 ppm and 0.5 ps rms random jitter, less the sampler's aperture. The sampler bench clocks one
-sampler with a sine shaped like the ring's phases and resolves the error window of the beat method to
-0.5 ps, so its setup plus hold is the deterministic part of the aperture only. The offset bench trims 16
+sampler through a clock_buffer driven like a ring stage and loaded by the opposite sampler and two
+converters, as in the lane, and resolves the error window of the beat method to 0.5 ps, so its setup plus
+hold is the deterministic part of the aperture only. The offset bench trims 16
 seeded slices with the logic's own search. The crossed corners (slow and cold at high supply, fast and hot
 at low supply, and passives against transistors) were run outside CI with `make crossed-corners`; the
 design note "Crossed corners" gives every figure, and the cases that once failed are rows of the project.
