@@ -19,12 +19,24 @@ import search as trim_search  # noqa: E402
 
 SEEDS = tuple(range(1, 17))
 FCK = 4e9
-FIRST_EDGE = 100e-12
 SETTLE_CYCLES = 1
 # Clock shaped like a ring phase pair, as on the sampler bench
 CLOCK_COMMON = "vdd-0.125"
 CLOCK_AMPLITUDE = 0.11
 CLOCK_RESISTANCE = 50
+
+# Solve the operating point with every slave open and every master tracking. Where the clock gates sit at
+# their divider bias, as at the clock's crossing, sixteen slaves held by their own hold skew have several
+# operating points each, and gmin and source stepping fail at -40 C. The clock therefore starts at its low
+# extreme, where the masters track, and .ic holds each slave's track gate as with the clock high and its
+# hold gate at ground for the operating point only. The slave's hold gate then recovers through its 20k
+# bias feed (0.44 ns), so the first edge comes six periods after the first rising crossing.
+CLOCK_PHASE = 270
+FIRST_EDGE = 6.25 / FCK
+# Clock gate swing against the clock pin's (20 fF coupling against the switch gate, AC at tt)
+GATE_COUPLING = 0.91
+# Clock gate divider: gates centred at 10/13 vdd, the hold gate hold_skew above the track gate
+GATE_CENTRE = 10 / 13
 # The second CTLE stage is driven as by the first: its 197 ohm loads at 11/14 of vdd
 STAGE1_RESISTANCE = 197
 STAGE1_COMMON = "vdd*11/14"
@@ -158,6 +170,38 @@ def seeded(text, name, temperature, note):
     log(f"{name}: mismatch on, seeds {SEEDS[0]} to {SEEDS[-1]} (the bias cell seed {SEEDS[0]}), {len(devices)} "
         f"FinFETs drawn at {sigma * 1e3:.1f} mV for one fin over sqrt(nfin); {note} at {temperature:g} C")
     return text
+
+
+def hold_skews(netlist, sampler):
+    """Return the master's and the slave's hold skew (fractions of vdd) from the cell netlist and the sampler."""
+    bodies = re.findall(r"^\.subckt\s+cml_latch\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    default = re.findall(r"^\.param\s+hold_skew\s*=\s*(\S+)\s*$", bodies[0], re.M | re.I) if len(bodies) == 1 else []
+    if len(default) != 1:
+        raise spice.SimulationError("the cell netlist gives cml_latch no single hold_skew default")
+    skews = []
+    for instance in ("xmaster", "xslave"):
+        lines = [line.split() for line in sampler.splitlines() if line.lower().startswith(instance + " ")]
+        if len(lines) != 1:
+            raise spice.SimulationError(f"the sampler has no single {instance}")
+        given = [word.split("=", 1)[1] for word in lines[0] if word.lower().startswith("hold_skew=")]
+        skews.append(float(given[0] if given else default[0]))
+    return tuple(skews)
+
+
+def clock_gates(vdd, skews, seeds=SEEDS):
+    """Return an .ic card of every latch's clock gates for the operating point, the clock at its low extreme.
+
+    The sampler's ckp is then low and its ckn high. The master takes its clocks crossed, so its track
+    gate sits above its bias and its hold gate below. The slave's track gate sits as high above its
+    bias, and its hold gate at ground, so that the slave is open."""
+    swing = GATE_COUPLING * CLOCK_AMPLITUDE
+    master, slave = skews
+    gates = {"xmaster.clock_track": vdd * (GATE_CENTRE - master / 2) + swing,
+             "xmaster.clock_hold": vdd * (GATE_CENTRE + master / 2) - swing,
+             "xslave.clock_track": vdd * (GATE_CENTRE - slave / 2) + swing,
+             "xslave.clock_hold": 0.0}
+    items = [f"v(xslice{seed}.xsampler.{node})={level:.6g}" for seed in seeds for node, level in gates.items()]
+    return ".ic\n" + "\n".join("+ " + " ".join(items[i:i + 4]) for i in range(0, len(items), 4))
 
 
 def sweep_deck(corner, temperature):
@@ -303,8 +347,8 @@ def search_deck(corner, temperature, segments):
              slice_subcircuit("offset_slice", with_sampler=True),
              "* supply, common mode of the first stage and clock",
              "Vdd vdd 0 {vdd}", f"Vcommon common 0 {{{STAGE1_COMMON}}}", BIAS,
-             f"Vclock_p clock_source_p 0 SIN({{{CLOCK_COMMON}}} {CLOCK_AMPLITUDE} {FCK:.6e} {FIRST_EDGE:.6e})",
-             f"Vclock_n clock_source_n 0 SIN({{{CLOCK_COMMON}}} {-CLOCK_AMPLITUDE} {FCK:.6e} {FIRST_EDGE:.6e})",
+             f"Vclock_p clock_source_p 0 SIN({{{CLOCK_COMMON}}} {CLOCK_AMPLITUDE} {FCK:.6e} 0 0 {CLOCK_PHASE})",
+             f"Vclock_n clock_source_n 0 SIN({{{CLOCK_COMMON}}} {-CLOCK_AMPLITUDE} {FCK:.6e} 0 0 {CLOCK_PHASE})",
              "* each sampler's phases through 50 ohm of their own"]
     first_code = segments[0].codes
     for seed in SEEDS:
@@ -336,6 +380,9 @@ def search_deck(corner, temperature, segments):
     saves += [f"v({node}_{seed})" for seed in SEEDS for node in ("q", "drive_p", "drive_n")]
     if adaptive:
         saves += [f"v(trim_{seed}_{bit})" for seed in SEEDS for bit in (0, offset.SIGN_BIT)]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    sampler = (ROOT / "spice" / "sampler.sp").read_text()
+    lines += ["* masters tracking and slaves open for the operating point", clock_gates(vdd, hold_skews(netlist, sampler))]
     # Keep only what is read: the control script finds each name in the list of saved vectors
     lines += ["* A 10 Gohm shunt on every node lets the operating point of sixteen latches converge at -40 C.",
               ".options klu rshunt=1e10", ".save " + " ".join(saves), ".control"]

@@ -68,6 +68,42 @@ def test_subcircuit_multiplier_fails(tmp_path):
         floorplan.content(cells(tmp_path, NETLIST.replace("X3 a b vdd vss pair", "X3 a b vdd vss pair m=2")), "top")
 
 
+DIVIDER = """* divider with a parameter
+.subckt divider vdd vss
+Rtop vdd mid {26k*(3/13-hold_skew/2)*res_scale} m=1
+Rmid mid low {26k*hold_skew*res_scale} m=1
+Rbottom low vss {26k*(10/13-hold_skew/2)*res_scale} m=1
+.param hold_skew=0.142308
+.ends
+.subckt pair vdd vss
+Xfirst vdd vss divider
+Xsecond vdd vss divider hold_skew=0.24
+.ends
+"""
+
+
+def test_parameters_take_defaults_and_instance_values(tmp_path):
+    print("subcircuit parameters: the cell's default and an instance's own value", flush=True)
+    found = cells(tmp_path, DIVIDER)
+    assert floorplan.content(found, "divider").ohms == pytest.approx(26e3)
+    assert floorplan.content(found, "pair").ohms == pytest.approx(52e3)
+    assert floorplan.parameters(found, "divider", {"hold_skew": 0.24}) == {"hold_skew": 0.24}
+    assert floorplan.parameters(found, "divider")["hold_skew"] == pytest.approx(0.142308)
+    halves = DIVIDER.replace("Rmid mid low {26k*hold_skew*res_scale}", "Rmid mid low {1k/hold_skew}")
+    assert floorplan.content(cells(tmp_path, halves), "pair").ohms == pytest.approx(
+        2 * 26e3 - 26e3 * (0.142308 + 0.24) + 1e3 / 0.142308 + 1e3 / 0.24)
+
+
+def test_unknown_or_garbled_parameter_fails(tmp_path):
+    print("an instance value the cell does not declare, or one without a value, fails", flush=True)
+    with pytest.raises(floorplan.FloorplanError, match="no parameter"):
+        floorplan.content(cells(tmp_path, DIVIDER.replace("hold_skew=0.24", "skew=0.24")), "pair")
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.content(cells(tmp_path, DIVIDER.replace("hold_skew=0.24", "hold_skew=")), "pair")
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.content(cells(tmp_path, DIVIDER.replace(".param hold_skew=0.142308\n", "")), "pair")
+
+
 def test_wire_estimates(tmp_path):
     print("wire loads read at wire_scale 1", flush=True)
     loads = floorplan.wire_estimates(cells(tmp_path))

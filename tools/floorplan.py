@@ -56,7 +56,7 @@ def value(text, scales=None):
 
 
 def subcircuits(paths):
-    """Return each subcircuit's device lines, continuation lines joined, from the netlist files."""
+    """Return each subcircuit's device and .param lines, continuation lines joined, from the netlist files."""
     cells = {}
     for path in paths:
         try:
@@ -65,12 +65,37 @@ def subcircuits(paths):
             raise FloorplanError(str(error)) from None
         for name, subcircuit in found.items():
             lines = [line.split() for line in subcircuit.body]
-            cells[name] = [words for words in lines if words and words[0][0] not in "*$."]
+            cells[name] = [words for words in lines
+                           if words and (words[0][0] not in "*$." or words[0].lower() == ".param")]
     return cells
 
 
-def multiplier(words):
-    factors = [value(word[2:]) for word in words if word.lower().startswith("m=")]
+def assignments(words, names=None):
+    """Return the name=value pairs among the words, evaluated with the names given."""
+    pairs = {}
+    for word in words:
+        if "=" in word:
+            key, text = word.split("=", 1)
+            if not key or not text:
+                raise FloorplanError(f"unparsed parameter {word}")
+            pairs[key.lower()] = value(text, names)
+    return pairs
+
+
+def parameters(cells, name, given=None):
+    """Return a subcircuit's parameters: its own .param defaults, overridden by those its instance gives."""
+    names = {}
+    for words in cells[name]:
+        if words[0].lower() == ".param":
+            names.update(assignments(words[1:], names))
+    unknown = sorted(set(given or {}) - set(names))
+    if unknown:
+        raise FloorplanError(f"{name} has no parameter {', '.join(unknown)}")
+    return {**names, **(given or {})}
+
+
+def multiplier(words, names=None):
+    factors = [value(word[2:], names) for word in words if word.lower().startswith("m=")]
     return factors[0] if factors else 1.0
 
 
@@ -97,31 +122,35 @@ class Content:
         return FILL * devices
 
 
-def content(cells, name, seen=()):
+def content(cells, name, seen=(), given=None):
     """Count the devices of one subcircuit and everything below it; wire loads are left out."""
     if name not in cells:
         raise FloorplanError(f"no subcircuit {name} in the netlists")
     if name in seen:
         raise FloorplanError(f"subcircuit {name} contains itself")
+    names = parameters(cells, name, given)
     total = Content()
     for words in cells[name]:
-        kind, times = words[0][0].upper(), multiplier(words)
+        if words[0].lower() == ".param":
+            continue
+        kind, times = words[0][0].upper(), multiplier(words, names)
         if kind in "NM":
             fins = [word for word in words if word.lower().startswith("nfin=")]
             if not fins:
                 raise FloorplanError(f"{name}: {words[0]} gives no nfin")
-            total.add(Content(fins=value(fins[0][5:]), devices=1), times)
+            total.add(Content(fins=value(fins[0][5:], names), devices=1), times)
         elif kind == "R":
-            total.add(Content(ohms=value(words[3]), passives=1), times)
+            total.add(Content(ohms=value(words[3], names), passives=1), times)
         elif kind == "C" and not is_wire_load(words):
             on_rail = words[1].lower() in RAILS or words[2].lower() in RAILS
-            size = value(words[3])
+            size = value(words[3], names)
             total.add(Content(mos_f=size, passives=1) if on_rail else Content(mom_f=size, passives=1), times)
         elif kind == "X":
             if times != 1:
                 raise FloorplanError(f"{name}: {words[0]} carries m, which ngspice ignores on these devices")
             cell = [word for word in words[1:] if "=" not in word][-1].lower()
-            total.add(content(cells, cell, seen + (name,)))
+            overrides = assignments([word for word in words[1:] if "=" in word], names)
+            total.add(content(cells, cell, seen + (name,), overrides))
         elif kind not in "C":
             raise FloorplanError(f"{name}: unexpected device {words[0]}")
     return total

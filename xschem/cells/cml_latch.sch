@@ -2,7 +2,7 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
-S {}
+S {.param hold_skew=0.142308}
 E {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=dp}
 C {devices/ipin.sym} -400 -380 0 0 {name=p2 lab=dn}
@@ -85,15 +85,15 @@ C {devices/res.sym} 0 600 0 0 {name=Rbias_hold value="\{20k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l39 lab=clock_hold}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l40 lab=bias_hold}
 T {gate bias feed: 20k, 0.4 ns with the coupling capacitor, light enough on the ring phase} 120 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 700 600 0 0 {name=Rdivider_top value="\{4.15k*res_scale\}" m=1}
+C {devices/res.sym} 700 600 0 0 {name=Rdivider_top value="\{26k*(3/13-hold_skew/2)*res_scale\}" m=1}
 C {devices/lab_pin.sym} 700 570 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 700 630 0 1 {name=l42 lab=bias_hold}
-T {divider: clock gates centred at 0.77 vdd, 27 uA, about 4.6k source for fast settling} 820 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 2100 600 0 0 {name=Rdivider_mid value="\{3.7k*res_scale\}" m=1}
+T {divider: 26k, clock gates centred at 10/13 vdd, 27 uA, about 4.6k source for fast settling} 820 590 0 0 0.2 0.2 {}
+C {devices/res.sym} 2100 600 0 0 {name=Rdivider_mid value="\{26k*hold_skew*res_scale\}" m=1}
 C {devices/lab_pin.sym} 2100 570 0 1 {name=l45 lab=bias_hold}
 C {devices/lab_pin.sym} 2100 630 0 1 {name=l46 lab=bias_track}
-T {hold gate 0.142 vdd above track gate, shut against 600 mVppd data at every corner; more skew widens the threshold's hysteresis} 2220 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 1400 600 0 0 {name=Rdivider_bottom value="\{18.15k*res_scale\}" m=1}
+T {hold gate hold_skew above track gate, 0.142 vdd by default. More skew in a master widens the threshold's hysteresis, so only a slave takes more.} 2220 590 0 0 0.2 0.2 {}
+C {devices/res.sym} 1400 600 0 0 {name=Rdivider_bottom value="\{26k*(10/13-hold_skew/2)*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l43 lab=bias_track}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l44 lab=vss}
-T {divider: clock gates centred at 0.77 vdd, 27 uA, about 4.6k source for fast settling} 1520 590 0 0 0.2 0.2 {}
+T {divider: 26k, clock gates centred at 10/13 vdd, 27 uA, about 4.6k source for fast settling} 1520 590 0 0 0.2 0.2 {}

@@ -202,6 +202,55 @@ The sampler's slave is back at 0.142 vdd, and the divider has fixed values again
 attempts. The race at ss_hot with fast passives stays unmet (row latch_race_fast_passives), with the
 attempts above and those of the earlier sections on record.
 
+## Operating point with the slaves open
+
+The latch's clock gates are AC-coupled (20 fF) and biased through 20 kohm from the divider, so at DC every
+gate sits at its divider bias whatever the clock source gives. Every bench therefore solves its operating
+point with each latch at its crossing, and moving the clock source's phase alone does not change the
+operating point.
+
+For this attempt the slave was given its own hold skew of 0.24 vdd again, through the cell's hold_skew
+parameter (the floorplan's tool now reads the subcircuit's parameters and the instance's values), and the
+offset bench was changed to start away from the crossing. Its clock starts at its low extreme (the sine's
+phase is 270 degrees at t = 0), where each master tracks. An .ic card holds each latch's clock gates for
+the operating point only. The master's gates take the values that the clock's low extreme gives them
+through the coupling capacitors, with a coupling of 0.91 (AC at tt, 4 GHz). The first rising crossing
+then comes a quarter period after t = 0, and every edge, pause, code change and reading of the deck moves
+with it, so the measurements are taken at the same clock instants as before.
+
+Holding the slave's gates at their own low-extreme values, with the slave firmly held, did not help. The
+offset bench at tt converged at 25 C and in its -40 C characterisation, as the crossing had, but its -40 C
+residual deck (the codes found at 125 C) again found no operating point, and neither did its retry. The
+first 3 ps of that deck, rerun outside CI, converged in source stepping once the slave's hold gate was held
+at ground for the operating point, so that every slave is open and follows its master. A held latch has
+several operating points, and it is this multiplicity, not the clock level, that defeats the stepping.
+
+The bench therefore holds each slave's hold gate at ground and its track gate as with the clock high. The
+hold gate's coupling capacitor then starts about 0.72 V away from its steady charge and recovers through
+the 20 kohm feed with a time constant of about 0.44 ns. The first edge is placed six periods after the
+first rising crossing, where the error is about 21 mV, against the slave's 168 mV skew at 0.7 V.
+
+The offset bench and the sampler bench through signoff sim with this start and the slave at 0.24 vdd, on
+the schematics:
+
+| point | offset after trim | offset with frozen codes | hysteresis | result | CPU |
+|---|---|---|---|---|---|
+| offset, tt | 2.59 mV | 4.23 mV | 3.80 mV | met, no retry | 501 s |
+| offset, ff_cold | 4.58 mV | 5.70 mV | 7.14 mV | met, no retry | 351 s |
+| offset, ss_hot | 2.79 mV | 3.71 mV | 3.82 mV | met, no retry | 356 s |
+| offset, ss_cold | 2.19 mV | 3.85 mV | 2.02 mV | met, no retry | 345 s |
+
+| point | decisions lost | setup plus hold | clock to q (doubled wires) | latch swing | ambiguity | CPU |
+|---|---|---|---|---|---|---|
+| sampler, ss_hot, resistors and capacitors 0.85 | 0 (0) | 1 ps (2 ps) | 25.6 ps (34.2 ps) | 253 mV | 4.5 mV | 583 s |
+
+The race at the crossing is met. The swing there stays short of 270 mV, as it was with the latch as built
+(252.9 mV), so that point still fails its latch_swing rows. The sampler bench at ss_hot and ss_cold and the
+trim bench at tt were not rerun in this attempt. The sampler,
+trim and model benches and the lane also solve their operating point with every clock gate at its divider
+bias. The model bench's front end holds eight samplers and the lane eight, and neither has been run with
+the slave at 0.24 vdd at tt and -40 C.
+
 ## Result on the buffered clock
 
 The sampler bench through signoff sim with the buffered clock and the latch as built (commits 321a375
