@@ -100,6 +100,14 @@ samplers drifted 5.7 ps from −0.491 UI to +0.419 UI over the preamble, and the
 from a pass. Placed from the model's crossing delay, the same run started at 0.436 UI and made 0 errors in
 142 bits (commit 1dcfc4f).
 
+For a while the sampler's slave went back to the master's hold skew of 0.142 vdd. With that latch (commit
+631e7a5, outside CI) the closed loop made 0 errors in 135 bits, its edge error going from −0.486 UI to
++0.125 UI over a 196 UI preamble (900 s of CPU), and the open loop also made 0 errors in 135 bits, from
+−0.493 UI to +0.402 UI (916 s), so `make lane-open-loop` failed on that commit. The open loop's data
+samplers end the preamble about 0.1 UI from the crossings, at the edge of a 0.83 UI eye, so whether the
+dead loop shows as errors in one PRBS7 period turns on a few picoseconds. The edge error printed at the
+preamble's end separates the two runs by 0.28 UI, but no row is held on it.
+
 ## Runs
 
 Each run is `signoff sim signoff/revolvingphase.toml lane --corner CORNER --at wire_scale=1 -j 1` on the
