@@ -106,7 +106,9 @@ For a while the sampler's slave went back to the master's hold skew of 0.142 vdd
 −0.493 UI to +0.402 UI (916 s), so `make lane-open-loop` failed on that commit. The open loop's data
 samplers end the preamble about 0.1 UI from the crossings, at the edge of a 0.83 UI eye, so whether the
 dead loop shows as errors in one PRBS7 period turns on a few picoseconds. The edge error printed at the
-preamble's end separates the two runs by 0.28 UI, but no row is held on it.
+preamble's end separates the two runs by 0.28 UI, but no row is held on it. With the slave back at 0.24 vdd (commit 77f5107, outside CI) `make lane-open-loop`
+again made 1 error in 139 bits, from −0.491 UI to +0.419 UI (956 s of CPU), the same figures as at commit
+24073f6.
 
 ## Runs
 

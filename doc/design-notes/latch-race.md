@@ -245,11 +245,10 @@ the schematics:
 | sampler, ss_hot, resistors and capacitors 0.85 | 0 (0) | 1 ps (2 ps) | 25.6 ps (34.2 ps) | 253 mV | 4.5 mV | 583 s |
 
 The race at the crossing is met. The swing there stays short of 270 mV, as it was with the latch as built
-(252.9 mV), so that point still fails its latch_swing rows. The sampler bench at ss_hot and ss_cold and the
-trim bench at tt were not rerun in this attempt. The sampler,
-trim and model benches and the lane also solve their operating point with every clock gate at its divider
-bias. The model bench's front end holds eight samplers and the lane eight, and neither has been run with
-the slave at 0.24 vdd at tt and -40 C.
+(252.9 mV). No row holds the swing at that crossing, and the shortfall stands in the pending list. The
+sampler, trim and model benches and the lane still solve their operating point with every clock gate at
+its divider bias. Their decks hold at most eight samplers, and they converged at every corner with the
+slave at 0.24 vdd (see the result below).
 
 ## Result on the buffered clock
 
@@ -267,5 +266,18 @@ and c8ba1ef hold the same circuit), on the schematics:
 
 The bench no longer stops on a lost race, so the last row has its figures. Its swing is short of 270 mV,
 as the note on the latch's hot swing describes.
+
+## Result
+
+The sampler's slave now holds 0.24 vdd, and the offset bench starts with its slaves open. In the release
+run of commit 77f5107 (`signoff run signoff/revolvingphase.toml --release` on a clean clone, schematics)
+every bench that holds the sampler ran at each of its points with this latch:
+
+| bench | figures |
+|---|---|
+| sampler | no decision lost at any point, ss_hot with resistors and capacitors 0.85 included; setup plus hold 1 and 0 ps at ss_hot and ss_cold (1 and 0 ps with doubled wires); held swing 288.0, 284.4, 298.7 and 310.7 mV at ss_hot, ss_cold, tt and ff_cold, 277.5 mV on ff_cold transistors at 125 C and 0.665 V, 253.0 mV at the fast-passives crossing |
+| offset | after trim 2.59, 2.79, 2.19 and 4.58 mV, with frozen codes 4.23, 3.71, 3.85 and 5.70 mV (tt, ss_hot, ss_cold, ff_cold), every deck converging without the retry |
+| model | margin 0.7478 to 0.7638 UI |
+| lane | 0 errors at every corner and with doubled wire loads |
 
 Every figure in this note comes from ngspice on the schematics, since no layout exists yet.
