@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from revolvingphase import channel, ring
+from revolvingphase import lane as lanes
 
 BIT_SWING = 0.8
 EDGE = 20e-12
@@ -232,7 +233,7 @@ def proportional_step(faster, slower, units):
         raise MeasurementError(f"proportional step: frequencies {faster!r} and {slower!r} are not positive")
     if isinstance(units, bool) or not isinstance(units, (int, np.integer)) or units < 1:
         raise MeasurementError(f"proportional step: {units!r} units is not a positive count")
-    return float((faster - slower) / (2 * units * (faster + slower) / 2))
+    return lanes.unit_step(faster, slower, units)
 
 
 def case_time_out(path=LOGIC_BENCH, function="acquire", argument="limit_us"):
