@@ -75,6 +75,7 @@ class TrackedEye:
     dither_pp: float
     bits: int
     codes: dict
+    phase_rms: float = 0.0
 
 
 def locking_codes(parameters, ppm):
@@ -113,6 +114,7 @@ def tracked_positions(parameters, ppm, codes, bits=TRACKED_BITS, seed=1):
     lane.set_line("prbs7", ppm)
     for _ in range(SETTLE_BITS // 16):
         lane.next_cycle()
+    lane.previous_at_trace = list(lane.previous)
     lane.trace = []
     for _ in range(int(np.ceil(bits / 16))):
         lane.next_cycle()
@@ -131,9 +133,14 @@ class TrackedDecisions:
         self.table = PulseTable(*parameters.pulse(), self.ui)
         self.steady = steady_waveform(parameters, self.table, "prbs7")
         self.period = PERIODS["prbs7"]
-        self.threshold = np.asarray(lane.thresholds[:4])[None, :]
         nearest = np.round(self.positions)
         self.expected = prbs_levels((nearest - self.first).astype(np.int64) % self.period)
+
+        # Move each threshold towards the same sampler's previous decision, taken as right
+        before = 2.0 * np.asarray(lane.previous_at_trace[:4], dtype=float)[None, :] - 1.0
+        previous = np.vstack([before, self.expected[:-1]])
+        half = np.asarray(lane.hysteresis[:4])[None, :]
+        self.threshold = np.asarray(lane.thresholds[:4])[None, :] + half * previous
 
     def at(self, offset, jitter):
         """Return each decision's level against its threshold and its sigma, sampled offset seconds late."""
@@ -152,7 +159,8 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     the run of such offsets that holds the sampling phase itself (the offset nearest zero), and height
     the inner opening at the best offset of that run with the same tails. A loop that holds its data
     samplers on the crossings has no open run there, and its eye has no width, however wide the
-    opening half a UI away."""
+    opening half a UI away. A sampler's threshold moves by half its hysteresis towards its own previous
+    decision, which is taken as right."""
     codes = codes or locking_codes(parameters, ppm)
     decisions = TrackedDecisions(parameters, ppm, codes, bits, seed)
     positions, expected, ui = decisions.positions, decisions.expected, decisions.ui
@@ -183,7 +191,7 @@ def tracked_eye(parameters, ppm, codes=None, bits=TRACKED_BITS, seed=1, jitter=R
     phase = (positions[:, 0] - np.round(positions[:, 0])) * ui
     return TrackedEye(width_ui=width / ui, height=height, left_ui=left / ui,
                       right_ui=right / ui, dither_pp=float(np.ptp(phase)), bits=int(positions.size),
-                      codes=codes)
+                      codes=codes, phase_rms=float(np.std(phase)))
 
 
 def worst(eyes):

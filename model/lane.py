@@ -18,13 +18,14 @@ TRANSITION_DENSITY = {"idle": 0.0, "1010": 1.0, "prbs7": 64 / 127}
 class LaneModel:
     """The lane's data path and ring, one 4 GHz cycle at a time.
 
-    The ring's frequency is f = F(band, dac) (1 + d + a) (1 + s n), where F interpolates the band
-    table, d is the drift accumulated at set_drift's rate, a is the activity shift times the line's
-    transition density, s is the proportional step and n the net votes of the Alexander detector that
-    reach the ring after the proportional latency. Sampler i decides at phase p(i) of its cycle,
-    t = t_cycle + p T / 8 + e_p + jitter, and decides one when v(t) + noise + offset - trim step x code
-    is above zero. Where that sum crosses zero within half the aperture of t, the decision is a
-    coin toss.
+    The ring's frequency is f = F(band, dac) (1 + d + a + p v) (1 + s_up U - s_dn D), where F
+    interpolates the band table, d is the drift accumulated at set_drift's rate, a is the activity
+    shift times the line's transition density, p v is the supply's pushing times its step and ripple,
+    and U and D count the up and dn units that the Alexander detector switches on, as they reach the
+    ring after the proportional latency. Each cycle's period also takes a Gaussian step of ring_walk.
+    Sampler i decides at phase p(i) of its cycle, t = t_cycle + p T / 8 + e_p + jitter, and decides one
+    when v(t) + noise + offset - trim step x code + h (previous decision - 1/2) is above zero. Where
+    that sum crosses zero within half the aperture of t, the decision is a coin toss.
     """
 
     def __init__(self, parameters, seed=1):
@@ -53,12 +54,19 @@ class LaneModel:
             raise ValueError(f"a proportional latency of {latency} cycles leaves no time to vote")
         self.delay_whole = int(math.floor(latency))
         self.delay_fraction = latency - self.delay_whole
-        self.votes = [0] * (self.delay_whole + 2)
+        self.votes = [(0, 0)] * (self.delay_whole + 2)
         self.previous_d3 = 0
         self.previous_e3 = 0
         self.time = 0.0
         self.drift = 0.0
         self.drift_rate = 0.0
+        self.walk = parameters.ring_walk
+        self.supply_step = 0.0
+        self.ripple = (0.0, 0.0)
+        self.pushing_step = parameters.pushing(0.0)
+        self.pushing_ripple = 0.0
+        self.hysteresis = [value / 2 for value in parameters.sampler_hysteresis()]
+        self.previous = [0] * len(SAMPLERS)
         self.offsets = [float(value) for value in parameters.offsets]
         self.errors = [float(parameters.phase_errors[phase]) for phase in PHASE_OF]
         self.set_controls(0, 0, [0] * len(SAMPLERS), False)
@@ -104,12 +112,36 @@ class LaneModel:
             raise ValueError(f"drift rate {rate_per_second!r} is not a number")
         self.drift_rate = float(rate_per_second)
 
+    def set_supply_ripple(self, amplitude_vpp, frequency_hz):
+        """Put a sine of amplitude_vpp volts peak to peak at frequency_hz on vdd from now; 0 V removes it."""
+        if isinstance(amplitude_vpp, bool) or not isinstance(amplitude_vpp, (int, float)) \
+                or not math.isfinite(amplitude_vpp) or amplitude_vpp < 0:
+            raise ValueError(f"ripple amplitude {amplitude_vpp!r} is not a finite figure of zero or more")
+        if isinstance(frequency_hz, bool) or not isinstance(frequency_hz, (int, float)) \
+                or not math.isfinite(frequency_hz) or frequency_hz <= 0:
+            raise ValueError(f"ripple frequency {frequency_hz!r} is not a positive number")
+        self.ripple = (amplitude_vpp / 2, 2 * math.pi * frequency_hz)
+        self.pushing_ripple = self.parameters.pushing(float(frequency_hz))
+
+    def set_supply_step(self, volts):
+        """Move vdd by volts from now, which the ring follows at its DC pushing."""
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts) \
+                or abs(volts) > 0.1:
+            raise ValueError(f"supply step {volts!r} is not a number within 0.1 V")
+        self.supply_step = float(volts)
+
+    def supply_shift(self, moment):
+        """Return the ring's fractional frequency change from the supply's step and ripple at a time."""
+        amplitude, angular = self.ripple
+        ripple = amplitude * math.sin(angular * moment) if amplitude else 0.0
+        return self.pushing_step * self.supply_step + self.pushing_ripple * ripple
+
     # ring and line
 
     def ring_frequency(self):
-        """Return the ring's frequency at the present codes, drift and line, without proportional votes."""
+        """Return the ring's frequency at the present codes, drift, supply and line, without proportional votes."""
         shift = self.parameters.activity_shift * TRANSITION_DENSITY[self.pattern]
-        return self.base * (1 + self.drift + shift)
+        return self.base * (1 + self.drift + shift + self.supply_shift(self.time))
 
     def position(self, moment):
         """Return the line position in UI at a time, bit k's cursor lying at k."""
@@ -175,11 +207,17 @@ class LaneModel:
     def cycle(self):
         """Decide one ring cycle, cast its votes and return the eight decisions, d0..d3 e0..e3."""
 
-        # Set the period from codes, drift and the votes that reach this cycle
-        whole, fraction = self.delay_whole, self.delay_fraction
-        net = (1 - fraction) * self.votes[-whole] + fraction * self.votes[-whole - 1]
-        step = self.parameters.prop_step * net if self.prop_en else 0.0
+        # Set the period from codes, drift, supply and the units that reach this cycle
+        step = 0.0
+        if self.prop_en:
+            whole, fraction = self.delay_whole, self.delay_fraction
+            (up_now, down_now), (up_then, down_then) = self.votes[-whole], self.votes[-whole - 1]
+            up = (1 - fraction) * up_now + fraction * up_then
+            down = (1 - fraction) * down_now + fraction * down_then
+            step = self.parameters.step_up * up - self.parameters.step_down * down
         period = 1.0 / (self.ring_frequency() * (1 + step))
+        if self.walk:
+            period += self.walk * self.normal()
 
         # Sample the line at every phase
         clean = [self.time + phase * period / PHASES + error for phase, error in zip(PHASE_OF, self.errors)]
@@ -187,12 +225,10 @@ class LaneModel:
             self.trace.append([self.position(moment) for moment in clean])
         decided = self.decide([moment + self.random_jitter * self.normal() for moment in clean])
 
-        # Cast the Alexander votes: UPk = Dk ^ Ek, DNk = Ek ^ Dk+1, with the previous cycle's E3
-        d0, d1, d2, d3, e0, e1, e2, e3 = decided
-        up = (d0 ^ e0) + (d1 ^ e1) + (d2 ^ e2) + (self.previous_d3 ^ self.previous_e3)
-        down = (e0 ^ d1) + (e1 ^ d2) + (e2 ^ d3) + (self.previous_e3 ^ d0)
-        self.previous_d3, self.previous_e3 = d3, e3
-        self.votes.append(up - down)
+        # Cast the Alexander votes
+        up, down = alexander_votes(decided, self.previous_d3, self.previous_e3)
+        self.previous_d3, self.previous_e3 = decided[3], decided[7]
+        self.votes.append((up, down))
         del self.votes[0]
 
         # Advance time and drift
@@ -206,10 +242,23 @@ class LaneModel:
         samples = self.samples(positions)
         half = self.parameters.aperture / 2
         decided = []
-        for (value, slope), threshold in zip(samples, self.thresholds):
-            margin = value + threshold
+        for (value, slope), threshold, hysteresis, previous in zip(samples, self.thresholds, self.hysteresis,
+                                                                   self.previous):
+            margin = value + threshold + (hysteresis if previous else -hysteresis)
             if abs(margin) < abs(slope) * half:
                 decided.append(int(self.normal() > 0))
             else:
                 decided.append(int(margin + self.noise * self.normal() > 0))
+        self.previous = decided
         return decided
+
+
+def alexander_votes(decided, previous_d3, previous_e3):
+    """Return the up and dn units that one cycle's decisions (d0..d3 e0..e3) switch on.
+
+    UPk = Dk ^ Ek and DNk = Ek ^ Dk+1, the fourth pair taking the previous cycle's D3 and E3 as the
+    phase detector does."""
+    d0, d1, d2, d3, e0, e1, e2, e3 = decided
+    up = (d0 ^ e0) + (d1 ^ e1) + (d2 ^ e2) + (previous_d3 ^ previous_e3)
+    down = (e0 ^ d1) + (e1 ^ d2) + (e2 ^ d3) + (previous_e3 ^ d0)
+    return up, down

@@ -33,6 +33,13 @@ class LaneParameters:
     The last six figures, where present, describe the front end as a chain: the pulse response at
     stage 1's output, stage 1's curve [linear output, actual output], stage 2's impulse response
     (1/s, from second_stage_start) and stage 2's curve. Empty, they leave the front end linear.
+
+    prop_step_up is the fractional speed-up of one up unit and prop_step_down the fractional slow-down
+    of one dn unit, each signed, so a ring whose units act the wrong way gives negative figures. Left
+    out, both are prop_step, which is otherwise their mean. hysteresis is the distance in volts
+    between a sampler's two turns, one figure for all or one a sampler, and ring_walk the ring's own
+    random walk in seconds per square root of a cycle. supply_pushing lists [frequency, fraction of
+    ring frequency per volt of vdd] at fixed codes, frequency 0 standing for DC.
     """
     generated: str
     corner: str
@@ -59,6 +66,11 @@ class LaneParameters:
     second_stage_curve: list = field(default_factory=list)
     second_stage_start: float = 0.0
     second_stage_response: list = field(default_factory=list)
+    prop_step_up: float = None
+    prop_step_down: float = None
+    hysteresis: object = 0.0
+    ring_walk: float = 0.0
+    supply_pushing: list = field(default_factory=list)
     notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -100,6 +112,73 @@ class LaneParameters:
         if not isinstance(self.notes, dict):
             raise ParameterError("notes must be a table of text")
         self.validate_chain()
+        self.validate_additions()
+
+    def validate_additions(self):
+        steps = [self.prop_step_up, self.prop_step_down]
+        if any(step is not None for step in steps):
+            if any(step is None or isinstance(step, bool) or not isinstance(step, (int, float))
+                   or not math.isfinite(step) for step in steps):
+                raise ParameterError("prop_step_up and prop_step_down must both be finite numbers, or both left out")
+            mean = (steps[0] + steps[1]) / 2
+            if abs(self.prop_step - mean) > 1e-5 * max(abs(steps[0]), abs(steps[1]), 1e-12):
+                raise ParameterError(f"prop_step {self.prop_step!r} is not the mean of the up and down steps {steps}")
+        hysteresis = _vector("hysteresis", [self.hysteresis]) if not isinstance(self.hysteresis, list) \
+            else _vector("hysteresis", self.hysteresis, shape=(len(SAMPLERS),))
+        if np.any(hysteresis < 0):
+            raise ParameterError("hysteresis must not be negative")
+        value = self.ring_walk
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ParameterError(f"ring_walk {value!r} is not a finite figure of zero or more")
+        if self.supply_pushing:
+            table = _vector("supply_pushing", self.supply_pushing)
+            if table.ndim != 2 or table.shape[1] != 2:
+                raise ParameterError("supply_pushing must list pairs of [frequency, fraction per volt]")
+            if table[0, 0] < 0 or np.any(np.diff(table[:, 0]) <= 0):
+                raise ParameterError("supply_pushing's frequencies must rise from 0 Hz or more")
+
+    # proportional path
+
+    @property
+    def step_up(self):
+        """Return the fractional speed-up of one up unit."""
+        return self.prop_step if self.prop_step_up is None else self.prop_step_up
+
+    @property
+    def step_down(self):
+        """Return the fractional slow-down of one dn unit."""
+        return self.prop_step if self.prop_step_down is None else self.prop_step_down
+
+    def sampler_hysteresis(self):
+        """Return the eight samplers' hysteresis in volts, d0..d3 e0..e3."""
+        if isinstance(self.hysteresis, list):
+            return [float(value) for value in self.hysteresis]
+        return [float(self.hysteresis)] * len(SAMPLERS)
+
+    # supply
+
+    def pushing(self, frequency):
+        """Return the ring's fractional frequency change a volt of vdd at a ripple frequency.
+
+        Between positive frequencies the table is interpolated in log frequency, between DC and the
+        lowest positive frequency linearly in frequency, and beyond its ends it holds its end values.
+        An empty table gives zero."""
+        if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) or not frequency >= 0 \
+                or not math.isfinite(frequency):
+            raise ParameterError(f"ripple frequency {frequency!r} is not a finite figure of zero or more")
+        if not self.supply_pushing:
+            return 0.0
+        table = np.asarray(self.supply_pushing, dtype=float)
+        rates, values = table[:, 0], table[:, 1]
+        positive = rates > 0
+        if not positive.any():
+            return float(values[0])
+        lowest = rates[positive][0]
+        if frequency < lowest:
+            if rates[0] == 0:
+                return float(np.interp(frequency, [0.0, lowest], [values[0], values[positive][0]]))
+            return float(values[positive][0])
+        return float(np.interp(math.log10(frequency), np.log10(rates[positive]), values[positive]))
 
     def validate_chain(self):
         parts = [self.middle_pulse_response, self.first_stage_curve, self.second_stage_curve,
