@@ -428,10 +428,9 @@ def model_blocks(folder, channel):
             "second_stage_response": [float(value) for value in kernel]}
 
 
-def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figures, channel):
+def lane_parameters(corner, draw, blocks, table, prop_step, steps, phase_errors, figures, channel):
     from model.parameters import LaneParameters
-    steps = [item.step for item in figures]
-    step = float(np.median(steps))
+    step = float(np.median([item.step for item in figures]))
     top = 2 ** ring.dac_bits() - 1
     notes = {"ring": "every band at mid code while the samplers are searched, and the band nearest the target at "
                      "static mid and end codes, on the lane's own seeded ring with its samplers and converters; the "
@@ -440,30 +439,96 @@ def lane_parameters(corner, draw, blocks, table, prop_step, phase_errors, figure
                         "eight measured trim steps, so the model's search ends where the sampler's own does",
              "front end": f"the model bench's nominal front end, channel and sampler measurements, through {channel} "
                           f"at peaking code {peak_code(channel)}",
-             "latency": "proportional latency of 2.5 cycles from the plan, not measured"}
+             "latency": "proportional latency of 2.5 cycles from the plan, not measured",
+             "steps": f"up and down steps against band {PROP_BAND} at rest, with the units switched in the same run",
+             "hysteresis": "each sampler's falling less rising turning point on the idle line, at its own trim step",
+             "ring walk": "not measured on the lane, so zero",
+             "supply pushing": "not measured on the lane, so zero"}
     return LaneParameters(
         generated=f"measured by benches/lane.py at {corner['name']}, wire_scale {corner['wire_scale']:g}, mismatch "
                   f"seed {draw['seed']}, through {channel}", corner=corner["name"], wire_scale=corner["wire_scale"],
         dac_bits=ring.dac_bits(), band_codes=[0, 2 ** (ring.dac_bits() - 1), top], band_table=table,
-        prop_step=prop_step, prop_latency_cycles=2.5, phase_errors=phase_errors, activity_shift=0.0, ui=UI,
-        offsets=lanes.model_offsets(figures, step), trim_step=step, notes=notes, **blocks)
+        prop_step=prop_step, prop_step_up=steps[0], prop_step_down=steps[1], prop_latency_cycles=2.5,
+        phase_errors=phase_errors, activity_shift=0.0, ui=UI, offsets=lanes.model_offsets(figures, step),
+        trim_step=step, hysteresis=lanes.sampler_hysteresis(figures), notes=notes, **blocks)
 
 
 def train(parameters, folder):
-    """Run the logic from reset on the model and return its band, DAC and trims."""
+    """Run the logic from reset on the model at +300 and -300 ppm and return its band, DAC and trims at each.
+
+    The transistor lane takes the +300 ppm codes, and a lane that does not train there fails. A miss at
+    -300 ppm leaves that rate out of the codes, so the margin on the seeded set misses with a figure."""
     from tb import run as logic
-    name = f"acquire_band{START_BAND}_plus300"
+    names = {PPM: f"acquire_band{START_BAND}_plus300", -PPM: f"acquire_band{START_BAND}_minus300"}
     path = Path(folder) / "parameters.json"
     parameters.save(path)
-    log(f"lane: logic: {name}, rtl/ in Icarus around the model with this lane's parameters ({path})")
-    results = logic.run([name], path, build=Path(folder) / "logic")
-    result = next((item for item in results if item["name"] == name), None)
-    if result is None or not result["passed"]:
-        raise lanes.LaneError(f"the logic did not train on the model: {result['detail'] if result else 'no result'}")
-    figures = result["figures"]
-    log(f"lane: logic: {result['detail']}; trims " + " ".join(f"{name}:{code:+d}" for name, code in
-                                                              zip(SAMPLERS, figures["trims"])))
-    return {"band": int(figures["band"]), "dac": int(figures["dac"]), "trims": [int(code) for code in figures["trims"]]}
+    log(f"lane: logic: {', '.join(names.values())}, rtl/ in Icarus around the model with this lane's parameters "
+        f"({path})")
+    results = logic.run(list(names.values()), path, build=Path(folder) / "logic")
+    trained = {}
+    for ppm, name in names.items():
+        result = next((item for item in results if item["name"] == name), None)
+        if result is None or not result["passed"]:
+            detail = result["detail"] if result else "no result"
+            if ppm == PPM:
+                raise lanes.LaneError(f"the logic did not train on the model: {detail}")
+            log(f"lane: logic: {name} missed: {detail}")
+            continue
+        figures = result["figures"]
+        log(f"lane: logic: {name}: {result['detail']}; trims " + " ".join(
+            f"{sampler}:{code:+d}" for sampler, code in zip(SAMPLERS, figures["trims"])))
+        trained[ppm] = {"band": int(figures["band"]), "dac": int(figures["dac"]),
+                        "trims": [int(code) for code in figures["trims"]]}
+    return trained
+
+
+# margin on the seeded set
+
+def seeded_set(parameters, figures, codes):
+    """Return the lane's own set at the logic's codes, and each sampler's offset left by its trim.
+
+    The model shares one trim step, so each offset is set to leave the sampler's own residual at its
+    code rather than the residual of the shared step."""
+    residuals = lanes.trimmed_residuals(figures, codes["trims"])
+    offsets = lanes.residual_offsets(residuals, codes["trims"], parameters.trim_step)
+    return dataclasses.replace(parameters, offsets=offsets), residuals
+
+
+def seeded_margin(parameters, figures, trained):
+    """Print the tracked eye on the seeded set at +300 and -300 ppm with the logic's codes, and return the margin.
+
+    A rate at which the logic did not train gives an eye of no width."""
+    from model import eye as model_eye
+    log(f"lane: margin on the seeded set: tracked eye at 1e-12 over {model_eye.TRACKED_BITS} bits at each of "
+        f"+-{PPM:.0f} ppm with the logic's codes, {model_eye.RANDOM_JITTER * 1e12:.1f} ps rms random jitter and "
+        f"{parameters.noise_rms * 1e3:.2f} mV rms noise; the ring's own walk is left at zero")
+    widths, worst = [], None
+    for ppm in (PPM, -PPM):
+        codes = trained.get(ppm)
+        if codes is None:
+            log(f"lane: {ppm:+.0f} ppm: the logic did not train, so the tracked eye has no width")
+            widths.append(0.0)
+            continue
+        seeded, residuals = seeded_set(parameters, figures, codes)
+        tracked = model_eye.tracked_eye(seeded, ppm, codes)
+        log(f"lane: {ppm:+.0f} ppm at band {codes['band']} DAC {codes['dac']}: {tracked.width_ui:.3f} UI "
+            f"({tracked.left_ui:.3f} left, {tracked.right_ui:.3f} right), {tracked.height * 1e3:.1f} mV, dither "
+            f"{tracked.dither_pp * 1e12:.2f} ps peak to peak; offsets after trim "
+            + " ".join(f"{name}:{value * 1e3:+.2f}" for name, value in zip(SAMPLERS, residuals)) + " mV")
+        widths.append(tracked.width_ui)
+        if worst is None or max(map(abs, residuals)) > max(map(abs, worst)):
+            worst = residuals
+    margin = lanes.tracked_margin(widths, parameters.aperture, UI)
+    hysteresis = lanes.sampler_hysteresis(figures)
+    print(f"seeded_eye_width_ui = {min(widths):.4f}")
+    print(f"seeded_spacing_worst_ps = {max(map(abs, parameters.phase_errors)) * 1e12:.2f}")
+    if worst is not None:
+        print(f"seeded_offset_trimmed_worst_mv = {max(map(abs, worst)) * 1e3:.2f}")
+    print(f"seeded_hysteresis_worst_mv = {max(hysteresis) * 1e3:.2f}")
+    print(f"prop_step_up_pct = {parameters.step_up * 100:.4f}")
+    print(f"prop_step_down_pct = {parameters.step_down * 100:.4f}")
+    print(f"margin_seeded_ui = {margin:.4f}", flush=True)
+    return margin
 
 
 # pre-check and placement
@@ -587,6 +652,13 @@ def model_pull_in(parameters, codes, frequency, ppm=PPM, length=PULL_IN_RUN_UI, 
             raise lanes.LaneError(f"the model lane did not settle within {length} UI from half a UI off")
         found.append(result.at)
     return max(found), found
+
+
+def held_parameters(parameters, held):
+    """Return the set with both unit steps scaled so that their mean is the held step."""
+    ratio = held / parameters.prop_step
+    return dataclasses.replace(parameters, prop_step=held, prop_step_up=parameters.step_up * ratio,
+                               prop_step_down=parameters.step_down * ratio)
 
 
 def estimated_pull_in(prop_step, error, frequency, ppm=PPM):
@@ -768,12 +840,14 @@ def main(arguments):
     # Ring table from the search run
     frequencies = ring_table(table, plan)
     middles = frequencies[:BANDS]
-    prop_step = lanes.unit_step(frequencies[BANDS], frequencies[BANDS + 1], UNITS)
+    steps = lanes.directional_steps(frequencies[PROP_BAND], frequencies[BANDS], frequencies[BANDS + 1], UNITS)
+    prop_step = (steps[0] + steps[1]) / 2
     held_prop_step = held_step(table)
     nearest = sorted(range(BANDS), key=lambda band: abs(middles[band] - TARGET_HZ))[:2]
     spacing = clock_spacing(table, nearest[0], frequencies[nearest[0]])
     log(f"lane: proportional step {prop_step * 100:.4f} % a vote as the units switch, {held_prop_step * 100:.4f} % held "
-        f"({held_prop_step / prop_step:.2f} of it); clock spacing errors at band {nearest[0]}: "
+        f"({held_prop_step / prop_step:.2f} of it); {steps[0] * 100:.4f} % an up vote and {steps[1] * 100:.4f} % a down "
+        f"vote against band {PROP_BAND} at rest; clock spacing errors at band {nearest[0]}: "
         + " ".join(f"{value * 1e12:+.2f}" for value in spacing) + " ps")
 
     # Sampler offsets and trim steps
@@ -800,13 +874,18 @@ def main(arguments):
     clock.step(f"ring at static codes, band {nearest[0]}")
 
     # Train the logic on this lane's model
-    parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, spacing, figures, channel)
-    codes = train(parameters, folder)
+    parameters = lane_parameters(corner, draw, blocks, band_rows, prop_step, steps, spacing, figures, channel)
+    trained = train(parameters, folder)
+    codes = trained[PPM]
     log(f"lane: codes from the logic on the model: band {codes['band']} DAC {codes['dac']} trims "
         + " ".join(f"{name}:{code:+d}" for name, code in zip(SAMPLERS, codes["trims"])))
     for name, item, code in zip(SAMPLERS, figures, codes["trims"]):
         log(f"lane: {name}: offset {item.offset * 1e3:+.2f} mV, after trim code {code:+d} {(item.middle - code) * item.step * 1e3:+.2f} mV")
     clock.step("logic on the model")
+
+    # Margin on the lane's own set
+    seeded_margin(parameters, figures, trained)
+    clock.step("margin on the seeded set")
 
     # Pre-check the ring at the codes against the proportional reach
     pre, burst = precheck(corner, draw, codes, folder / "precheck", channel)
@@ -839,7 +918,7 @@ def main(arguments):
 
     # Place the data, or start half a UI off with the model's pull-in as preamble
     if unplaced(corner, channel):
-        modelled, starts = model_pull_in(dataclasses.replace(parameters, prop_step=held_prop_step), codes, frequency)
+        modelled, starts = model_pull_in(held_parameters(parameters, held_prop_step), codes, frequency)
         estimate = estimated_pull_in(held_prop_step, error, frequency)
         pull = max(modelled, estimate)
         preamble = preamble_length(pull)

@@ -763,3 +763,55 @@ def pull_in(indices, errors, ui, tolerance=0.1, settled=8, reference=None):
         return PullIn(None, float(reference))
     late = np.nonzero(outside)[0]
     return PullIn(float(indices[late[-1] + 1] if late.size else indices[0]), float(reference))
+
+
+# margin on the seeded set
+
+def directional_steps(resting, faster, slower, units):
+    """Return the fractional frequency change of one up vote and of one down vote.
+
+    resting is the ring with no unit on, faster with every up unit on and slower with every down unit
+    on, all at the same band and code. Both steps are positive where the up units speed the ring and
+    the down units slow it."""
+    values = np.array([resting, faster, slower], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)) or units < 1:
+        raise LaneError(f"cannot take steps from {resting}, {faster} and {slower} Hz over {units} units")
+    return float((faster / resting - 1) / units), float((1 - slower / resting) / units)
+
+
+def trimmed_residuals(figures, trims):
+    """Return each sampler's offset (V) left at the logic's trim codes, its middle code less its trim times
+    its own step."""
+    trims = list(trims)
+    if len(trims) != len(SAMPLERS) or len(figures) != len(SAMPLERS):
+        raise LaneError(f"{len(figures)} samplers and {len(trims)} trims, expected {len(SAMPLERS)} of each")
+    if not all(isinstance(code, (int, np.integer)) and CODE_LOW <= code <= CODE_HIGH for code in trims):
+        raise LaneError(f"trims {trims} are not codes from {CODE_LOW} to {CODE_HIGH}")
+    return [float((item.middle - code) * item.step) for item, code in zip(figures, trims)]
+
+
+def residual_offsets(residuals, trims, step):
+    """Return model offsets that leave exactly these residuals at these trims under one shared trim step."""
+    if not step > 0:
+        raise LaneError(f"the model's trim step {step} is not positive")
+    if len(residuals) != len(trims):
+        raise LaneError(f"{len(residuals)} residuals against {len(trims)} trims")
+    return [float(residual + code * step) for residual, code in zip(residuals, trims)]
+
+
+def sampler_hysteresis(figures):
+    """Return each sampler's hysteresis (V) at its input, from its two turning points on the idle line."""
+    if len(figures) != len(SAMPLERS):
+        raise LaneError(f"{len(figures)} samplers, expected {len(SAMPLERS)}")
+    values = [float(item.hysteresis) for item in figures]
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise LaneError(f"hysteresis {values} must be finite and not negative")
+    return values
+
+
+def tracked_margin(widths, aperture, ui):
+    """Return the narrowest tracked eye width (UI) less the sampler's aperture, in UI."""
+    widths = _series("the tracked widths", widths)
+    if np.any(widths < 0) or not (math.isfinite(aperture) and aperture >= 0):
+        raise LaneError(f"widths {widths.tolist()} or aperture {aperture!r} cannot give a margin")
+    return float(widths.min() - aperture / _unit(ui))
