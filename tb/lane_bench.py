@@ -23,7 +23,8 @@ from tb.registers import (  # noqa: E402
     CONTROL, DAC, ERRORS_HIGH, ERRORS_LOW, PERIOD_HIGH, PERIOD_LOW, RESTART, RETRIM, SCAN_CONFIG,
     SCAN_ERRORS, SCAN_TRIM_HIGH, SCAN_TRIM_LOW, SETUP_HOLD, START_BAND, STATES, STATUS, TRAIN, TRIM_FIRST,
     WINDOW_HIGH, WINDOW_LOW, dac_bits, signed, status_fields)
-from tb.run import RETRAIN_CORNERS  # noqa: E402
+from tb import ripple  # noqa: E402
+from tb.run import RETRAIN_CORNERS, RIPPLE_CORNERS, RIPPLE_FREQUENCIES_MHZ  # noqa: E402
 
 BATCH = 8
 FILLER_SEED = 5
@@ -631,6 +632,62 @@ async def case_band_retry_no_lock(session, name):
     return session.record(name, not failures, detail, figures, started)
 
 
+# supply ripple
+
+
+async def case_supply_ripple(session, name, parameters, frequency):
+    """Train, then track PRBS7 with 10 mVpp of supply ripple on the ring, and judge the tracked margin."""
+    started = time.process_time()
+    figures = {"ripple_mhz": frequency / 1e6, "ripple_mvpp": ripple.RIPPLE_VPP * 1e3}
+    try:
+        pushing = ripple.pushing_of(parameters, frequency)
+    except ripple.RippleError as failure:
+        return session.record(name, False, str(failure), figures, started)
+    figures["pushing_pct_per_mv"] = round(pushing * 0.1, 5)
+    bench, found, failures = await acquire(session, ripple.START_BAND, ripple.PPM, parameters)
+    figures.update(found)
+    if not failures:
+        # Ripple from lock on, then settle before the tracked record
+        bench.model.set_supply_ripple(ripple.RIPPLE_VPP, frequency)
+        await Timer(ripple.SETTLE_NS, unit="ns")
+        first = bench.model.line.segments[-1][0]
+        length = ripple.tracked_seconds(frequency, bench.model.ui)
+        ripple.start_record(bench.model)
+        bench.dac_history = []
+        bench.record_dac = True
+        await Timer(round(length * 1e9), unit="ns")
+        while 4 * len(bench.model.trace) < ripple.RIPPLE_BITS:
+            await Timer(16, unit="ns")
+        positions = np.array(bench.model.trace)[:, :4]
+        bench.model.trace = None
+        bench.record_dac = False
+        figures.update(dac_low=min(bench.dac_history), dac_high=max(bench.dac_history))
+        errors, bits = await bench.read_wide(ERRORS_LOW, ERRORS_HIGH), await bench.read_wide(BITS_LOW, BITS_HIGH)
+        state = STATES[bench.state]
+        tracked = ripple.tracked_eye(parameters, bench.model, positions, first)
+        margin = tracked.width_ui - parameters.aperture / bench.model.ui
+        figures.update(state=state, errors=errors, bits=bits, tracked_bits=tracked.bits,
+                       tracked_us=round(length * 1e6, 3), width_ui=round(tracked.width_ui, 4),
+                       height_mv=round(tracked.height * 1e3, 2), dither_pp_ps=round(tracked.dither_pp * 1e12, 2),
+                       margin_ui=round(margin, 4))
+        if state != "TRACK":
+            failures.append(f"left TRACK for {state}")
+        if errors or bits == 0:
+            failures.append(f"{errors} PRBS errors in {bits} bits")
+        if tracked.bits < ripple.RIPPLE_BITS:
+            failures.append(f"{tracked.bits} tracked bits, fewer than {ripple.RIPPLE_BITS}")
+        if margin < ripple.MARGIN_UI:
+            failures.append(f"tracked margin {margin:.3f} UI under {ripple.MARGIN_UI} UI")
+    summary = (f"margin {figures['margin_ui']:.3f} UI (width {figures['width_ui']:.3f} UI, dither "
+               f"{figures['dither_pp_ps']:.1f} ps), DAC {figures['dac_low']} to {figures['dac_high']}, "
+               f"{figures['errors']} errors in {figures['bits']} bits"
+               if "margin_ui" in figures else "no tracked record")
+    detail = f"pushing {figures['pushing_pct_per_mv']:.4f} %/mV, {figures['ripple_mhz']:g} MHz: {summary}"
+    if failures:
+        detail += "; " + "; ".join(failures)
+    return session.record(name, not failures, detail, figures, started)
+
+
 def _replace(parameters, **changes):
     import dataclasses
     return dataclasses.replace(parameters, **changes)
@@ -895,6 +952,11 @@ def case_table(parameters_by_corner):
                            case(session, name, corner, parameters))
         table[f"band_retry_{corner}"] = (lambda session, name=f"band_retry_{corner}", parameters=parameters:
                                          case_band_retry(session, name, parameters))
+    for corner in RIPPLE_CORNERS:
+        for frequency in RIPPLE_FREQUENCIES_MHZ:
+            name = f"supply_ripple_{frequency}mhz_{corner}"
+            table[name] = (lambda session, name=name, parameters=parameters_by_corner.get(corner),
+                           frequency=frequency * 1e6: case_supply_ripple(session, name, parameters, frequency))
     table["band_retry_fail"] = lambda session: case_band_retry_fail(session, "band_retry_fail")
     table["band_retry_no_lock"] = lambda session: case_band_retry_no_lock(session, "band_retry_no_lock")
     table["dac_carry"] = lambda session: case_carry(session, "dac_carry")

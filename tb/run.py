@@ -15,6 +15,10 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RETRAIN_CORNERS = ("tt", "ss_hot")
 RETRAIN_CASES = [f"{prefix}_{corner}" for corner in RETRAIN_CORNERS
                  for prefix in ("trim_near_balance", "retrim", "restart_on_prbs", "trim_on_prbs", "band_retry")]
+RIPPLE_CORNERS = ("tt", "ss_hot")
+RIPPLE_FREQUENCIES_MHZ = (1, 10, 100)
+RIPPLE_CASES = [f"supply_ripple_{frequency}mhz_{corner}" for corner in RIPPLE_CORNERS
+                for frequency in RIPPLE_FREQUENCIES_MHZ]
 
 ACQUISITION_CASES = [f"acquire_band{band}_{sign}300" for sign in ("plus", "minus") for band in range(8)]
 CASES = (["reset"]
@@ -23,7 +27,7 @@ CASES = (["reset"]
          + ["drift_ramp", "dac_saturation", "no_lock_slow", "no_lock_fast"]
          + [f"nearer_band_{corner}" for corner in CORNERS]
          + ["dac_boundary_phase1", "dac_boundary_phase2", "dac_boundary_phase0", "dac_carry", "trim"]
-         + RETRAIN_CASES + ["band_retry_fail", "band_retry_no_lock"])
+         + RETRAIN_CASES + ["band_retry_fail", "band_retry_no_lock"] + RIPPLE_CASES)
 
 
 class RunError(RuntimeError):
@@ -42,7 +46,8 @@ def sources():
 def case_corner(name):
     """Return the corner whose parameter file a case needs, or None."""
     for corner in CORNERS:
-        if name.endswith(f"_{corner}") and (name.startswith("nearer_band_") or name in RETRAIN_CASES):
+        if name.endswith(f"_{corner}") and (name.startswith("nearer_band_") or name in RETRAIN_CASES
+                                            or name in RIPPLE_CASES):
             return corner
     return None
 
