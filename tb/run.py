@@ -66,6 +66,25 @@ def order(cases):
     return [name for name in CASES if name in cases]
 
 
+def with_pushing(corners, pushing, folder):
+    """Return copies of the corner files whose supply pushing is one flat figure (fraction a volt), in folder."""
+    from model.parameters import ParameterError, load
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = {}
+    for corner, source in corners.items():
+        try:
+            parameters = load(source)
+        except ParameterError as failure:
+            raise RunError(str(failure)) from None
+        parameters.supply_pushing = [[0.0, float(pushing)]]
+        parameters.generated += f"; supply pushing replaced by {pushing * 0.1:.4f} %/mV at every frequency"
+        parameters.validate()
+        copies[corner] = folder / f"model_{corner}.json"
+        parameters.save(copies[corner])
+    return copies
+
+
 def run(cases, parameters=None, build=DEFAULT_BUILD, corners=None):
     """Build the logic with Icarus and run the named cases; return one result dict a case.
 
@@ -127,10 +146,17 @@ def main():
     parser.add_argument("--cases", default="all", help="comma-separated case names, or all")
     parser.add_argument("--parameters", help="LaneParameters JSON file (default: the typical corner's)")
     parser.add_argument("--build", default=str(DEFAULT_BUILD))
+    parser.add_argument("--supply-pushing", type=float, metavar="PCT_PER_MV",
+                        help="run the corner sets with this flat supply pushing in %%/mV instead of their own")
     arguments = parser.parse_args()
     cases = CASES if arguments.cases == "all" else arguments.cases.split(",")
     try:
-        results = run(cases, arguments.parameters, arguments.build)
+        corners = None
+        if arguments.supply_pushing is not None:
+            corners = with_pushing(corner_files(), arguments.supply_pushing * 10, Path(arguments.build) / "sets")
+            print(f"logic: corner sets with a flat supply pushing of {arguments.supply_pushing} %/mV in "
+                  f"{Path(arguments.build) / 'sets'}", flush=True)
+        results = run(cases, arguments.parameters, arguments.build, corners)
     except RunError as failure:
         print(f"logic: {failure}", file=sys.stderr)
         return 2

@@ -103,3 +103,17 @@ def test_recorded_eye_fails_on_missing_or_garbled_records(typical):
                           (data, int(data[0, 0]) + 5)):
         with pytest.raises(ripple.RippleError):
             ripple.tracked_eye(parameters, lane, record, start)
+
+
+def test_sets_with_a_flat_pushing(tmp_path):
+    print("tt and ss_hot sets at 0.11 %/mV, then a garbled set", flush=True)
+    corners = {corner: ROOT / "tests" / "cases" / f"model_{corner}.json" for corner in ("tt", "ss_hot")}
+    copies = run.with_pushing(corners, 1.1, tmp_path / "sets")
+    for corner, path in copies.items():
+        parameters = load(path)
+        assert parameters.corner == corner
+        assert parameters.pushing(1e6) == pytest.approx(1.1) and parameters.pushing(1e8) == pytest.approx(1.1)
+        assert "0.1100 %/mV" in parameters.generated
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(run.RunError):
+        run.with_pushing({"tt": tmp_path / "bad.json"}, 1.1, tmp_path / "other")
