@@ -7,6 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 CASES_DIR = ROOT / "tests" / "cases"
