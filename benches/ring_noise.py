@@ -19,9 +19,9 @@ from revolvingphase import ring, ring_noise, spice  # noqa: E402
 TARGET = 4e9
 START_CYCLES = 6
 FLOOR_CYCLES = 12
-NOISE_CYCLES = 96
+NOISE_CYCLES = 112
 STOP_MARGIN = 1.03
-SAMPLE_STEP = 2e-12
+SAMPLE_STEP = 4e-12
 SEEDS = (1, 2, 3, 4)
 CHECK_SCALE = 2.0
 NOISE_START = 1e3
@@ -196,12 +196,15 @@ def measure_ring_walk(folder, log, table=None, scale=1.0):
     """Return the ring's own random walk at the corner, from seeded noise sized by the stage's .noise.
 
     table is the model bench's band table {band: {code: Hz}}; without it the ring is probed first,
-    at about 35 s more CPU. scale multiplies every noise current. cpu_s counts this thread and every
-    child process that ended during the call."""
-    started, children = time.thread_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    at about 45 s more CPU, which cpu_s leaves out. scale multiplies every noise current. cpu_s counts
+    this thread and every child process that ended during the call."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    table = table if table is not None else probe_table(folder, log)
+    if table is None:
+        started, children = time.thread_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        table = probe_table(folder, log)
+        log(f"ring noise: band table probe took {cpu_since(started, children):.0f} s of CPU, not counted below")
+    started, children = time.thread_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     band, code, predicted = ring.choose_code(table, TARGET)
     log(f"ring noise: band {band} code {code}, {predicted / 1e9:.4f} GHz from the band table")
 
@@ -241,14 +244,17 @@ def measure_ring_walk(folder, log, table=None, scale=1.0):
     result = ring_noise.net_walk(noisy_fit, floor_fit)
     log(f"ring noise: floor {result['floor'] * 1e12:.4f} ps/rt(cycle), {result['floor_share']:.2%} of the walk's "
         f"power, taken off")
-    cpu = time.thread_time() - started
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu += after.ru_utime + after.ru_stime - children.ru_utime - children.ru_stime
+    cpu = cpu_since(started, children)
     return {"walk_ps": result["kappa"] * 1e12 / scale, "walk_error_pct": 100 * result["relative_error"],
             "white_a2_per_hz": sizing["white"], "flicker_corner_hz": sizing["corner"], "cycles": noisy_fit["cycles"],
             "cpu_s": cpu, "floor_ps": result["floor"] * 1e12 / scale, "scale": scale, "band": band, "code": code,
             "frequency_hz": 1 / noisy_fit["period"], "seeds": list(SEEDS), "crossings": (floor, noisy),
             "table": table, "kappa2": noisy_fit["kappa2"] - max(floor_fit["kappa2"], 0.0)}
+
+
+def cpu_since(started, children):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.thread_time() - started + after.ru_utime + after.ru_stime - children.ru_utime - children.ru_stime
 
 
 # standalone corner
