@@ -69,6 +69,10 @@ UNITS = 4
 # they switch and 0.31 % with them held for 2.4 ns, so the pull-in is reckoned from the held step.
 HELD_SEGMENTS = 4
 HELD_READ = 2
+# After the holds the units switch once more, each between two segments at rest, for the up and down
+# steps apart. The ring drifts through the search run (about 0.25 % from band 4 at rest to the held
+# segments at ss_hot), so a step taken against a rest reading a few ns away is off by more than itself.
+APART = [(PROP_BAND, 0, 0), (PROP_BAND, UNITS, 0), (PROP_BAND, 0, 0), (PROP_BAND, 0, UNITS), (PROP_BAND, 0, 0)]
 
 # Ring table and sampler searches in one run of the reduced lane: every band at mid code, then four up
 # and four down units, while the samplers' trim codes are searched on the idle line and after a step.
@@ -83,7 +87,7 @@ SEARCH_SETTLE_CYCLES = 2
 SECOND_CYCLES = 14
 LINE_STEP = 0.1
 READ_AGE = 60e-12
-SEARCH_LIMIT = 14e-9
+SEARCH_LIMIT = 17e-9
 
 # Static codes of the band nearest the target. While the samplers are searched the ring runs 0.1 to 0.2 %
 # faster than at rest, so that band's mid code is read again in a run of its own, after the bias loops
@@ -291,7 +295,8 @@ def band_sources(plan, start=RING_START):
 
 def main_plan():
     return ([(band, 0, 0) for band in range(BANDS)] + [(PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS)]
-            + [(PROP_BAND, UNITS, 0)] * HELD_SEGMENTS + [(PROP_BAND, 0, UNITS)] * HELD_SEGMENTS + [(PROP_BAND, 0, 0)])
+            + [(PROP_BAND, UNITS, 0)] * HELD_SEGMENTS + [(PROP_BAND, 0, UNITS)] * HELD_SEGMENTS + APART
+            + [(PROP_BAND, 0, 0)])
 
 
 def search_saves():
@@ -356,6 +361,16 @@ def held_step(table):
     log(f"lane: band {PROP_BAND}, {UNITS} up and {UNITS} down units held: {up / 1e9:.5f} and {down / 1e9:.5f} GHz, "
         f"read over the last {HELD_READ} of {HELD_SEGMENTS} segments")
     return lanes.unit_step(up, down, UNITS)
+
+
+def apart_steps(table):
+    """Return the up and down steps apart, from the units switched between segments at rest after the holds."""
+    first = BANDS + 2 + 2 * HELD_SEGMENTS
+    readings = [lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], *segment_window(first + index))
+                for index in range(len(APART))]
+    log(f"lane: band {PROP_BAND} at rest, {UNITS} up units, at rest, {UNITS} down units, at rest, after the holds: "
+        + ", ".join(f"{value / 1e9:.5f}" for value in readings) + " GHz")
+    return lanes.directional_steps(readings, UNITS)
 
 
 def search_results(table, vdd):
@@ -440,7 +455,8 @@ def lane_parameters(corner, draw, blocks, table, prop_step, steps, phase_errors,
              "front end": f"the model bench's nominal front end, channel and sampler measurements, through {channel} "
                           f"at peaking code {peak_code(channel)}",
              "latency": "proportional latency of 2.5 cycles from the plan, not measured",
-             "steps": f"up and down steps against band {PROP_BAND} at rest, with the units switched in the same run",
+             "steps": f"up and down steps at band {PROP_BAND}, each against the mean of the segments at rest on either "
+                      "side of it",
              "hysteresis": "each sampler's falling less rising turning point on the idle line, at its own trim step",
              "ring walk": "not measured on the lane, so zero",
              "supply pushing": "not measured on the lane, so zero"}
@@ -840,14 +856,14 @@ def main(arguments):
     # Ring table from the search run
     frequencies = ring_table(table, plan)
     middles = frequencies[:BANDS]
-    steps = lanes.directional_steps(frequencies[PROP_BAND], frequencies[BANDS], frequencies[BANDS + 1], UNITS)
+    steps = apart_steps(table)
     prop_step = (steps[0] + steps[1]) / 2
     held_prop_step = held_step(table)
     nearest = sorted(range(BANDS), key=lambda band: abs(middles[band] - TARGET_HZ))[:2]
     spacing = clock_spacing(table, nearest[0], frequencies[nearest[0]])
-    log(f"lane: proportional step {prop_step * 100:.4f} % a vote as the units switch, {held_prop_step * 100:.4f} % held "
-        f"({held_prop_step / prop_step:.2f} of it); {steps[0] * 100:.4f} % an up vote and {steps[1] * 100:.4f} % a down "
-        f"vote against band {PROP_BAND} at rest; clock spacing errors at band {nearest[0]}: "
+    log(f"lane: proportional step {prop_step * 100:.4f} % a vote as the units switch ({steps[0] * 100:.4f} % an up vote "
+        f"and {steps[1] * 100:.4f} % a down vote), {held_prop_step * 100:.4f} % held ({held_prop_step / prop_step:.2f} of "
+        f"it); clock spacing errors at band {nearest[0]}: "
         + " ".join(f"{value * 1e12:+.2f}" for value in spacing) + " ps")
 
     # Sampler offsets and trim steps

@@ -767,16 +767,20 @@ def pull_in(indices, errors, ui, tolerance=0.1, settled=8, reference=None):
 
 # margin on the seeded set
 
-def directional_steps(resting, faster, slower, units):
+def directional_steps(readings, units):
     """Return the fractional frequency change of one up vote and of one down vote.
 
-    resting is the ring with no unit on, faster with every up unit on and slower with every down unit
-    on, all at the same band and code. Both steps are positive where the up units speed the ring and
-    the down units slow it."""
-    values = np.array([resting, faster, slower], dtype=float)
-    if not (np.all(np.isfinite(values)) and np.all(values > 0)) or units < 1:
-        raise LaneError(f"cannot take steps from {resting}, {faster} and {slower} Hz over {units} units")
-    return float((faster / resting - 1) / units), float((1 - slower / resting) / units)
+    readings are five ring frequencies at one band and code, in equal segments one after another:
+    at rest, every up unit on, at rest, every down unit on, at rest. Each step is taken against the
+    mean of the two readings at rest around it, so a ring that drifts evenly through the segments
+    gives the same steps as one that holds still. Both steps are positive where the up units speed the
+    ring and the down units slow it."""
+    values = np.asarray(readings, dtype=float)
+    if values.shape != (5,) or not (np.all(np.isfinite(values)) and np.all(values > 0)) or units < 1:
+        raise LaneError(f"cannot take steps from readings {list(readings)} over {units} units")
+    up = (values[1] / ((values[0] + values[2]) / 2) - 1) / units
+    down = (1 - values[3] / ((values[2] + values[4]) / 2)) / units
+    return float(up), float(down)
 
 
 def trimmed_residuals(figures, trims):

@@ -31,25 +31,48 @@ def samplers(middles, steps, hysteresis=None):
 # steps
 
 def test_directional_steps_apart():
-    print("up units 0.1 % a vote, down units 0.07 % a vote", flush=True)
-    resting = 4e9
-    up, down = lane.directional_steps(resting, resting * (1 + 4 * 0.001), resting * (1 - 4 * 0.0007), 4)
-    assert up == pytest.approx(0.001, rel=1e-9)
-    assert down == pytest.approx(0.0007, rel=1e-9)
+    print("up units 0.1 % a vote, down units 0.07 % a vote, on a still ring and on one drifting 0.2 % a segment",
+          flush=True)
+    for drift in (0.0, -0.002):
+        rests = [4e9 * (1 + drift * index) for index in range(5)]
+        readings = [rests[0], rests[1] * (1 + 4 * 0.001), rests[2], rests[3] * (1 - 4 * 0.0007), rests[4]]
+        up, down = lane.directional_steps(readings, 4)
+        assert up == pytest.approx(0.001, abs=2e-6)
+        assert down == pytest.approx(0.0007, abs=2e-6)
 
     # Swapped units give both signs reversed, and fewer units a larger step
-    up, down = lane.directional_steps(resting, resting * (1 - 4 * 0.0007), resting * (1 + 4 * 0.001), 4)
+    up, down = lane.directional_steps([4e9, 4e9 * (1 - 4 * 0.0007), 4e9, 4e9 * (1 + 4 * 0.001), 4e9], 4)
     assert up == pytest.approx(-0.0007, rel=1e-9) and down == pytest.approx(-0.001, rel=1e-9)
-    up, _ = lane.directional_steps(resting, resting * 1.004, resting * 0.996, 2)
-    assert up == pytest.approx(0.002, rel=1e-9)
+    up, _ = lane.directional_steps([4e9, 4.008e9, 4e9, 3.992e9, 4e9], 2)
+    assert up == pytest.approx(0.001, rel=1e-9)
 
 
-@pytest.mark.parametrize("bad", [(0.0, 4e9, 4e9, 4), (4e9, math.nan, 4e9, 4), (4e9, 4e9, -1.0, 4),
-                                 (4e9, 4.01e9, 3.99e9, 0)])
+@pytest.mark.parametrize("bad", [([0.0, 4e9, 4e9, 4e9, 4e9], 4), ([4e9, math.nan, 4e9, 4e9, 4e9], 4),
+                                 ([4e9, 4e9, 4e9, -1.0, 4e9], 4), ([4e9, 4.01e9, 4e9, 3.99e9], 4),
+                                 ([4e9, 4.01e9, 4e9, 3.99e9, 4e9], 0)])
 def test_directional_steps_fail_on_garbled_input(bad):
     print(f"steps from {bad}", flush=True)
     with pytest.raises(lane.LaneError):
         lane.directional_steps(*bad)
+
+
+def test_apart_steps_read_the_segments_after_the_holds():
+    print("ring drifting 0.1 % a ns through the search run, up 0.1 % and down 0.07 % a unit", flush=True)
+    import numpy as np
+    lanes = bench()
+    plan = lanes.main_plan()
+    first = lanes.BANDS + 2 + 2 * lanes.HELD_SEGMENTS
+    assert plan[first:first + 5] == lanes.APART and plan[-1] == (lanes.PROP_BAND, 0, 0)
+    time = np.arange(0.0, lanes.segment_window(len(plan) - 1)[1], 0.5e-12)
+    frequency = 4e9 * (1 - 1e6 * time)
+    for index, (_, up, dn) in enumerate(plan):
+        inside = time >= lanes.segment_window(index)[0] - lanes.SEGMENT_SETTLE
+        frequency[inside] = 4e9 * (1 - 1e6 * time[inside]) * (1 + 0.001 * up - 0.0007 * dn)
+    phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
+    up, down = lanes.apart_steps({"time": time, "ph0": np.sin(phase), "ph4": -np.sin(phase)})
+    assert up == pytest.approx(0.001, rel=0.02)
+    assert down == pytest.approx(0.0007, rel=0.02)
+    assert lanes.segment_window(len(plan) - 2)[1] <= lanes.SEARCH_LIMIT
 
 
 # offsets after trim
