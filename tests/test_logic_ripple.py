@@ -117,3 +117,20 @@ def test_sets_with_a_flat_pushing(tmp_path):
     (tmp_path / "bad.json").write_text("{")
     with pytest.raises(run.RunError):
         run.with_pushing({"tt": tmp_path / "bad.json"}, 1.1, tmp_path / "other")
+
+
+def test_model_cases_report_the_added_figures(typical):
+    print("a set with pushing, walk, steps and hysteresis, then the typical set without them", flush=True)
+    sys.path.insert(0, str(ROOT / "tools"))
+    import model_cases
+    parameters = typical[0]
+    full = dataclasses.replace(parameters, supply_pushing=[[0.0, 0.1], [1e8, 0.3]], ring_walk=0.05e-12,
+                               prop_step=0.0009, prop_step_up=0.001, prop_step_down=0.0008,
+                               hysteresis=[0.002] * 4 + [0.004] * 4)
+    lines = model_cases.additions(full)
+    assert lines[0] == "supply pushing: 0.0100 %/mV at 0 MHz, 0.0300 %/mV at 100 MHz"
+    assert lines[1] == "ring walk: 0.0500 ps per root cycle"
+    assert lines[2] == "unit steps: 0.1000 % up and 0.0800 % down a unit"
+    assert lines[3] == "hysteresis: 2.0 2.0 2.0 2.0 4.0 4.0 4.0 4.0 mV"
+    bare = model_cases.additions(dataclasses.replace(parameters, supply_pushing=[]))
+    assert "fail on this set" in bare[0] and "none apart" in bare[2]
