@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from revolvingphase import beat, ring, spice  # noqa: E402
+from revolvingphase import beat, latch_noise, ring, spice  # noqa: E402
 
 FCK = 4e9
 DF = 4e6
@@ -28,6 +28,7 @@ QUIET_FROM = 4
 RAMP_START = 10
 SWING = 0.100
 EDGE = 20e-12
+DATA_COMMON = "vdd-0.15"
 # level of a buffered clock, used by the model bench's own clock sources
 CLOCK_COMMON = "vdd-0.125"
 CLOCK_AMPLITUDE = 0.11
@@ -53,6 +54,20 @@ RAMP_JUMP_CYCLES = 4
 RAMP_CYCLES = 40
 RAMP_FROM = 0.038
 RAMP_END = 0.058
+# The noisy scan slips the data 0.1 ps a cycle. Its records are sized from the noise, and the
+# passings of NOISE_BEATS beats are drawn as one noise record, half a beat apart as on silicon.
+NOISE_DF = 0.8e6
+NOISE_BEATS = 2
+NOISE_GUARD = 4
+NOISE_TRIES = 3
+NOISE_SIGMAS = 3
+NOISE_MARGIN = 4
+NOISE_SEED = 7
+NOISE_STEP = 10e-12
+NOISE_TAIL_CYCLES = 400
+NOISE_SWEEP = (1e3, 1e11)
+NOISE_TOP = 1e11
+NOISE_POINTS_PER_DECADE = 20
 STEP = "1p"
 # 1.5 ps reads the same as 1 ps; 2 ps once stalled the ff_cold beat with a time step too small
 MAX_STEP = "1.5p"
@@ -67,19 +82,31 @@ def clock_edge(k):
     return CLOCK_DELAY + EDGE / 2 + k * period()
 
 
-def deck(title, data_bit, data_delay, offset_ramp, stop, falling=False, swing=SWING, lead=0.0):
+def pwl(points, sign):
+    """Return a PWL source of sign times the given (time, volts) corners, on continuation lines."""
+    pairs = [f"{time:.6e} {sign * volts:.6g}" for time, volts in points]
+    lines = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "PWL(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def deck(title, data_bit, data_delay, offset_ramp, stop, falling=False, swing=SWING, lead=0.0, noise=None):
     """Return a deck of one sampler on data and a buffered ring phase pair, loaded as in the lane.
 
     The ring source starts lead seconds before CLOCK_DELAY, so that a lead equal to the clock
-    path's delay puts the rising crossings of ckp - ckn on clock_edge."""
-    vcm = "vdd-0.15"
+    path's delay puts the rising crossings of ckp - ckn on clock_edge. An offset ramp or a noise
+    record, each (time, volts) corners of the differential input, is split across the two sides."""
+    vcm = DATA_COMMON
     data_low, data_high = f"{{{vcm}-{swing / 4}}}", f"{{{vcm}+{swing / 4}}}"
     first, second = (data_high, data_low) if falling else (data_low, data_high)
+    if offset_ramp and noise is not None:
+        raise beat.MeasurementError("a deck takes an offset ramp or a noise record, not both")
     ramps = {"p": "0", "n": "0"}
     if offset_ramp:
         for side, sign in (("p", 0.5), ("n", -0.5)):
             points = " ".join(f"{time:.6e} {sign * volts:.6f}" for time, volts in offset_ramp)
             ramps[side] = f"PWL(0 0 {points})"
+    if noise is not None:
+        ramps = {"p": pwl(noise, 0.5), "n": pwl(noise, -0.5)}
     start = CLOCK_DELAY + EDGE / 2 - lead
     start -= np.floor(start / period()) * period()
     ring_wire, clock_wire = spice.wire_load("ring.sp", "ph0"), spice.wire_load("clock_path.sp", "ck0")
@@ -139,13 +166,58 @@ Xload_convert_n ckn ckp load_cn vdd 0 cml2cmos
 .tran {STEP} {stop:.6e} 0 {MAX_STEP}
 .control
 run
-wrdata {title}.txt v(q) v(ckp) v(ckn) v(xsampler.master_p) v(xsampler.master_n) i(vdd_sampler) v(vb_latch) v(xbias.drive_latch)
+wrdata {title}.txt v(q) v(ckp) v(ckn) v(xsampler.master_p) v(xsampler.master_n) i(vdd_sampler) v(vb_latch) v(xbias.drive_latch) v(xsampler.xmaster.clock_track) v(xsampler.xmaster.clock_hold)
 .endc
 .end
 """
 
 
-COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd", "vb_latch", "loop_drive"]
+COLUMNS = ["q", "ckp", "ckn", "master_p", "master_n", "idd", "vb_latch", "loop_drive", "track_gate", "hold_gate"]
+
+
+def noise_deck(title, track_gate, hold_gate):
+    """Return a .noise deck of the sampler's master in track, its inputs balanced at the data common mode.
+
+    The latch couples its clock onto its switch gates through capacitors, so an operating point
+    would leave both switches at their bias. Sources on the master's two gate nodes hold them at
+    the levels of the middle of the track phase instead. The 50 ohm data sources are noiseless, so
+    the result is the sampler's own noise."""
+    return f"""* {title}
+{spice.corner_includes()}
+{spice.level("sampler.sp")}
+
+* supplies and bias
+Vdd vdd 0 {{vdd}}
+Iref 0 iref 50u
+Xbias iref vb_ctle vb_latch vb_ring vdd 0 bias
+Cvb_ctle vb_ctle 0 {{20f*wire_scale*cap_scale}}
+Cvb_ring vb_ring 0 {{20f*wire_scale*cap_scale}}
+
+* differential input around the data common mode
+Vinput input 0 dc 0 ac 1
+Edata_p data_source_p 0 vol='{DATA_COMMON}+0.5*v(input)'
+Edata_n data_source_n 0 vol='{DATA_COMMON}-0.5*v(input)'
+Rdata_p data_source_p dp 50 noisy=0
+Rdata_n data_source_n dn 50 noisy=0
+Cwire_dp dp 0 {{8f*wire_scale*cap_scale}}
+Cwire_dn dn 0 {{8f*wire_scale*cap_scale}}
+
+* master in track
+Vclock_p ckp 0 {{{CLOCK_COMMON}}}
+Vclock_n ckn 0 {{{CLOCK_COMMON}}}
+Vtrack_gate xsampler.xmaster.clock_track 0 {track_gate:.5f}
+Vhold_gate xsampler.xmaster.clock_hold 0 {hold_gate:.5f}
+Xsampler dp dn ckp ckn 0 0 0 0 0 0 0 q vb_latch vdd 0 sampler
+
+.control
+op
+print v(xsampler.master_p) v(xsampler.master_n) v(xsampler.xmaster.clock_track) v(xsampler.xmaster.clock_hold)
+noise v(xsampler.master_p,xsampler.master_n) vinput dec {NOISE_POINTS_PER_DECADE} {NOISE_SWEEP[0]:.6e} {NOISE_SWEEP[1]:.6e}
+setplot noise1
+wrdata {title}.txt inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
 
 
 _leads = {}
@@ -180,13 +252,65 @@ def clock_lead(folder):
         return _leads[key]
 
 
-def run_pattern(folder, name, bit, edge_time, edge_cycle, cycles, falling, swing=SWING):
+def track_gates(folder):
+    """Return the master's track and hold gate levels in the middle of the track phase, from the clock run."""
+    lag = clock_lead(folder)
+    stop = clock_edge(SETTLE_CYCLES + LEAD_CYCLES) + 0.5 * period()
+    table = spice.read_table(Path(folder) / "clock.txt", COLUMNS, stop)
+
+    # The clock run starts its ring source without the lead, so its crossings lie lag after clock_edge
+    instants = [clock_edge(k) + lag - period() / 4 for k in range(SETTLE_CYCLES, SETTLE_CYCLES + LEAD_CYCLES)]
+    return (float(np.mean(np.interp(instants, table["time"], table["track_gate"]))),
+            float(np.mean(np.interp(instants, table["time"], table["hold_gate"]))))
+
+
+def noise_band():
+    """Return the band in which the scan sees noise: from one over the span of its passings to NOISE_TOP."""
+    return NOISE_DF / NOISE_BEATS, NOISE_TOP
+
+
+def size_noise(folder):
+    """Run .noise on the master in track and return its input-referred noise."""
+    track, hold = track_gates(folder)
+    print(f"noise: master's gates held at {track:.3f} V (track) and {hold:.3f} V (hold), the middle of the "
+          "track phase in the clock run", flush=True)
+    spice.run(noise_deck("noise", track, hold), folder, "noise")
+    frequency, input_density, output_density = latch_noise.read_spectrum(Path(folder) / "noise.txt")
+    low, high = noise_band()
+    sized = latch_noise.size(frequency, input_density, output_density, low, high)
+    sized["joined"] = latch_noise.joined_fraction(frequency, output_density, NOISE_STEP, low, high)
+    return sized
+
+
+def timing_sigma(rms, bandwidth):
+    """Return the timing noise of the data edge that rms of input noise gives, seen through the master.
+
+    The master is taken as one pole of the given noise bandwidth, which slows the data's 20 ps edge,
+    so the edge's steepest slope at the master's output, referred to its input, sets the result."""
+    pole = 2 * bandwidth / np.pi
+    slope = SWING / EDGE * (1 - np.exp(-2 * np.pi * pole * EDGE))
+    return rms / slope
+
+
+def noise_scale():
+    """Return the factor on the sized noise, 1 unless the run sets the noise_scale parameter."""
+    text = os.environ.get("SIGNOFF_NOISE_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise beat.MeasurementError(f"noise_scale {text!r} is not a number") from None
+    if not (scale >= 0 and np.isfinite(scale)):
+        raise beat.MeasurementError(f"noise_scale {scale} must be zero or more")
+    return scale
+
+
+def run_pattern(folder, name, bit, edge_time, edge_cycle, cycles, falling, swing=SWING, noise=None):
     """Simulate a 1010 of the given bit length, one of its edges at edge_time in cycle edge_cycle."""
     lead = clock_lead(folder)
     delay = edge_time - EDGE / 2 - edge_cycle * bit
     delay -= np.floor(delay / (2 * bit)) * 2 * bit
     stop = clock_edge(SETTLE_CYCLES + cycles) + 0.5 * period()
-    spice.run(deck(name, bit, delay, None, stop, falling, swing, lead), folder, name)
+    spice.run(deck(name, bit, delay, None, stop, falling, swing, lead, noise), folder, name)
     return spice.read_table(Path(folder) / f"{name}.txt", COLUMNS, stop)
 
 
@@ -216,7 +340,36 @@ def run_beat(folder, falling, slip):
     it with the pattern inverted."""
     meet = SETTLE_CYCLES + RECORD_CYCLES // 2 + int(round(slip / edge_step(DF)))
     name = "beat_falling" if falling else "beat_rising"
-    return run_pattern(folder, name, 1 / (FCK + 2 * DF), clock_edge(meet), meet, RECORD_CYCLES, falling)
+    return run_pattern(folder, name, 1 / (FCK + 2 * DF), clock_edge(meet), meet, RECORD_CYCLES, falling), meet
+
+
+def noise_cycles(window, sigma):
+    """Return the length of a noisy record for a noiseless window of the given width in seconds.
+
+    The record holds the window, NOISE_SIGMAS of timing noise sigma on either side of it, the
+    rounding of the window's centre and a guard at each end, all at NOISE_DF's step."""
+    step = edge_step(NOISE_DF)
+    spread = int(np.ceil(NOISE_SIGMAS * sigma / step - 0.01))
+    return 2 * (NOISE_GUARD + NOISE_MARGIN + spread) + int(np.ceil(window / step - 0.01))
+
+
+def run_noisy(folder, falling, beat_index, position, cycles, noise):
+    """Simulate one passing of a data edge at NOISE_DF with input noise, and return its decisions.
+
+    The data edge passes position, the middle of the noiseless window, in the record's middle
+    cycle. noise holds the samples of the whole scan, NOISE_STEP apart, and the passing takes those
+    from its own time on: passings lie half a beat apart, the rising edge's first in each beat."""
+    meet = SETTLE_CYCLES + cycles // 2 + int(round(position / edge_step(NOISE_DF)))
+    stop = clock_edge(SETTLE_CYCLES + cycles) + 0.5 * period()
+    first = int(round((2 * beat_index + falling) / (2 * NOISE_DF) / NOISE_STEP))
+    count = int(np.ceil(stop / NOISE_STEP)) + 1
+    if first + count > noise.size:
+        raise beat.MeasurementError("the noise record ends before the last passing")
+    points = list(zip(np.arange(count) * NOISE_STEP, noise[first:first + count]))
+    name = f"noisy_{'falling' if falling else 'rising'}_{beat_index}"
+    table = run_pattern(folder, name, 1 / (FCK + 2 * NOISE_DF), clock_edge(meet), meet, cycles, falling,
+                        noise=points)
+    return decisions(table, SETTLE_CYCLES, cycles, spice.corner()["vdd"])
 
 
 def run_race(folder, falling):
@@ -287,6 +440,32 @@ def main():
           "the opposite sampler and two converters", flush=True)
     clock_lead(folder)
 
+    # Size the master's input noise
+    sized = size_noise(folder)
+    scale = noise_scale()
+    low, high = noise_band()
+    sigma = timing_sigma(sized["rms"] * scale, sized["bandwidth"])
+    print(f"noise: master's input-referred density {sized['white'] * 1e9:.2f} nV/sqrt(Hz) white, flicker corner "
+          f"{sized['corner'] / 1e6:.3f} MHz, gain {sized['gain']:.2f} in track, noise bandwidth "
+          f"{sized['bandwidth'] / 1e9:.2f} GHz", flush=True)
+    print(f"noise: {sized['rms'] * 1e3:.3f} mV rms at the input from {low / 1e3:.0f} kHz to {high / 1e9:.0f} GHz "
+          f"through the master's own bandwidth; scaled by {scale:g}, about {sigma * 1e12:.2f} ps rms on the data's "
+          "edge as the master sees it", flush=True)
+    print(f"latch_noise_uv = {sized['rms'] * 1e6:.1f}", flush=True)
+    print(f"latch_noise_density_nv = {sized['white'] * 1e9:.2f}", flush=True)
+    count = int(np.ceil((NOISE_BEATS / NOISE_DF + clock_edge(NOISE_TAIL_CYCLES)) / NOISE_STEP))
+
+    # Raise the drawn density by the power that the PWL's linear joins take from the master's band
+    white = sized["white"] * scale / np.sqrt(sized["joined"])
+    noise = latch_noise.draw(white, sized["corner"], NOISE_STEP, count, NOISE_SEED)
+    if scale > 0:
+        drawn = latch_noise.density(noise, NOISE_STEP, 1e9, 1e10)
+        print(f"noise: drawn record of {count} samples {NOISE_STEP * 1e12:.0f} ps apart (seed {NOISE_SEED}), "
+              f"{drawn * 1e9:.2f} nV/sqrt(Hz) from 1 to 10 GHz, raised by {1 / np.sqrt(sized['joined']):.3f} "
+              "for the joins", flush=True)
+        if abs(drawn / white - 1) > 0.1:
+            raise beat.MeasurementError("the drawn noise is more than 10 % off the sized density")
+
     # Find each slip on a coarse beat, then run both edge passings, both race sweeps and both offset
     # ramps, two at a time
     print(f"locating each data edge's slip on {LOCATE_CYCLES} cycles of a coarse beat at fCK/2 + "
@@ -300,12 +479,53 @@ def main():
         beat_jobs = [pool.submit(run_beat, folder, falling, slip) for falling, slip in zip((False, True), slips)]
         race_jobs = [pool.submit(run_race, folder, falling) for falling in (False, True)]
         ramp_jobs = [pool.submit(run_ramp, folder, sign) for sign in ("positive", "negative")]
-        tables = [job.result() for job in beat_jobs]
+        tables, meets = zip(*[job.result() for job in beat_jobs])
         print("both beat records reached their stop time", flush=True)
+
+        # Find the error window of each passing
+        records = [decisions(table, SETTLE_CYCLES, RECORD_CYCLES, vdd) for table in tables]
+        bounds = beat.window_bounds(records[0] + records[1], RECORD_CYCLES, 2, RECORD_GUARD, WIDEST_WINDOW)
+        windows = [last - first for first, last in bounds]
+        for name, window in zip(("rising", "falling"), windows):
+            print(f"{name} data edge: window {window} cycles, {window / FCK * 1e9:.2f} ns", flush=True)
+        worst = max(windows)
+
+        # Repeat each passing with noise, 0.1 ps a cycle, centred on its noiseless window
+        print(f"noisy scan: {NOISE_BEATS} beats at fCK/2 + {NOISE_DF / 1e6:.1f} MHz, "
+              f"{edge_step(NOISE_DF) * 1e12:.2f} ps a cycle; the window is the span of slip over which the "
+              "decisions of all passings of an edge are not all right", flush=True)
+        noisy_jobs, positions = {}, {}
+        for falling, (first, last), meet in zip((False, True), bounds, meets):
+            middle = SETTLE_CYCLES + (first + last) / 2
+            position = positions[falling] = -(middle - meet) * edge_step(DF)
+            cycles = noise_cycles((last - first) * edge_step(DF), sigma)
+            print(f"noisy scan: {'falling' if falling else 'rising'} passings centred {-position * 1e12:.2f} ps "
+                  f"before the clock's crossing, {cycles} cycles each", flush=True)
+            noisy_jobs[falling] = (cycles, [pool.submit(run_noisy, folder, falling, beat_index, position, cycles,
+                                                        noise) for beat_index in range(NOISE_BEATS)])
         races = [job.result() for job in race_jobs]
         print("both race sweeps reached their stop time", flush=True)
         ramps = [job.result() for job in ramp_jobs]
         print("offset ramps reached their stop time", flush=True)
+        noisy_windows = []
+        for falling, (cycles, jobs) in noisy_jobs.items():
+            # Rerun every passing of the edge on a record twice as long where failures reach a guard
+            for attempt in range(NOISE_TRIES):
+                try:
+                    first, last = beat.passing_window([job.result() for job in jobs], NOISE_GUARD,
+                                                      cycles - 2 * NOISE_GUARD - 1)
+                    break
+                except beat.CutWindow as error:
+                    if attempt == NOISE_TRIES - 1:
+                        raise
+                    cycles *= 2
+                    print(f"noisy scan: {error}; rerunning the {'falling' if falling else 'rising'} passings on "
+                          f"{cycles} cycles", flush=True)
+                    jobs = [pool.submit(run_noisy, folder, falling, beat_index, positions[falling], cycles, noise)
+                            for beat_index in range(NOISE_BEATS)]
+            noisy_windows.append(last - first)
+            print(f"noisy scan: {'falling' if falling else 'rising'} data edge: window {last - first} cycles "
+                  f"({first} to {last} of {cycles}) over {len(jobs)} passings", flush=True)
 
     # Count decisions lost to a race through both latches
     race_failures = 0
@@ -316,13 +536,6 @@ def main():
     if race_failures:
         print(f"{race_failures} decisions changed after the falling clock crossing, so master and slave were "
               "open together; the bench goes on to its other figures", flush=True)
-
-    # Find the error window of each passing
-    records = [decisions(table, SETTLE_CYCLES, RECORD_CYCLES, vdd) for table in tables]
-    windows = beat.beat_windows(records[0] + records[1], RECORD_CYCLES, 2, RECORD_GUARD, WIDEST_WINDOW)
-    for name, window in zip(("rising", "falling"), windows):
-        print(f"{name} data edge: window {window} cycles, {window / FCK * 1e9:.2f} ns", flush=True)
-    worst = max(windows)
 
     # Time clock to q, master swing and current at zero offset, data edges midway between clock edges
     quiet = range(QUIET_FROM, RAMP_START)
@@ -361,6 +574,7 @@ def main():
     print(f"ambiguity_mv = {ambiguity:.1f}")
     print(f"phase_margin_deg = {beat.phase_margin(worst, FCK, DF):.2f}")
     print(f"setup_hold_ps = {beat.setup_hold(worst, FCK, DF) * 1e12:.2f}")
+    print(f"setup_hold_noise_ps = {beat.setup_hold(max(noisy_windows), FCK, NOISE_DF) * 1e12:.2f}")
     print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.0f}", flush=True)
 
 

@@ -8,6 +8,10 @@ class MeasurementError(ValueError):
     """A record that cannot give a figure: missing, garbled or without the expected beat."""
 
 
+class CutWindow(MeasurementError):
+    """A record whose failures reach its guard, so a longer record may still hold the window."""
+
+
 def crossing_times(time, values, level, rising=True):
     """Return the interpolated times at which values cross level in one direction."""
     time = np.asarray(time, dtype=float)
@@ -70,6 +74,13 @@ def beat_windows(bits, cycles_per_record, records, guard=None, widest=None):
     exactly one transition, gives zero. No failure may lie within guard cycles of either end
     (default an eighth of the record), and no window may be wider than widest (default a quarter).
     """
+    return [last - first for first, last in window_bounds(bits, cycles_per_record, records, guard, widest)]
+
+
+def window_bounds(bits, cycles_per_record, records, guard=None, widest=None):
+    """Return the first and last failed transition of each record, counted from the record's start.
+
+    The records are read and checked as in beat_windows."""
     if cycles_per_record < 16 or records < 1:
         raise MeasurementError("a record needs at least 16 cycles, and there must be one record or more")
     guard = cycles_per_record // 8 if guard is None else guard
@@ -81,7 +92,7 @@ def beat_windows(bits, cycles_per_record, records, guard=None, widest=None):
     if len(bits) != cycles_per_record * records:
         raise MeasurementError(f"expected {cycles_per_record * records} samples, read {len(bits)}")
     _check_bits(bits)
-    windows = []
+    bounds = []
     for record in range(records):
         start = record * cycles_per_record
         stop = start + cycles_per_record
@@ -90,7 +101,7 @@ def beat_windows(bits, cycles_per_record, records, guard=None, widest=None):
             raise MeasurementError(f"record {record}: the output never slips, so the data is not beating")
         first, last = failures[0], failures[-1]
         if first - start < guard or stop - last < guard:
-            raise MeasurementError(f"record {record}: errors reach its edge, so the window is cut")
+            raise CutWindow(f"record {record}: errors reach its edge, so the window is cut")
         if last - first > widest:
             raise MeasurementError(f"record {record}: errors spread over {last - first} cycles, not one window")
         head, tail = bits[start], bits[stop - 1]
@@ -98,8 +109,30 @@ def beat_windows(bits, cycles_per_record, records, guard=None, widest=None):
             raise MeasurementError(f"record {record}: undecided output outside the window")
         if (head ^ (start & 1)) == (tail ^ ((stop - 1) & 1)):
             raise MeasurementError(f"record {record}: the alternation did not slip by one bit")
-        windows.append(last - first)
-    return windows
+        bounds.append((first - start, last - start))
+    return bounds
+
+
+def passing_window(records, guard, widest):
+    """Return the first and last cycle, over several passings of one data edge, at which a decision fails.
+
+    Each record holds one passing, and cycle k of every record puts the data edge at the same slip,
+    so the records line up as the passings of many beats do in a beat measurement on silicon. A
+    cycle fails in a record where its decision repeats the one before or is undecided. The noisy
+    window is the span from the first to the last cycle that fails in any record, which is the span
+    of slip over which the decisions are not all right. Every record is checked as in beat_windows."""
+    records = [list(record) for record in records]
+    if not records:
+        raise MeasurementError("no passings to read")
+    length = len(records[0])
+    if any(len(record) != length for record in records):
+        raise MeasurementError("the passings are records of different lengths")
+    bounds = window_bounds([bit for record in records for bit in record], length, len(records), guard, widest)
+    first = min(start for start, _ in bounds)
+    last = max(stop for _, stop in bounds)
+    if last - first > widest:
+        raise MeasurementError(f"failures over the passings spread over {last - first} cycles, not one window")
+    return first, last
 
 
 def slip_position(bits, positions):
