@@ -17,7 +17,7 @@ import ring as ring_bench  # noqa: E402
 from revolvingphase import ring, ring_noise, spice  # noqa: E402
 
 TARGET = 4e9
-START_CYCLES = 6
+START_CYCLES = 10
 FLOOR_CYCLES = 12
 NOISE_CYCLES = 112
 STOP_MARGIN = 1.03
@@ -186,10 +186,11 @@ def windows(crossings, floor_start, noise_start, cycles):
 
 
 def describe(name, fit, log):
-    shown = ", ".join(f"{cycles:g}: {value * 1e24:.3f}" for cycles, value in fit["variances"].items())
+    shown = ", ".join(f"{cycles:g}: {value * 1e24:.3f} ({value / cycles * 1e24:.3f})"
+                      for cycles, value in fit["variances"].items())
     log(f"ring noise: {name}: {fit['cycles']:.1f} cycles of {fit['period'] * 1e12:.3f} ps, kappa^2 "
         f"{fit['kappa2'] * 1e24:.4f} +- {fit['kappa2_error'] * 1e24:.4f} ps^2 a cycle")
-    log(f"ring noise: {name}: phase error variance in ps^2 at lags of n cycles, {shown}")
+    log(f"ring noise: {name}: phase error variance in ps^2 at lags of n cycles (and per cycle), {shown}")
 
 
 def measure_ring_walk(folder, log, table=None, scale=1.0):

@@ -180,11 +180,12 @@ def walk(crossings, fit_half_cycles=FIT_HALF_CYCLES):
     slope = float(terms.mean())
     standard = math.sqrt(long_run_variance(terms, 2 * fit_half_cycles) / count)
 
-    # variance at longer lags shows the flicker part
+    # Show longer lags for the flicker part, up to a quarter of the record, since the fitted mean
+    # period takes variance out of lags near the record's length
     variances = {}
     for shown in SHOWN_CYCLES:
         lag = int(round(2 * shown))
-        if lag < error.size // 2:
+        if lag <= error.size // 4:
             variances[shown] = float(np.mean((error[lag:] - error[:-lag]) ** 2))
     return {"kappa2": slope, "kappa2_error": standard, "period": period, "cycles": (error.size - 1) / 2,
             "variances": variances}
