@@ -642,6 +642,10 @@ async def case_supply_ripple(session, name, parameters, frequency):
     try:
         pushing = ripple.pushing_of(parameters, frequency)
     except ripple.RippleError as failure:
+        # Drop the lock of the case before, so that this one takes no training end of another
+        if session.last is not None:
+            session.last.stop()
+            session.last = None
         return session.record(name, False, str(failure), figures, started)
     figures["pushing_pct_per_mv"] = round(pushing * 0.1, 5)
     bench, found, failures = await acquire(session, ripple.START_BAND, ripple.PPM, parameters)
