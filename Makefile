@@ -83,6 +83,7 @@ EYE_POINTS = tt:0.7 ss_hot:0.665 ss_cold:0.665 ff_cold:0.735
 datasheet:
 	@test -n "$(LABEL)" || { echo "give LABEL, the words naming the run, such as LABEL='CI run of commit 51454db'"; exit 1; }
 	$(PYTHON) tools/datasheet.py $(RUN) --label "$(LABEL)"
+	$(PYTHON) tools/timing_budget.py $(RUN) --label "$(LABEL)"
 	$(PYTHON) tools/layout_shifts.py $(RUN) --run "the $(LABEL) (each bench's printed log)"
 	$(PYTHON) tools/plot_block_diagram.py --out doc/plots/block_diagram.png
 	for point in $(EYE_POINTS); do corner=$${point%%:*}; \
