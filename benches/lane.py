@@ -69,10 +69,14 @@ UNITS = 4
 # they switch and 0.31 % with them held for 2.4 ns, so the pull-in is reckoned from the held step.
 HELD_SEGMENTS = 4
 HELD_READ = 2
-# After the holds the units switch once more, each between two segments at rest, for the up and down
+# After the holds the units switch once more, each between two stretches at rest, for the up and down
 # steps apart. The ring drifts through the search run (about 0.25 % from band 4 at rest to the held
 # segments at ss_hot), so a step taken against a rest reading a few ns away is off by more than itself.
-APART = [(PROP_BAND, 0, 0), (PROP_BAND, UNITS, 0), (PROP_BAND, 0, 0), (PROP_BAND, 0, UNITS), (PROP_BAND, 0, 0)]
+# Each stretch lasts two segments and is read over its second, because a reading at rest taken straight
+# after the up units still ran within 0.02 % of them.
+APART_STATES = [(PROP_BAND, 0, 0), (PROP_BAND, UNITS, 0), (PROP_BAND, 0, 0), (PROP_BAND, 0, UNITS), (PROP_BAND, 0, 0)]
+APART_SEGMENTS = 2
+APART = [state for state in APART_STATES for _ in range(APART_SEGMENTS)]
 
 # Ring table and sampler searches in one run of the reduced lane: every band at mid code, then four up
 # and four down units, while the samplers' trim codes are searched on the idle line and after a step.
@@ -87,7 +91,7 @@ SEARCH_SETTLE_CYCLES = 2
 SECOND_CYCLES = 14
 LINE_STEP = 0.1
 READ_AGE = 60e-12
-SEARCH_LIMIT = 17e-9
+SEARCH_LIMIT = 20e-9
 
 # Static codes of the band nearest the target. While the samplers are searched the ring runs 0.1 to 0.2 %
 # faster than at rest, so that band's mid code is read again in a run of its own, after the bias loops
@@ -366,10 +370,12 @@ def held_step(table):
 def apart_steps(table):
     """Return the up and down steps apart, from the units switched between segments at rest after the holds."""
     first = BANDS + 2 + 2 * HELD_SEGMENTS
-    readings = [lanes.segment_frequency(table["time"], table["ph0"], table["ph4"], *segment_window(first + index))
-                for index in range(len(APART))]
-    log(f"lane: band {PROP_BAND} at rest, {UNITS} up units, at rest, {UNITS} down units, at rest, after the holds: "
-        + ", ".join(f"{value / 1e9:.5f}" for value in readings) + " GHz")
+    readings = [lanes.segment_frequency(table["time"], table["ph0"], table["ph4"],
+                                        *segment_window(first + (index + 1) * APART_SEGMENTS - 1))
+                for index in range(len(APART_STATES))]
+    log(f"lane: band {PROP_BAND} at rest, {UNITS} up units, at rest, {UNITS} down units, at rest, after the holds, each "
+        f"read over the last of its {APART_SEGMENTS} segments: " + ", ".join(f"{value / 1e9:.5f}" for value in readings)
+        + " GHz")
     return lanes.directional_steps(readings, UNITS)
 
 
@@ -542,7 +548,7 @@ def seeded_margin(parameters, figures, trained):
         print(f"seeded_offset_trimmed_worst_mv = {max(map(abs, worst)) * 1e3:.2f}")
     print(f"seeded_hysteresis_worst_mv = {max(hysteresis) * 1e3:.2f}")
     print(f"prop_step_up_pct = {parameters.step_up * 100:.4f}")
-    print(f"prop_step_down_pct = {parameters.step_down * 100:.4f}")
+    print(f"prop_step_down_pct = {-parameters.step_down * 100:.4f}")
     print(f"margin_seeded_ui = {margin:.4f}", flush=True)
     return margin
 

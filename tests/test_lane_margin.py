@@ -57,16 +57,18 @@ def test_directional_steps_fail_on_garbled_input(bad):
 
 
 def test_apart_steps_read_the_segments_after_the_holds():
-    print("ring drifting 0.1 % a ns through the search run, up 0.1 % and down 0.07 % a unit", flush=True)
+    print("ring drifting 0.1 % a ns through the search run and following its units one segment late, up 0.1 % and "
+          "down 0.07 % a unit", flush=True)
     import numpy as np
     lanes = bench()
     plan = lanes.main_plan()
     first = lanes.BANDS + 2 + 2 * lanes.HELD_SEGMENTS
-    assert plan[first:first + 5] == lanes.APART and plan[-1] == (lanes.PROP_BAND, 0, 0)
+    assert plan[first:first + len(lanes.APART)] == lanes.APART and plan[-1] == (lanes.PROP_BAND, 0, 0)
+    assert lanes.APART[::lanes.APART_SEGMENTS] == lanes.APART_STATES
     time = np.arange(0.0, lanes.segment_window(len(plan) - 1)[1], 0.5e-12)
     frequency = 4e9 * (1 - 1e6 * time)
     for index, (_, up, dn) in enumerate(plan):
-        inside = time >= lanes.segment_window(index)[0] - lanes.SEGMENT_SETTLE
+        inside = time >= lanes.segment_window(index + 1)[0] - lanes.SEGMENT_SETTLE
         frequency[inside] = 4e9 * (1 - 1e6 * time[inside]) * (1 + 0.001 * up - 0.0007 * dn)
     phase = 2 * np.pi * np.cumsum(frequency) * 0.5e-12
     up, down = lanes.apart_steps({"time": time, "ph0": np.sin(phase), "ph4": -np.sin(phase)})
@@ -178,6 +180,7 @@ def test_seeded_margin_gives_no_width_where_the_logic_did_not_train(ppm, capsys)
     assert float(printed["seeded_eye_width_ui"]) == 0.0
     assert float(printed["seeded_hysteresis_worst_mv"]) == pytest.approx(4.0)
     assert float(printed["prop_step_up_pct"]) == pytest.approx(parameters.prop_step * 100, abs=1e-4)
+    assert float(printed["prop_step_down_pct"]) == pytest.approx(-parameters.prop_step * 100, abs=1e-4)
 
 
 def test_lane_parameters_carry_both_steps_and_every_hysteresis(tmp_path):
