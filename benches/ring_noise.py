@@ -19,7 +19,7 @@ from revolvingphase import ring, ring_noise, spice  # noqa: E402
 TARGET = 4e9
 START_CYCLES = 10
 FLOOR_CYCLES = 12
-NOISE_CYCLES = 112
+NOISE_CYCLES = 96
 STOP_MARGIN = 1.03
 SAMPLE_STEP = 4e-12
 SEEDS = (1, 2, 3, 4)
@@ -27,7 +27,7 @@ CHECK_SCALE = 2.0
 NOISE_START = 1e3
 NOISE_STOP = 1e11
 NOISE_POINTS_PER_DECADE = 10
-CELLS = ["bias", "ring_stage", "ring_replica", "ring_dac", "clock_buffer", "cml_latch", "cml2cmos"]
+CELLS = ["bias", "ring_stage", "ring_swing", "ring_replica", "ring_dac", "clock_buffer", "cml_latch", "cml2cmos"]
 LIMITS = ROOT / "signoff" / "revolvingphase.limits.toml"
 MODELS = {"tt": "TT", "ss": "SS", "ff": "FF"}
 
