@@ -306,3 +306,115 @@ def worst_acquisition(results, names, time_out):
         if slowest is None or value > slowest[1]:
             slowest = (name, float(value))
     return slowest[0], slowest[1], missed
+
+
+def step_time(crossings, before, after):
+    """Return (time, frequency before, frequency after) of a ring's frequency step, from its rising crossings.
+
+    A straight line of crossing count against time is fitted over each window (start, stop), one
+    before the step and one after it has settled; they meet at the step's equivalent time. For a
+    step that settles as a delay d and a first-order lag tau, that time lies d + tau after the cause."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 6 or not np.all(np.isfinite(crossings)) \
+            or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("the ring's crossings are not six or more rising times")
+    lines = []
+    for name, (start, stop) in (("before", before), ("after", after)):
+        inside = np.nonzero((crossings >= start) & (crossings <= stop))[0]
+        if inside.size < 3:
+            raise MeasurementError(f"{inside.size} crossings in the window {name} the step, need 3")
+        slope, offset = np.polyfit(crossings[inside], inside.astype(float), 1)
+        lines.append((slope, offset))
+    (first, first_offset), (second, second_offset) = lines
+    if not (first > 0 and second > 0):
+        raise MeasurementError("the ring's frequency is not positive on both sides of the step")
+    if abs(second / first - 1) < 1e-5:
+        raise MeasurementError(f"the ring moved only {second / first - 1:+.2e} across the step, too little to place it")
+    return float((first_offset - second_offset) / (second - first)), float(first), float(second)
+
+
+def vote_deficit(units):
+    """Return the cycles by which a change of the model's proportional units lags a clean step.
+
+    units lists the units' weighted sum (up step x U - down step x D) of the cycle before the
+    change and of every cycle from the change on, the last being the settled value."""
+    units = np.asarray(units, dtype=float)
+    if units.ndim != 1 or units.size < 2 or not np.all(np.isfinite(units)):
+        raise MeasurementError("the units of a vote change are not two or more finite figures")
+    change = units[-1] - units[0]
+    if change == 0:
+        raise MeasurementError("the units before and after the change are equal")
+    return float(np.sum(units[-1] - units[1:]) / change)
+
+
+def latency_cycles(step, sample, period, deficit):
+    """Return the proportional latency in ring cycles: from the sampling edge of the first changed
+    cycle to the ring's equivalent step, less the lag that the model's own vote order adds."""
+    figures = np.array([step, sample, period, deficit], dtype=float)
+    if not np.all(np.isfinite(figures)) or not period > 0:
+        raise MeasurementError("latency figures are not finite, or the period is not positive")
+    return float((step - sample) / period - deficit)
+
+
+def pushing_response(times, fractions, start, volts, frequencies, settled):
+    """Return the ring's pushing (fraction a volt) at each frequency from its response to a supply step.
+
+    fractions is the ring's fractional frequency change at times after a step of volts at start,
+    one a ring period, and settled the DC pushing from a run at the stepped supply. Beyond the
+    record the response is taken to approach settled exponentially, at the time constant that its
+    last value and slope give, or at the record's length where they give none. The transfer is
+    H(f) = j w Int p(t) exp(-j w t) dt, whose magnitude is given with the sign of settled, since the
+    model applies it in phase with the ripple; at 0 Hz it is settled."""
+    if not (isinstance(volts, (int, float)) and math.isfinite(volts) and volts != 0):
+        raise MeasurementError(f"supply step {volts!r} is not a number other than zero")
+    if not (isinstance(settled, (int, float)) and math.isfinite(settled)):
+        raise MeasurementError(f"DC pushing {settled!r} is not a number")
+    times = np.asarray(times, dtype=float) - start
+    fractions = np.asarray(fractions, dtype=float) / volts
+    if times.ndim != 1 or times.shape != fractions.shape or times.size < 8:
+        raise MeasurementError("the step response needs eight or more periods and a supply step")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(fractions))) or times[0] < 0 \
+            or np.any(np.diff(times) <= 0):
+        raise MeasurementError("the step response is not finite and in time order after the step")
+    grid = np.concatenate([[0.0], times])
+    response = np.concatenate([[fractions[0]], fractions])
+
+    # Extend the record towards the DC value
+    tail = times > times[-1] - 0.25 * times[-1]
+    slope, last = np.polyfit(times[tail] - times[-1], fractions[tail], 1)
+    remaining = settled - last
+    lag = remaining / slope if slope * remaining > 0 else times[-1]
+    lag = float(min(max(lag, 0.1 * times[-1]), 10 * times[-1]))
+    found = []
+    for frequency in frequencies:
+        if frequency == 0:
+            found.append(float(settled))
+            continue
+        angular = 2 * np.pi * frequency
+        pole = 1 / lag + 1j * angular
+        transfer = 1j * angular * np.trapezoid(response * np.exp(-1j * angular * grid), grid) \
+            + np.exp(-1j * angular * grid[-1]) * (settled - remaining * 1j * angular / pole)
+        found.append(float(np.copysign(abs(transfer), settled)))
+    return found
+
+
+def step_centroid(time, signal, start, stop):
+    """Return the equivalent time of a step of signal between start and stop.
+
+    The signal is normalised to its values at start and stop, and the time is start plus the
+    integral of the part still to come, so a linear ramp gives its midpoint and a first-order
+    lag its time constant after the step."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 3 or np.any(np.diff(time) <= 0) \
+            or not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("the step's record is not finite and in time order")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the step's window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, signal)
+    change = values[-1] - values[0]
+    if change == 0:
+        raise MeasurementError("the signal does not change across the step's window")
+    return float(start + np.trapezoid((values[-1] - values) / change, grid))

@@ -23,15 +23,20 @@ edges approximately. The bench fails unless h1 through h2 gives the whole pulse 
 its peak. Where a pattern has filled the taps, the model reads a periodic table of the chain's waveform;
 within about 60 bits after the line changes pattern it uses the linear sum.
 
-The ring runs at f = F(band, dac) (1 + d + a ρ) (1 + s n). F interpolates the band table linearly between
-its measured codes, d is the drift accumulated at the rate given to `set_drift`, a is the activity shift
-and ρ the line's transition density, s is the proportional step of one vote and n the net votes that
-reach the ring. A vote cast in cycle j reaches the ring over one cycle after the latency L = m + x
-cycles, so cycle j sees (1 − x) N(j − m) + x N(j − m − 1).
+The ring runs at f = F(band, dac) (1 + d + a ρ + p v) (1 + su U − sd D). F interpolates the band table
+linearly between its measured codes, d is the drift accumulated at the rate given to `set_drift`, a is
+the activity shift and ρ the line's transition density. p v is the supply's pushing times the step set by
+`set_supply_step` and the ripple set by `set_supply_ripple`. su and sd are the fractional steps of one up
+unit and one dn unit, and U and D the counts of up and dn units that reach the ring. The replica has a
+switch of its own for every up and dn line of the phase detector, so the units act on the two counts
+apart, not on the net vote, and a cycle that switches on an up and a dn unit together still moves the
+ring by su − sd. A vote cast in cycle j reaches the ring over one cycle after the latency L = m + x
+cycles, so cycle j sees (1 − x) U(j − m) + x U(j − m − 1), and the same for D. Every cycle's period then
+takes a Gaussian step of the ring's walk κ (s per √cycle).
 
 Sampler i decides at t = tj + pi Tj / 8 + ep + jitter, where pi is its ring phase (Dk on φ2k, Ek on φ2k+1)
-and ep that phase's spacing error. It decides one when v(t) + noise + offseti − codei × step is above
-zero. Where that sum crosses zero within half the aperture of t, the decision is a coin toss, so a
+and ep that phase's spacing error. It decides one when v(t) + noise + offseti − codei × step + hi (qi − ½)
+is above zero, where hi is the sampler's hysteresis and qi its own previous decision. Where that sum crosses zero within half the aperture of t, the decision is a coin toss, so a
 beat scan sees an error window as wide as the aperture. The votes are UPk = Dk ⊕ Ek and DNk = Ek ⊕ Dk+1,
 the fourth pair taking the previous cycle's E3 as the phase detector does.
 
@@ -46,8 +51,12 @@ holding Dk or Ek of ring cycle j, j = 0 the oldest.
 | field | unit | taken from |
 |---|---|---|
 | band_codes, band_table | code, Hz | the ring bench's deck: all bands at mid code, codes 0 and 2^N − 1 at band 4, the other bands' ends at band 4's fractional reach |
-| prop_step | fraction a vote | the same run, four up units against four down units at band 4, with its sign (negative where the up units slow the ring) |
-| prop_latency_cycles | cycles | 2.5, from the plan, not measured |
+| prop_step_up, prop_step_down | fraction a unit | a ring run at the band and code nearest 4 GHz: no units, four up units, four dn units, each against no units, with their signs (negative where a unit moves the ring the wrong way); optional, both prop_step where left out |
+| prop_step | fraction a unit | the mean of the two |
+| prop_latency_cycles | 4 GHz cycles | a run of converters, aligner and phase detector from held sampler outputs, plus the same ring run's delay from the units' gates (design note "Timing margin from the transistors") |
+| hysteresis | V | the distance between the turns of the offset ramps, one figure for all eight samplers or a list of eight; optional, 0 |
+| ring_walk | s per √cycle | `measure_ring_walk` of the ring's noise bench at the code nearest 4 GHz; optional, 0 |
+| supply_pushing | [Hz, fraction a volt] | DC from a run at vdd + 10 mV, 10 and 100 MHz from the ring run's response to a 10 mV supply step; optional, none |
 | phase_errors | s | the same run, band 4, each phase's rising crossings against k T/8 |
 | activity_shift | fraction | 0, not measured yet |
 | pulse_start, pulse_step, pulse_response | s, V | the `.ac` above, through an FFT with one 62.5 ps bit of 20 ps edges |
@@ -92,12 +101,15 @@ model and the logic's sixteen acquisition cases (every start band at +300 and �
 |---|---|
 | acquisition_us | slowest acquisition of the sixteen cases, from reset release to lock; a case whose training ends in FAIL, or has not ended when the case stops waiting, counts at that wait (60 us) |
 | acquisition_missed | cases of the sixteen that missed |
-| margin_ui | narrower tracked eye width at 1e-12 of +300 and −300 ppm, less the aperture |
-| eye_width_ui, eye_height_mv | that tracked eye's width and its inner height at 1e-12 |
-| dither_pp_ps | peak-to-peak phase wander of the locked sampler |
+| margin_ui | narrower tracked eye width at 1e-12 of +300 and −300 ppm, with the ring's walk, less the aperture |
+| margin_no_walk_ui | the same without the walk |
+| eye_width_ui, eye_height_mv | that tracked eye's width and its inner height at 1e-12, with the walk |
+| dither_pp_ps | peak-to-peak phase wander of the locked sampler without the walk |
 | untracked_eye_height_mv, untracked_eye_width_ui | the noiseless eye of the agreement rows, at +300 ppm |
 | aperture_ps | the sampler's setup plus hold from the short beats |
-| prop_step_pct | the proportional step of one vote, with its sign |
+| prop_step_pct, prop_step_up_pct, prop_step_down_pct | the mean step and the steps of one up and one dn unit, with their signs |
+| latency_cycles, latency_ps, ring_walk_ps, pushing_* | the measured latency, walk and pushing |
+| random_jitter_ps, tracked_walk_ps, phase_spacing_ps, noise_time_ps, hysteresis_mv | the timing budget's parts at the corner |
 | pull_in_ui, pull_in_ns | slowest pull-in from a quarter UI with the ring 0.1 % against it (design note "Pull-in from a quarter UI") |
 | pull_in_unlocked | pull-in cases of the four that did not lock |
 | cpu_s | CPU time of the bench, ngspice and Icarus included |
@@ -130,8 +142,6 @@ whenever a circuit that the model measures changes.
 
 ## What the model leaves out
 
-- The sampler's threshold moves by 4 to 8 mV towards its last decision (see the note on the sampler's
-  hysteresis). The model keeps one threshold a sampler.
 - The ring's frequency change with the samplers' data activity is not measured, and the activity shift
   is 0.
 - The front end's compression comes from DC curves, so fast edges that stage 2's peaking lifts
@@ -139,7 +149,6 @@ whenever a circuit that the model measures changes.
   samplers on a snapshot of the ring, gave 222.9 mV and 0.856 UI at tt, against 224.0 mV and 0.892 UI
   from the chain and 237.2 mV and 0.896 UI from the linear sum.
 - The sampler's falling data edge is not run; the nominal sampler is symmetric.
-- The proportional latency is the plan's 2.5 cycles, not a measurement.
 - Every block is nominal. Offsets are those of one nominal sampler, and mismatch is not drawn.
-- The sampler's own noise, supply noise and the ring's phase noise beyond the 0.5 ps rms are not
-  carried.
+- The sampler's own noise is not carried. Supply noise is carried only where a case sets a step or a
+  ripple.

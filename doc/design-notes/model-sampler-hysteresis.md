@@ -15,9 +15,12 @@ tracking phase after a long run of each decision would show it.
 
 The bench now ramps the sampler at trim code 0 up and back down and takes the mean of the two turning
 points as the threshold. The trim step comes from a second sampler at code 16 on a wider ramp up, compared
-with the first sampler's rising turn, so the hysteresis cancels in the difference. The model carries one
-threshold per sampler and no memory of the previous decision. The bench prints the hysteresis in its
-log and keeps it in the parameter set's notes, so you can see how large the part is that the model leaves
-out.
+with the first sampler's rising turn, so the hysteresis cancels in the difference.
+
+The model now carries the hysteresis. The distance between the two turns goes into the parameter set as
+`hysteresis`, and each sampler's threshold moves by half of it towards that sampler's own previous
+decision, in the lane model and in the tracked eye (design note "Timing margin from the transistors").
+Note that the ramp turns after a long run of one decision, while on data the previous decision is only
+one ring cycle old, so the model may carry more hysteresis than the sampler shows on PRBS.
 
 Every figure in this note comes from ngspice on the schematics, since no layout exists yet.
