@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from revolvingphase import prbs, ring, spice, timing  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 import ring as ring_bench  # noqa: E402
 
 FCK = 4e9

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 import ring as ring_bench  # noqa: E402
 from revolvingphase import ring, ring_noise, spice  # noqa: E402
 
@@ -27,7 +27,7 @@ CHECK_SCALE = 2.0
 NOISE_START = 1e3
 NOISE_STOP = 1e11
 NOISE_POINTS_PER_DECADE = 10
-CELLS = ["bias", "ring_stage", "ring_swing", "ring_replica", "ring_dac", "clock_buffer", "cml_latch", "cml2cmos"]
+CELLS = ["bias", "clock_buffer", "cml_latch", "cml2cmos"]
 LIMITS = ROOT / "signoff" / "revolvingphase.limits.toml"
 MODELS = {"tt": "TT", "ss": "SS", "ff": "FF"}
 
@@ -260,6 +260,18 @@ def cpu_since(started, children):
 
 # standalone corner
 
+def ring_cells():
+    """Return the leaf cells that spice/ring.sp instantiates."""
+    cells = []
+    for line in (ROOT / "spice" / "ring.sp").read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0][0] in "Xx" and words[-1] not in cells:
+            cells.append(words[-1])
+    if "ring_stage" not in cells:
+        raise spice.SimulationError("spice/ring.sp instantiates no ring_stage")
+    return cells
+
+
 def environment(corner_name, folder, netlists):
     """Write the corner header and cell netlist that signoff would, and point the SIGNOFF_ variables at them."""
     limits = tomllib.loads(LIMITS.read_text())
@@ -275,7 +287,7 @@ def environment(corner_name, folder, netlists):
     header += [f".param {name}={value}" for name, value in corner["params"].items()]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
     texts = []
-    for cell in CELLS:
+    for cell in CELLS + ring_cells():
         path = netlists / f"{cell}.spice"
         if not path.exists():
             raise spice.SimulationError(f"no netlist {path}; run make netlists")
