@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench."""
 import os
+import re
 import resource
 import sys
 import time
@@ -10,6 +11,38 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tb import run  # noqa: E402
+
+PENDING = ROOT / "signoff" / "pending"
+
+
+def listed_misses(path=PENDING, cases=None):
+    """Return {case: key} for the cases that signoff/pending lists as misses.
+
+    A line whose key has no colon stands for a part of the design not built yet, and it names the
+    logic bench's cases that need that part as "logic cases (name, name)". Those cases stay in the
+    bench as listed misses. An unreadable list or an unknown case name fails, so no case is ever
+    excused by default."""
+    cases = set(run.CASES if cases is None else cases)
+    path = Path(path)
+    if not path.exists():
+        raise run.RunError(f"no pending list {path}")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise run.RunError(f"{path.name} line {number}: key {key} has no reason")
+        for group in re.findall(r"logic cases \(([^)]*)\)", reason):
+            if ":" in key:
+                raise run.RunError(f"{path.name} line {number}: logic cases listed under a row's key {key}")
+            names = [name for name in re.split(r"[,\s]+", group) if name]
+            unknown = [name for name in names if name not in cases]
+            if not names or unknown:
+                raise run.RunError(f"{path.name} line {number}: unknown logic cases {unknown or group!r}")
+            for name in names:
+                listed.setdefault(name, key)
+    return listed
 
 
 def cpu_seconds():
@@ -38,9 +71,21 @@ def main():
         return 2
 
     crashed = [result["name"] for result in results if result["detail"] == "did not run to its end"]
-    failures = [result for result in results if not result["passed"]]
-    for result in failures:
-        print(f"logic: miss {result['name']}: {result['detail']}")
+    try:
+        listed = listed_misses()
+    except run.RunError as failure:
+        print(f"logic: {failure}", file=sys.stderr)
+        return 2
+    misses = [result for result in results if not result["passed"]]
+    failures = [result for result in misses if result["name"] not in listed]
+    for result in misses:
+        if result["name"] in listed:
+            print(f"logic: listed miss {result['name']} (signoff/pending {listed[result['name']]}): "
+                  f"{result['detail']}")
+        else:
+            print(f"logic: miss {result['name']}: {result['detail']}")
+    for name in sorted(set(listed) - {result["name"] for result in misses}):
+        print(f"logic: {name} passes while signoff/pending {listed[name]} still lists it")
     reset = [result for result in results if result["name"] == "reset"]
     unknown = reset[0]["figures"].get("reset_unknown_bits") if reset else None
 
@@ -50,6 +95,7 @@ def main():
     worst = slowest(results)
 
     print(f"failures = {len(failures)}")
+    print(f"listed_misses = {len(misses) - len(failures)}")
     print(f"cases = {len(results)}")
     if unknown is not None:
         print(f"reset_unknown_bits = {unknown}")

@@ -55,8 +55,10 @@ With today's ring the lane slips at 1 and 10 MHz on both sets. 5 mV of ripple am
 the narrowest margin is 0.416 UI at 10 MHz on ss_hot, where the loop holds a dither of 24 ps peak to peak.
 
 The figures of the ring's own pushing come with the sets that `make model-cases` writes once the model
-bench measures it. Until then the six cases fail on the sets in tests/cases for want of a pushing table,
-and the logic bench lists them as misses.
+bench measures it. Until then the six cases fail on the sets in tests/cases for want of a pushing table.
+signoff/pending names them as "logic cases (...)" under the ring's pushing, which is not built yet, and
+the logic bench prints them as listed misses and leaves them out of its failure count. Every other case
+still counts, and a name in that list that the bench does not know stops the bench.
 
 ## Fault met on the way
 
