@@ -116,12 +116,20 @@ The design notes "Training the seeded lane" and "The lane's start half a UI off"
 figures and their CPU time.
 
 The lane's eye is measured on the differential CTLE output, folded at the transmitter's UI over the PRBS
-period. The model bench measures the channel, front end, sampler and ring at its corner, runs the logic
-in Icarus around the bit-by-bit model for acquisition, and gives the tracked eye at an estimated 1e-12
-with ±300 ppm and 0.5 ps rms random jitter, less the sampler's aperture. The sampler bench clocks one
-sampler through a clock_buffer driven like a ring stage and loaded by the opposite sampler and two
-converters, as in the lane, and resolves the error window of the beat method to 0.5 ps, so its setup plus
-hold is the deterministic part of the aperture only. The offset bench trims 16
+period. The model bench measures the channel, front end, sampler and ring at its corner. From the ring it
+also takes the up and dn steps apart, the supply pushing and the random walk that seeded noise sources,
+sized from each ring device's own .noise at its operating point, give the ring. It measures the
+proportional path's latency from the sampling edge through the converters, aligner, phase detector and
+the ring's units, and the samplers' hysteresis. It runs the logic in Icarus around the bit-by-bit model
+for acquisition, and gives the tracked eye at an estimated 1e-12 with ±300 ppm, 0.5 ps rms random jitter
+and the ring's walk, less the sampler's aperture. The timing_margin rows take that figure, and the bench
+prints the margin without the walk beside it. The sampler bench clocks one sampler through a
+clock_buffer driven like a ring stage and loaded by the opposite sampler and two converters, as in the
+lane, and resolves the error window of the beat method to 0.5 ps. It then repeats the scan at 0.1 ps a
+cycle with the latch's own input noise (rows setup_hold_noise). The lane bench prints the margin on its
+own seeded set (margin_seeded_ui). The ring still follows vdd at about 0.12 % a millivolt, so every
+bench runs on a quiet supply, and the logic bench's six cases with 10 mVpp of supply ripple stand as
+listed misses in `signoff/pending`. The offset bench trims 16
 seeded slices with the logic's own search. The crossed corners (slow and cold at high supply, fast and hot
 at low supply, and passives against transistors) were run outside CI with `make crossed-corners`; the
 design note "Crossed corners" gives every figure, and the cases that once failed are rows of the project.

@@ -35,6 +35,8 @@ These are the ports of the `rx_lane` subcircuit (`spice/rx_lane.sp`). Every cont
 
 The ring's frequency at fixed codes follows iref about one for one, so the reference must hold ±5 %. The benches run iref at 50 µA only, and the ring's measured drift and the DAC's span do not include the ±5 % yet (see the open items).
 
+The ring's frequency at fixed codes also follows vdd, at −0.10 to −0.13 %/mV at DC and 10 MHz and −0.03 to −0.09 %/mV at 100 MHz (model bench at ss_hot, ss_cold and ff_cold, clean clone of commit f0565aa, schematic), against the plan's 0.01 %/mV to 10 MHz and 0.03 %/mV at 100 MHz. With that pushing, 10 mVpp of supply ripple at 1 or 10 MHz slips the tracked phase, so you must hold vdd's ripple to about 1 mVpp in the loop's band until the ring's bias ignores the supply (see the open items and the design note "Supply ripple on the trained lane").
+
 The slice launches data and edge on the rising edge of clk1g. Capture them on the falling edge, which leaves half a clk1g period of setup and of hold. Word alignment after reset is arbitrary, because the PRBS checker and the phase detector need none.
 
 ### Logic
