@@ -654,7 +654,8 @@ def measure_votes(folder, clock_to_output, step_up, step_down):
 def measure_operating_point(folder, band, code, clock_to_output):
     """Return the up and down steps, the proportional latency and the supply pushing at band and code."""
     point = measure_ring_point(folder, band, code)
-    if not (point["step_up"] > 0 and point["step_down"] > 0):
+    wrong_way = not (point["step_up"] > 0 and point["step_down"] > 0)
+    if wrong_way:
         log("operating point: a unit moves the ring the wrong way, so the proportional path's feedback is not "
             "negative")
     gates = measure_votes(folder, clock_to_output, point["step_up"], point["step_down"])
@@ -664,6 +665,12 @@ def measure_operating_point(folder, band, code, clock_to_output):
         delay = point["delays"].get((before, after))
         if delay is None:
             continue
+
+        # Drop the ring's part where its step runs against the units, since its fitted time means nothing there
+        if wrong_way:
+            log(f"operating point: {before} to {after}: the ring's own delay ({delay * 1e12:.1f} ps) is not read, "
+                f"because its step runs against the units; the latency is the back end's part alone")
+            delay = 0.0
         latencies.append(measure.latency_cycles(gate + delay, 0.0, period, deficit))
         log(f"operating point: {before} to {after}: latency {latencies[-1]:.2f} cycles")
     if len(latencies) != len(gates):

@@ -173,3 +173,16 @@ channel needs for width.
 The smallest margin, 0.536 UI at ss_cold, is still more than five times the 0.10 UI of timing_margin,
 so no factor of ten on one stage's fixed capacitor fails the row. The slip is not planted, and the ring's
 proportional units with up and dn exchanged take its place.
+
+## The exchanged units and the measured latency
+
+Once the model bench measured the proportional latency on the transistors, the fault ring_prop_swapped
+stopped being caught. In the CI run of commit 747eb8c the faulted model bench stopped at ss_cold with "a
+proportional latency of 0.24 cycles leaves no time to vote", so timing_margin gave no value there instead
+of missing. With the units exchanged the ring steps against them, and the straight lines fitted through
+its crossings put the step 530 ps before the units' gates switched (257 to 323 ps before at the other
+corners). The bench now logs that the ring's own delay is not read where a unit moves the ring the wrong
+way, and takes the back end's part of the latency alone. With that change the faulted bench ran to its
+end at ss_cold with both wire scales and missed timing_margin with 0 UI, every acquisition case ending
+in FAIL (model bench, clean clone of commit 747eb8c with the fault's patch and the change, schematic, 279
+and 280 CPU s). The healthy ring never takes that branch.
