@@ -274,9 +274,9 @@ raised estimates were doubled.
 
 The whole specification was then built, and the trained lane was read as a designer reads it at a review:
 netlists, benches, model, logic and their logs, with a clean-clone CI run. D1 to D9 come from the built
-design, M1 to M5 from the plan's sections on supply, retraining, jitter and the clocking modes. D1, D4, D5,
-M2 and M4 are not closed yet: their fixes are the next parts of the design (a ring that ignores the supply,
-the ring's own jitter, the margin on the seeded set and the spread-spectrum modes), and each stands in
+design, M1 to M5 from the plan's sections on supply, retraining, jitter and the clocking modes. D4 and D5
+are built. D1, M2, M4 and M5 are not closed yet: their fixes are the next parts of the design (a ring
+that ignores the supply, the spread-spectrum modes and the carry's kick), and each stands in
 ``signoff/pending`` until it is built.
 
 .. list-table::
@@ -295,7 +295,14 @@ the ring's own jitter, the margin on the seeded set and the spread-spectrum mode
      - serious
      - Pushing of at most 0.01 %/mV to 10 MHz and 0.03 %/mV at 100 MHz, by a regulator or a swing taken
        from the reference; 10 mVpp of supply noise stated.
-     - Open: not built yet (``ring_supply_pushing`` in ``signoff/pending``).
+     - Open. The model bench measures the pushing at its corner and the model carries it: −0.104 to
+       −0.125 %/mV at DC, −0.103 to −0.123 at 10 MHz and −0.030 to −0.090 at 100 MHz at ss_hot, ss_cold
+       and ff_cold with both wire scales (model bench, clean clone of commit f0565aa, schematic). The
+       logic bench's six cases with 10 mVpp of ripple at 1, 10 and 100 MHz on tt's and ss_hot's sets run
+       in every CI and stand as listed misses until the sets carry the pushing. With a flat 0.11 %/mV the
+       1 and 10 MHz cases slip, and with 0.03 %/mV every case keeps at least 0.416 UI (design note
+       "Supply ripple on the trained lane"). The ring's bias is not redesigned yet
+       (``ring_supply_pushing`` in ``signoff/pending``).
    * - D2
      - After a drift flag a restart went through TRIM while the partner sent data, so the trims moved
        towards the code limits (up to 27 codes in the logic bench on the logic of commit 40abd9b).
@@ -319,16 +326,27 @@ the ring's own jitter, the margin on the seeded set and the spread-spectrum mode
      - serious
      - The model bench measures the ring's random walk from seeded noise sized by .noise, and the model
        carries it.
-     - Open: not built yet (``ring_own_jitter`` in ``signoff/pending``).
+     - The model bench runs the ring with seeded noise sources sized from each device's .noise at its
+       operating point, reads the walk to within 10 % at one sigma (0.76 to 0.89 ps per root cycle at
+       ss_hot, ss_cold and ff_cold with both wire scales), and the model adds it to the ring's phase. The
+       margin with the walk is 0.36 to 0.56 UI against 0.73 to 0.75 UI without it, with a tracked walk of
+       1.8 to 2.7 ps rms, so the walk costs 0.19 to 0.38 UI, more than the 0.1 UI first reckoned (model
+       bench, clean clone of commit f0565aa, schematic). The timing_margin rows take the figure with the
+       walk. The model's tracked jitter is checked against a known walk in the unit tests. With the walk
+       the model's pull-in case no longer locks at ss_hot and ff_cold (``model_pull_in_walk`` in
+       ``signoff/pending``).
    * - D5
      - The margin row is built from nominal blocks: one offset for all samplers, no latch hysteresis, an
        assumed latency and equal up and down steps.
      - moderate
      - The seeded lane prints the margin on its own set; the model carries hysteresis and both steps; the
        latency is measured on transistors.
-     - Open: not built yet (``margin_seeded_set`` in ``signoff/pending``). The lane bench already prints
-       the step as switched and held apart (held 0.75 of the switched step at tt, 0.95 at ss_hot, commit
-       24073f6).
+     - The model bench measures the up and dn units apart (+0.059 to +0.088 % and −0.040 to −0.101 % a
+       unit), the latency from the sampling edge through the back end and the ring's units (2.19 to 3.14
+       cycles) and the hysteresis (4 to 12 mV), and the model carries all three (model bench at ss_hot,
+       ss_cold and ff_cold, clean clone of commit f0565aa, schematic). The lane bench prints the margin on
+       its own seeded set (``margin_seeded_ui``) with its phase spacing, trimmed offsets, hysteresis and
+       both steps.
    * - D6
      - The sampler bench clocked the latch from a 50 ohm sine, ten times stiffer than the clock_buffer
        that clocks it in the lane, so its aperture was optimistic.

@@ -16,7 +16,7 @@ LINES = (
     ("deterministic eye width at the sampler inputs (untracked, noiseless)", "model", "untracked_eye_width_ui",
      "UI", +1),
     ("random jitter, 0.5 ps rms at 1e-12 (assumed by the specification)", "model", "random_jitter_ps", "ps", -1),
-    ("the ring's own walk as tracked jitter, at 1e-12", "model", "tracked_walk_ps", "ps", -1),
+    ("the ring's own walk, rms of the tracked phase it adds", "model", "tracked_walk_ps", "ps", -1),
     ("CDR dither, peak to peak, with the walk", "model", "dither_walk_pp_ps", "ps", -1),
     ("spacing error of the eight phases", "model", "phase_spacing_ps", "ps", -1),
     ("front-end noise as time, at 1e-12", "model", "noise_time_ps", "ps", -1),
