@@ -403,7 +403,7 @@ Every line of the project's pending list is given here with its reason. A row th
 | `model_pull_in_walk` | rules of the plan not met yet | with the ring's walk in the model, the model bench's pull-in case on PRBS7 from a quarter UI early with the ring 0.1 % fast reads NOT LOCKED after 4092 UI at ss_hot and ff_cold (0 errors in 1024 bits, D0 0.08 UI from its reference and a held span of 0.25 UI), and from a quarter UI late takes 2124 to 2340 UI at ss_hot, against 140 and 744 UI before the walk, the measured latency and the steps apart were carried (clean clone of commit f0565aa, schematic); the case's lock test, a held span read against the walk's own wander, has not been gone through yet, and no row holds the pull-in |
 | `lane_pull_in_margin` | rules of the plan not met yet | at tt the lane bench reckons its pull-in from half a UI as 174 UI (model lane with the held proportional step, and the held step less the pre-check's error) and sends 192 UI of preamble, but the transistors stayed near half a UI for about 50 UI and then closed at 0.157 ps a UI, about 190 UI in all, and were 0.158 UI from the crossings at the preamble's end (0 errors in 139 bits; lane bench at tt, schematic, commit 24073f6), so the 16 UI of spare that the plan asks for was used up; the ring ran 0.19 to 0.28 % fast on the pull-in against 0.307 % from the held step and 0.408 % from the switched step that the model carries |
 | `lane_open_loop_margin` | rules of the plan not met yet | make lane-open-loop (tt, prop_en low, schematic, commits 24073f6 and 77f5107) made 1 error in 139 bits, so it sees the dead loop by one bit: the ring's drift moved the samplers 5.7 ps off the crossings during the preamble; placed from the model's crossing delay it made none, and with the slave at the master's 0.142 vdd (commit 631e7a5) it made 0 errors in 135 bits, ending the preamble 0.402 UI off the crossings against the closed loop's 0.125 UI |
-| `bench_point_cost` | rules of the plan not met yet | in the release run of commit 77f5107 (signoff run --release on a clean clone, 8 cores, 54 min: 39 min of rows, then 14 min of planted faults; the CI run of a385d77 took 56 min) these points went over the CI budget's targets: the flow, 2344 s against 900 s (the detailed router's two full passes take 1262 s of it in the flow bench outside CI at 9517df5, which neither 70 % of M2 and M3 for the router nor a placement density of 0.50 cut; it runs on four threads to keep within the bench's time-out), and its planted fault's rerun, 2265 s; the offset bench, 349 to 586 s against 250 s (the tt point's frozen-code case and the six-period start of the slaves-open operating point), and the trim fault's reruns, 311 to 471 s; the lane at ss_cold and ff_cold, 723 and 767 s against 600 s, and lane17, 674 s against 600 s; the backend at tt and ff_cold, 211 and 209 s against 200 s. The lane at tt with its 192 UI pull-in preamble took 950 s against 1000 s, the sampler 180 to 229 s, the model 135 to 167 s and its ring-slip reruns 188 to 197 s (250 s), the ring 121 to 144 s, the logic 54 s. CI runs over its 30-minute aim, and a 2-core machine would need about two and a half hours for the whole run, over CI's two hours. A point's CPU moves with the machine's load |
+| `bench_point_cost` | rules of the plan not met yet | in the CI run of commit 747eb8c (clean clone, 8 cores: 2062 s of rows, then 749 s of planted faults, 241 CPU minutes of bench points) these points went over the CI budget's targets: the flow, 2017 s against 900 s (the detailed router's two full passes take 1262 s of it in the flow bench outside CI at 9517df5, which neither 70 % of M2 and M3 for the router nor a placement density of 0.50 cut; it runs on four threads to keep within the bench's time-out); the offset bench, 323 to 526 s against 250 s (the tt point's frozen-code case and the six-period start of the slaves-open operating point); the sampler, 258 to 367 s against 250 s, with its beat scan at 0.1 ps a cycle and the latch's own noise; the model, 262 to 300 s against 250 s, with the ring's noise run of about 150 s; the lane's points, 567 to 942 s against 600 s (1000 s at tt with its 192 UI pull-in preamble). The ring (107 to 143 s), the back end (149 to 173 s), lane17 (579 s), the logic (52 s) and the channel (4 s) kept theirs. CI runs over its 30-minute aim, and a 2-core machine would need about two hours for the whole run. A point's CPU moves with the machine's load |
 | `offset_residual_target` | rules of the plan not met yet | the trimmed offset at ff_cold is 4.58 mV against the 4 mV design target (release run of commit 77f5107, schematic), from the latch's 7 mV hysteresis there |
 | `trim_dac_current` | rules of the plan not met yet | the trim DAC draws about 0.2 mA against the plan's 0.1 mA |
 | `backend_wired_slack` | rules of the plan not met yet | with doubled wire loads at ss_hot the phase detector keeps 6.7 ps of setup slack (backend bench outside CI), under the 20 ps that the plan asks of every retiming edge; CI judges the back end at wire_scale 1 |
