@@ -157,7 +157,7 @@ CONTROL reads back only its train bit. STATUS.state and the FAIL cause come stra
 
 ## Electrical characteristics
 
-The last sign-off, `signoff run signoff/revolvingphase.toml --release` on a clean clone of commit 77f5107, ended in SIGNOFF PASS. The tables below come from the CI run of commit 747eb8c on a clean clone, whose margin carries the ring's own walk, the measured latency, both unit steps and the hysteresis. In that run every row of the specification and of the project was met, and three of the four planted faults were caught. The fourth, ring_prop_swapped, was not, because with the units exchanged the model bench stopped at ss_cold on a latency it could not read instead of missing timing_margin, so that run ended in SIGNOFF FAIL. Commit 3957588 lets the bench run to its end there, and the faulted bench then missed timing_margin at ss_cold with 0 UI (design note "Planted faults"); the whole CI has not been run on it yet. The open items are rules of the plan and parts not built yet, and none of them is a row.
+The last sign-off, `signoff run signoff/revolvingphase.toml --release` on a clean clone of commit 77f5107, ended in SIGNOFF PASS. The tables below come from the CI run of commit 747eb8c on a clean clone, whose margin carries the ring's own walk, the measured latency, both unit steps and the hysteresis. In that run every row of the specification and of the project was met, and three of the four planted faults were caught. The fourth, ring_prop_swapped, was not, because with the units exchanged the model bench stopped at ss_cold on a latency it could not read instead of missing timing_margin, so that run ended in SIGNOFF FAIL. Commit 3957588 lets the bench run to its end there, and the faulted bench then missed timing_margin at every corner with both wire scales, by signoff sim on a clean clone of commit 5a14017 with the fault's patch (design note "Planted faults"); the whole CI has not been run on it yet. The open items are rules of the plan and parts not built yet, and none of them is a row.
 
 The table holds every row of the specification at every corner it is held at, then the project's own rows, then the figures that are reported without a limit. Each figure says where it comes from:
 

@@ -185,4 +185,6 @@ corners). The bench now logs that the ring's own delay is not read where a unit 
 way, and takes the back end's part of the latency alone. With that change the faulted bench ran to its
 end at ss_cold with both wire scales and missed timing_margin with 0 UI, every acquisition case ending
 in FAIL (model bench, clean clone of commit 747eb8c with the fault's patch and the change, schematic, 279
-and 280 CPU s). The healthy ring never takes that branch.
+and 280 CPU s). On a clean clone of commit 5a14017 with the fault's patch it also missed timing_margin at tt, ss_hot
+and ff_cold with both wire scales (0, −0.016 and 0 UI), and ran to its end at each. The healthy ring never
+takes that branch.
