@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tb import run  # noqa: E402
+from tools import datasheet  # noqa: E402
 
 PENDING = ROOT / "signoff" / "pending"
 
@@ -23,25 +24,21 @@ def listed_misses(path=PENDING, cases=None):
     bench as listed misses. An unreadable list or an unknown case name fails, so no case is ever
     excused by default."""
     cases = set(run.CASES if cases is None else cases)
-    path = Path(path)
-    if not path.exists():
-        raise run.RunError(f"no pending list {path}")
+    try:
+        items = datasheet.read_pending(path)
+    except datasheet.DatasheetError as failure:
+        raise run.RunError(str(failure)) from None
     listed = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        key, _, reason = line.partition(" ")
-        if not reason.strip():
-            raise run.RunError(f"{path.name} line {number}: key {key} has no reason")
-        for group in re.findall(r"logic cases \(([^)]*)\)", reason):
-            if ":" in key:
-                raise run.RunError(f"{path.name} line {number}: logic cases listed under a row's key {key}")
+    for item in items:
+        for group in re.findall(r"logic cases \(([^)]*)\)", item.reason):
+            if ":" in item.key:
+                raise run.RunError(f"logic cases listed under a row's key {item.key}")
             names = [name for name in re.split(r"[,\s]+", group) if name]
             unknown = [name for name in names if name not in cases]
             if not names or unknown:
-                raise run.RunError(f"{path.name} line {number}: unknown logic cases {unknown or group!r}")
+                raise run.RunError(f"{item.key}: unknown logic cases {unknown or group!r}")
             for name in names:
-                listed.setdefault(name, key)
+                listed.setdefault(name, item.key)
     return listed
 
 
