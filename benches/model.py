@@ -845,9 +845,10 @@ def pull_in_figures(parameters):
     for result in results:
         state = "locked" if result.locked else "NOT LOCKED"
         log(f"model: pull-in on {result.pattern} from {result.start_ui:+.2f} UI, ring {result.ring_offset:+.1%}: "
-            f"{state} after {result.pull_in_ui:.0f} UI ({result.pull_in_ns:.1f} ns), D0 at "
-            f"{result.final_phase_ui:+.3f} UI against {result.reference_phase_ui:+.3f} UI, span "
-            f"{result.hold_span_ui:.3f} UI, {result.errors} errors in {result.bits} bits")
+            f"{state} after {result.pull_in_ui:.0f} UI ({result.pull_in_ns:.1f} ns), D0 held at "
+            f"{result.final_phase_ui:+.3f} UI against {result.reference_phase_ui:+.3f} +- {result.band_ui:.3f} UI "
+            f"(wander {result.wander_ui:.3f} UI), {result.crossings} half-UI crossings, {result.errors} errors in "
+            f"{result.bits} bits")
     worst = pullin.slowest(results)
     print(f"pull_in_ui = {worst.pull_in_ui:.1f}")
     print(f"pull_in_ns = {worst.pull_in_ns:.2f}")

@@ -11,10 +11,10 @@ START_UI = 0.25
 RING_OFFSET = 1e-3
 PPM = 300.0
 LIMIT_CYCLES = 1024
-HOLD_CYCLES = 256
+HOLD_CYCLES = 4096
 TOLERANCE_UI = 0.03
-SLIP_UI = 0.25
-REFERENCE_CYCLES = 768
+WANDER_BAND = 3.0
+SLIP_UI = 0.5
 SEED = 1
 PATTERNS = ("1010", "prbs7")
 
@@ -29,9 +29,20 @@ class PullIn:
     pull_in_ns: float
     final_phase_ui: float
     reference_phase_ui: float
-    hold_span_ui: float
+    wander_ui: float
+    band_ui: float
+    crossings: int
     errors: int
     bits: int
+
+
+@dataclass(frozen=True)
+class Lock:
+    locked: bool
+    reached: object
+    held_phase: float
+    band: float
+    crossings: int
 
 
 def data_phase(positions):
@@ -42,19 +53,45 @@ def data_phase(positions):
     return np.unwrap(positions[:, 0] - np.round(positions[:, 0]), period=1.0)
 
 
-def settle_index(phase, final, tolerance):
-    """Return the first index from which phase stays within tolerance of final, or None."""
-    outside = np.nonzero(np.abs(np.asarray(phase) - final) > tolerance)[0]
-    if outside.size == 0:
-        return 0
-    return int(outside[-1]) + 1 if outside[-1] + 1 < len(phase) else None
+def reach_index(phase, target):
+    """Return the first index at which phase reaches target from the side it starts on, or None."""
+    phase = np.asarray(phase, dtype=float)
+    side = math.copysign(1.0, phase[0] - target)
+    reached = np.nonzero(side * (phase - target) <= 0)[0]
+    return int(reached[0]) if reached.size else None
 
 
-def run(parameters, codes, pattern, ppm, anchor, scale, cycles, seed=SEED):
+def count_crossings(phase, reference):
+    """Return how often phase crosses half a UI from reference or from a lock point whole UI from it."""
+    branch = np.floor(np.asarray(phase, dtype=float) - reference + SLIP_UI)
+    return int(np.count_nonzero(np.diff(branch))) + int(branch[0] != 0)
+
+
+def judge(phase, reference, wander, hold=HOLD_CYCLES):
+    """Judge D0's phase trace (UI, one a ring cycle) against the reference run's lock point and wander.
+
+    The trace is locked when it never comes half a UI from the reference, reaches its own held mean
+    (the mean of the last hold cycles) at least hold cycles before the end, and that mean lies no further
+    from the reference than TOLERANCE_UI plus WANDER_BAND times the reference run's wander."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.ndim != 1 or phase.size <= hold or not np.all(np.isfinite(phase)):
+        raise ValueError(f"the phase trace must be {hold + 1} or more finite figures")
+    if not (math.isfinite(reference) and math.isfinite(wander) and wander >= 0):
+        raise ValueError(f"reference {reference!r} UI and wander {wander!r} UI must be finite, the wander not negative")
+    held = float(np.mean(phase[-hold:]))
+    band = TOLERANCE_UI + WANDER_BAND * wander
+    crossings = count_crossings(phase, reference)
+    reached = reach_index(phase, held)
+    locked = (crossings == 0 and reached is not None and reached <= phase.size - hold
+              and abs(held - reference) <= band)
+    return Lock(locked=locked, reached=reached, held_phase=held, band=band, crossings=crossings)
+
+
+def run(parameters, codes, pattern, ppm, anchor, scale, cycles, seed=SEED, proportional=True):
     """Run a lane at codes on pattern from D0 at anchor (UI) with the ring scaled, and return
     (times, positions, decisions, lane) one row a ring cycle."""
     lane = LaneModel(parameters.with_ring_scale(scale), seed)
-    lane.set_controls(codes["band"], codes["dac"], codes["trims"], True)
+    lane.set_controls(codes["band"], codes["dac"], codes["trims"], proportional)
     lane.anchor_position = anchor
     lane.set_line(pattern, ppm)
     lane.trace = []
@@ -65,59 +102,59 @@ def run(parameters, codes, pattern, ppm, anchor, scale, cycles, seed=SEED):
     return np.array(times), np.array(lane.trace), np.array(decisions), lane
 
 
-def reference_phase(parameters, codes, pattern, ppm, seed=SEED):
-    """Return D0's mean phase (UI) in lock at the codes on the pattern, with the ring unscaled."""
-    _, positions, _, _ = run(parameters, codes, pattern, ppm, 0.0, 1.0, REFERENCE_CYCLES, seed)
-    phase = data_phase(positions)[-HOLD_CYCLES:]
-    return float(np.mean(phase) - math.floor(np.mean(phase) + 0.5))
+def reference_lock(parameters, codes, pattern, ppm, seed=SEED, proportional=True):
+    """Return D0's lock point and wander (UI), the mean and rms of its phase over the hold with the ring
+    unscaled, from the same seed and so the same walk as the pull-in run; a lane that slips in its own
+    hold has no lock point, so its wander is infinite."""
+    _, positions, _, _ = run(parameters, codes, pattern, ppm, 0.0, 1.0, LIMIT_CYCLES + HOLD_CYCLES, seed, proportional)
+    hold = data_phase(positions)[-HOLD_CYCLES:]
+    centre = float(np.mean(hold))
+    wander = float(np.std(hold)) if count_crossings(hold, centre) == 0 else math.inf
+    return centre - math.floor(centre + 0.5), wander
 
 
 def pull_in(parameters, pattern="prbs7", direction=1, start_ui=START_UI, ring_offset=RING_OFFSET, ppm=PPM,
-            cycles=LIMIT_CYCLES, seed=SEED):
-    """Start D0 start_ui late (direction 1) or early (-1) of its locked phase, with the ring
-    ring_offset slow or fast so that it drifts against the pull-in, and return how long the
-    proportional path takes to bring D0 into its lock band for good.
+            seed=SEED, proportional=True):
+    """Start D0 start_ui late (direction 1) or early (-1) of its lock point, with the ring ring_offset
+    slow or fast so that it drifts against the pull-in, and return how long D0 takes to reach the
+    phase it then holds, and whether the lane holds it.
 
-    The lock band is the mean phase of the last HOLD_CYCLES, plus and minus half the phase's span
-    over them and TOLERANCE_UI. The lane counts as locked when D0 enters the band no later than
-    HOLD_CYCLES before the end, spans less than SLIP_UI over the hold, lies within the band of the
-    unscaled ring's lock, and decides every data bit of the hold right."""
+    The lane is locked when the phase trace passes judge against the reference run's lock point and
+    wander, and every data decision of the hold matches the bit on the line."""
     if direction not in (1, -1):
         raise ValueError(f"direction {direction!r} must be 1 (late) or -1 (early)")
-    if not 0 < start_ui < 0.5 or not 0 <= ring_offset < 0.01 or cycles <= HOLD_CYCLES:
-        raise ValueError("the start must lie within half a UI, the ring within 1 %, and the run exceed the hold")
+    if not 0 < start_ui < 0.5 or not 0 <= ring_offset < 0.01:
+        raise ValueError("the start must lie within half a UI and the ring within 1 %")
     codes = locking_codes(parameters, ppm)
-    reference = reference_phase(parameters, codes, pattern, ppm, seed)
+    reference, wander = reference_lock(parameters, codes, pattern, ppm, seed, proportional)
 
     # Start off the lock, with the ring drifting the same way
-    times, positions, decisions, lane = run(parameters, codes, pattern, ppm, reference + direction * start_ui,
-                                            1 - direction * ring_offset, cycles, seed)
+    start = reference + direction * start_ui
+    times, positions, decisions, lane = run(parameters, codes, pattern, ppm, start, 1 - direction * ring_offset,
+                                            LIMIT_CYCLES + HOLD_CYCLES, seed, proportional)
     phase = data_phase(positions)
-    hold = phase[-HOLD_CYCLES:]
-    final = float(np.mean(hold))
-    span = float(np.ptp(hold))
-    band = TOLERANCE_UI + span / 2
-    settled = settle_index(phase, final, band)
-    wrapped = final - math.floor(final + 0.5)
+    phase += round(start - phase[0])
+    lock = judge(phase, reference, wander if math.isfinite(wander) else 0.0)
 
     # Check the data samplers' decisions over the hold against the line's bits
     data = positions[-HOLD_CYCLES:, :4]
     expected = lane.line.levels(np.round(data).astype(np.int64)) > 0
     errors = int(np.count_nonzero(decisions[-HOLD_CYCLES:, :4] != expected))
-    locked = (settled is not None and settled <= cycles - HOLD_CYCLES and span < SLIP_UI
-              and abs(wrapped - reference) <= band and errors == 0)
-    index = settled if locked else cycles - 1
+    locked = lock.locked and math.isfinite(wander) and errors == 0
+    index = lock.reached if locked else LIMIT_CYCLES - 1
     return PullIn(pattern=pattern, start_ui=direction * start_ui, ring_offset=-direction * ring_offset,
                   locked=locked, pull_in_ui=float(positions[index, 0] - positions[0, 0]),
-                  pull_in_ns=float((times[index] - times[0]) * 1e9), final_phase_ui=wrapped,
-                  reference_phase_ui=reference, hold_span_ui=span, errors=errors, bits=int(expected.size))
+                  pull_in_ns=float((times[index] - times[0]) * 1e9), final_phase_ui=lock.held_phase,
+                  reference_phase_ui=reference, wander_ui=wander, band_ui=lock.band, crossings=lock.crossings,
+                  errors=errors, bits=int(expected.size))
 
 
-def unlocked(pattern="prbs7", cycles=LIMIT_CYCLES):
+def unlocked(pattern="prbs7"):
     """Return the result of a lane that cannot run at all, counted as never locking."""
+    nan = float("nan")
     return PullIn(pattern=pattern, start_ui=START_UI, ring_offset=-RING_OFFSET, locked=False,
-                  pull_in_ui=4.0 * cycles, pull_in_ns=cycles * 0.25, final_phase_ui=float("nan"),
-                  reference_phase_ui=float("nan"), hold_span_ui=float("nan"), errors=0, bits=0)
+                  pull_in_ui=4.0 * LIMIT_CYCLES, pull_in_ns=LIMIT_CYCLES * 0.25, final_phase_ui=nan,
+                  reference_phase_ui=nan, wander_ui=nan, band_ui=nan, crossings=0, errors=0, bits=0)
 
 
 def cases(parameters, patterns=PATTERNS, **options):
