@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Ring oscillator bench"""
+import argparse
 import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +19,7 @@ MIDDLE = 2 ** (BITS - 1)
 BANDS = 8
 PROP_BAND = 4
 UNITS = 4
-START = 2.0e-9
+START = 4.0e-9
 SETTLE = 0.1e-9
 MEASURE = 0.8e-9
 TAIL = 20e-12
@@ -36,6 +38,35 @@ DRIFT_CODE = 0
 DRIFT_TEMPS = (-40, 125)
 DRIFT_SUPPLIES = (0.665, 0.735)
 DRIFT_STOP = START + MEASURE + TAIL
+IREF = 50e-6
+IREF_POINTS = (47.5e-6, 52.5e-6)
+MODE_SPREAD = 0.53
+
+# supply pushing at band 4 and mid code, with the proportional units measured apart after the nominal point;
+# the bias loops ring for about 8 ns from the operating point, and the buffers drive their route alone
+PUSH_CODE = MIDDLE
+PUSH_STEP = 0.005
+PUSH_PLAN = [(PROP_BAND, 0, 0), (PROP_BAND, UNITS, 0), (PROP_BAND, 0, UNITS)]
+PUSH_START = 10e-9
+PUSH_MEASURE = 4e-9
+
+# supply ripple: both tones at once, read over whole periods of the slower one after the bias settles
+RIPPLE_TONES = (10e6, 100e6)
+RIPPLE_AMPLITUDE = 0.005
+RIPPLE_START = PUSH_START
+RIPPLE_STOP = RIPPLE_START + 1 / min(RIPPLE_TONES)
+RIPPLE_MAX_STEP = "4p"
+
+# code step across the carry, at the logic's edge rate; the replica loop takes about 10 ns to settle
+CARRY_FROM = MIDDLE - 1
+CARRY_TO = MIDDLE
+CARRY_STEP = PUSH_START + PUSH_MEASURE
+CARRY_SETTLE = 10e-9
+CARRY_STOP = CARRY_STEP + CARRY_SETTLE + 2e-9
+CARRY_EDGE = 20e-12
+# Keep the band table's 2 ps step and give the code lines 20 ps edges. At a 4 ps step ngspice stopped on
+# its last step to the end, and with 10 ps edges in the middle of the edge at ff_cold with slow passives,
+# both times on a 1e-24 s step ("Timestep too small").
 
 # activity run: 16 Gb/s data through the front end, then the proportional units
 ACTIVITY_START = 3.0e-9
@@ -64,9 +95,11 @@ def segments(code):
     return plan
 
 
-def window(index):
-    """Return the start and stop of the measured part of segment index."""
-    begin = START + index * (SETTLE + MEASURE)
+def window(index, start=START, first=MEASURE):
+    """Return the start and stop of the measured part of segment index, the first lasting first."""
+    if index == 0:
+        return start, start + first
+    begin = start + first + SETTLE + (index - 1) * (SETTLE + MEASURE)
     return begin, begin + MEASURE
 
 
@@ -87,11 +120,13 @@ def pwl(levels, windows, level="vdd"):
     return f"PWL({' '.join(points)})"
 
 
-def controls(code, plan, windows, level):
-    """Return the band, DAC and proportional sources for a plan of (band, up, dn) segments."""
+def controls(code, plan, windows, level, dac=None):
+    """Return the band, DAC and proportional sources for a plan of (band, up, dn) segments.
+
+    dac, if given, maps each DAC bit to its own source text in place of the static level."""
     lines = [f"Vband{bit} band{bit} 0 {pwl([band >> bit & 1 for band, _, _ in plan], windows, level)}"
              for bit in range(3)]
-    lines += [f"Vdac{bit} dac{bit} 0 {{{code >> bit & 1}*{level}}}" for bit in range(BITS)]
+    lines += [f"Vdac{bit} dac{bit} 0 {(dac or {}).get(bit, f'{{{code >> bit & 1}*{level}}}')}" for bit in range(BITS)]
     for unit in range(UNITS):
         lines.append(f"Vup{unit} up{unit} 0 {pwl([int(unit < up) for _, up, _ in plan], windows, level)}")
         lines.append(f"Vdn{unit} dn{unit} 0 {pwl([int(unit < dn) for _, _, dn in plan], windows, level)}")
@@ -103,13 +138,22 @@ def ring_ports():
                     + [f"up{unit}" for unit in range(UNITS)] + [f"dn{unit}" for unit in range(UNITS)])
 
 
-def core(level):
+def supplies(level, ripple=None):
+    """Return the three supply sources, all at level, or all on one rippled rail."""
+    if not ripple:
+        return f"Vdd vdd 0 {level}\nVdd_ring vdd_ring 0 {level}\nVdd_clock vdd_clock 0 {level}"
+    tones = [f"Vtone{index} tone{index + 1} tone{index} SIN(0 {ripple[1]} {frequency:.6e})"
+             for index, frequency in enumerate(ripple[0])]
+    rail = f"tone{len(tones)}"
+    return "\n".join([f"Vrail tone0 0 {level}"] + tones + [
+        f"Vdd vdd {rail} 0", f"Vdd_ring vdd_ring {rail} 0", f"Vdd_clock vdd_clock {rail} 0"])
+
+
+def core(level, iref=IREF, ripple=None):
     """Return the supplies, bias, ring and clock path, the ring and buffers each on a supply of their own."""
     return f"""* supplies and bias
-Vdd vdd 0 {level}
-Vdd_ring vdd_ring 0 {level}
-Vdd_clock vdd_clock 0 {level}
-Iref 0 iref 50u
+{supplies(level, ripple)}
+Iref 0 iref {iref:.6e}
 Xbias iref vb_ctle vb_latch vb_ring vdd 0 bias
 Cvb_latch vb_latch 0 {{20f*wire_scale*cap_scale}}
 Cvb_ring vb_ring 0 {{20f*wire_scale*cap_scale}}
@@ -119,24 +163,28 @@ Xring {ring_ports()} vb_ring vdd_ring 0 ring
 Xclock {' '.join(PHASES + CLOCKS)} vb_latch vdd_clock 0 clock_path"""
 
 
-def deck(code, start_state, plan=None, stop=None, run=None, supply=None, temp=None):
+def deck(code, start_state, plan=None, stop=None, run=None, supply=None, temp=None, iref=IREF, ripple=None,
+         dac=None, loads=True, windows=window):
     """Return a deck of the ring and buffers with the buffers' sampler clock load, stepping through plan.
 
     Each buffer drives the master and slave latches of its two samplers and two clock converters;
-    the latches hold static data. supply and temp override the corner's for the drift points."""
+    the latches hold static data. supply and temp override the corner's for the drift points, iref
+    the reference current, ripple = (tones, amplitude) adds sines to every supply, and dac replaces
+    the static code lines. Without loads the buffers drive their route estimate only. windows places
+    the segments."""
     plan = plan or segments(code)
-    stop = stop or window(len(plan) - 1)[1] + TAIL
+    stop = stop or windows(len(plan) - 1)[1] + TAIL
     level = f"{supply}" if supply else "{vdd}"
     run = run or f"tran {STEP} {stop:.6e} 0 {MAX_STEP}\nwrdata code{code}.txt " + \
         " ".join(f"v({phase})" for phase in PHASES) + " i(Vdd_ring)"
-    loads = []
-    for k in range(8):
+    latches = []
+    for k in range(8 if loads else 0):
         positive, negative = CLOCKS[k], CLOCKS[(k + 4) % 8]
-        loads.append(f"Xmaster{k} dp dn {negative} {positive} master_p{k} master_n{k} vb_latch vdd 0 cml_latch")
-        loads.append(f"Xslave{k} master_p{k} master_n{k} {positive} {negative} slave_p{k} slave_n{k} vb_latch vdd 0 "
-                     "cml_latch")
-        loads.append(f"Xconvert{k} {positive} {negative} clock{k} vdd 0 cml2cmos")
-        loads.append(f"Cclock{k} clock{k} 0 {{1f*wire_scale*cap_scale}}")
+        latches.append(f"Xmaster{k} dp dn {negative} {positive} master_p{k} master_n{k} vb_latch vdd 0 cml_latch")
+        latches.append(f"Xslave{k} master_p{k} master_n{k} {positive} {negative} slave_p{k} slave_n{k} vb_latch vdd 0 "
+                       "cml_latch")
+        latches.append(f"Xconvert{k} {positive} {negative} clock{k} vdd 0 cml2cmos")
+        latches.append(f"Cclock{k} clock{k} 0 {{1f*wire_scale*cap_scale}}")
     state = start_state if not supply else start_state.replace("{vdd*", f"{{{supply}*")
     text = f"""* ring band table at DAC code {code}
 {spice.corner_includes()}
@@ -144,15 +192,15 @@ def deck(code, start_state, plan=None, stop=None, run=None, supply=None, temp=No
 {spice.level("clock_path.sp")}
 {f".temp {temp}" if temp is not None else ""}
 
-{core(level)}
+{core(level, iref, ripple)}
 
 * static DAC code, band and proportional units stepped between segments
-{controls(code, plan, window, level.strip("{}") if not supply else supply)}
+{controls(code, plan, windows, level.strip("{}") if not supply else supply, dac)}
 
 * clock load of two samplers and two converters on every buffer, data held
 Vdata_p dp 0 {{{DATA_COMMON if not supply else f"{supply}-0.15"}+{DATA_SWING / 2}}}
 Vdata_n dn 0 {{{DATA_COMMON if not supply else f"{supply}-0.15"}-{DATA_SWING / 2}}}
-{chr(10).join(loads)}
+{chr(10).join(latches)}
 
 * start state
 {state}
@@ -278,6 +326,73 @@ def drift_run(temp, supply, folder, start_state):
     return frequency
 
 
+def single_run(name, code, folder, start_state, stop, **options):
+    """Run one deck at a fixed code and band 4 and return its ph0 and ph4 table."""
+    plan = options.pop("plan", [(PROP_BAND, 0, 0)])
+    step = options.pop("max_step", MAX_STEP)
+    text, stop = deck(code, start_state, plan, stop, run=f"tran {STEP} {stop:.6e} 0 {step}\nwrdata {name}.txt v(ph0) v(ph4)",
+                      **options)
+    spice.run(text, folder, name)
+    return spice.read_table(Path(folder) / f"{name}.txt", ["ph0", "ph4"], stop)
+
+
+def iref_run(iref, folder, start_state):
+    name = f"iref_{iref * 1e7:.0f}"
+    table = single_run(name, DRIFT_CODE, folder, start_state, DRIFT_STOP, iref=iref)
+    frequency = ring.segment_frequency(table["time"], table["ph0"], table["ph4"], *window(0), periods=1)
+    log(f"drift point iref {iref * 1e6:.1f} uA: band {DRIFT_BAND} code {DRIFT_CODE}, {frequency / 1e9:.4f} GHz")
+    return frequency
+
+
+def push_run(offset, folder, start_state):
+    """Return the frequencies of each pushing segment at the corner's supply plus offset."""
+    corner_vdd = spice.corner()["vdd"]
+    name = f"push_{'nominal' if not offset else ('plus' if offset > 0 else 'minus')}"
+    plan = PUSH_PLAN if not offset else PUSH_PLAN[:1]
+    supply = round(corner_vdd + offset, 6) if offset else None
+    windows = partial(window, start=PUSH_START, first=PUSH_MEASURE)
+    table = single_run(name, PUSH_CODE, folder, start_state, windows(len(plan) - 1)[1] + TAIL, plan=plan,
+                       supply=supply, windows=windows, loads=False)
+    frequencies = [ring.segment_frequency(table["time"], table["ph0"], table["ph4"], *windows(index), periods=1)
+                   for index in range(len(plan))]
+    for (band, up, dn), frequency in zip(plan, frequencies):
+        log(f"pushing point {corner_vdd + offset:.3f} V: band {band} code {PUSH_CODE} up {up} dn {dn}, "
+            f"{frequency / 1e9:.5f} GHz")
+    return frequencies
+
+
+def ripple_run(folder, start_state):
+    """Return the signed transfer of each ripple tone, in % a millivolt."""
+    tones = ", ".join(f"{tone / 1e6:.0f} MHz" for tone in RIPPLE_TONES)
+    log(f"ripple: {1e3 * RIPPLE_AMPLITUDE:.0f} mV at {tones} on every supply, band {PROP_BAND} code {PUSH_CODE}, "
+        f"buffers without their sampler load, {RIPPLE_STOP * 1e9:.0f} ns")
+    table = single_run("ripple", PUSH_CODE, folder, start_state, RIPPLE_STOP + TAIL,
+                       ripple=(RIPPLE_TONES, RIPPLE_AMPLITUDE), loads=False, max_step=RIPPLE_MAX_STEP)
+    result = {}
+    for tone in RIPPLE_TONES:
+        result[tone] = ring.ripple_transfer(table["time"], table["ph0"], table["ph4"], RIPPLE_START, RIPPLE_STOP,
+                                            tone, 1e3 * RIPPLE_AMPLITUDE)
+        log(f"ripple {tone / 1e6:.0f} MHz: {result[tone]:+.4f} %/mV")
+    return result
+
+
+def carry_run(folder, start_state):
+    """Return the frequency change and the phase kick of the step from CARRY_FROM to CARRY_TO."""
+    level = "vdd"
+    lines = {}
+    for bit in range(BITS):
+        before, after = CARRY_FROM >> bit & 1, CARRY_TO >> bit & 1
+        lines[bit] = (f"PWL(0 {{{before}*{level}}} {CARRY_STEP:.6e} {{{before}*{level}}} "
+                      f"{CARRY_STEP + CARRY_EDGE:.6e} {{{after}*{level}}})")
+    log(f"carry: code {CARRY_FROM} to {CARRY_TO} at {CARRY_STEP * 1e9:.1f} ns in {CARRY_EDGE * 1e12:.0f} ps, band {PROP_BAND}, "
+        f"buffers without their sampler load")
+    table = single_run("carry", CARRY_FROM, folder, start_state, CARRY_STOP + TAIL, dac=lines, loads=False)
+    change, kick = ring.code_step_kick(table["time"], table["ph0"], table["ph4"], PUSH_START, CARRY_STEP,
+                                       CARRY_SETTLE, CARRY_STOP)
+    log(f"carry: frequency {100 * change:+.4f} %, phase kick {1e12 * kick:+.3f} ps")
+    return change, kick
+
+
 def activity_run(folder, start_state):
     text, stop = activity_deck(start_state)
     log(f"activity: band {PROP_BAND} code {MIDDLE}, front end and the latches of eight samplers, {stop * 1e9:.1f} ns")
@@ -305,7 +420,45 @@ def activity_run(folder, start_state):
     return result
 
 
+def supply_jobs(pool, folder, start_state):
+    """Submit the ripple, pushing, reference and carry runs, the longest first."""
+    jobs = {"ripple": pool.submit(ripple_run, folder, start_state)}
+    jobs.update({("push", offset): pool.submit(push_run, offset, folder, start_state)
+                 for offset in (0, PUSH_STEP, -PUSH_STEP)})
+    jobs.update({("iref", iref): pool.submit(iref_run, iref, folder, start_state) for iref in IREF_POINTS})
+    jobs["carry"] = pool.submit(carry_run, folder, start_state)
+    return jobs
+
+
+def supply_figures(results):
+    """Print the pushing, ripple, proportional and carry figures and return the worst DC slope."""
+    nominal, faster, slower = results[("push", 0)]
+    plus, minus = results[("push", PUSH_STEP)][0], results[("push", -PUSH_STEP)][0]
+    up, down = ring.pushing(nominal, plus, minus, 1e3 * PUSH_STEP)
+    slope = ring.worst([up, down])
+    ripple = results["ripple"]
+    change, kick = results["carry"]
+    log(f"pushing at band {PROP_BAND} code {PUSH_CODE}: {up:+.4f} %/mV from +{1e3 * PUSH_STEP:.0f} mV, "
+        f"{down:+.4f} %/mV from -{1e3 * PUSH_STEP:.0f} mV; ripple " + ", ".join(
+            f"{tone / 1e6:.0f} MHz {value:+.4f} %/mV" for tone, value in ripple.items()))
+    print(f"pushing_signed_pct_per_mv = {slope:.4f}")
+    print(f"pushing_pct_per_mv = {abs(slope):.4f}")
+    for tone, value in ripple.items():
+        print(f"pushing_{tone / 1e6:.0f}mhz_signed_pct_per_mv = {value:.4f}")
+        print(f"pushing_{tone / 1e6:.0f}mhz_pct_per_mv = {abs(value):.4f}")
+    print(f"prop_step_up_pct = {100 * (faster / nominal - 1) / UNITS:.4f}")
+    print(f"prop_step_down_pct = {100 * (1 - slower / nominal) / UNITS:.4f}")
+    print(f"carry_step_pct = {100 * change:.4f}")
+    print(f"carry_kick_signed_ps = {1e12 * kick:.3f}")
+    print(f"carry_kick_ps = {1e12 * abs(kick):.3f}")
+    return slope
+
+
 def main():
+    parser = argparse.ArgumentParser(description="ring oscillator bench")
+    parser.add_argument("--supply-only", action="store_true",
+                        help="run only the pushing, ripple, reference and carry points")
+    args = parser.parse_args()
     corner = spice.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ring")) / "ring"
     log(f"ring bench at {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, wire_scale "
@@ -314,10 +467,12 @@ def main():
         f"{DRIFT_CODE}; bias cell on 50 uA")
     start_state = warm_start(folder)
     with ThreadPoolExecutor(2) as pool:
-        jobs = {"activity": pool.submit(activity_run, folder, start_state)}
-        jobs.update({code: pool.submit(band_run, code, folder, start_state) for code in (0, TOP)})
-        jobs.update({(temp, supply): pool.submit(drift_run, temp, supply, folder, start_state)
-                     for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES})
+        jobs = supply_jobs(pool, folder, start_state)
+        if not args.supply_only:
+            jobs["activity"] = pool.submit(activity_run, folder, start_state)
+            jobs.update({code: pool.submit(band_run, code, folder, start_state) for code in (0, TOP)})
+            jobs.update({(temp, supply): pool.submit(drift_run, temp, supply, folder, start_state)
+                         for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES})
         results, failures = {}, []
         for key, job in jobs.items():
             try:
@@ -328,9 +483,18 @@ def main():
         for failure in failures:
             log(f"ring bench failed: {failure}")
         return 1
+    try:
+        supply_figures(results)
+    except ring.RingError as failure:
+        log(f"ring bench failed: {failure}")
+        return 1
+    if args.supply_only:
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}", flush=True)
+        return 0
     activity = results["activity"]
     runs = {code: results[code] for code in (0, TOP)}
-    drift_points = {key: results[key] for key in results if isinstance(key, tuple)}
+    drift_points = {key: results[key] for key in results if isinstance(key, tuple) and key[0] not in ("push", "iref")}
+    iref_points = {key[1]: results[key] for key in results if isinstance(key, tuple) and key[0] == "iref"}
 
     # band table and DAC
     table = {band: {} for band in range(BANDS)}
@@ -349,7 +513,7 @@ def main():
         summary = ring.band_summary(table)
         step = ring.band_step(table)
         own = table[DRIFT_BAND][DRIFT_CODE]
-        drift = ring.drift([own] + list(drift_points.values()))
+        drift = ring.drift([own] + list(drift_points.values()) + list(iref_points.values()))
     except ring.RingError as failure:
         log(f"ring bench failed: {failure}")
         return 1
@@ -371,17 +535,18 @@ def main():
     amplitudes = [value for entry in clocks for value in entry["amplitude"]]
     rises = [value for entry in clocks for value in entry["rise"]]
     spacing = max(float(np.max(np.abs(entry["errors"]))) for entry in clocks)
-    need = 100 * (step + 2 * drift) + 0.8
+    need = 100 * (step + 2 * drift) + 0.8 + MODE_SPREAD
 
     log(f"band table, GHz at DAC codes 0 and {TOP}")
     for band in range(BANDS):
         log(f"band {band}: " + "  ".join(f"{table[band][code] / 1e9:.4f}" for code in (0, TOP)))
     log(f"drift points: {corner['name']} own {own / 1e9:.4f} GHz, " + ", ".join(
-        f"{temp:+.0f} C {supply:.3f} V {value / 1e9:.4f} GHz" for (temp, supply), value in drift_points.items()))
+        f"{temp:+.0f} C {supply:.3f} V {value / 1e9:.4f} GHz" for (temp, supply), value in drift_points.items()) +
+        ", " + ", ".join(f"iref {iref * 1e6:.1f} uA {value / 1e9:.4f} GHz" for iref, value in iref_points.items()))
     log(f"data activity: 1010 {frequencies[1] / 1e9:.5f} GHz against DC {frequencies[0] / 1e9:.5f} and "
         f"{frequencies[2] / 1e9:.5f} GHz, {100 * shift:+.4f} %")
     log(f"DAC span needed: band step {100 * step:.2f} % + twice the drift of {100 * drift:.2f} % + twice the "
-        f"band search's count error of 0.4 % = {need:.2f} %")
+        f"band search's count error of 0.4 % + the clocking modes' spread of {MODE_SPREAD} % = {need:.2f} %")
     for name, value in summary.items():
         if name != "dac_lsb_pct":
             print(f"{name} = {value:.4f}")

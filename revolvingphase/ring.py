@@ -243,3 +243,99 @@ def choose_code(table, target):
         _, band, code = min(ends)
     codes, values = bands[band]
     return band, code, float(np.interp(code, codes, values))
+
+
+def pushing(nominal, plus, minus, step_mv):
+    """Return the up and down supply slopes, in % a millivolt, from three frequencies at fixed codes.
+
+    plus and minus are taken step_mv above and below the supply of nominal. The up slope is the
+    change from nominal to plus, the down slope from minus to nominal, each over nominal."""
+    values = np.array([nominal, plus, minus], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise RingError("a pushing point is not a positive frequency")
+    if not (np.isfinite(step_mv) and step_mv > 0):
+        raise RingError(f"supply step {step_mv} mV is not positive")
+    up = 100 * (plus - nominal) / nominal / step_mv
+    down = 100 * (nominal - minus) / nominal / step_mv
+    return float(up), float(down)
+
+
+def worst(values):
+    """Return the value of largest magnitude, keeping its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise RingError("no finite value to pick the worst of")
+    return max(values, key=abs)
+
+
+def period_record(time, positive, negative, start, stop):
+    """Return the middle times and lengths of every whole period of positive - negative within [start, stop]."""
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    inside = _inside(time, start, stop)
+    edges = crossings(time[inside], positive[inside] - negative[inside])
+    if edges.size < 3:
+        raise RingError(f"{edges.size} rising crossings in the record, need 3")
+    spans = np.diff(edges)
+    typical = np.median(spans)
+    if edges[0] - start > 1.5 * typical or stop - edges[-1] > 1.5 * typical or spans.max() > 1.5 * typical:
+        raise RingError("the ring stops crossing within its record")
+    return (edges[1:] + edges[:-1]) / 2, spans
+
+
+def ripple_transfer(time, positive, negative, start, stop, ripple, amplitude_mv):
+    """Return the frequency modulation of a ring by a supply ripple, in % a millivolt, with its sign.
+
+    The ripple is amplitude_mv x sin(2 pi ripple t). The record is cut to whole ripple periods from
+    start, and the frequency of each period is fitted by a constant, a slope, and the ripple's sine
+    and cosine. The magnitude of the sine and cosine terms is the modulation; its sign is that of the
+    sine term, so a ring that slows as the supply rises reads negative."""
+    if not (np.isfinite(ripple) and ripple > 0):
+        raise RingError(f"ripple frequency {ripple} is not positive")
+    if not (np.isfinite(amplitude_mv) and amplitude_mv > 0):
+        raise RingError(f"ripple amplitude {amplitude_mv} mV is not positive")
+    whole = np.floor((stop - start) * ripple + 1e-9)
+    if whole < 1:
+        raise RingError(f"record of {stop - start:.3g} s holds no whole ripple period")
+    middles, periods = period_record(time, positive, negative, start, start + whole / ripple)
+    if middles.size < 8 * whole:
+        raise RingError(f"{middles.size} ring periods over {whole:.0f} ripple periods, too few to demodulate")
+    frequency = 1 / periods
+    spread = np.max(np.abs(frequency / np.median(frequency) - 1))
+    if spread > 0.2:
+        raise RingError(f"ring periods spread {spread:.1%}, not one modulated tone")
+    angle = 2 * np.pi * ripple * middles
+    centred = (middles - middles.mean()) / (middles.max() - middles.min())
+    basis = np.column_stack([np.ones_like(middles), centred, np.sin(angle), np.cos(angle)])
+    fit, *_ = np.linalg.lstsq(basis, frequency, rcond=None)
+    depth = float(np.hypot(fit[2], fit[3])) / fit[0]
+    sign = 1.0 if fit[2] >= 0 else -1.0
+    return sign * 100 * depth / amplitude_mv
+
+
+def code_step_kick(time, positive, negative, start, step, settle, stop):
+    """Return the frequency change and the phase kick of a code step at time step.
+
+    The old line runs through the crossings between start and step, the new period comes from the
+    crossings between step + settle and stop. The kick is the mean departure of those late crossings
+    from the line that leaves the old line at the step with the new period, in seconds (late is
+    positive), so a step that only changes the frequency reads zero."""
+    time, positive = _checked(time, positive)
+    _, negative = _checked(time, negative)
+    if not start < step < step + settle < stop:
+        raise RingError(f"code step at {step} does not lie inside {start} to {stop} with {settle} to settle")
+    inside = _inside(time, start, stop)
+    edges = crossings(time[inside], positive[inside] - negative[inside])
+    early = edges < step
+    late = edges >= step + settle
+    if early.sum() < 3 or late.sum() < 3:
+        raise RingError(f"{early.sum()} crossings before the step and {late.sum()} after it settles, need 3 each")
+    spans = np.diff(edges)
+    if np.max(np.abs(spans / np.median(spans) - 1)) > 0.2:
+        raise RingError("the ring's periods around the step spread over 20 %, not one tone")
+    index = np.arange(edges.size)
+    old_period, old_offset = np.polyfit(index[early], edges[early], 1)
+    new_period = np.polyfit(index[late], edges[late], 1)[0]
+    at_step = (step - old_offset) / old_period
+    ideal = step + (index[late] - at_step) * new_period
+    return float(old_period / new_period - 1), float(np.mean(edges[late] - ideal))

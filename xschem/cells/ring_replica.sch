@@ -20,7 +20,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 -140 0 0 {name=p14 lab=vss}
 T {Replica load and the ring's two bias loops.} -400 -640 0 0 0.2 0.2 {}
 T {The DAC current flows through four stage loads in parallel (sink), and the replica amplifier sets} -400 -610 0 0 0.2 0.2 {}
-T {their gate so the drop is 3/7 vdd. The stages' loads take that gate through Rspread, so the} -400 -580 0 0 0.2 0.2 {}
+T {their gate so the drop equals the swing target. The stages' loads take that gate through Rspread, so the} -400 -580 0 0 0.2 0.2 {}
 T {proportional units can move it at once while the replica amplifier sees none of it.} -400 -550 0 0 0.2 0.2 {}
 T {The common-mode amplifier sets the stage tails so the ring's common mode is vdd less half the swing.} -400 -520 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 0 0 0 0 {name=Nreplica0 model=pmos_slvt nfin=96 l=21n}
@@ -45,21 +45,10 @@ C {devices/res.sym} 1200 0 0 0 {name=Rreplica value="\{1.55k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=sink}
 T {fixed load: 6.2k over four} 1260 -50 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 0 0 0 {name=Rswing_top value="\{30k*res_scale\}" m=1}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l16 lab=swing_low}
-T {swing target: low level at 4/7 vdd, 3/7 vdd of swing} 1660 -50 0 0 0.2 0.2 {}
-C {devices/res.sym} 2000 0 0 0 {name=Rswing_bottom value="\{40k*res_scale\}" m=1}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 lab=swing_low}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l18 lab=vss}
-T {swing target: 10 uA} 2060 -50 0 0 0.2 0.2 {}
-C {devices/res.sym} 0 160 0 0 {name=Rcommon_top value="\{15k*res_scale\}" m=1}
-C {devices/lab_pin.sym} 0 130 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 0 190 0 0 {name=l20 lab=cm_target}
-T {common-mode target: 11/14 vdd, a divider of its own so the} 60 110 0 0 0.2 0.2 {}
-C {devices/res.sym} 400 160 0 0 {name=Rcommon_bottom value="\{55k*res_scale\}" m=1}
-C {devices/lab_pin.sym} 400 130 0 0 {name=l21 lab=cm_target}
-C {devices/lab_pin.sym} 400 190 0 0 {name=l22 lab=vss}
+C {devices/ipin.sym} -400 -120 0 0 {name=p15 lab=swing_low}
+C {devices/ipin.sym} -400 -100 0 0 {name=p16 lab=cm_target}
+T {swing target: 0.30 V under vdd from ring_swing, which follows neither vdd nor the resistors} 1660 -50 0 0 0.2 0.2 {}
+T {common-mode target: half the swing under vdd, a tap of its own so the} 60 110 0 0 0.2 0.2 {}
 T {common-mode amplifier's kick-back never reaches the swing target} 460 110 0 0 0.2 0.2 {}
 C {devices/res.sym} 800 160 0 0 {name=Rbias_replica value="\{10k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l23 lab=vdd}
