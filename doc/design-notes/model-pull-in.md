@@ -55,7 +55,8 @@ L = 2.95 cycles) that gives about 2.3 ps rms. The model's PRBS7 reference run at
 in the CI run of commit 747eb8c.
 
 An offset against one side leaves that side a drift of v = (N s − ε) T a cycle, and θ gains a one-sided
-tail of scale κ² / (2v) there, which also moves the held phase by about that much:
+tail of scale κ² / (2v) there, which also moves the held phase by about that much. At ss_hot on
+commit 904da29 the two sides are as follows.
 
 | start | units that pull in | N s | v | tail | held phase from the lock point (model) |
 |---|---|---|---|---|---|
@@ -106,44 +107,58 @@ which carries no walk, every start locks with no error (commit 904da29, model).
 These figures are longer than the ones read before, because the pull-in now ends where D0 reaches its
 held phase, not where it enters a band around it.
 
-The model bench ran the case on its own sets by `signoff sim` on a clean clone of commit 904da29, on
-the schematics:
+The model bench ran the case on its own sets by `signoff sim` on clean clones of commit 904da29 and
+of commit 1fd6c4c, which gave the ring its new swing and common-mode targets, on the schematics. Pull-ins
+are in UI, and every start that locked made no error in its 16384 bits.
 
-Pull-ins are in UI. Every start that locked made no error in its 16384 bits.
+| commit | corner | wire_scale | up, dn a unit | 1010 late | 1010 early | PRBS7 late | PRBS7 early | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 904da29 | ss_hot | 1 | 0.0668, 0.0586 % | 156 | 212 | 252 | not locked, 7 crossings, 34 errors | 239 s |
+| 904da29 | ss_hot | 2 | 0.0593, 0.0616 % | 168 | 212 | 384 | not locked, held 0.152 UI early, band 0.142 UI | 234 s |
+| 904da29 | ff_cold | 1 | 0.0788, 0.0404 % | 144 | 680 | 240 | not locked, 16 crossings, 156 errors | 275 s |
+| 904da29 | ff_cold | 2 | 0.0797, 0.0429 % | 128 | 472 | 240 | not locked, 16 crossings, 158 errors | 255 s |
+| 1fd6c4c | ss_hot | 1 | 0.0588, 0.0526 % | 160 | 312 | 384 | not locked, 13 crossings, 71 errors | 286 s |
+| 1fd6c4c | ss_hot | 2 | 0.0545, 0.0649 % | 232 | 136 | not locked, 3 crossings, 24 errors | 740 | 303 s |
+| 1fd6c4c | ff_cold | 1 | 0.0837, 0.0397 % | 128 | 688 | 240 | not locked, 15 crossings, 193 errors | 310 s |
+| 1fd6c4c | ff_cold | 2 | 0.0826, 0.0381 % | 144 | 472 | 252 | not locked, 14 crossings, 144 errors | 349 s |
 
-| corner | wire_scale | 1010 late | 1010 early | PRBS7 late | PRBS7 early | CPU of the point |
-|---|---|---|---|---|---|---|
-| ss_hot | 1 | 156 | 212 | 252 | not locked, 7 crossings, 34 errors | 239 s |
-| ss_hot | 2 | 168 | 212 | 384 | not locked, held 0.152 UI early against a band of 0.142 UI | 234 s |
-| ff_cold | 1 | 144 | 680 | 240 | not locked, 16 crossings, 156 errors | 275 s |
-| ff_cold | 2 | 128 | 472 | 240 | not locked, 16 crossings, 158 errors | 255 s |
-
-Each point printed pull_in_ui = 4092 (4090 at ff_cold) and pull_in_unlocked = 1. The ss_hot point with
-doubled wires crossed no half UI in its run, but held at +0.1 % for 100,000 cycles its set crossed 36
-times (model alone, seed 7), so its early start fails for the same reason.
+Each point printed pull_in_unlocked = 1. The start that fails is always the one that the weaker unit
+must pull in, and with doubled wires at ss_hot on commit 1fd6c4c that is the late start (two up votes
+reach 0.110 %). The ss_hot point with doubled wires on commit 904da29 crossed no half UI in its run, but
+held at +0.1 % for 100,000 cycles its set crossed 36 times (model alone, seed 7), so it fails for the
+same reason.
 
 ## Proposed change
 
-The early PRBS7 start does not hold at ss_hot and ff_cold, and no lock test can change that. The fix
-lies in the units, which belong to the ring replica and are not changed here. Every one of the
-following figures comes from the model alone, at commit 904da29, on the four sets that the model bench
-measured at ss_hot and ff_cold with wire_scale 1 and 2 (commit e7dbb40 with MODEL_BLOCKS_ONLY set, the
-same block figures as the bench runs above).
+The start that the weaker unit pulls in does not hold at ss_hot and ff_cold, and no lock test can
+change that. The fix lies in the units, which belong to the ring replica and are not changed here. The
+figures below come from the model alone at commit 904da29 on the sets that the model bench saved. The
+first two rows were run on the ss_hot and ff_cold sets at wire_scale 1 of commit e7dbb40 (the same
+block figures as commit 904da29), held for 100,000 cycles.
 
-| change, held for 100,000 cycles | ss_hot | ff_cold |
+| change | ss_hot | ff_cold |
 |---|---|---|
 | both steps 1.5 times larger | holds at ±0.1 % | dn 0.061 %, 27 crossings at +0.1 % |
 | pre-check within ±0.05 % | no crossing at ±0.05 % | 10 crossings at +0.05 % |
 | both units at 0.080 % a vote or more | holds at ±0.1 % | holds at ±0.1 % |
 
-With both units at 0.080 % a vote or more, all four starts lock at both corners and both wire scales
-for seeds 1 to 3, within 696 UI, and the timing margin grows because the walk, not the latency, sets
-the tracked wander. The model's margin on the saved sets rises from 0.460 to 0.496 UI at ss_hot and
-from 0.348 to 0.524 UI at ff_cold (0.476 to 0.516 and 0.396 to 0.532 UI with doubled wires), where the
-bench printed 0.456 and 0.360 UI on its own copy of the sets. The proposal is therefore a stronger dn
-unit at ff_cold (0.040 % against 0.079 % for the up unit) and stronger units at ss_hot. Note that tt and
-ss_cold were not run with a walk, and the change must be measured on the ring replica before the case
-can pass.
+With both units at 0.080 % a vote or more, all four starts lock for seeds 1 to 3 on the eight sets of
+both commits, within 732 UI, and no set crosses half a UI or makes an error in 100,000 cycles held at
++0.1 % or −0.1 %. The timing margin also grows, because the walk rather than the latency now sets the
+tracked wander. On the sets of commit 1fd6c4c the model's margin rises as follows.
+
+| corner | wire_scale | margin with the measured units | margin with both units at 0.080 % or more |
+|---|---|---|---|
+| ss_hot | 1 | 0.516 UI | 0.548 UI |
+| ss_hot | 2 | 0.432 UI | 0.492 UI |
+| ff_cold | 1 | 0.400 UI | 0.540 UI |
+| ff_cold | 2 | 0.456 UI | 0.540 UI |
+
+The bench printed 0.516, 0.432, 0.400 and 0.448 UI on its own copies of the same sets.
+
+The proposal is therefore a stronger dn unit at ff_cold (0.040 % against 0.084 % for the up unit) and
+stronger units at ss_hot. Note that tt and ss_cold were not run with a walk, and the change must be
+measured on the ring replica before the case can pass.
 
 The lane's own integral path is on in LOCK and TRACK and moves the DAC one code (0.036 %) for every 128
 net votes, so it removes a 0.1 % error in three codes. The case keeps the codes held, because it checks
