@@ -20,10 +20,11 @@ def log(message):
 
 
 def commit():
-    """Return the checked-out commit, marked when the tree holds changes."""
+    """Return the checked-out commit, marked when the tree holds changes other than the parameter sets."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True)
+    # The sets of corners that run alongside are this tool's own output, not changes to the design
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)tests/cases/model_*.json"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         return "an unknown commit"
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
