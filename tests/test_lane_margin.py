@@ -160,7 +160,8 @@ def test_held_parameters_keep_the_ratio_of_the_two_steps():
     assert held.step_up == pytest.approx(0.0006 / 0.00085 * 0.001)
     assert held.step_down == pytest.approx(0.0006 / 0.00085 * 0.0007)
     assert held.step_up > held.step_down
-    plain = bench().held_parameters(dataclasses.replace(parameters, prop_step=0.001), 0.0006)
+    plain = bench().held_parameters(dataclasses.replace(parameters, prop_step=0.001, prop_step_up=None,
+                                                        prop_step_down=None), 0.0006)
     assert plain.step_up == pytest.approx(0.0006) and plain.step_down == pytest.approx(0.0006)
 
 
@@ -179,8 +180,8 @@ def test_seeded_margin_gives_no_width_where_the_logic_did_not_train(ppm, capsys)
     assert float(printed["margin_seeded_ui"]) == pytest.approx(margin, abs=1e-4)
     assert float(printed["seeded_eye_width_ui"]) == 0.0
     assert float(printed["seeded_hysteresis_worst_mv"]) == pytest.approx(4.0)
-    assert float(printed["prop_step_up_pct"]) == pytest.approx(parameters.prop_step * 100, abs=1e-4)
-    assert float(printed["prop_step_down_pct"]) == pytest.approx(-parameters.prop_step * 100, abs=1e-4)
+    assert float(printed["prop_step_up_pct"]) == pytest.approx(parameters.step_up * 100, abs=1e-4)
+    assert float(printed["prop_step_down_pct"]) == pytest.approx(-parameters.step_down * 100, abs=1e-4)
 
 
 def test_lane_parameters_carry_both_steps_and_every_hysteresis(tmp_path):

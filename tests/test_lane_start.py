@@ -251,7 +251,13 @@ def test_phase_spacing_fails_on_missing_clocks():
 def typical():
     from model.eye import locking_codes
     from model.parameters import load
-    parameters = load(ROOT / "tests" / "cases" / "model_tt.json")
+    import dataclasses
+
+    # Hold the step, latency and sampler at fixed values and drop the walk and pushing, which the lane's
+    # own parameters leave at zero, so the estimate's check does not move with each new typical set
+    parameters = dataclasses.replace(load(ROOT / "tests" / "cases" / "model_tt.json"), prop_step=0.0008772231,
+                                     prop_step_up=None, prop_step_down=None, prop_latency_cycles=2.5,
+                                     hysteresis=0.0, ring_walk=0.0, supply_pushing=[])
     return parameters, locking_codes(parameters, 300)
 
 

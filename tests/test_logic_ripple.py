@@ -132,5 +132,6 @@ def test_model_cases_report_the_added_figures(typical):
     assert lines[1] == "ring walk: 0.0500 ps per root cycle"
     assert lines[2] == "unit steps: 0.1000 % up and 0.0800 % down a unit"
     assert lines[3] == "hysteresis: 2.0 2.0 2.0 2.0 4.0 4.0 4.0 4.0 mV"
-    bare = model_cases.additions(dataclasses.replace(parameters, supply_pushing=[]))
+    bare = model_cases.additions(dataclasses.replace(parameters, supply_pushing=[], prop_step_up=None,
+                                                     prop_step_down=None))
     assert "fail on this set" in bare[0] and "none apart" in bare[2]

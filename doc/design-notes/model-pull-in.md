@@ -128,10 +128,10 @@ reach 0.110 %). The ss_hot point with doubled wires on commit 904da29 crossed no
 held at +0.1 % for 100,000 cycles its set crossed 36 times (model alone, seed 7), so it fails for the
 same reason.
 
-## Proposed change
+## Stronger units
 
 The start that the weaker unit pulls in does not hold at ss_hot and ff_cold, and no lock test can
-change that. The fix lies in the units, which belong to the ring replica and are not changed here. The
+change that. The fix lies in the units of the ring replica. The
 figures below come from the model alone at commit 904da29 on the sets that the model bench saved. The
 first two rows were run on the ss_hot and ff_cold sets at wire_scale 1 of commit e7dbb40 (the same
 block figures as commit 904da29), held for 100,000 cycles.
@@ -163,3 +163,27 @@ measured on the ring replica before the case can pass.
 The lane's own integral path is on in LOCK and TRACK and moves the DAC one code (0.036 %) for every 128
 net votes, so it removes a 0.1 % error in three codes. The case keeps the codes held, because it checks
 the proportional path alone.
+
+Commit 5c991ec makes both units stronger. The up resistors go from 1.65M to 1.2M, and the dn resistors to
+0.85M with 4-fin switches, because only the 0.29 V between vdd and the load gate lies across a dn unit.
+The model bench's block runs then read these steps a unit (make model-cases, sets made at commit 60aa191):
+
+| corner | up | dn |
+|---|---|---|
+| tt | 0.1263 % | 0.1177 % |
+| ss_hot | 0.0825 % | 0.0998 % |
+| ss_cold | 0.1135 % | 0.1802 % |
+| ff_cold | 0.1150 % | 0.0796 % |
+
+Every start then locked with no error and no half-UI crossing in the model bench at ss_hot and ff_cold
+with both wire scales (signoff sim, clean clone of commit 5c991ec, schematic). The margin with the walk
+rose to 0.556 and 0.492 UI at ss_hot and 0.544 UI at ff_cold with both wire scales.
+
+| corner | wire_scale | 1010 late | 1010 early | PRBS7 late | PRBS7 early | CPU of the point |
+|---|---|---|---|---|---|---|
+| ss_hot | 1 | 128 | 104 | 240 | 324 | 339 s |
+| ss_hot | 2 | 152 | 76 | 252 | 136 | 327 s |
+| ff_cold | 1 | 84 | 112 | 168 | 684 | 369 s |
+| ff_cold | 2 | 92 | 112 | 184 | 472 | 355 s |
+
+tt and ss_cold were not run outside CI.

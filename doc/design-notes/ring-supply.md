@@ -17,8 +17,9 @@ because their value rose about 0.05 % a millivolt with the common mode.
 
 You can see what is left with the ring bench's pushing points (band 4, code 512, the corner's vdd and
 5 mV either side, read from 10 to 14 ns) and its ripple run (5 mV at 10 and 100 MHz on every supply,
-demodulated over 100 ns from 10 ns). Ring bench through signoff sim, working tree on top of commit
-e7dbb40, schematic, wire_scale 1:
+demodulated over 100 ns from 10 ns). Ring bench through signoff sim, clean clone of commit 5c991ec,
+schematic, wire_scale 1 (the same figures as the ring of commit 1fd6c4c, whose proportional units were
+weaker):
 
 | corner | DC, %/mV | 10 MHz, %/mV | 100 MHz, %/mV | swing, mV |
 |---|---|---|---|---|
@@ -73,5 +74,5 @@ stopped on the last step to the end at every corner, and with 10 ps code edges i
 of the edge at ff_cold with slow passives. The deck keeps the band table's 2 ps step and gives the code
 lines 20 ps edges.
 
-The longer runs raise the ring bench to 302 to 335 CPU seconds a point, against 107 to 143 s before and
-the 200 s of the CI budget.
+The longer runs raise the ring bench to 332 to 366 CPU seconds a point (clean clone of commit 5c991ec, on
+a loaded machine), against 107 to 143 s before and the 200 s of the CI budget.
