@@ -30,19 +30,62 @@ note on their load window, and the latch in the notes on the latch race and the 
 
 ## Results after the repairs
 
-Ring bench (rows ring_low, ring_high, ring_overlap, ring_activity, ring_dac_span and ring_dac_lsb all met
-at every crossing):
+Ring bench, in a clean clone of commit 1fd6c4c with the swing target from ring_swing. The slow_cold_high
+run came from `make -j 1 crossed-corners CROSSED_BENCHES=ring`, and the other four from `make -k -j 1`
+with their logs named as targets. The band table and drift points are read from 4 ns.
 
-| crossing | slowest band | fastest band | fastest code | drift | DAC span spare |
+| crossing | slowest band | fastest band | fastest code | smallest overlap | DAC span spare | DAC LSB | drift |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 2.6221 GHz | 5.0612 GHz | 5.1014 GHz | 1148.3 MHz | 10.900 % | 0.0460 % | 9.535 % |
+| fast_hot_low | 3.4129 | 5.6658 | 5.7070 | 998.4 | 11.824 | 0.0314 | 4.431 |
+| slow_fast_passives_hot | 3.3169 | 5.6646 | 5.7010 | 1063.4 | 8.905 | 0.0343 | 6.653 |
+| slow_fast_passives_cold | 3.4475 | 6.1135 | 6.1396 | 1221.5 | 9.542 | 0.0376 | 7.665 |
+| fast_slow_passives_cold | 2.5737 | 4.9180 | 4.9917 | 1102.0 | 12.142 | 0.0449 | 8.826 |
+
+Rows ring_low, ring_high, ring_overlap, ring_dac_span and ring_dac_lsb are met at every crossing, and
+ring_high_slow_passives is met at fast_slow_passives_cold with 4.918 GHz. The supply and activity figures
+are at band 4 and code 512. Pushing is in %/mV, with the sign of the frequency change, and the swing is
+the smallest and largest stage swing over the band table.
+
+| crossing | pushing, DC | 10 MHz | 100 MHz | carry kick | swing | activity shift | CPU |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | -0.0207 | -0.0228 | +0.0503 | -6.088 ps | 294.5 to 301.9 mV | 0.0771 % | 309 s |
+| fast_hot_low | -0.0086 | -0.0154 | +0.0385 | -3.653 | 301.3 to 320.6 | 0.0096 | 334 |
+| slow_fast_passives_hot | +0.0045 | +0.0103 | +0.0247 | -2.670 | 287.9 to 291.3 | 0.0080 | 309 |
+| slow_fast_passives_cold | -0.0077 | -0.0162 | +0.0579 | -1.615 | 256.7 to 291.7 | 0.0188 | 321 |
+| fast_slow_passives_cold | -0.0258 | -0.0230 | +0.0429 | -8.574 | 300.2 to 309.0 | 0.0637 | 308 |
+
+The pushing rows miss as at the locked corners (see the note on the ring's supply pushing). The DC row
+is missed at slow_cold_high and fast_slow_passives_cold, the 10 MHz row at every crossing, and the
+100 MHz row at every crossing except slow_fast_passives_hot.
+
+Row ring_activity (at most 0.05 %) is now missed at slow_cold_high with 0.0771 % and at
+fast_slow_passives_cold with 0.0637 %. It was met at every crossing before the swing cell. The activity
+deck still reads its three segments from 3.0 to 6.4 ns, while the new bias loops settle for about 8 ns,
+so the settling counts as a shift. To check this, the bench's activity deck was run at both crossings
+with its segments moved (a script outside the repository that sets the bench's ACTIVITY_START and
+ACTIVITY, commit 1fd6c4c, schematic, one ngspice run each).
+
+| crossing | segments | first DC | middle | last DC | shift read |
 |---|---|---|---|---|---|
-| slow_cold_high | 2.645 GHz | 5.178 GHz | 5.212 GHz | 11.79 % | |
-| fast_hot_low | 3.326 | 5.452 | 5.493 | 9.72 % | 1.90 % |
-| slow_fast_passives_hot | 3.480 | 5.983 | 6.016 | 6.24 % | 11.06 % |
-| slow_fast_passives_cold | 3.562 | 6.378 | 6.404 | 6.28 % | 14.21 % |
-| fast_slow_passives_cold | 2.408 | 4.587 | 4.635 | 9.46 % | 11.47 % |
+| slow_cold_high | DC, DC, DC from 3 ns | 3.57899 GHz | 3.57425 GHz | 3.57424 GHz | -0.0662 % |
+| slow_cold_high | DC, 1010, DC from 10 ns | 3.57545 | 3.57503 | 3.57558 | -0.0136 % |
+| fast_slow_passives_cold | DC, DC, DC from 3 ns | 3.48128 | 3.47994 | 3.48173 | -0.0449 % |
+| fast_slow_passives_cold | DC, 1010, DC from 10 ns | 3.48117 | 3.48099 | 3.48171 | -0.0128 % |
 
-The slow_cold_high run came before the bench printed the DAC span's spare. Its span was 36.2 % against
-29.9 % needed.
+With DC data in every segment the deck reads most of the miss, and from 10 ns the data moves the ring
+by 0.014 % at most, so the ring itself meets the row. The row stays missed until the activity deck
+starts after the bias loops settle, which costs about 28 CPU s a point.
+
+Where a crossing leaves the passives at the corner's own, signoff also runs the point of row
+ring_high_slow_passives. At fast_hot_low that is a point of its own (ff transistors, 0.665 V, 125 °C,
+passives 15 % slow), where the fastest band reaches 4.8139 GHz and the row is met. At slow_cold_high the
+ss_cold corner already has slow passives, so the same point runs twice. The CPU column gives the
+crossing's own point.
+
+A crossing with a missed row ends `signoff sim` with an error, which stops make and leaves the log as
+`build/crossed/BENCH__CROSSING.log.part`. Give make `-k`, or name the remaining logs as targets, to run
+the other crossings.
 
 Backend bench (0 word errors at 4 GHz and at the top clock, every slack at least 20 ps):
 

@@ -1,13 +1,13 @@
 # Ring frequency under threshold mismatch
 
-The ring's frequency is set by the current through its replica load and by the swing target, and both
-are now made from resistor ratios. The bench reference current flows through two resistors in the bias
-cell (Rreference_top and Rreference_bottom), so the ring tap holds 50 uA times 5k with no transistor in
-the way. The DAC amplifier forces that voltage across a resistor network, and the pass device carries
-the network's current into four stage loads in parallel (the replica load). The replica amplifier sets
-the loads' gate so that this current drops 3/7 of vdd, and every stage load takes the same gate. Each
-stage's tail comes from a common-mode loop, which only sets the swing, so a tail's mismatch moves the
-frequency about a third as much as its share of current.
+The ring's frequency is set by the current through its replica load and by the swing target. The current
+is made from resistor ratios. The bench reference current flows through two resistors in the bias cell
+(Rreference_top and Rreference_bottom), so the ring tap holds 50 uA times 5k with no transistor in the
+way. The DAC amplifier forces that voltage across a resistor network, and the pass device carries the
+network's current into four stage loads in parallel (the replica load). The replica amplifier sets the
+loads' gate so that this current drops the swing target that ring_swing makes, and every stage load
+takes the same gate. Each stage's tail comes from a common-mode loop, which only sets the swing, so a
+tail's mismatch moves the frequency about a third as much as its share of current.
 
 ## What failed
 
@@ -36,19 +36,53 @@ inputs (0.3 % each) and the stage loads (0.36 % together).
 ## Result
 
 `make ring-seeds` runs the ring bench's deck at band 4 and code 512 over seeds 1 to 16 at tt, and the
-DAC alone through every code on the same instance paths. Its last run, after the node capacitors were
-resized for the crossed corners (3.3 fF fixed, band capacitors 0.6, 1.2 and 2.4 fF), gave these figures
-(schematic, 1420 CPU s for the 16 seeds).
+DAC alone through every code on the same instance paths. The frequency is read from 4 to 5 ns. The
+figures below are from its run in a clean clone of commit 1fd6c4c, where the swing target comes from
+ring_swing (schematic, 870 CPU s for the nominal ring and the 16 seeds, two ngspice runs at a time).
 
 | figure | value | rule |
 |---|---|---|
-| frequency spread, one sigma | 0.844 % | |
-| frequency spread, three sigma | 2.531 % | at most 3 % |
-| mean shift against no mismatch | -0.048 % | |
-| clock spacing, one sigma, worst phase | 1.089 ps | at most 2 ps |
-| largest code step of any seed | 0.0686 % (code 895 to 896) | |
-| largest code step, mean plus three sigma | 0.0688 % | under 0.1 % |
+| frequency without mismatch | 3.8444 GHz | |
+| seeded frequency | 3.0930 to 5.1953 GHz | |
+| frequency spread, one sigma | 16.47 % | |
+| frequency spread, three sigma | 49.41 % | at most 3 % (missed) |
+| mean shift against no mismatch | +6.887 % | |
+| clock spacing, one sigma, worst phase | 1.135 ps | at most 2 ps |
+| largest code step of any seed | 0.0687 % (code 895 to 896) | |
+| largest code step, mean plus three sigma | 0.0689 % | under 0.1 % |
+
+The spread now misses its limit by a factor of 16. The ring met it with 2.531 % at three sigma before
+the swing cell, when the swing target was a divider of vdd. The clock spacing and the code steps are
+still met and hardly moved (1.089 ps and 0.0688 % before).
 
 Phase spacing is read on the buffer outputs, where the samplers take their clocks, about each seed's
 mean phase. A code step is the step of DAC current at each code's operating point, taken to the power
-0.868 that the nominal ring's frequency follows between codes 0 and 1023.
+0.869 that the nominal ring's frequency follows between codes 0 and 1023.
+
+## Spread from the swing cell
+
+ring_swing makes the swing from the difference of two PMOS diodes' gate-source voltages, about 0.12 V,
+and scales it by 2.45 (ten times the current through two 1.47k resistors over 12k). A threshold offset
+on any device that sets that difference goes into the swing at the same scale. The two reference
+diodes have 4 fins (10 mV at one sigma each), the amplifier's mirror 2 fins and the sinks of the two
+reference branches 8 fins.
+
+To find the share, the frequency deck of `make ring-seeds` was run over the same 16 seeds with the
+offsets of some devices set to zero (a script outside the repository, the bench's own deck and seeds,
+tt, schematic, commit 1fd6c4c).
+
+| devices with mismatch | spread, one sigma | mean |
+|---|---|---|
+| every FinFET | 16.47 % | 4.1092 GHz |
+| ring_swing only | 16.28 % | 4.1090 GHz |
+| every FinFET except ring_swing | 0.85 % | 3.8423 GHz |
+| the two reference diodes of ring_swing only | 10.07 % | 4.0301 GHz |
+| the three sink stacks of ring_swing only | 9.41 % | 3.7961 GHz |
+| the amplifier of ring_swing only (inputs, mirror, tail and its bias) | 8.88 % | 3.9726 GHz |
+
+The three groups of the swing cell add in root sum of squares to 16.4 %, and the rest of the ring keeps
+the 0.85 % that it had before the cell. The swing cell must therefore hold its own part near 0.5 % at one
+sigma for the ring to meet 3 % at three sigma, about 30 times less than now. Larger devices alone
+would need about a thousand times the fins in each group, because the offset falls only as the square
+root of the fin count. The swing cell has not been changed here, and the spread stays missed with
+49.41 % at three sigma.
