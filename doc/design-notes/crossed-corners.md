@@ -30,17 +30,19 @@ note on their load window, and the latch in the notes on the latch race and the 
 
 ## Results after the repairs
 
-Ring bench, in a clean clone of commit 1fd6c4c with the swing target from ring_swing. The slow_cold_high
-run came from `make -j 1 crossed-corners CROSSED_BENCHES=ring`, and the other four from `make -k -j 1`
-with their logs named as targets. The band table and drift points are read from 4 ns.
+Ring bench, in a clean clone of commit dd0bc1c with the swing target from ring_swing and the stronger
+proportional units of the replica, run with `make -k -j 1 crossed-corners CROSSED_BENCHES=ring`. The
+band table and drift points are read from 4 ns. A run of commit 1fd6c4c, before the units changed, gave
+the same figures except a fastest code 0.004 to 0.011 GHz lower, a largest swing up to 5.2 mV lower and
+308 to 334 CPU s a point.
 
 | crossing | slowest band | fastest band | fastest code | smallest overlap | DAC span spare | DAC LSB | drift |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | 2.6221 GHz | 5.0612 GHz | 5.1014 GHz | 1148.3 MHz | 10.900 % | 0.0460 % | 9.535 % |
-| fast_hot_low | 3.4129 | 5.6658 | 5.7070 | 998.4 | 11.824 | 0.0314 | 4.431 |
-| slow_fast_passives_hot | 3.3169 | 5.6646 | 5.7010 | 1063.4 | 8.905 | 0.0343 | 6.653 |
-| slow_fast_passives_cold | 3.4475 | 6.1135 | 6.1396 | 1221.5 | 9.542 | 0.0376 | 7.665 |
-| fast_slow_passives_cold | 2.5737 | 4.9180 | 4.9917 | 1102.0 | 12.142 | 0.0449 | 8.826 |
+| slow_cold_high | 2.6221 GHz | 5.0612 GHz | 5.1088 GHz | 1148.3 MHz | 10.900 % | 0.0460 % | 9.535 % |
+| fast_hot_low | 3.4129 | 5.6658 | 5.7125 | 998.4 | 11.823 | 0.0314 | 4.431 |
+| slow_fast_passives_hot | 3.3169 | 5.6646 | 5.7049 | 1063.4 | 8.905 | 0.0343 | 6.653 |
+| slow_fast_passives_cold | 3.4475 | 6.1135 | 6.1452 | 1221.5 | 9.542 | 0.0376 | 7.665 |
+| fast_slow_passives_cold | 2.5737 | 4.9180 | 5.0028 | 1102.0 | 12.142 | 0.0449 | 8.826 |
 
 Rows ring_low, ring_high, ring_overlap, ring_dac_span and ring_dac_lsb are met at every crossing, and
 ring_high_slow_passives is met at fast_slow_passives_cold with 4.918 GHz. The supply and activity figures
@@ -49,11 +51,11 @@ the smallest and largest stage swing over the band table.
 
 | crossing | pushing, DC | 10 MHz | 100 MHz | carry kick | swing | activity shift | CPU |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | -0.0207 | -0.0228 | +0.0503 | -6.088 ps | 294.5 to 301.9 mV | 0.0771 % | 309 s |
-| fast_hot_low | -0.0086 | -0.0154 | +0.0385 | -3.653 | 301.3 to 320.6 | 0.0096 | 334 |
-| slow_fast_passives_hot | +0.0045 | +0.0103 | +0.0247 | -2.670 | 287.9 to 291.3 | 0.0080 | 309 |
-| slow_fast_passives_cold | -0.0077 | -0.0162 | +0.0579 | -1.615 | 256.7 to 291.7 | 0.0188 | 321 |
-| fast_slow_passives_cold | -0.0258 | -0.0230 | +0.0429 | -8.574 | 300.2 to 309.0 | 0.0637 | 308 |
+| slow_cold_high | -0.0207 | -0.0228 | +0.0503 | -6.088 ps | 294.5 to 305.4 mV | 0.0771 % | 446 s |
+| fast_hot_low | -0.0086 | -0.0154 | +0.0385 | -3.653 | 301.3 to 320.6 | 0.0096 | 426 |
+| slow_fast_passives_hot | +0.0045 | +0.0103 | +0.0247 | -2.670 | 287.9 to 292.0 | 0.0080 | 393 |
+| slow_fast_passives_cold | -0.0077 | -0.0162 | +0.0579 | -1.614 | 256.7 to 293.4 | 0.0188 | 333 |
+| fast_slow_passives_cold | -0.0258 | -0.0230 | +0.0429 | -8.575 | 300.2 to 314.2 | 0.0637 | 349 |
 
 The pushing rows miss as at the locked corners (see the note on the ring's supply pushing). The DC row
 is missed at slow_cold_high and fast_slow_passives_cold, the 10 MHz row at every crossing, and the

@@ -37,8 +37,10 @@ inputs (0.3 % each) and the stage loads (0.36 % together).
 
 `make ring-seeds` runs the ring bench's deck at band 4 and code 512 over seeds 1 to 16 at tt, and the
 DAC alone through every code on the same instance paths. The frequency is read from 4 to 5 ns. The
-figures below are from its run in a clean clone of commit 1fd6c4c, where the swing target comes from
-ring_swing (schematic, 870 CPU s for the nominal ring and the 16 seeds, two ngspice runs at a time).
+figures below are from its run in a clean clone of commit dd0bc1c, where the swing target comes from
+ring_swing (schematic, 975 CPU s for the nominal ring and the 16 seeds, two ngspice runs at a time). A
+run of commit 1fd6c4c, before the replica's proportional units were made stronger, gave the same figures
+except a clock spacing of 1.135 ps.
 
 | figure | value | rule |
 |---|---|---|
@@ -47,7 +49,7 @@ ring_swing (schematic, 870 CPU s for the nominal ring and the 16 seeds, two ngsp
 | frequency spread, one sigma | 16.47 % | |
 | frequency spread, three sigma | 49.41 % | at most 3 % (missed) |
 | mean shift against no mismatch | +6.887 % | |
-| clock spacing, one sigma, worst phase | 1.135 ps | at most 2 ps |
+| clock spacing, one sigma, worst phase | 1.134 ps | at most 2 ps |
 | largest code step of any seed | 0.0687 % (code 895 to 896) | |
 | largest code step, mean plus three sigma | 0.0689 % | under 0.1 % |
 
