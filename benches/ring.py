@@ -69,7 +69,9 @@ CARRY_EDGE = 20e-12
 # both times on a 1e-24 s step ("Timestep too small").
 
 # activity run: 16 Gb/s data through the front end, then the proportional units
-ACTIVITY_START = 3.0e-9
+# Start after the bias loops settle, as the pushing decks do. From 3 ns the loops' ringing read as
+# activity at ss_cold with 0.735 V and at ff_cold with slow passives.
+ACTIVITY_START = PUSH_START
 UI = 62.5e-12
 TX_EDGE = 20e-12
 TX_SWING = 0.4
