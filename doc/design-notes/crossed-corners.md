@@ -76,8 +76,10 @@ ACTIVITY, commit 1fd6c4c, schematic, one ngspice run each).
 | fast_slow_passives_cold | DC, 1010, DC from 10 ns | 3.48117 | 3.48099 | 3.48171 | -0.0128 % |
 
 With DC data in every segment the deck reads most of the miss, and from 10 ns the data moves the ring
-by 0.014 % at most, so the ring itself meets the row. The row stays missed until the activity deck
-starts after the bias loops settle, which costs about 28 CPU s a point.
+by 0.014 % at most, so the ring itself meets the row. The bench's activity deck now starts its segments
+at 10 ns, as the pushing decks do (commit f0b3e12). With that start and the swing cell of commit
+1fd6c4c, the ring bench read 0.0136 % at slow_cold_high and met the row (signoff sim on a clean clone of
+commit dd0bc1c with only that start changed, schematic, 406 and 426 CPU s for its two points).
 
 Where a crossing leaves the passives at the corner's own, signoff also runs the point of row
 ring_high_slow_passives. At fast_hot_low that is a point of its own (ff transistors, 0.665 V, 125 °C,

@@ -37,37 +37,36 @@ inputs (0.3 % each) and the stage loads (0.36 % together).
 
 `make ring-seeds` runs the ring bench's deck at band 4 and code 512 over seeds 1 to 16 at tt, and the
 DAC alone through every code on the same instance paths. The frequency is read from 4 to 5 ns. The
-figures below are from its run in a clean clone of commit dd0bc1c, where the swing target comes from
-ring_swing (schematic, 975 CPU s for the nominal ring and the 16 seeds, two ngspice runs at a time). A
-run of commit 1fd6c4c, before the replica's proportional units were made stronger, gave the same figures
-except a clock spacing of 1.135 ps.
+first column is from its run in a clean clone of commit dd0bc1c with the redrawn ring_swing of commit
+f0b3e12 (schematic, 945 CPU s for the nominal ring and the 16 seeds, two ngspice runs at a time).
+The second column is the swing cell of commit 1fd6c4c (clean clone of commit dd0bc1c, 975 CPU s).
 
-| figure | value | rule |
-|---|---|---|
-| frequency without mismatch | 3.8444 GHz | |
-| seeded frequency | 3.0930 to 5.1953 GHz | |
-| frequency spread, one sigma | 16.47 % | |
-| frequency spread, three sigma | 49.41 % | at most 3 % (missed) |
-| mean shift against no mismatch | +6.887 % | |
-| clock spacing, one sigma, worst phase | 1.134 ps | at most 2 ps |
-| largest code step of any seed | 0.0687 % (code 895 to 896) | |
-| largest code step, mean plus three sigma | 0.0689 % | under 0.1 % |
+| figure | redrawn swing cell | swing cell of 1fd6c4c | rule |
+|---|---|---|---|
+| frequency without mismatch | 3.8530 GHz | 3.8444 GHz | |
+| seeded frequency | 3.7739 to 3.9022 GHz | 3.0930 to 5.1953 GHz | |
+| frequency spread, one sigma | 0.957 % | 16.47 % | |
+| frequency spread, three sigma | 2.871 % | 49.41 % | at most 3 % |
+| mean shift against no mismatch | +0.018 % | +6.887 % | |
+| clock spacing, one sigma, worst phase | 1.107 ps | 1.134 ps | at most 2 ps |
+| largest code step of any seed | 0.0688 % (code 895 to 896) | 0.0687 % | |
+| largest code step, mean plus three sigma | 0.0689 % | 0.0689 % | under 0.1 % |
 
-The spread now misses its limit by a factor of 16. The ring met it with 2.531 % at three sigma before
-the swing cell, when the swing target was a divider of vdd. The clock spacing and the code steps are
-still met and hardly moved (1.089 ps and 0.0688 % before).
+The spread meets its limit again. Before the swing cell, when the swing target was a divider of vdd, the
+ring read 2.531 % at three sigma, 1.089 ps and 0.0688 %.
 
 Phase spacing is read on the buffer outputs, where the samplers take their clocks, about each seed's
 mean phase. A code step is the step of DAC current at each code's operating point, taken to the power
-0.869 that the nominal ring's frequency follows between codes 0 and 1023.
+0.870 that the nominal ring's frequency follows between codes 0 and 1023 (0.869 with the cell of
+1fd6c4c).
 
 ## Spread from the swing cell
 
-ring_swing makes the swing from the difference of two PMOS diodes' gate-source voltages, about 0.12 V,
-and scales it by 2.45 (ten times the current through two 1.47k resistors over 12k). A threshold offset
-on any device that sets that difference goes into the swing at the same scale. The two reference
-diodes have 4 fins (10 mV at one sigma each), the amplifier's mirror 2 fins and the sinks of the two
-reference branches 8 fins.
+The ring_swing of commit 1fd6c4c made the swing from the difference of two PMOS diodes' gate-source
+voltages, about 0.12 V, and scaled it by 2.45 (ten times the current through two 1.47k resistors over
+12k). A threshold offset on any device that set that difference went into the swing at the same scale.
+The two reference diodes had 4 fins (10 mV at one sigma each), the amplifier's mirror 2 fins and the
+sinks of the two reference branches 8 fins.
 
 To find the share, the frequency deck of `make ring-seeds` was run over the same 16 seeds with the
 offsets of some devices set to zero (a script outside the repository, the bench's own deck and seeds,
@@ -84,7 +83,21 @@ tt, schematic, commit 1fd6c4c).
 
 The three groups of the swing cell add in root sum of squares to 16.4 %, and the rest of the ring keeps
 the 0.85 % that it had before the cell. The swing cell must therefore hold its own part near 0.5 % at one
-sigma for the ring to meet 3 % at three sigma, about 30 times less than now. Larger devices alone
-would need about a thousand times the fins in each group, because the offset falls only as the square
-root of the fin count. The swing cell has not been changed here, and the spread stays missed with
-49.41 % at three sigma.
+sigma for the ring to meet 3 % at three sigma, about 30 times less than it was. Larger devices alone
+would have needed about a thousand times the fins in each group, because the offset falls only as the square
+root of the fin count.
+
+ring_swing was therefore redrawn around an sram and an slvt NMOS, whose difference of about 0.21 V needs
+a scale of 1.45 instead of 2.45 (see the note on the ring's supply pushing). The pair that sets the swing
+is now the sram diode and the slvt sink, 2000 fins each, and the loop that feeds the diode reaches the
+swing about five times weaker. Offsets applied one at a time to the cell alone give 0.91 mV (0.30 %) at
+one sigma in the swing at tt, against 64.2 mV (21.4 %) for the cell of 1fd6c4c. At the ratio of 0.76
+between frequency and swing spread that the old cell showed (16.28 % over 21.35 %), that is about 0.23 %
+of frequency. The seeded run with only the swing cell's offsets was not repeated for the new cell. The ring bench
+at tt read -0.0262 %/mV at 10 MHz with the new cell against -0.0241 with the old one (see the note on
+the ring's supply pushing).
+
+A first draft with 1000 fins in the diode and the sink (0.42 % of swing in the cell) read 1.013 % at one
+sigma and 3.040 % at three sigma in `make ring-seeds` (same clone, 980 CPU s), so both were doubled at
+the same current. Most of the remaining 0.957 % is the rest of the ring, which read 0.85 % without the
+swing cell's offsets at commit 1fd6c4c.

@@ -7,7 +7,7 @@ millivolt at DC (model bench, clean clone of commit f0565aa).
 
 ## Swing target from two thresholds
 
-The swing target now comes from ring_swing. An amplifier holds an rvt and an slvt PMOS diode at equal
+The swing target first came from the ring_swing of commit 1fd6c4c. An amplifier holds an rvt and an slvt PMOS diode at equal
 current density, so the 12k resistor carries the difference of their gate-source voltages, about 0.12 V
 at every corner and temperature. A sink of ten times that current pulls two 1.47k resistors down from
 vdd, so the low level sits 0.30 V under vdd and the common-mode target half of that, and both follow vdd
@@ -34,7 +34,7 @@ tt and ff_cold and the 100 MHz row at every corner.
 
 ## Where the rest comes from
 
-With ideal targets in place of ring_swing (behavioural sources at exactly vdd less 0.30 V and vdd less
+The figures of this section and the next were taken with the swing cell of commit 1fd6c4c. With ideal targets in place of ring_swing (behavioural sources at exactly vdd less 0.30 V and vdd less
 0.15 V) the tt ring still read -0.0185 %/mV at DC, -0.0243 at 10 MHz and +0.055 at 100 MHz, so the rest
 lies in the stages, whose NMOS pairs and tails sit at a common mode that rises with vdd. Moving the swing
 target 0.1 mV a millivolt of vdd changed the DC pushing by -0.017 %/mV, and moving the common-mode
@@ -76,3 +76,73 @@ lines 20 ps edges.
 
 The longer runs raise the ring bench to 332 to 366 CPU seconds a point (clean clone of commit 5c991ec, on
 a loaded machine), against 107 to 143 s before and the 200 s of the CI budget.
+
+## Swing cell with an NMOS threshold pair
+
+ring_swing was redrawn in commit f0b3e12 to cut its share of the seeded spread (see the note on the
+ring's frequency under threshold mismatch). An sram and an slvt NMOS at equal density
+differ by about 0.21 V. The sram diode (Nreference_a) holds node a, and the slvt sink (Nsink, under
+Nsink_top) takes its gate from a and has 4.1k in its source, so two 3.19k resistors from vdd carry about
+50 uA and swing_low sits 0.30 V under vdd. A small loop (Nreference_b over 16.6k, a degenerated 4 to 1
+PMOS mirror and a start-up device) keeps the diode at the sink's density.
+
+| device | size | reason |
+|---|---|---|
+| Nreference_a | nmos_sram, 2000 fins | 25 nA a fin at 50 uA, 0.45 mV at one sigma |
+| Nsink | nmos_slvt, 2000 fins | the diode's density, 0.45 mV at one sigma |
+| Nsink_top | nmos_slvt, 4000 fins | keeps Nsink's drain still as swing_low follows vdd |
+| Rsink | 4.1k | carries the 0.21 V difference at 50 uA |
+| Rswing_top, Rswing_bottom | 3.19k each | 1.45 times the difference, 0.30 V |
+| Nreference_b, Nreference_b_top | nmos_slvt, 500 and 1000 fins | the diode's density at 12.5 uA, stacked |
+| Rdifference | 16.6k | the difference at 12.5 uA |
+| Nsource_a, Nsource_a_low | pmos_slvt, 400 and 800 fins | 50 uA, stacked |
+| Nsource_b, Nsource_b_low | pmos_slvt, 100 and 200 fins | the mirror's diode side, 12.5 uA |
+| Rsource_a, Rsource_b | 2.4k, 9.6k | 0.12 V of degeneration, so the mirror ratio is a resistor ratio |
+| Rstart, Nsense, Nstart | 200k, 4 fins slvt, 2 fins rvt | start-up, off once a passes about 0.2 V |
+| Rtrim | 500k from vdd to tail | cancels the sinks' remaining drain effect on the swing |
+| Cfollow | 4 pF from vdd to swing_low | swing_low follows vdd ripple against the sinks' drain capacitance |
+| Cgate_p | 1 pF from vdd to gate_p | the mirror's gate follows vdd ripple |
+
+The sizes were chosen with the cell alone at its DC operating point (a script outside the repository,
+the corner's model file, temperature and passives). Each FinFET's one-sigma threshold offset was applied
+alone and the swing's changes were added in root sum of squares. Supply slope is the swing's change
+between vdd less and more 5 mV, and ripple is the swing's response to vdd at 10 and 100 MHz (AC).
+
+| corner | swing, mV | slope, uV/mV | ripple at 10 / 100 MHz, mV/V | cell current, uA |
+|---|---|---|---|---|
+| tt | 299.95 | +2.6 | 12.7 / 13.4 | 111 |
+| ss_hot | 301.63 | +14.5 | 13.3 / 11.7 | 98 |
+| ss_cold | 300.80 | +0.3 | 10.2 / 10.6 | 96 |
+| ff_cold | 299.83 | -0.8 | 13.7 / 16.2 | 131 |
+| ff_cold, passives 15 % slow | 300.07 | -0.8 | 11.6 / 12.0 | 97 |
+
+The swing's one-sigma spread is 0.91 mV (0.30 %) at tt, against 64.2 mV (21.4 %) for the cell of
+commit 1fd6c4c, whose slope was -33 to +6 uV/mV and whose ripple was 4 to 33 mV/V at 10 MHz and 11 to
+47 mV/V at 100 MHz. Four drafts came before it:
+
+| draft | change | slope over the corners, uV/mV |
+|---|---|---|
+| 1 | one 1000-fin sink, sources and Nreference_b single | +31 to +57 |
+| 2 | sink stacked under a 2000-fin device | +15 to +28 |
+| 3 | sources and Nreference_b stacked, 4000-fin upper sink | +7 to +19 |
+| 4 | Rtrim of 500k | -3.5 to +12.7 |
+
+Draft 3 also passed 225 mV/V of ripple into the swing at 100 MHz, because the sinks' drain capacitance
+sits under 6k, so Cfollow was added. Draft 4 had 1000 fins in the diode and the sink and gave 0.42 % at
+one sigma in the cell, which left the seeded ring at 3.04 % at three sigma (see the note on the ring's
+frequency under threshold mismatch), so both were doubled at the same current.
+
+The ring bench through signoff sim on the clean clone with this cell (schematic, wire_scale 1) read the
+following, with the figures of the cell of commit 1fd6c4c from the table above in parentheses.
+
+| corner | DC, %/mV | 10 MHz, %/mV | 100 MHz, %/mV | stage swing, mV | CPU |
+|---|---|---|---|---|---|
+| tt | -0.0192 (-0.0199) | -0.0262 (-0.0241) | +0.0546 (+0.0513) | 290.1 to 297.4 | 407 and 442 s |
+| ss_cold | +0.0071 (+0.0089) | -0.0163 (+0.0158) | +0.1038 (+0.1037) | 250.1 to 290.4 | 340 and 378 s |
+
+Every other ring row was met at both corners, and at ss_cold the DC row was met too. At tt the 10 MHz and
+100 MHz figures got worse, and at ss_cold the 10 MHz figure changed sign, although the cell's DC slope is
+near zero. The likely cause is that its swing follows 10 MHz ripple with about 12 mV/V against 4 mV/V for
+the old cell. A stronger Rtrim cannot fix this alone, because it would also move the DC figures by about
+as much. The cause of the 10 MHz response was not found, and the ring bench at ss_hot and ff_cold is not
+recorded here.
