@@ -138,11 +138,12 @@ following, with the figures of the cell of commit 1fd6c4c from the table above i
 | corner | DC, %/mV | 10 MHz, %/mV | 100 MHz, %/mV | stage swing, mV | CPU |
 |---|---|---|---|---|---|
 | tt | -0.0192 (-0.0199) | -0.0262 (-0.0241) | +0.0546 (+0.0513) | 290.1 to 297.4 | 407 and 442 s |
+| ss_hot | -0.0170 (-0.0075) | -0.0173 (+0.0116) | +0.0639 (+0.0614) | 257.1 to 300.8 | 311 and 325 s |
 | ss_cold | +0.0071 (+0.0089) | -0.0163 (+0.0158) | +0.1038 (+0.1037) | 250.1 to 290.4 | 340 and 378 s |
 
-Every other ring row was met at both corners, and at ss_cold the DC row was met too. At tt the 10 MHz and
+Every other ring row was met at the three corners, and at ss_cold the DC row was met too. At tt the 10 MHz and
 100 MHz figures got worse, and at ss_cold the 10 MHz figure changed sign, although the cell's DC slope is
 near zero. The likely cause is that its swing follows 10 MHz ripple with about 12 mV/V against 4 mV/V for
 the old cell. A stronger Rtrim cannot fix this alone, because it would also move the DC figures by about
-as much. The cause of the 10 MHz response was not found, and the ring bench at ss_hot and ff_cold is not
-recorded here.
+as much. The cause of the 10 MHz response was not found, and the ring bench at ff_cold is not recorded
+here.
