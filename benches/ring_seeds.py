@@ -17,7 +17,7 @@ from revolvingphase import mismatch, ring, spice  # noqa: E402
 
 SEEDS = range(1, 17)
 CORNER = "tt"
-CELLS = ["bias", "ring_stage", "ring_swing", "ring_replica", "ring_dac", "clock_buffer", "cml_latch", "cml2cmos"]
+CELLS = ["bias", "ring_stage", "ring_replica", "ring_dac", "clock_buffer", "cml_latch", "cml2cmos"]
 MEASURE_START = 4.0e-9
 MEASURE_STOP = 5.0e-9
 CODE_HOLD = 5e-9

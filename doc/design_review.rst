@@ -295,15 +295,17 @@ that ignores the supply, the spread-spectrum modes and the carry's kick), and ea
      - serious
      - Pushing of at most 0.01 %/mV to 10 MHz and 0.03 %/mV at 100 MHz, by a regulator or a swing taken
        from the reference; 10 mVpp of supply noise stated.
-     - Open. The swing and common-mode targets now come from the gate-source difference of two threshold
-       flavours (ring_swing) instead of a divider of vdd. The ring bench reads −0.0205 to +0.0089 %/mV at
-       DC (−0.0258 at ff_cold with slow passives), −0.0241 to +0.0158 at 10 MHz and +0.036 to +0.104 at
-       100 MHz at the four corners (clean clone of commit 5c991ec), against
-       −0.10 to −0.13 %/mV before, so the DC and 10 MHz rows are still missed at tt and ff_cold and the
-       100 MHz row at every corner. With ideal targets tt still reads −0.0185 %/mV, from the stages
-       themselves, and the corners' spread leaves no fixed correction; three attempts at 100 MHz did not
-       help (design note "Ring supply pushing"). The model's sets now carry the measured pushing, and the
-       logic bench's six ripple cases keep 0.416 to 0.556 UI with no error (sets made at commit 60aa191).
+     - Open. The model bench measures the pushing at its corner and the model carries it: −0.104 to
+       −0.125 %/mV at DC, −0.103 to −0.123 at 10 MHz and −0.030 to −0.090 at 100 MHz at ss_hot, ss_cold
+       and ff_cold with both wire scales (model bench, clean clone of commit f0565aa, schematic). The
+       logic bench's six cases with 10 mVpp of ripple at 1, 10 and 100 MHz on tt's and ss_hot's sets run
+       in every CI and stand as listed misses until the sets carry the pushing. With a flat 0.11 %/mV the
+       1 and 10 MHz cases slip, and with 0.03 %/mV every case keeps at least 0.416 UI (design note
+       "Supply ripple on the trained lane"). A swing reference from two threshold flavours read −0.019 to
+       +0.007 %/mV at DC in the ring bench and let the six cases keep 0.396 to 0.584 UI, but it was taken
+       out again after the CI run of commit 9d3f871, where the seeded lane stopped at ff_cold with it
+       (design note "Ring supply pushing", section "Status"). The ring bench prints the pushing rows, which
+       stand in ``signoff/pending``.
    * - D2
      - After a drift flag a restart went through TRIM while the partner sent data, so the trims moved
        towards the code limits (up to 27 codes in the logic bench on the logic of commit 40abd9b).
@@ -387,8 +389,7 @@ that ignores the supply, the spread-spectrum modes and the carry's kick), and ea
      - minor
      - The datasheet gives four codes (about 0.17 % at tt) and iref at 50 uA ±5 %.
      - The datasheet's sections on the eye scan and the ports. The ring bench runs iref at 47.5 and
-       52.5 µA, and its drift d of 5.9 to 10.3 % and the DAC span's spare of 11.6 to 13.8 % include them
-       (ring bench at the four corners, clean clone of commit 5c991ec).
+       52.5 µA, and its drift d and the DAC span's spare include them.
    * - M1
      - A data test on decisions near balance refused every retrim and most first trims, because noise
        flips a trimmed sampler's decisions.
@@ -426,5 +427,4 @@ that ignores the supply, the spread-spectrum modes and the carry's kick), and ea
      - minor
      - A step's phase kick across the carry printed by the ring bench; the cases run on tt and ss_hot.
      - The retraining cases run on tt's and ss_hot's sets (logic bench, commit c82a21b). The ring bench
-       prints the phase kick of the step from code 511 to 512: 2.6 to 5.6 ps at the four corners and 8.6 ps
-       at ff_cold with slow passives (clean clone of commit 5c991ec).
+       prints the phase kick of the step from code 511 to 512 (carry_kick_ps).

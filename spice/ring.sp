@@ -10,11 +10,8 @@ Xstage1 ph1 ph5 ph2 ph6 band0 band1 band2 vtail vbp cm vdd vss ring_stage
 Xstage2 ph2 ph6 ph3 ph7 band0 band1 band2 vtail vbp cm vdd vss ring_stage
 Xstage3 ph3 ph7 ph4 ph0 band0 band1 band2 vtail vbp cm vdd vss ring_stage
 
-* swing and common-mode targets below vdd, from neither vdd nor the resistors
-Xswing swing_low cm_target vdd vss ring_swing
-
 * load gate from the replica, tails from the common-mode loop, proportional units on the load gate
-Xreplica sink cm vbp vtail up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss swing_low cm_target ring_replica
+Xreplica sink cm vbp vtail up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss ring_replica
 
 * DAC current through the replica load
 Xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 vb_ring sink vdd vss ring_dac
@@ -24,8 +21,6 @@ Cw_vtail vtail 0 {0.15f*wire_scale*cap_scale}
 Cw_vbp vbp 0 {0.15f*wire_scale*cap_scale}
 Cw_cm cm 0 {0.15f*wire_scale*cap_scale}
 Cw_sink sink 0 {0.15f*wire_scale*cap_scale}
-Cw_swing_low swing_low 0 {0.15f*wire_scale*cap_scale}
-Cw_cm_target cm_target 0 {0.15f*wire_scale*cap_scale}
 
 * Each phase runs only to its clock buffer beside the ring; the route to the samplers starts at
 * the buffer and carries the global 5 fF estimate there.

@@ -20,7 +20,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 -140 0 0 {name=p14 lab=vss}
 T {Replica load and the ring's two bias loops.} -400 -640 0 0 0.2 0.2 {}
 T {The DAC current flows through four stage loads in parallel (sink), and the replica amplifier sets} -400 -610 0 0 0.2 0.2 {}
-T {their gate so the drop equals the swing target. The stages' loads take that gate through Rspread, so the} -400 -580 0 0 0.2 0.2 {}
+T {their gate so the drop is 3/7 vdd. The stages' loads take that gate through Rspread, so the} -400 -580 0 0 0.2 0.2 {}
 T {proportional units can move it at once while the replica amplifier sees none of it.} -400 -550 0 0 0.2 0.2 {}
 T {The common-mode amplifier sets the stage tails so the ring's common mode is vdd less half the swing.} -400 -520 0 0 0.2 0.2 {}
 C {devices/pfet.sym} 0 0 0 0 {name=Nreplica0 model=pmos_slvt nfin=96 l=21n}
@@ -45,10 +45,21 @@ C {devices/res.sym} 1200 0 0 0 {name=Rreplica value="\{1.55k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=sink}
 T {fixed load: 6.2k over four} 1260 -50 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -400 -120 0 0 {name=p15 lab=swing_low}
-C {devices/ipin.sym} -400 -100 0 0 {name=p16 lab=cm_target}
-T {swing target: 0.30 V under vdd from ring_swing, which follows neither vdd nor the resistors} 1660 -50 0 0 0.2 0.2 {}
-T {common-mode target: half the swing under vdd, a tap of its own so the} 60 110 0 0 0.2 0.2 {}
+C {devices/res.sym} 1600 0 0 0 {name=Rswing_top value="\{30k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l16 lab=swing_low}
+T {swing target: low level at 4/7 vdd, 3/7 vdd of swing} 1660 -50 0 0 0.2 0.2 {}
+C {devices/res.sym} 2000 0 0 0 {name=Rswing_bottom value="\{40k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 lab=swing_low}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l18 lab=vss}
+T {swing target: 10 uA} 2060 -50 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 160 0 0 {name=Rcommon_top value="\{15k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 0 130 0 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 0 190 0 0 {name=l20 lab=cm_target}
+T {common-mode target: 11/14 vdd, a divider of its own so the} 60 110 0 0 0.2 0.2 {}
+C {devices/res.sym} 400 160 0 0 {name=Rcommon_bottom value="\{55k*res_scale\}" m=1}
+C {devices/lab_pin.sym} 400 130 0 0 {name=l21 lab=cm_target}
+C {devices/lab_pin.sym} 400 190 0 0 {name=l22 lab=vss}
 T {common-mode amplifier's kick-back never reaches the swing target} 460 110 0 0 0.2 0.2 {}
 C {devices/res.sym} 800 160 0 0 {name=Rbias_replica value="\{10k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l23 lab=vdd}
@@ -146,83 +157,83 @@ C {devices/capa.sym} 400 640 0 0 {name=Ccompensate_cm value="\{50f*cap_scale\}" 
 C {devices/lab_pin.sym} 400 610 0 0 {name=l81 lab=vtail}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l82 lab=vss}
 T {output capacitor: 50 fF with the tail gates} 460 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 800 640 0 0 {name=Rup0 value="\{1.2Meg*res_scale\}" m=1}
+C {devices/res.sym} 800 640 0 0 {name=Rup0 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 800 610 0 0 {name=l83 lab=vbp}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l84 lab=up_unit0}
-T {up unit: about 0.34 uA pulls the load gate 0.17 mV down, 0.08 % faster or more at every corner} 860 590 0 0 0.2 0.2 {}
+T {up unit: about 0.25 uA pulls the load gate 0.1 mV down, 0.1 % faster} 860 590 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1200 640 0 0 {name=Nup0 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l85 lab=up_unit0}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l86 lab=up0}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1220 640 0 0 {name=l88 lab=vss}
 T {up switch} 1260 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 640 0 0 {name=Rdn0 value="\{0.85Meg*res_scale\}" m=1}
+C {devices/res.sym} 1600 640 0 0 {name=Rdn0 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1600 610 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1600 670 0 0 {name=l90 lab=dn_unit0}
-T {dn unit: 0.85M, because only the 0.29 V of the load gate lies across it against 0.41 V on the up unit} 1660 590 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 2000 640 0 0 {name=Ndn0 model=nmos_lvt nfin=4 l=21n}
+T {dn unit: about 0.25 uA lifts the load gate, 0.1 % slower} 1660 590 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2000 640 0 0 {name=Ndn0 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 2020 610 0 0 {name=l91 lab=dn_unit0}
 C {devices/lab_pin.sym} 1980 640 0 0 {name=l92 lab=dn0}
 C {devices/lab_pin.sym} 2020 670 0 0 {name=l93 lab=vbp}
 C {devices/lab_pin.sym} 2020 640 0 0 {name=l94 lab=vss}
-T {dn switch: 4 fins, since its source rides on the load gate and leaves it 0.3 V of drive} 2060 590 0 0 0.2 0.2 {}
-C {devices/res.sym} 0 800 0 0 {name=Rup1 value="\{1.2Meg*res_scale\}" m=1}
+T {dn switch} 2060 590 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 800 0 0 {name=Rup1 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l95 lab=vbp}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l96 lab=up_unit1}
-T {up unit: about 0.34 uA pulls the load gate 0.17 mV down, 0.08 % faster or more at every corner} 60 750 0 0 0.2 0.2 {}
+T {up unit: about 0.25 uA pulls the load gate 0.1 mV down, 0.1 % faster} 60 750 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 400 800 0 0 {name=Nup1 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l97 lab=up_unit1}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l98 lab=up1}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l100 lab=vss}
 T {up switch} 460 750 0 0 0.2 0.2 {}
-C {devices/res.sym} 800 800 0 0 {name=Rdn1 value="\{0.85Meg*res_scale\}" m=1}
+C {devices/res.sym} 800 800 0 0 {name=Rdn1 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l102 lab=dn_unit1}
-T {dn unit: 0.85M, because only the 0.29 V of the load gate lies across it against 0.41 V on the up unit} 860 750 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 1200 800 0 0 {name=Ndn1 model=nmos_lvt nfin=4 l=21n}
+T {dn unit: about 0.25 uA lifts the load gate, 0.1 % slower} 860 750 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1200 800 0 0 {name=Ndn1 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l103 lab=dn_unit1}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l104 lab=dn1}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l105 lab=vbp}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l106 lab=vss}
-T {dn switch: 4 fins, since its source rides on the load gate and leaves it 0.3 V of drive} 1260 750 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 800 0 0 {name=Rup2 value="\{1.2Meg*res_scale\}" m=1}
+T {dn switch} 1260 750 0 0 0.2 0.2 {}
+C {devices/res.sym} 1600 800 0 0 {name=Rup2 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l107 lab=vbp}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l108 lab=up_unit2}
-T {up unit: about 0.34 uA pulls the load gate 0.17 mV down, 0.08 % faster or more at every corner} 1660 750 0 0 0.2 0.2 {}
+T {up unit: about 0.25 uA pulls the load gate 0.1 mV down, 0.1 % faster} 1660 750 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 2000 800 0 0 {name=Nup2 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l109 lab=up_unit2}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l110 lab=up2}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2020 800 0 0 {name=l112 lab=vss}
 T {up switch} 2060 750 0 0 0.2 0.2 {}
-C {devices/res.sym} 0 960 0 0 {name=Rdn2 value="\{0.85Meg*res_scale\}" m=1}
+C {devices/res.sym} 0 960 0 0 {name=Rdn2 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 0 990 0 0 {name=l114 lab=dn_unit2}
-T {dn unit: 0.85M, because only the 0.29 V of the load gate lies across it against 0.41 V on the up unit} 60 910 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 400 960 0 0 {name=Ndn2 model=nmos_lvt nfin=4 l=21n}
+T {dn unit: about 0.25 uA lifts the load gate, 0.1 % slower} 60 910 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 400 960 0 0 {name=Ndn2 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l115 lab=dn_unit2}
 C {devices/lab_pin.sym} 380 960 0 0 {name=l116 lab=dn2}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l117 lab=vbp}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l118 lab=vss}
-T {dn switch: 4 fins, since its source rides on the load gate and leaves it 0.3 V of drive} 460 910 0 0 0.2 0.2 {}
-C {devices/res.sym} 800 960 0 0 {name=Rup3 value="\{1.2Meg*res_scale\}" m=1}
+T {dn switch} 460 910 0 0 0.2 0.2 {}
+C {devices/res.sym} 800 960 0 0 {name=Rup3 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l119 lab=vbp}
 C {devices/lab_pin.sym} 800 990 0 0 {name=l120 lab=up_unit3}
-T {up unit: about 0.34 uA pulls the load gate 0.17 mV down, 0.08 % faster or more at every corner} 860 910 0 0 0.2 0.2 {}
+T {up unit: about 0.25 uA pulls the load gate 0.1 mV down, 0.1 % faster} 860 910 0 0 0.2 0.2 {}
 C {devices/nfet.sym} 1200 960 0 0 {name=Nup3 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l121 lab=up_unit3}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l122 lab=up3}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l124 lab=vss}
 T {up switch} 1260 910 0 0 0.2 0.2 {}
-C {devices/res.sym} 1600 960 0 0 {name=Rdn3 value="\{0.85Meg*res_scale\}" m=1}
+C {devices/res.sym} 1600 960 0 0 {name=Rdn3 value="\{1.65Meg*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 1600 990 0 0 {name=l126 lab=dn_unit3}
-T {dn unit: 0.85M, because only the 0.29 V of the load gate lies across it against 0.41 V on the up unit} 1660 910 0 0 0.2 0.2 {}
-C {devices/nfet.sym} 2000 960 0 0 {name=Ndn3 model=nmos_lvt nfin=4 l=21n}
+T {dn unit: about 0.25 uA lifts the load gate, 0.1 % slower} 1660 910 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 2000 960 0 0 {name=Ndn3 model=nmos_lvt nfin=1 l=21n}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l127 lab=dn_unit3}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l128 lab=dn3}
 C {devices/lab_pin.sym} 2020 990 0 0 {name=l129 lab=vbp}
 C {devices/lab_pin.sym} 2020 960 0 0 {name=l130 lab=vss}
-T {dn switch: 4 fins, since its source rides on the load gate and leaves it 0.3 V of drive} 2060 910 0 0 0.2 0.2 {}
+T {dn switch} 2060 910 0 0 0.2 0.2 {}

@@ -67,10 +67,12 @@ C {devices/capa.sym} 800 160 0 0 {name=Cfixed_p value="\{3.3f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l29 lab=outp}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 lab=vss}
 T {fixed load: 3.3 fF, the rest of the node in the bank and the gate capacitor} 860 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 160 0 0 {name=Cnode_p value="\{2.6f*cap_scale\}" m=1}
-C {devices/lab_pin.sym} 1200 130 0 0 {name=l31 lab=outp}
-C {devices/lab_pin.sym} 1200 190 0 0 {name=l32 lab=vss}
-T {node capacitor: 2.6 fF in place of a 40-fin gate capacitor, whose value rose 0.05 % a mV with the common mode} 1260 110 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1200 160 0 0 {name=Ncap_p model=nmos_lvt nfin=40 l=21n}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1180 160 0 0 {name=l32 lab=outp}
+C {devices/lab_pin.sym} 1220 190 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1220 160 0 0 {name=l34 lab=vss}
+T {gate capacitor: 40 fins, no cap_scale, so the corners spread less} 1260 110 0 0 0.2 0.2 {}
 C {devices/res.sym} 1600 160 0 0 {name=Rsense_p value="\{50k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 1600 130 0 0 {name=l35 lab=outp}
 C {devices/lab_pin.sym} 1600 190 0 0 {name=l36 lab=cm}
@@ -101,10 +103,12 @@ C {devices/capa.sym} 1200 320 0 0 {name=Cfixed_n value="\{3.3f*cap_scale\}" m=1}
 C {devices/lab_pin.sym} 1200 290 0 0 {name=l51 lab=outn}
 C {devices/lab_pin.sym} 1200 350 0 0 {name=l52 lab=vss}
 T {fixed load: 3.3 fF, the rest of the node in the bank and the gate capacitor} 1260 270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 320 0 0 {name=Cnode_n value="\{2.6f*cap_scale\}" m=1}
-C {devices/lab_pin.sym} 1600 290 0 0 {name=l53 lab=outn}
-C {devices/lab_pin.sym} 1600 350 0 0 {name=l54 lab=vss}
-T {node capacitor: 2.6 fF in place of a 40-fin gate capacitor, whose value rose 0.05 % a mV with the common mode} 1660 270 0 0 0.2 0.2 {}
+C {devices/nfet.sym} 1600 320 0 0 {name=Ncap_n model=nmos_lvt nfin=40 l=21n}
+C {devices/lab_pin.sym} 1620 290 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1580 320 0 0 {name=l54 lab=outn}
+C {devices/lab_pin.sym} 1620 350 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1620 320 0 0 {name=l56 lab=vss}
+T {gate capacitor: 40 fins, no cap_scale, so the corners spread less} 1660 270 0 0 0.2 0.2 {}
 C {devices/res.sym} 2000 320 0 0 {name=Rsense_n value="\{50k*res_scale\}" m=1}
 C {devices/lab_pin.sym} 2000 290 0 0 {name=l57 lab=outn}
 C {devices/lab_pin.sym} 2000 350 0 0 {name=l58 lab=cm}

@@ -33,9 +33,9 @@ These are the ports of the `rx_lane` subcircuit (`spice/rx_lane.sp`). Every cont
 | clk1g | out | 1 | 1 GHz at lock | word clock, the ring's frequency divided by four |
 | vdd_lane, vss_lane | supply | 2 | | 0.7 V ±5 % |
 
-The ring's frequency at fixed codes follows iref about 0.8 for one, so the reference must hold ±5 %. The ring bench also runs iref at 47.5 and 52.5 µA, and the ring's drift and the DAC's span include them.
+The ring's frequency at fixed codes follows iref about one for one, so the reference must hold ±5 %. The ring bench also runs iref at 47.5 and 52.5 µA, and the ring's drift and the DAC's span include them.
 
-The ring's swing and common-mode targets come from two threshold flavours, not from vdd, so its frequency at fixed codes moves −0.021 to +0.009 %/mV of vdd at DC, −0.024 to +0.016 %/mV at 10 MHz and +0.036 to +0.104 %/mV at 100 MHz over the four corners (ring bench, clean clone of commit 5c991ec, schematic), against the plan's 0.01 %/mV to 10 MHz and 0.03 %/mV at 100 MHz (see the open items and the design note "Ring supply pushing"). With the measured pushing, 10 mVpp of supply ripple at 1, 10 or 100 MHz leaves the trained lane 0.416 to 0.556 UI of tracked margin on tt's and ss_hot's sets with no error (logic bench, sets made at commit 60aa191). Hold vdd's ripple to 10 mVpp.
+The ring's frequency at fixed codes also follows vdd, at −0.10 to −0.13 %/mV at DC and 10 MHz and −0.03 to −0.09 %/mV at 100 MHz (model bench at ss_hot, ss_cold and ff_cold, clean clone of commit f0565aa, schematic), against the plan's 0.01 %/mV to 10 MHz and 0.03 %/mV at 100 MHz. With that pushing, 10 mVpp of supply ripple at 1 or 10 MHz slips the tracked phase, so you must hold vdd's ripple to about 1 mVpp in the loop's band until the ring's bias ignores the supply (see the open items and the design note "Supply ripple on the trained lane").
 
 The slice launches data and edge on the rising edge of clk1g. Capture them on the falling edge, which leaves half a clk1g period of setup and of hold. Word alignment after reset is arbitrary, because the PRBS checker and the phase detector need none.
 

@@ -8,22 +8,22 @@ Each net is routed on paper as one straight trunk with straight stubs to its pin
 |---|---|---|---|---|---|---|
 | sp | CTLE output to the eight samplers | 22.2 | 22.2 | 4.21 | 8.00 | covered |
 | sn | CTLE output to the eight samplers | 22.2 | 22.2 | 4.21 | 8.00 | covered |
-| ck0 | clock buffer 0 to two samplers and two converters | 23.1 | 23.1 | 4.38 | 5.00 | covered |
-| ck1 | clock buffer 1 to two samplers and two converters | 19.0 | 23.1 | 4.38 | 5.00 | covered |
-| ck2 | clock buffer 2 to two samplers and two converters | 20.3 | 23.1 | 4.38 | 5.00 | covered |
-| ck3 | clock buffer 3 to two samplers and two converters | 17.2 | 23.1 | 4.38 | 5.00 | covered |
-| ck4 | clock buffer 0 to two samplers and two converters | 23.1 | 23.1 | 4.38 | 5.00 | covered |
-| ck5 | clock buffer 1 to two samplers and two converters | 19.0 | 23.1 | 4.38 | 5.00 | covered |
-| ck6 | clock buffer 2 to two samplers and two converters | 20.3 | 23.1 | 4.38 | 5.00 | covered |
-| ck7 | clock buffer 3 to two samplers and two converters | 17.2 | 23.1 | 4.38 | 5.00 | covered |
-| ph0 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph1 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph2 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph3 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph4 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph5 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph6 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
-| ph7 | ring stage to the next stage and its clock buffer | 4.9 | 4.9 | 0.93 | 1.00 | covered |
+| ck0 | clock buffer 0 to two samplers and two converters | 23.3 | 23.3 | 4.40 | 5.00 | covered |
+| ck1 | clock buffer 1 to two samplers and two converters | 19.0 | 23.3 | 4.40 | 5.00 | covered |
+| ck2 | clock buffer 2 to two samplers and two converters | 20.5 | 23.3 | 4.40 | 5.00 | covered |
+| ck3 | clock buffer 3 to two samplers and two converters | 17.3 | 23.3 | 4.40 | 5.00 | covered |
+| ck4 | clock buffer 0 to two samplers and two converters | 23.3 | 23.3 | 4.40 | 5.00 | covered |
+| ck5 | clock buffer 1 to two samplers and two converters | 19.0 | 23.3 | 4.40 | 5.00 | covered |
+| ck6 | clock buffer 2 to two samplers and two converters | 20.5 | 23.3 | 4.40 | 5.00 | covered |
+| ck7 | clock buffer 3 to two samplers and two converters | 17.3 | 23.3 | 4.40 | 5.00 | covered |
+| ph0 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph1 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph2 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph3 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph4 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph5 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph6 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
+| ph7 | ring stage to the next stage and its clock buffer | 5.0 | 5.0 | 0.95 | 1.00 | covered |
 | qd0 | sampler output to the aligner | 9.2 | 9.2 | 1.75 | 2.50 | covered |
 | qd2 | sampler output to the aligner | 9.2 | 9.2 | 1.75 | 2.50 | covered |
 | qe0 | sampler output to the aligner | 12.2 | 12.2 | 2.32 | 2.50 | covered |
@@ -32,24 +32,24 @@ Each net is routed on paper as one straight trunk with straight stubs to its pin
 | qd3 | sampler output to the aligner | 6.2 | 6.2 | 1.18 | 2.50 | covered |
 | qe1 | sampler output to the aligner | 3.2 | 3.2 | 0.61 | 2.50 | covered |
 | qe3 | sampler output to the aligner | 3.2 | 3.2 | 0.61 | 2.50 | covered |
-| c2 | converter on phase 2 to the aligner, detector, divider and demultiplexers | 15.6 | 15.6 | 2.96 | 3.50 | covered |
-| c6 | converter on phase 6 to the aligner | 11.2 | 11.2 | 2.13 | 2.50 | covered |
-| ad0 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ae0 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ad1 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ae1 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ad2 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ae2 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ad3 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| ae3 | aligned stream to the detector and demultiplexers | 10.3 | 10.3 | 1.96 | 2.00 | covered |
-| up0 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| up1 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| up2 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| up3 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| dn0 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| dn1 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| dn2 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
-| dn3 | detector vote to the ring's proportional units | 14.4 | 14.4 | 2.73 | 3.00 | covered |
+| c2 | converter on phase 2 to the aligner, detector, divider and demultiplexers | 15.7 | 15.7 | 2.98 | 3.50 | covered |
+| c6 | converter on phase 6 to the aligner | 11.3 | 11.3 | 2.14 | 2.50 | covered |
+| ad0 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ae0 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ad1 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ae1 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ad2 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ae2 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ad3 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| ae3 | aligned stream to the detector and demultiplexers | 10.4 | 10.4 | 1.96 | 2.00 | covered |
+| up0 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| up1 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| up2 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| up3 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| dn0 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| dn1 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| dn2 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
+| dn3 | detector vote to the ring's proportional units | 14.5 | 14.5 | 2.75 | 3.00 | covered |
 | clk1g | divider to the demultiplexers and the logic's clock input | 5.8 | 5.8 | 1.10 | 10.00 | covered |
 | data0 | demultiplexer output to the logic | 4.7 | 4.7 | 0.90 | 1.00 | covered |
 | data1 | demultiplexer output to the logic | 4.7 | 4.7 | 0.90 | 1.00 | covered |

@@ -30,6 +30,10 @@ note on their load window, and the latch in the notes on the latch race and the 
 
 ## Results after the repairs
 
+The ring tables below were run with the swing reference from ring_swing, which was taken out of the
+design again (see the note on the ring's supply pushing, section "Status"). The ring in use is the one of
+commit e7dbb40, whose crossings were last recorded before this note's ring tables were replaced.
+
 Ring bench, in a clean clone of commit dd0bc1c with the swing target from ring_swing and the stronger
 proportional units of the replica, run with `make -k -j 1 crossed-corners CROSSED_BENCHES=ring`. The
 band table and drift points are read from 4 ns. A run of commit 1fd6c4c, before the units changed, gave

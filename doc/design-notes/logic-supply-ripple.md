@@ -54,18 +54,18 @@ With today's ring the lane slips at 1 and 10 MHz on both sets. 5 mV of ripple am
 100 MHz the same swing is about 0.14 UI, and the eye keeps 0.39 UI. At 0.03 %/mV every case passes, and
 the narrowest margin is 0.416 UI at 10 MHz on ss_hot, where the loop holds a dither of 24 ps peak to peak.
 
-The sets that `make model-cases` wrote at commit 60aa191 carry the pushing that the model bench measured
-on the ring with its swing target from two threshold flavours, and every case passes on them (logic bench
-on a clean clone of commit 60aa191 with those sets, 35 CPU seconds for the six cases):
+The committed sets carry no pushing table yet, so the six cases miss and stand in signoff/pending as "logic cases (...)". The sets that `make model-cases` wrote at commit f0b3e12, with a swing reference that was taken out again, carried the pushing that the model bench measured
+on the ring with its swing target from an sram and an slvt NMOS, and every case passed on them (logic
+bench on a clean clone of commit f0b3e12 with those sets, 33 CPU seconds for the six cases):
 
 | set | ripple | pushing | margin | errors | DAC codes |
 |---|---|---|---|---|---|
-| tt | 1 MHz | −0.0157 %/mV | 0.556 UI | 0 | 484 to 490 |
-| tt | 10 MHz | −0.0161 %/mV | 0.532 UI | 0 | 486 to 488 |
-| tt | 100 MHz | −0.0429 %/mV | 0.416 UI | 0 | 486 to 488 |
-| ss_hot | 1 MHz | −0.0080 %/mV | 0.552 UI | 0 | 485 to 489 |
-| ss_hot | 10 MHz | −0.0081 %/mV | 0.544 UI | 0 | 486 to 488 |
-| ss_hot | 100 MHz | −0.0350 %/mV | 0.448 UI | 0 | 486 to 488 |
+| tt | 1 MHz | −0.0149 %/mV | 0.584 UI | 0 | 478 to 484 |
+| tt | 10 MHz | −0.0154 %/mV | 0.576 UI | 0 | 480 to 482 |
+| tt | 100 MHz | −0.0439 %/mV | 0.460 UI | 0 | 480 to 482 |
+| ss_hot | 1 MHz | −0.0137 %/mV | 0.532 UI | 0 | 468 to 473 |
+| ss_hot | 10 MHz | −0.0137 %/mV | 0.500 UI | 0 | 469 to 472 |
+| ss_hot | 100 MHz | −0.0375 %/mV | 0.396 UI | 0 | 469 to 472 |
 
 The narrowest margin is at 100 MHz, where the ring bench reads the pushing over the plan's 0.03 %/mV. A
 name listed under "logic cases (...)" in signoff/pending is printed as a listed miss and left out of the

@@ -164,16 +164,17 @@ The lane's own integral path is on in LOCK and TRACK and moves the DAC one code 
 net votes, so it removes a 0.1 % error in three codes. The case keeps the codes held, because it checks
 the proportional path alone.
 
-Commit 5c991ec makes both units stronger. The up resistors go from 1.65M to 1.2M, and the dn resistors to
+Commit 5c991ec made both units stronger, together with the ring's swing reference, and both were taken out again after the CI run of commit 9d3f871 (see the note on the ring's supply pushing, section "Status"), so the weaker units are in the design and the early start still slips. The up resistors go from 1.65M to 1.2M, and the dn resistors to
 0.85M with 4-fin switches, because only the 0.29 V between vdd and the load gate lies across a dn unit.
-The model bench's block runs then read these steps a unit (make model-cases, sets made at commit 60aa191):
+The model bench's block runs then read these steps a unit (make model-cases, sets made at commit f0b3e12,
+with the swing cell of that commit):
 
 | corner | up | dn |
 |---|---|---|
-| tt | 0.1263 % | 0.1177 % |
-| ss_hot | 0.0825 % | 0.0998 % |
-| ss_cold | 0.1135 % | 0.1802 % |
-| ff_cold | 0.1150 % | 0.0796 % |
+| tt | 0.1235 % | 0.1177 % |
+| ss_hot | 0.0831 % | 0.1010 % |
+| ss_cold | 0.1096 % | 0.1783 % |
+| ff_cold | 0.1107 % | 0.0798 % |
 
 Every start then locked with no error and no half-UI crossing in the model bench at ss_hot and ff_cold
 with both wire scales (signoff sim, clean clone of commit 5c991ec, schematic). The margin with the walk

@@ -35,6 +35,10 @@ inputs (0.3 % each) and the stage loads (0.36 % together).
 
 ## Result
 
+The design uses the ring with the divider of vdd again (see the note on the ring's supply pushing,
+section "Status"), whose seeded figures are in the last paragraph of this section. The table records the
+two swing cells that were taken out.
+
 `make ring-seeds` runs the ring bench's deck at band 4 and code 512 over seeds 1 to 16 at tt, and the
 DAC alone through every code on the same instance paths. The frequency is read from 4 to 5 ns. The
 first column is from its run in a clean clone of commit dd0bc1c with the redrawn ring_swing of commit

@@ -5,6 +5,17 @@ at most 0.03 % a millivolt at 100 MHz. The first ring took its swing target from
 its current from the reference, so the swing grew with vdd and the frequency fell 0.10 to 0.13 % a
 millivolt at DC (model bench, clean clone of commit f0565aa).
 
+## Status
+
+The design uses that first ring again. The swing references below (commits 1fd6c4c and f0b3e12) were
+taken out after the CI run of commit 9d3f871, because the seeded transistor lane stopped at ff_cold
+with them. The whole lane deck's operating point did not converge ("Timestep too small" at the initial
+timepoint on node iref), and with doubled wires the pre-check found the ring 0.199 % off the data rate,
+outside its 0.1 %. The lane bench reads its ring table from 3 ns and its end codes from 1 ns, and the
+new bias loops ring for about 8 ns, so its readings disagreed by 0.14 % between decks. The lane bench
+must read the ring after the loops settle, and the lane deck's operating point must converge at
+ff_cold, before a swing reference can return. The sections below record the reference as it was run.
+
 ## Swing target from two thresholds
 
 The swing target first came from the ring_swing of commit 1fd6c4c. An amplifier holds an rvt and an slvt PMOS diode at equal
