@@ -16,6 +16,11 @@ new bias loops ring for about 8 ns, so its readings disagreed by 0.14 % between 
 must read the ring after the loops settle, and the lane deck's operating point must converge at
 ff_cold, before a swing reference can return. The sections below record the reference as it was run.
 
+The divider ring also misses the DAC span rule now that d includes iref at ±5 % and the span adds the
+clocking modes' 0.53 %. At ss_cold d is 17.25 %, and the narrowest band spans 40.27 % against 41.28 %
+needed (CI run of commit 4a86181). The swing reference brought d to 5.9 to 10.3 % and left 11.6 to 13.8 %
+of spare.
+
 ## Swing target from two thresholds
 
 The swing target first came from the ring_swing of commit 1fd6c4c. An amplifier holds an rvt and an slvt PMOS diode at equal
