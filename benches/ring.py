@@ -473,7 +473,7 @@ def main():
         if not args.supply_only:
             jobs["activity"] = pool.submit(activity_run, folder, start_state)
             jobs.update({code: pool.submit(band_run, code, folder, start_state) for code in (0, TOP)})
-            jobs.update({(temp, supply): pool.submit(drift_run, temp, supply, folder, start_state)
+            jobs.update({("drift", temp, supply): pool.submit(drift_run, temp, supply, folder, start_state)
                          for temp in DRIFT_TEMPS for supply in DRIFT_SUPPLIES})
         results, failures = {}, []
         for key, job in jobs.items():
@@ -495,8 +495,8 @@ def main():
         return 0
     activity = results["activity"]
     runs = {code: results[code] for code in (0, TOP)}
-    drift_points = {key: results[key] for key in results if isinstance(key, tuple) and key[0] not in ("push", "iref")}
-    iref_points = {key[1]: results[key] for key in results if isinstance(key, tuple) and key[0] == "iref"}
+    drift_points = {key[1:]: value for key, value in results.items() if isinstance(key, tuple) and key[0] == "drift"}
+    iref_points = {key[1]: value for key, value in results.items() if isinstance(key, tuple) and key[0] == "iref"}
 
     # band table and DAC
     table = {band: {} for band in range(BANDS)}
