@@ -273,9 +273,9 @@ raised estimates were doubled.
        still under the plan's 20 ps, so that rule stays in ``signoff/pending``.
 
 The whole specification was then built, and the trained lane was read as a designer reads it at a review:
-netlists, benches, model, logic and their logs, with a clean-clone CI run. D1 to D9 come from the built
-design, M1 to M5 from the plan's sections on supply, retraining, jitter and the clocking modes. D4 and D5
-are built. D1, M2, M4 and M5 are not closed yet: their fixes are the next parts of the design (a ring
+netlists, benches, model, logic and their logs, with a clean-clone CI run. D1 to D10 come from the built
+design and its pages, M1 to M5 from the plan's sections on supply, retraining, jitter and the clocking
+modes. D4 and D5 are built. D1, M2, M4 and M5 are not closed yet: their fixes are the next parts of the design (a ring
 that ignores the supply, the spread-spectrum modes and the carry's kick), and each stands in
 ``signoff/pending`` until it is built.
 
@@ -390,6 +390,12 @@ that ignores the supply, the spread-spectrum modes and the carry's kick), and ea
      - The datasheet gives four codes (about 0.17 % at tt) and iref at 50 uA ±5 %.
      - The datasheet's sections on the eye scan and the ports. The ring bench runs iref at 47.5 and
        52.5 µA, and its drift d and the DAC span's spare include them.
+   * - D10
+     - The logic page set the scan at 15 codes (0.64 % at tt, not 0.12 %), and the datasheet did not rule
+       out a ground-referenced transmitter, which leaves the front end without gain.
+     - minor
+     - Both pages corrected.
+     - Documents only.
    * - M1
      - A data test on decisions near balance refused every retrim and most first trims, because noise
        flips a trimmed sampler's decisions.

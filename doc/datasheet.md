@@ -20,7 +20,7 @@ These are the ports of the `rx_lane` subcircuit (`spice/rx_lane.sp`). Every cont
 
 | port | direction | width | domain | meaning |
 |---|---|---|---|---|
-| rxp, rxn | in | 2 | analog, 16 Gb/s | line from the channel, terminated by 50 Ω on each side to 0.7 of the supply |
+| rxp, rxn | in | 2 | analog, 16 Gb/s | line from the channel, terminated by 50 Ω on each side to 0.7 of the supply. Drive it DC-coupled at a common mode of 0.7 of the supply, as the testbenches do, or through coupling capacitors |
 | iref | in | 1 | DC | reference current of the bias cell, 50 µA ±5 % into the pin |
 | peak0, peak1 | in | 2 | static | CTLE peaking code, peak0 switching 55 fF and peak1 110 fF of degeneration a side in each stage; code 2 (peak1 high) for the 14 dB channel and code 3 for the 17 dB channel |
 | band0 to band2 | in | 3 | static | ring band, binary, a higher code is slower |

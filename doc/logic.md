@@ -183,12 +183,15 @@ trained code upwards and then downwards, for the codes at which the sampler stil
 once a beat and stays quiet for half a beat. The sequencer then restores the DAC code, prop_en and the
 integral path, returns to TRACK, and the loop locks again (STATUS.locked).
 
-Choose the offset so that the ring moves by about 0.12 %. The beat is then about 210 cycles, 0.3 ps a
-cycle, and an aperture of 1 ps spans about three cycles. The scan then takes about 17 µs, and 256 beats
-hold the spread of the result near 4 % (one standard deviation). At tt the offset is 15 codes. The scan
-cannot resolve less than one cycle of slip, because a sampler with a shorter aperture still changes its
-decision once a beat and reads as one cycle (0.28 ps at 0.12 %). A smaller aperture needs a smaller
-offset, down to the four codes that the sequencer allows.
+The default offset is four codes, the least that the sequencer accepts, and the logic bench's scans
+run at it. The DAC's step at tt is at most 0.042 % (row ring_dac_lsb, schematic, CI run of commit
+4a86181), so four codes move the ring by about 0.17 %. The beat is then about 150 cycles, one cycle is
+about 0.4 ps, and an aperture of 1 ps spans about 2.4 cycles. Where the step is smaller, the beat is
+longer and a cycle finer. In the logic bench at commit 13beae9 (typical corner's parameter set) the
+beat was 192 cycles at +300 ppm and 161 cycles at −300 ppm, and the scan took 14.5 and 12.3 µs from
+the write of CONTROL to the return to TRACK, the trim search included. The scan cannot resolve less
+than one cycle of slip, because a sampler with a shorter aperture still changes its decision once a
+beat and reads as one cycle.
 
 Random jitter and noise widen the measured window beyond the sampler's own aperture. The logic bench
 therefore runs the scan on the model with its random jitter and noise set to zero, as the sampler bench
