@@ -275,9 +275,9 @@ raised estimates were doubled.
 The whole specification was then built, and the trained lane was read as a designer reads it at a review:
 netlists, benches, model, logic and their logs, with a clean-clone CI run. D1 to D10 come from the built
 design and its pages, M1 to M5 from the plan's sections on supply, retraining, jitter and the clocking
-modes. D4 and D5 are built. D1, M2, M4 and M5 are not closed yet: their fixes are the next parts of the design (a ring
-that ignores the supply, the spread-spectrum modes and the carry's kick), and each stands in
-``signoff/pending`` until it is built.
+modes. D4 and D5 are built. D1, M2, M4 and M5 are not closed yet: their fixes are the next parts of
+the design (a ring that ignores the supply, the spread-spectrum modes and the carry's kick), and each
+stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1

@@ -187,11 +187,11 @@ The default offset is four codes, the least that the sequencer accepts, and the 
 run at it. The DAC's step at tt is at most 0.042 % (row ring_dac_lsb, schematic, CI run of commit
 4a86181), so four codes move the ring by about 0.17 %. The beat is then about 150 cycles, one cycle is
 about 0.4 ps, and an aperture of 1 ps spans about 2.4 cycles. Where the step is smaller, the beat is
-longer and a cycle finer. In the logic bench at commit 13beae9 (typical corner's parameter set) the
-beat was 192 cycles at +300 ppm and 161 cycles at −300 ppm, and the scan took 14.5 and 12.3 µs from
-the write of CONTROL to the return to TRACK, the trim search included. The scan cannot resolve less
-than one cycle of slip, because a sampler with a shorter aperture still changes its decision once a
-beat and reads as one cycle.
+longer and a cycle finer. In the logic bench (RTL in Icarus around the model with the typical corner's
+parameter set, commit 13beae9) the beat was 192 cycles at +300 ppm and 161 cycles at −300 ppm, and the
+scan took 14.5 and 12.3 µs from the write of CONTROL to the return to TRACK, the trim search included.
+The scan cannot resolve less than one cycle of slip, because a sampler with a shorter aperture still
+changes its decision once a beat and reads as one cycle.
 
 Random jitter and noise widen the measured window beyond the sampler's own aperture. The logic bench
 therefore runs the scan on the model with its random jitter and noise set to zero, as the sampler bench
